@@ -1,0 +1,387 @@
+# Miller-factor solvers
+
+namespace eval ::elcouple::miller {
+    namespace export swing bounds bracket ramp_value delta interp slope \
+        fixed_point newton relaxed scan solve
+
+    variable tolerance 1e-5
+    variable spacing 0.005
+    variable limit [dict create fixed_point 60 newton 20 relaxed 60]
+}
+
+# Input checks
+
+proc ::elcouple::miller::finite {where name value} {
+    if {![string is double -strict $value]} {
+        error "miller::$where: $name '$value' is not a finite number"
+    }
+    if {[catch {expr {abs($value) < Inf}} inside] || !$inside} {
+        error "miller::$where: $name '$value' is not a finite number"
+    }
+    return $value
+}
+
+proc ::elcouple::miller::capacitances {where cmin cmax} {
+    finite $where CMIN $cmin
+    finite $where CMAX $cmax
+    if {$cmin <= 0 || $cmin >= $cmax} {
+        error "miller::$where: bracket \[$cmin, $cmax\] must satisfy 0 < CMIN < CMAX"
+    }
+}
+
+# Evaluate g and f
+
+# Run g at global level, because the names here (scan, interp, f, g) would
+# otherwise shadow commands of the same name that a caller's g relies on.
+proc ::elcouple::miller::g {where command capacitance} {
+    if {[catch {uplevel #0 [linsert $command end $capacitance]} value]} {
+        error "miller::$where: g failed at C = $capacitance: $value"
+    }
+    finite $where "g($capacitance)" $value
+    return [expr {double($value)}]
+}
+
+proc ::elcouple::miller::f {where command capacitance} {
+    return [expr {[g $where $command $capacitance] - $capacitance}]
+}
+
+proc ::elcouple::miller::clip {value low high} {
+    return [expr {min(max($value, $low), $high)}]
+}
+
+proc ::elcouple::miller::converged {residual capacitance} {
+    variable tolerance
+    return [expr {abs($residual) < $tolerance * abs($capacitance)}]
+}
+
+# Thresholds and bounds
+
+proc ::elcouple::miller::swing {edge pct} {
+    finite swing PCT $pct
+    if {$pct <= 0 || $pct >= 100} {
+        error "miller::swing: threshold $pct% must lie strictly between 0 and 100"
+    }
+    switch -exact -- $edge {
+        rise { return [expr {$pct / 100.0}] }
+        fall { return [expr {(100.0 - $pct) / 100.0}] }
+        default { error "miller::swing: edge '$edge' must be rise or fall" }
+    }
+}
+
+proc ::elcouple::miller::bounds {share} {
+    finite bounds SHARE $share
+    if {$share <= 0 || $share > 1} {
+        error "miller::bounds: swing share $share must lie in (0, 1]"
+    }
+    set reach [expr {1.0 / $share}]
+    return [list [expr {1.0 - $reach}] [expr {1.0 + $reach}]]
+}
+
+proc ::elcouple::miller::bracket {cv cxlist lo hi floor} {
+    finite bracket CV $cv
+    finite bracket LO $lo
+    finite bracket HI $hi
+    finite bracket FLOOR $floor
+    if {$lo >= $hi} {
+        error "miller::bracket: factor bounds \[$lo, $hi\] are not increasing"
+    }
+
+    # Sum the coupling capacitors
+    set total 0.0
+    foreach cx $cxlist {
+        finite bracket "coupling capacitance" $cx
+        if {$cx < 0} {
+            error "miller::bracket: coupling capacitance $cx is negative"
+        }
+        set total [expr {$total + $cx}]
+    }
+
+    set cmax [expr {$cv + $hi * $total}]
+    set cmin [expr {max($cv + $lo * $total, $floor)}]
+    if {$cmin >= $cmax} {
+        error "miller::bracket: bracket \[$cmin, $cmax\] is empty (Cv $cv, coupling $total, floor $floor)"
+    }
+    return [list $cmin $cmax]
+}
+
+# Aggressor ramps
+
+proc ::elcouple::miller::ramp_value {ramp time} {
+    foreach key {start end from to} {
+        if {[catch {dict get $ramp $key} value]} {
+            error "miller::ramp_value: ramp '$ramp' has no $key"
+        }
+        finite ramp_value "ramp $key" $value
+        set $key $value
+    }
+    finite ramp_value T $time
+    if {$end <= $start} {
+        error "miller::ramp_value: ramp ends at $end, not after its start $start"
+    }
+
+    if {$time <= $start} {
+        return [expr {double($from)}]
+    }
+    if {$time >= $end} {
+        return [expr {double($to)}]
+    }
+    return [expr {$from + ($to - $from) * ($time - $start) / ($end - $start)}]
+}
+
+proc ::elcouple::miller::delta {ramp start threshold} {
+    return [expr {[ramp_value $ramp $threshold] - [ramp_value $ramp $start]}]
+}
+
+# Tables
+
+proc ::elcouple::miller::interp {xs ys x} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "miller::interp: XS has $count points but YS has [llength $ys]"
+    }
+    if {$count < 2} {
+        error "miller::interp: a table needs at least 2 points, got $count"
+    }
+    foreach value $xs { finite interp "grid point" $value }
+    foreach value $ys { finite interp "table value" $value }
+    finite interp X $x
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $xs $index] <= [lindex $xs $index-1]} {
+            error "miller::interp: XS is not strictly increasing at point $index ([lindex $xs $index-1], [lindex $xs $index])"
+        }
+    }
+
+    # Pick the interval, extending the first and last ones
+    set index 1
+    while {$index < $count - 1 && $x > [lindex $xs $index]} {
+        incr index
+    }
+    set x0 [lindex $xs $index-1]
+    set x1 [lindex $xs $index]
+    set y0 [lindex $ys $index-1]
+    set y1 [lindex $ys $index]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# Slope of g
+
+proc ::elcouple::miller::slope {command capacitance {cmin {}} {cmax {}}} {
+    variable spacing
+    finite slope C $capacitance
+    if {$capacitance <= 0} {
+        error "miller::slope: C $capacitance must be positive"
+    }
+
+    # Clip the difference points to the bracket, if one is given
+    set offset [expr {$spacing * $capacitance}]
+    set below [expr {$capacitance - $offset}]
+    set above [expr {$capacitance + $offset}]
+    if {$cmin ne {} || $cmax ne {}} {
+        capacitances slope $cmin $cmax
+        if {$capacitance < $cmin || $capacitance > $cmax} {
+            error "miller::slope: C $capacitance lies outside \[$cmin, $cmax\]"
+        }
+        set below [expr {max($below, $cmin)}]
+        set above [expr {min($above, $cmax)}]
+    }
+
+    set rise [expr {[g slope $command $above] - [g slope $command $below]}]
+    return [expr {$rise / ($above - $below)}]
+}
+
+# Solvers
+
+proc ::elcouple::miller::result {root converged iterations residual} {
+    return [dict create root $root converged $converged \
+        iterations $iterations residual $residual]
+}
+
+proc ::elcouple::miller::fixed_point {command cmin cmax start} {
+    variable limit
+    capacitances fixed_point $cmin $cmax
+    finite fixed_point START $start
+
+    set capacitance [clip $start $cmin $cmax]
+    set residual [f fixed_point $command $capacitance]
+    set iterations 0
+    while {![converged $residual $capacitance]} {
+        if {$iterations == [dict get $limit fixed_point]} {
+            return [result $capacitance 0 $iterations $residual]
+        }
+        set capacitance [clip [expr {$capacitance + $residual}] $cmin $cmax]
+        set residual [f fixed_point $command $capacitance]
+        incr iterations
+    }
+    return [result $capacitance 1 $iterations $residual]
+}
+
+proc ::elcouple::miller::relaxed {command cmin cmax start slope} {
+    variable limit
+    capacitances relaxed $cmin $cmax
+    finite relaxed START $start
+    finite relaxed SLOPE $slope
+    if {$slope == 1} {
+        error "miller::relaxed: SLOPE 1 gives no relaxed update"
+    }
+
+    set capacitance [clip $start $cmin $cmax]
+    set residual [f relaxed $command $capacitance]
+    set iterations 0
+    while {![converged $residual $capacitance]} {
+        if {$iterations == [dict get $limit relaxed]} {
+            return [result $capacitance 0 $iterations $residual]
+        }
+        set update [expr {$capacitance + $residual / (1.0 - $slope)}]
+        set capacitance [clip $update $cmin $cmax]
+        set residual [f relaxed $command $capacitance]
+        incr iterations
+    }
+    return [result $capacitance 1 $iterations $residual]
+}
+
+proc ::elcouple::miller::newton {command cmin cmax start} {
+    variable limit
+    capacitances newton $cmin $cmax
+    finite newton START $start
+
+    # Check that the bracket holds a root
+    set low $cmin
+    set high $cmax
+    set lowValue [f newton $command $low]
+    set highValue [f newton $command $high]
+    if {$lowValue < 0 || $highValue > 0} {
+        error "miller::newton: f is $lowValue at $low and $highValue at $high, so \[$low, $high\] brackets no root"
+    }
+
+    set capacitance [clip $start $cmin $cmax]
+    set residual [f newton $command $capacitance]
+    set iterations 0
+    while {![converged $residual $capacitance]} {
+        if {$iterations == [dict get $limit newton]} {
+            return [result $capacitance 0 $iterations $residual]
+        }
+
+        # Shrink the bracket around the root
+        if {$residual >= 0} {
+            set low $capacitance
+        } else {
+            set high $capacitance
+        }
+
+        # Bisect when the Newton step leaves the bracket
+        set derivative [expr {[slope $command $capacitance $cmin $cmax] - 1.0}]
+        set update {}
+        if {$derivative != 0} {
+            set update [expr {$capacitance - $residual / $derivative}]
+        }
+        if {$update eq {} || $update <= $low || $update >= $high} {
+            set update [expr {0.5 * ($low + $high)}]
+        }
+
+        set capacitance $update
+        set residual [f newton $command $capacitance]
+        incr iterations
+    }
+    return [result $capacitance 1 $iterations $residual]
+}
+
+# Root scan
+
+proc ::elcouple::miller::scan {command grid} {
+    if {[llength $grid] < 2} {
+        error "miller::scan: grid '$grid' needs at least 2 points"
+    }
+    set previous {}
+    foreach point $grid {
+        finite scan "grid point" $point
+        if {$previous ne {} && $point <= $previous} {
+            error "miller::scan: grid is not strictly increasing at $previous, $point"
+        }
+        set previous $point
+    }
+
+    # Count crossings between points and each run of exact zeros once
+    set changes 0
+    set intervals {}
+    set lastPoint {}
+    set lastSign 0
+    set zeroStart {}
+    foreach point $grid {
+        set value [f scan $command $point]
+        set sign [expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}]
+        if {$sign == 0} {
+            if {$zeroStart eq {}} {
+                set zeroStart $point
+                incr changes
+                lappend intervals [list $point $point]
+            } else {
+                lset intervals end 1 $point
+            }
+        } else {
+            if {$zeroStart eq {} && $lastSign != 0 && $sign != $lastSign} {
+                incr changes
+                lappend intervals [list $lastPoint $point]
+            }
+            set zeroStart {}
+            set lastSign $sign
+        }
+        set lastPoint $point
+    }
+    return [dict create changes $changes intervals $intervals]
+}
+
+# Full solve
+
+proc ::elcouple::miller::solve {command cmin cmax grid} {
+    capacitances solve $cmin $cmax
+    set answer [dict create outside 0 changes {} fp {} nr {} slope {} \
+        relaxed {} agreement {} agreement_relaxed {} ceff {}]
+
+    # Report a case below the bracket without solving it
+    set lowValue [f solve $command $cmin]
+    if {$lowValue < 0} {
+        dict set answer outside 1
+        return $answer
+    }
+    set highValue [f solve $command $cmax]
+    if {$highValue > 0} {
+        error "miller::solve: f(Cmax) = $highValue is positive at Cmax $cmax, which the charge bounds rule out, so g gave a factor above its upper bound"
+    }
+
+    # Scan the grid points inside the bracket and both of its ends
+    set points [list $cmin]
+    foreach point $grid {
+        finite solve "grid point" $point
+        if {$point > $cmin && $point < $cmax} {
+            lappend points $point
+        }
+    }
+    lappend points $cmax
+    dict set answer changes [dict get [scan $command [lsort -real -unique $points]] changes]
+
+    set plain [fixed_point $command $cmin $cmax $cmax]
+    set nr [newton $command $cmin $cmax $cmax]
+    if {![dict get $nr converged]} {
+        error "miller::solve: Newton-Raphson did not converge in \[$cmin, $cmax\], last iterate [dict get $nr root] with f = [dict get $nr residual]"
+    }
+    set root [dict get $nr root]
+    set gradient [slope $command $root $cmin $cmax]
+    dict set answer fp $plain
+    dict set answer nr $nr
+    dict set answer slope $gradient
+    dict set answer ceff $root
+
+    if {[dict get $plain converged]} {
+        dict set answer agreement [expr {abs([dict get $plain root] - $root) / $root}]
+    }
+
+    # Relax the update where the plain map cannot settle
+    if {abs($gradient) >= 1 || ![dict get $plain converged]} {
+        set relief [relaxed $command $cmin $cmax $cmax $gradient]
+        dict set answer relaxed $relief
+        if {[dict get $relief converged]} {
+            dict set answer agreement_relaxed [expr {abs([dict get $relief root] - $root) / $root}]
+        }
+    }
+    return $answer
+}

@@ -1,0 +1,270 @@
+# Study plots
+
+namespace eval ::elcouple::plot {
+    namespace export study histogram
+
+    variable terminal {set terminal svg size 900,560 noenhanced font "sans,12" background rgb "white"}
+}
+
+# Read row values
+
+proc ::elcouple::plot::Name {index row} {
+    set parts {}
+    foreach column {cell edge set point} {
+        lappend parts [expr {[dict exists $row $column] ? [dict get $row $column] : "?"}]
+    }
+    return "row $index ([join $parts { }])"
+}
+
+proc ::elcouple::plot::Value {index row column {optional 0}} {
+    if {![dict exists $row $column]} {
+        error "plot: [Name $index $row] has no $column"
+    }
+    set value [dict get $row $column]
+    if {$value eq "" && $optional} {
+        return ""
+    }
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        error "plot: [Name $index $row] gives $column '$value', not a number"
+    }
+    return $value
+}
+
+proc ::elcouple::plot::Field {index row column} {
+    if {![dict exists $row $column] || [dict get $row $column] eq ""} {
+        error "plot: [Name $index $row] has no $column"
+    }
+    return [dict get $row $column]
+}
+
+proc ::elcouple::plot::Stem {index row stem} {
+    if {![regexp {^[A-Za-z0-9_.+-]+$} $stem]} {
+        error "plot: [Name $index $row] gives the file name '$stem', which holds more than letters, digits and _.+-"
+    }
+    return $stem
+}
+
+proc ::elcouple::plot::Folder {dir} {
+    if {[regexp {['"\n\r]} $dir]} {
+        error "plot: folder '$dir' holds a quote or line break, which gnuplot cannot take"
+    }
+    file mkdir $dir
+}
+
+# Draw one SVG
+proc ::elcouple::plot::Draw {path script} {
+    file delete $path
+    if {[catch {exec gnuplot << $script} message]} {
+        file delete $path
+        error "plot: gnuplot failed on [file tail $path]: $message"
+    }
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "plot: gnuplot wrote no [file tail $path]"
+    }
+    set channel [open $path r]
+    set head [read $channel 4096]
+    close $channel
+    if {[string first <svg $head] < 0} {
+        error "plot: [file tail $path] is not an SVG file"
+    }
+    return $path
+}
+
+proc ::elcouple::plot::Save {path lines} {
+    set channel [open $path w]
+    try {
+        puts $channel [join $lines \n]
+    } finally {
+        close $channel
+    }
+}
+
+# Draw delay against aggressor arrival
+proc ::elcouple::plot::study {dir rows} {
+    variable terminal
+    Folder $dir
+
+    # Group the development rows
+    set groups [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        if {[Field $index $row set] ne "development"} {
+            continue
+        }
+        set slew [format %g [Value $index $row aggressor_slew_ps]]
+        set key [Stem $index $row [join [list [Field $index $row cell] [Field $index $row edge] \
+            [Field $index $row direction] ${slew}ps] _]]
+        set scope [list [Field $index $row corner] [Field $index $row arc]]
+        if {[dict exists $groups $key] && [dict get $groups $key scope] ne $scope} {
+            error "plot: [Name $index $row] mixes [join $scope { }] into $key.svg with [join [dict get $groups $key scope] { }]"
+        }
+        set members [expr {[dict exists $groups $key] ? [dict get $groups $key rows] : {}}]
+        dict set groups $key [dict create scope $scope slew $slew rows [linsert $members end [list $index $row]]]
+    }
+    if {[dict size $groups] == 0} {
+        error "plot: no development rows to draw in $dir"
+    }
+
+    set written {}
+    dict for {key group} $groups {
+        set path [file join $dir $key.svg]
+        set data [file join $dir $key.dat]
+
+        # Sort the points by arrival
+        set points {}
+        set decoupled 0
+        foreach item [dict get $group rows] {
+            lassign $item index row
+            set value [Value $index $row decoupled_ps 1]
+            if {[Field $index $row class] ne "quiet" || $value eq ""} {
+                set value ?
+            } else {
+                incr decoupled
+            }
+            lappend points [list [Value $index $row arrival_ps] [Value $index $row coupled_ps] \
+                $value [Value $index $row fixed_2x_ps]]
+        }
+        set points [lsort -real -index 0 $points]
+
+        lassign [dict get $group scope] corner arc
+        set row [lindex [dict get $group rows] 0 1]
+        set title "[dict get $row cell] $arc [dict get $row edge] at $corner,\
+            [dict get $row direction] aggressor, slew [dict get $group slew] ps"
+        set series [list "'$data' using 1:2 with lines linewidth 2 title 'coupled'"]
+        if {$decoupled > 0} {
+            lappend series "'' using 1:3 with points pointtype 7 pointsize 0.8 title 'decoupled, simulated'"
+        }
+        lappend series "'' using 1:4 with lines dashtype 2 title 'fixed 2X'"
+        set script [list $terminal "set output '$path'" "set title \"$title\"" \
+            {set xlabel "aggressor arrival (ps)"} {set ylabel "delay (ps)"} \
+            {set datafile missing "?"} {set key outside right top} {set grid}]
+        if {$decoupled == 0} {
+            lappend script {set label 1 "no decoupled value written" at graph 0.02, 0.95}
+        }
+        lappend script "plot [join $series {, }]" "unset output"
+
+        Save $data [lmap point $points {join $point " "}]
+        try {
+            lappend written [Draw $path [join $script \n]]
+        } finally {
+            file delete $data
+        }
+    }
+    return $written
+}
+
+# Pick a bin width of 1, 2 or 5 times a power of ten, at most 16 bins
+proc ::elcouple::plot::Width {values} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set span [expr {$high - $low}]
+    if {$span <= 0} {
+        set span [expr {max(abs($high), 1.0)}]
+    }
+    set scale [expr {10.0 ** floor(log10($span / 16.0))}]
+    foreach step {1 2 5 10} {
+        set width [expr {$step * $scale}]
+        if {$span / $width <= 16} {
+            return $width
+        }
+    }
+    return [expr {10 * $scale}]
+}
+
+proc ::elcouple::plot::Bins {values width} {
+    set counts [dict create]
+    foreach value $values {
+        set center [expr {(floor($value / $width) + 0.5) * $width}]
+        dict incr counts [format %.6g $center]
+    }
+    set lines {}
+    foreach center [lsort -real [dict keys $counts]] {
+        lappend lines "$center [dict get $counts $center]"
+    }
+    return $lines
+}
+
+# Draw the error histograms of each cell
+proc ::elcouple::plot::histogram {dir rows} {
+    variable terminal
+    Folder $dir
+
+    set panels {
+        decoupled error_pct {decoupled, quiet class}
+        fixed_0x error_0x_pct {fixed 0X}
+        fixed_1x error_1x_pct {fixed 1X}
+        fixed_2x error_2x_pct {fixed 2X}
+    }
+
+    # Collect the errors of each cell
+    set cells [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set cell [Stem $index $row [Field $index $row cell]]
+        set scope [list [Field $index $row corner] [Field $index $row arc]]
+        if {[dict exists $cells $cell] && [dict get $cells $cell scope] ne $scope} {
+            error "plot: [Name $index $row] mixes [join $scope { }] into ${cell}_errors.svg with [join [dict get $cells $cell scope] { }]"
+        }
+        if {![dict exists $cells $cell]} {
+            dict set cells $cell [dict create scope $scope points 0 \
+                decoupled {} fixed_0x {} fixed_1x {} fixed_2x {}]
+        }
+        dict set cells $cell points [expr {[dict get $cells $cell points] + 1}]
+        foreach {name column label} $panels {
+            if {$name eq "decoupled"} {
+                set value [Value $index $row $column 1]
+                if {[Field $index $row class] ne "quiet" || $value eq ""} {
+                    continue
+                }
+            } else {
+                set value [Value $index $row $column]
+            }
+            dict set cells $cell $name [linsert [dict get $cells $cell $name] end $value]
+        }
+    }
+    if {[dict size $cells] == 0} {
+        error "plot: no rows to draw in $dir"
+    }
+
+    set written {}
+    dict for {cell group} $cells {
+        set path [file join $dir ${cell}_errors.svg]
+        set data [file join $dir ${cell}_errors.dat]
+        lassign [dict get $group scope] corner arc
+
+        # Bin each series into its own data block
+        set lines {}
+        set block 0
+        set script [list $terminal "set output '$path'" {set style fill solid 0.5 border} \
+            {set xlabel "error against coupled run (%)"} {set ylabel "points"} {set yrange [0:*]} {unset key} \
+            "set multiplot layout 2,2 title \"$cell $arc at $corner, [dict get $group points] points\""]
+        foreach {name column label} $panels {
+            set values [dict get $group $name]
+            lappend script "set title \"$label ([llength $values])\""
+            if {[llength $values] == 0} {
+                lappend script {set label 1 "no value written" at graph 0.5, 0.5 center} \
+                    {plot [0:1] [0:1] -1 notitle} {unset label 1}
+                continue
+            }
+            set width [Width $values]
+            if {$block > 0} {
+                lappend lines "" ""
+            }
+            lappend lines "# $label" {*}[Bins $values $width]
+            lappend script "set boxwidth [expr {0.9 * $width}]" \
+                "plot '$data' index $block using 1:2 with boxes"
+            incr block
+        }
+        lappend script "unset multiplot" "unset output"
+
+        Save $data $lines
+        try {
+            lappend written [Draw $path [join $script \n]]
+        } finally {
+            file delete $data
+        }
+    }
+    return $written
+}

@@ -1,0 +1,29 @@
+/* Liberty header cut short before its first cell */
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    /* Header of a small library for the kit reader tests.
+       Attributes inside other groups { must be ignored } */
+    technology("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ps";
+    voltage_unit : "1mV";
+    leakage_power_unit : "1pW";
+    current_unit : "1uA";
+    capacitive_load_unit(1000.0000000, "ff");
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        nom_voltage : 9.0000000000;
+        temperature : 25.000000000;
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 1.5000000000");
+        index_2("0.0000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0166666670", \
+            "0.0000000000, 2.5000000000");
+    }
+    voltage_map("VPWR", 1.8000000000);
+    input_threshold_pct_fall : 45.000000000;
+    input_threshold_pct_rise : 55.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;

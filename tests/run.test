@@ -1,0 +1,304 @@
+# ngspice session tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require elcouple
+
+set cases [file join [file dirname [file normalize [info script]]] cases run]
+
+proc scratchRoot {} {
+    set root [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    return [file join $root elcouple-run-[pid]]
+}
+
+# Point the pool at a fresh build folder
+proc freshBuild {name {jobs 2}} {
+    set folder [file join [scratchRoot] $name]
+    file delete -force $folder
+    file mkdir $folder
+    ::elcouple::run::configure -build $folder -jobs $jobs
+    return $folder
+}
+
+proc caseText {file {values {}}} {
+    set channel [open [file join $::cases $file] r]
+    set text [read $channel]
+    close $channel
+    if {[dict size $values] > 0} {
+        set text [::elcouple::deck::fill $text $values]
+    }
+    return $text
+}
+
+proc rcDeck {name resistance {expect {t50 slew}}} {
+    dict create name $name text [caseText rc.sp [list RESISTANCE $resistance]] expect $expect
+}
+
+proc cacheEntries {build} {
+    lsort [glob -nocomplain -directory [file join $build cache] *]
+}
+
+proc lastOf {name} {
+    dict get $::elcouple::run::last $name
+}
+
+# Version and key
+puts "run: version and key"
+
+test run-1.1 {version is the ngspice- line of ngspice --version} -body {
+    string match "*ngspice-*" [::elcouple::run::version]
+} -result 1
+
+test run-1.2 {key is a SHA-256 that changes with one character of the deck} -body {
+    set one [::elcouple::run::key [caseText rc.sp {RESISTANCE 1k}]]
+    set again [::elcouple::run::key [caseText rc.sp {RESISTANCE 1k}]]
+    set other [::elcouple::run::key [caseText rc.sp {RESISTANCE 2k}]]
+    list [regexp {^[0-9a-f]{64}$} $one] [expr {$one eq $again}] [expr {$one ne $other}]
+} -result {1 1 1}
+
+test run-1.3 {key covers the version line} -body {
+    set expected [::sha2::sha256 -hex -- "deck\n[::elcouple::run::version]"]
+    expr {[::elcouple::run::key deck] eq $expected}
+} -result 1
+
+test run-1.4 {a missing ngspice errors} -setup {
+    set savedPath $::env(PATH)
+    set savedVersion $::elcouple::run::ngspiceVersion
+    set ::elcouple::run::ngspiceVersion ""
+    set ::env(PATH) [file join [scratchRoot] nothing]
+} -body {
+    ::elcouple::run::version
+} -cleanup {
+    set ::env(PATH) $savedPath
+    set ::elcouple::run::ngspiceVersion $savedVersion
+} -returnCodes error -result {run: ngspice not found on PATH}
+
+# Good decks and the cache
+puts "run: good decks and the cache"
+
+test run-2.1 {a good deck returns its values and leaves its run folder} -setup {
+    set build [freshBuild good]
+} -body {
+    set results [::elcouple::run::sessions [list [rcDeck rc 1k]]]
+    set values [dict get $results rc]
+    set folder [file join $build runs rc]
+    list [dict keys $values] \
+        [expr {abs([dict get $values t50] - 1.743567e-09) < 1e-15}] \
+        [expr {[dict get $values slew] > 1e-9}] \
+        [expr {[lastOf rc] eq [list hit 0 folder $folder]}] \
+        [lsort [glob -tails -types f -directory $folder * .*]] \
+        [llength [cacheEntries $build]]
+} -result {{t50 slew} 1 1 1 {.spiceinit deck.sp run.log} 1}
+
+test run-2.2 {the run folder holds the one-thread .spiceinit} -setup {
+    set build [freshBuild spiceinit]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck rc 1k]]
+    set channel [open [file join $build runs rc .spiceinit] r]
+    set text [read $channel]
+    close $channel
+    set text
+} -result "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+test run-2.3 {t50 printed by meas and echo keeps the meas digits} -setup {
+    set build [freshBuild digits]
+} -body {
+    dict get [::elcouple::run::sessions [list [rcDeck rc 1k]]] rc t50
+} -result 1.743567e-09
+
+test run-2.4 {a second call is a cache hit with exactly the same values} -setup {
+    set build [freshBuild hit]
+} -body {
+    set first [::elcouple::run::sessions [list [rcDeck rc 1k]]]
+    file delete -force [file join $build runs]
+    set second [::elcouple::run::sessions [list [rcDeck rc 1k]]]
+    list [expr {$first eq $second}] [dict get [lastOf rc] hit] \
+        [file exists [file join $build runs]]
+} -result {1 1 0}
+
+test run-2.5 {a deck one character different misses the cache} -setup {
+    set build [freshBuild miss]
+} -body {
+    set first [::elcouple::run::sessions [list [rcDeck rc 1k]]]
+    set second [::elcouple::run::sessions [list [rcDeck rc 2k]]]
+    list [dict get [lastOf rc] hit] [llength [cacheEntries $build]] \
+        [expr {[dict get $second rc t50] > [dict get $first rc t50]}]
+} -result {0 2 1}
+
+test run-2.6 {the cache entry holds the returned values as lines} -setup {
+    set build [freshBuild entry]
+} -body {
+    set values [dict get [::elcouple::run::sessions [list [rcDeck rc 1k]]] rc]
+    set channel [open [lindex [cacheEntries $build] 0] r]
+    set text [read $channel]
+    close $channel
+    expr {$text eq "t50 = [dict get $values t50]\nslew = [dict get $values slew]\n"}
+} -result 1
+
+test run-2.7 {a hit lacking an expected result runs the deck} -setup {
+    set build [freshBuild partial]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck rc 1k t50]]
+    set results [::elcouple::run::sessions [list [rcDeck rc 1k]]]
+    list [dict get [lastOf rc] hit] [dict keys [dict get $results rc]]
+} -result {0 {t50 slew}}
+
+test run-2.8 {a garbled cache entry errors naming the file and line} -setup {
+    set build [freshBuild garbled]
+} -body {
+    set deck [rcDeck rc 1k]
+    file mkdir [file join $build cache]
+    set path [file join $build cache [::elcouple::run::key [dict get $deck text]].txt]
+    set channel [open $path w]
+    puts $channel "t50 = 1.7e-09\nslew 1.1e-09"
+    close $channel
+    ::elcouple::run::sessions [list $deck]
+} -returnCodes error -match glob -result "*cache [scratchRoot]/garbled/cache/*.txt line 2 is garbled*"
+
+# Failing decks
+puts "run: failing decks"
+
+test run-3.1 {a failed meas errors naming the deck, folder and meas line} -setup {
+    set build [freshBuild never]
+} -body {
+    ::elcouple::run::sessions [list [dict create name never text [caseText rc_never.sp] expect t50]]
+} -returnCodes error -match regexp -result "deck never \\(folder [scratchRoot]/never/runs/never\\):\n(  .*\n)*  run.log line \\d+: meas tran t200 when v\\(out\\)=2 rise=1 failed!"
+
+test run-3.2 {a failed meas leaves no cache entry and keeps its log} -setup {
+    set build [freshBuild nevercache]
+} -body {
+    catch {::elcouple::run::sessions [list [dict create name never text [caseText rc_never.sp] expect t50]]}
+    list [llength [cacheEntries $build]] [file exists [file join $build runs never run.log]] \
+        [lastOf never]
+} -result [list 0 1 [list hit 0 folder [file join [scratchRoot] nevercache runs never]]]
+
+test run-3.3 {a missing expected result errors} -setup {
+    set build [freshBuild missing]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck rc 1k {t50 slew rise}]]
+} -returnCodes error -match glob -result "*deck rc (folder [scratchRoot]/missing/runs/rc):\n  result rise is missing from run.log"
+
+test run-3.4 {a result that is not a number errors} -setup {
+    set build [freshBuild word]
+} -body {
+    ::elcouple::run::sessions [list [dict create name word text [caseText rc_word.sp] expect delay]]
+} -returnCodes error -match glob -result "*deck word (folder [scratchRoot]/word/runs/word):\n  run.log line * result delay is not a number: delay = fast"
+
+test run-3.5 {a killed session errors, caches nothing and runs again} -setup {
+    set build [freshBuild killed]
+} -body {
+    set text [caseText rc_killed.sp [list KILLER [file join $cases kill_ngspice.sh]]]
+    set deck [dict create name killed text $text expect {t50 after}]
+    set first [catch {::elcouple::run::sessions [list $deck]} message]
+    set firstKilled [string match "*ngspice was killed by SIGKILL*" $message]
+    set entries [llength [cacheEntries $build]]
+    set second [catch {::elcouple::run::sessions [list $deck]} message]
+    list $first $firstKilled $entries $second \
+        [string match "*ngspice was killed by SIGKILL*" $message] \
+        [dict get [lastOf killed] hit] [llength [cacheEntries $build]]
+} -result {1 1 0 1 1 0 0}
+
+test run-3.6 {every failure of a call is listed and good decks are still cached} -setup {
+    set build [freshBuild several]
+} -body {
+    set decks [list \
+        [dict create name never text [caseText rc_never.sp] expect t50] \
+        [rcDeck rc 1k] \
+        [dict create name word text [caseText rc_word.sp] expect delay]]
+    catch {::elcouple::run::sessions $decks} message
+    list [string match "run: 2 of 3 decks failed\ndeck never *\ndeck word *" $message] \
+        [llength [cacheEntries $build]]
+} -result {1 1}
+
+test run-3.7 {a deck listed twice errors} -setup {
+    set build [freshBuild twice]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck rc 1k] [rcDeck rc 2k]]
+} -returnCodes error -result {run: deck rc is listed twice}
+
+test run-3.8 {a deck name with a path errors} -setup {
+    set build [freshBuild path]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck ../rc 1k]]
+} -returnCodes error -result {run: bad deck name "../rc"}
+
+test run-3.9 {a deck that expects nothing errors} -setup {
+    set build [freshBuild nothing]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck rc 1k {}]]
+} -returnCodes error -result {run: deck rc expects no results}
+
+# Result lines
+puts "run: result lines"
+
+test run-4.1 {a meas line before a shorter echo keeps the meas value} -body {
+    ::elcouple::run::Results {{t50 = 1.743567e-09} {t50 = 1.74357E-09}} t50
+} -result {{t50 1.743567e-09} {}}
+
+test run-4.2 {a shorter echo before a meas line keeps the meas value} -body {
+    ::elcouple::run::Results {{t50 = 1.74357E-09} {t50 = 1.743567e-09}} t50
+} -result {{t50 1.743567e-09} {}}
+
+test run-4.3 {a repeat just outside the printed digits errors} -body {
+    ::elcouple::run::Results {{t50 = 1.743567e-09} {t50 = 1.74358E-09}} t50
+} -result {{t50 1.743567e-09} {{run.log line 2: result t50 = 1.74358E-09 differs from 1.743567e-09 on line 1}}}
+
+test run-4.4 {a repeat with a different value errors in the other order} -body {
+    ::elcouple::run::Results {{t50 = 1.74358E-09} {t50 = 1.743567e-09}} t50
+} -result {{t50 1.74358E-09} {{run.log line 2: result t50 = 1.743567e-09 differs from 1.74358E-09 on line 1}}}
+
+test run-4.5 {a meas line with targ and trig is a result when expected} -body {
+    ::elcouple::run::Results {{tdelay              =  1.2e-10 targ=  1.3e-09 trig=  1.18e-09}} tdelay
+} -result {{tdelay 1.2e-10} {}}
+
+test run-4.6 {a meas line that is not expected is ignored} -body {
+    ::elcouple::run::Results {{t20 = 1e-9 targ= 2e-9} {t50 = 2e-9}} t50
+} -result {{t50 2e-9} {}}
+
+test run-4.7 {nan and inf are not numbers} -body {
+    lindex [::elcouple::run::Results {{a = nan} {b = inf} {c = 1e400}} {a b c}] 1
+} -result {{run.log line 1: result a is not a number: a = nan} {run.log line 2: result b is not a number: b = inf} {run.log line 3: result c is not a number: c = 1e400}}
+
+test run-4.8 {a trailer that is not a meas trailer makes a result garbled} -body {
+    lindex [::elcouple::run::Results {{a = 1e-9 seconds}} a] 1
+} -result {{run.log line 1: result a is not a number: a = 1e-9 seconds}}
+
+test run-4.9 {an empty value is not a number} -body {
+    lindex [::elcouple::run::Results {{a =}} a] 1
+} -result {{run.log line 1: result a is not a number: a =}}
+
+# Pool size
+puts "run: pool size"
+
+test run-5.1 {one and two sessions at once give the same results} -body {
+    set decks [list [rcDeck slow 3k] [rcDeck fast 1k] [rcDeck middle 2k]]
+    freshBuild jobs1 1
+    set one [::elcouple::run::sessions $decks]
+    freshBuild jobs2 2
+    set two [::elcouple::run::sessions $decks]
+    list [expr {$one eq $two}] [dict keys $two] \
+        [dict get [lastOf slow] hit] [dict get [lastOf middle] hit]
+} -result {1 {slow fast middle} 0 0}
+
+test run-5.2 {-jobs 0 errors} -body {
+    ::elcouple::run::configure -jobs 0
+} -returnCodes error -result {run: -jobs must be an integer of at least 1, got "0"}
+
+test run-5.3 {-jobs that is not a number errors} -body {
+    ::elcouple::run::configure -jobs two
+} -returnCodes error -result {run: -jobs must be an integer of at least 1, got "two"}
+
+test run-5.4 {an unknown option errors} -body {
+    ::elcouple::run::configure -threads 2
+} -returnCodes error -result {run: unknown option "-threads", expected -build or -jobs}
+
+test run-5.5 {configure reports the build folder and pool size} -body {
+    set build [freshBuild report 3]
+    expr {[::elcouple::run::configure] eq [list -build $build -jobs 3]}
+} -result 1
+
+file delete -force [scratchRoot]
+::elcouple::run::configure -build [file join $::elcouple::home build]
+set ::elcouple::run::jobs ""
+cleanupTests

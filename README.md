@@ -1,0 +1,60 @@
+# elcouple-datasheet
+
+elcouple-datasheet gives you reference timing data for sky130_fd_sc_hd lpflow cells that drive long nets coupled to other nets. For each cell it simulates, in ngspice, the victim driving a lumped net (Rv to a far node with Cv to ground and Cx to an aggressor), finds the effective capacitance and Miller factor that make a decoupled net reproduce the coupled delay, and checks that decoupled delay against direct coupled runs. The method is the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer). Every number comes from the project's own ngspice runs on the kit's transistor netlists.
+
+## Quick start
+
+You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command on your PATH. The make targets install the Debian packages they use (tcllib and gnuplot-nox) when they are missing.
+
+| command | what it does |
+|---|---|
+| `make datasheet` | runs the coupled studies of the default cells at tt_025C_1v80 and writes every view |
+| `make check` | runs every unit test, the datasheet, the model-load benchmark and `signoff run signoff/elcouple.toml`, then prints `signoff/pending` |
+
+`make datasheet JOBS=2` limits the ngspice sessions that run at once (the default is the core count). `bin/elcouple datasheet --cells lpflow_isobufsrc_8 --corner tt_025C_1v80` selects cells and the corner directly.
+
+## Outputs
+
+| path | content |
+|---|---|
+| `build/tt_025C_1v80/csv/CELL.csv` | every case with its class, Miller factor, Ceff, both iteration counts, g', the decoupled delay (simulated at Ceff and interpolated from F), the coupled delay, the fixed 0X, 1X and 2X delays and every error |
+| `build/tt_025C_1v80/plots/*.svg` | delay against aggressor arrival for each study (coupled, decoupled and fixed 2X), and error histograms, drawn by gnuplot |
+| `build/tt_025C_1v80/reports/CELL.txt` | the worst error and the share of each class, with the command, date and revision of the run |
+| `build/tt_025C_1v80/couple/` | the couple stage's own record of every case, which the views and the bench read |
+
+Times are in ps and capacitances in fF in the CSV. Delays run from the input's 50% crossing to the far node's 50% crossing, and the coupled delay is taken at the last crossing. Error is (decoupled - coupled) / coupled.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml`, and only a last line of `SIGNOFF PASS` is signed off. Its benches (`signoff/coupled_bench.tcl`) play the written CSV back against fresh coupled ngspice runs and print, for the quiet-start validation points, the worst error over its bound (the larger of 5% of the coupled delay and 2 ps), the count of factors outside their bounds and the largest disagreement between the solvers. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+
+## How a case is solved
+
+The victim's start ts is extrapolated from the 20% and 80% crossings of the decoupled waveform as a straight ramp, and G, the aggressor's change over [ts, t50], is exact for a ramp. The Miller factor of the aggressor is 1 - dVa / dVv, where dVv is the victim's change from its rail to the 50% threshold. Charge that the aggressor couples onto the victim before ts, while the driver still holds its rail, is taken from the glitch model of the paper's Section 4 (a first-order circuit of the driver's holding resistance, measured in ngspice, plus Rv, against Cv + Cx) and is not asked of the driver. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds, which for one aggressor at 50% are Cv - Cx and Cv + 3 Cx (never below 1 fF). The final decoupled delay is simulated once more at the converged Ceff.
+
+## Limits of the first release
+
+Two cells (lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), the A to X arc, one input slew (100 ps), one net per cell, one aggressor per case and the tt_025C_1v80 corner are built. Slew factors, Liberty, Verilog, SDF, the other three cells and the ss and ff corners are not built yet, and each stands in `signoff/pending`.
+
+Each validation point is classified from its coupled run and its root scan before any decoupled value exists.
+
+| class | rule | treatment |
+|---|---|---|
+| quiet start | the coupled victim lies within 5% of VDD of its rail at ts0 (its start with the aggressor quiet), f has one root, and the victim crosses each threshold once | decoupled value written and gated |
+| non-zero initial voltage | the victim is more than 5% of VDD from its rail at ts0 | no decoupled value is written; share and worst error are reported and gate nothing |
+| several roots or crossings | f changes sign more than once, or the victim crosses a threshold more than once | no decoupled value is written; share and worst error are reported and the class stands in `signoff/pending` |
+
+A cell, edge or corner whose quiet-start class misses the gate is left out of the written CSV and listed in `signoff/pending` by name with its measured error.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `bin/elcouple` | command line |
+| `lib/elcouple/` | the Tcl package: kit, corners, cells, deck, run, miller, study, couple, csv, plot, report |
+| `templates/` | SPICE deck templates |
+| `studies/` | the net study of each cell and its development and validation points, with `draw_points.tcl` |
+| `signoff/` | `elcouple.toml`, `pending` and the bench command |
+| `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
+| `benchmarks/` | the model-load benchmark |
+| `doc/` | the design review table and the method notes |
