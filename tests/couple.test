@@ -239,6 +239,31 @@ test couple-6.5 {a missing study file fails} -body {
     ::elcouple::study::load /nonexistent/cell.study
 } -returnCodes error -match glob -result {study: no study file*}
 
+# Cross-checks of two simulations and of the holding resistance
+puts "couple: cross-checks"
+
+test couple-8.1 {two delays 0.19% apart above 100 ps agree} -body {
+    ::elcouple::couple::agree probe 300.57e-12 300e-12
+} -result {}
+
+test couple-8.2 {two delays 0.21% apart above 100 ps do not} -body {
+    ::elcouple::couple::agree probe 300.63e-12 300e-12
+} -returnCodes error -match glob -result {couple: probe is *}
+
+test couple-8.3 {below 100 ps the limit is 0.2 ps, in both orders} -body {
+    list [catch {::elcouple::couple::agree probe 50.25e-12 50e-12}] \
+        [catch {::elcouple::couple::agree probe 50e-12 50.25e-12}] \
+        [catch {::elcouple::couple::agree probe 50.15e-12 50e-12}]
+} -result {1 1 0}
+
+test couple-8.4 {holding resistance by hand: 58 mV over 100 uA is 580 ohm} -body {
+    near [::elcouple::couple::holding {vlow -0.029 vhigh 0.029}] 580.0
+} -result 1
+
+test couple-8.5 {an output that does not hold its rail fails} -body {
+    ::elcouple::couple::holding {vlow 0.03 vhigh -0.03}
+} -returnCodes error -match glob -result {couple: the output does not hold its rail*}
+
 # Sizing limit and bound
 puts "couple: sizing and bound"
 

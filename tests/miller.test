@@ -456,6 +456,22 @@ test miller-9.4 {solve with f(Cmax) > 0 fails and names the bound} -body {
     ::elcouple::miller::solve [list linear [fF 151] -0.5] $cmin $cmax $grid
 } -returnCodes error -match glob -result {*f(Cmax) = * is positive*charge bounds rule out*}
 
+test miller-9.8 {solve takes f(Cmax) a rounding error above zero as a root at Cmax} -body {
+    set answer [::elcouple::miller::solve [list linear [expr {$cmax * (1 + 1e-15)}] -0.5] $cmin $cmax $grid]
+    list [dict get $answer outside] [near [dict get $answer ceff] $cmax 1e-5] [dict get $answer changes]
+} -result {0 1 1}
+
+test miller-9.9 {solve with f(Cmax) just past the residual stop fails} -body {
+    # f(Cmax) = 1.5 * 0.7e-5 Cmax, just above the stop of 1e-5 Cmax
+    ::elcouple::miller::solve [list linear [expr {$cmax * (1 + 0.7e-5)}] -0.5] $cmin $cmax $grid
+} -returnCodes error -match glob -result {*f(Cmax) = * is positive*}
+
+test miller-9.10 {solve with f(Cmax) just inside the residual stop is a root at Cmax} -body {
+    # f(Cmax) = 1.5 * 0.6e-5 Cmax, just below the stop of 1e-5 Cmax
+    set answer [::elcouple::miller::solve [list linear [expr {$cmax * (1 + 0.6e-5)}] -0.5] $cmin $cmax $grid]
+    list [dict get $answer outside] [near [dict get $answer ceff] $cmax 1e-5]
+} -result {0 1}
+
 test miller-9.5 {solve at the upper limit: root at Cmax is solved} -body {
     set answer [::elcouple::miller::solve [list linear $cmax -0.5] $cmin $cmax $grid]
     list [dict get $answer outside] [near [dict get $answer ceff] $cmax 1e-5] \

@@ -24,6 +24,10 @@ namespace eval ::elcouple::couple {
     variable errorShare 0.05
     variable errorTime 2e-12
 
+    # Agreement of two simulations of the same delay
+    variable agreeShare 0.002
+    variable agreeTime 0.2e-12
+
     variable edges {rise fall}
     variable directions {same opposite}
 }
@@ -417,6 +421,15 @@ proc ::elcouple::couple::solve {table levels cv cx ramp pct} {
     return $answer
 }
 
+# Check that two simulations of one delay agree
+proc ::elcouple::couple::agree {what first second} {
+    variable agreeShare
+    variable agreeTime
+    if {abs($first - $second) > max($agreeShare * abs($second), $agreeTime)} {
+        error "couple: $what is $first s in one simulation and $second s in the other"
+    }
+}
+
 # Worst-case bound of one decoupled delay
 proc ::elcouple::couple::bound {coupled} {
     variable errorShare
@@ -552,6 +565,14 @@ proc ::elcouple::couple::study {kit corner cells {sets {development validation}}
         }
     }
     set results [::elcouple::run::sessions $decks]
+
+    # Hold each coupled deck's quiet run to the decoupled sweep at Cv + Cx
+    dict for {name sweep} $sweeps {
+        set context [dict get $contexts [dict get $sweep key]]
+        set values [dict get $results $name]
+        agree "$name quiet delay" [expr {[dict get $values quiet_mid] - [dict get $values quiet_tin]}] \
+            [dict get $context quiet_delay]
+    }
 
     # Classify, then solve every case
     set cases {}

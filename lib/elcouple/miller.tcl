@@ -249,7 +249,7 @@ proc ::elcouple::miller::newton {command cmin cmax start} {
     set high $cmax
     set lowValue [f newton $command $low]
     set highValue [f newton $command $high]
-    if {$lowValue < 0 || $highValue > 0} {
+    if {$lowValue < 0 || ($highValue > 0 && ![converged $highValue $high])} {
         error "miller::newton: f is $lowValue at $low and $highValue at $high, so \[$low, $high\] brackets no root"
     }
 
@@ -300,7 +300,7 @@ proc ::elcouple::miller::scan {command grid} {
         set previous $point
     }
 
-    # Count crossings between points and each run of exact zeros once
+    # Count crossings between points and each run of zeros once, a zero being a residual within the stop
     set changes 0
     set intervals {}
     set lastPoint {}
@@ -308,7 +308,7 @@ proc ::elcouple::miller::scan {command grid} {
     set zeroStart {}
     foreach point $grid {
         set value [f scan $command $point]
-        set sign [expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}]
+        set sign [expr {[converged $value $point] ? 0 : ($value > 0 ? 1 : -1)}]
         if {$sign == 0} {
             if {$zeroStart eq {}} {
                 set zeroStart $point
@@ -344,7 +344,9 @@ proc ::elcouple::miller::solve {command cmin cmax grid} {
         return $answer
     }
     set highValue [f solve $command $cmax]
-    if {$highValue > 0} {
+    # Take a residual within the stop at Cmax as a root there, because a factor exactly at its
+    # upper bound leaves f(Cmax) a rounding error above zero
+    if {$highValue > 0 && ![converged $highValue $cmax]} {
         error "miller::solve: f(Cmax) = $highValue is positive at Cmax $cmax, which the charge bounds rule out, so g gave a factor above its upper bound"
     }
 
