@@ -61,7 +61,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - Refinement in CI, a bench at every corner and the fault copies come to about 65 minutes on 2 cores.
      - high
      - Only the tt corner is built. The bench and the fault copies reuse the cached F sweeps and coupled runs, and ``make check`` prints each stage's time.
-     - the stage times printed by ``.ci/run``; ``plan:budget-two-cores``
+     - ``CI_CORES=0,1 bash .ci/run`` on a clean clone of commit 7c6318c (2026-12-20) took 5 min 2 s on two cores: datasheet 149 s, signoff with both faults 123 s, benchmark 27 s, unit tests 4 s
    * - S1
      - Four cells from plain netlists put every ss corner 27% to 30% from the kit, beyond the 25% median, so the ss Liberty could never be released, and moving to extracted netlists late would redo every table.
      - high

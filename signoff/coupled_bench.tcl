@@ -134,12 +134,8 @@ foreach row $stage {
     }
 }
 
-# Classify each fresh point and compare it
-set counts [dict create quiet 0 nonzero_start 0 several 0]
-set worst [dict create quiet 0.0 nonzero_start 0.0 several 0.0]
-set worstOverBound 0.0
-set mismatches 0
-set total 0
+# Classify each fresh point from its own run and the CSV's root count
+set points {}
 dict for {name sweep} $sweeps {
     set levels [dict get $sweep levels]
     set index 0
@@ -151,60 +147,30 @@ dict for {name sweep} $sweeps {
         if {![dict exists $stageByCase $key]} {
             fail "the couple stage has no record of case $key"
         }
-        set record [dict get $stageByCase $key]
         set class [::elcouple::couple::classify [dict get $measured deviation] [dict get $row roots] \
             [dict get $measured crossings]]
         if {$class ne [dict get $row class]} {
-            incr mismatches
             puts "coupled_bench: case $key is $class in the fresh run but [dict get $row class] in the CSV"
         }
-        dict incr counts $class
-        incr total
-        set coupled [dict get $measured delay]
-
-        # Judge the written value where the point is quiet, the recorded one elsewhere
-        if {$class eq "quiet"} {
-            if {[dict get $row decoupled_ps] eq ""} {
-                fail "case $key is quiet-start but the CSV writes no decoupled delay for it"
-            }
-            set decoupled [expr {[dict get $row decoupled_ps] * 1e-12}]
-            set over [expr {abs($decoupled - $coupled) / [::elcouple::couple::bound $coupled]}]
-            set worstOverBound [expr {max($worstOverBound, $over)}]
-        } else {
-            if {[dict get $record decoupled_ps] eq ""} {
-                continue
-            }
-            set decoupled [expr {[dict get $record decoupled_ps] * 1e-12}]
-        }
-        set error [expr {100.0 * abs($decoupled - $coupled) / $coupled}]
-        dict set worst $class [expr {max([dict get $worst $class], $error)}]
+        lappend points [dict create key $key class $class written_class [dict get $row class] \
+            coupled [dict get $measured delay] written_ps [dict get $row decoupled_ps] \
+            recorded_ps [dict get $stageByCase $key decoupled_ps]]
     }
 }
-if {[dict get $counts quiet] == 0} {
-    fail "no validation point of $cell is quiet-start, so the delay gate has nothing to judge"
+if {[catch {::elcouple::playback::judge $points} verdict]} {
+    fail $verdict
+}
+if {[catch {::elcouple::playback::solvers $stage} solvers]} {
+    fail $solvers
 }
 
-# Check the factors and the solvers over every solved case
-set outside 0
-set disagreement 0.0
-foreach row $stage {
-    if {[dict get $row factor] ne ""} {
-        set factor [dict get $row factor]
-        if {$factor < [dict get $row factor_lo] || $factor > [dict get $row factor_hi]} {
-            incr outside
-        }
-    }
-    if {[dict get $row agreement_pct] ne ""} {
-        set disagreement [expr {max($disagreement, [dict get $row agreement_pct])}]
-    }
-}
-
-puts "quiet_delay_error_over_bound = [format %.4f $worstOverBound]"
-puts "factors_out_of_bounds = $outside"
-puts "solver_disagreement_pct = [format %.6f $disagreement]"
-puts "validation_points = $total"
-puts "class_mismatches = $mismatches"
+puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
+puts "factors_out_of_bounds = [dict get $solvers outside]"
+puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
+puts "validation_points = [dict get $verdict total]"
+puts "class_mismatches = [dict get $verdict mismatches]"
 foreach class {quiet nonzero_start several} {
-    puts "${class}_share_pct = [format %.2f [expr {100.0 * [dict get $counts $class] / $total}]]"
-    puts "${class}_worst_error_pct = [format %.3f [dict get $worst $class]]"
+    set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
+    puts "${class}_share_pct = [format %.2f $share]"
+    puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
 }

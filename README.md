@@ -28,6 +28,17 @@ Times are in ps and capacitances in fF in the CSV. Delays run from the input's 5
 
 `signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml`, and only a last line of `SIGNOFF PASS` is signed off. Its benches (`signoff/coupled_bench.tcl`) play the written CSV back against fresh coupled ngspice runs and print, for the quiet-start validation points, the worst error over its bound (the larger of 5% of the coupled delay and 2 ps), the count of factors outside their bounds and the largest disagreement between the solvers. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
+## Accuracy
+
+The table gives the quiet-start validation points of `make check` on a clean clone of commit 7c6318c (2026-12-20). The bound of each point is the larger of 5% of its coupled delay and 2 ps. `doc/method.rst` has the whole run, and `samples/` holds its reports.
+
+| cell | edge | quiet-start points | worst error | worst error over bound |
+|---|---|---|---|---|
+| lpflow_isobufsrc_8 | rise | 45 of 48 | -1.52% | 0.30 |
+| lpflow_isobufsrc_8 | fall | 33 of 48 | -0.61% | 0.12 |
+| lpflow_clkbufkapwr_4 | rise | 39 of 48 | 2.62% | 0.52 |
+| lpflow_clkbufkapwr_4 | fall | 33 of 48 | 1.34% | 0.27 |
+
 ## How a case is solved
 
 The victim's start ts is extrapolated from the 20% and 80% crossings of the decoupled waveform as a straight ramp, and G, the aggressor's change over [ts, t50], is exact for a ramp. The Miller factor of the aggressor is 1 - dVa / dVv, where dVv is the victim's change from its rail to the 50% threshold. Charge that the aggressor couples onto the victim before ts, while the driver still holds its rail, is taken from the glitch model of the paper's Section 4 (a first-order circuit of the driver's holding resistance, measured in ngspice, plus Rv, against Cv + Cx) and is not asked of the driver. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds, which for one aggressor at 50% are Cv - Cx and Cv + 3 Cx (never below 1 fF). The final decoupled delay is simulated once more at the converged Ceff.
@@ -58,3 +69,4 @@ A cell, edge or corner whose quiet-start class misses the gate is left out of th
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
 | `benchmarks/` | the model-load benchmark |
 | `doc/` | the design review table and the method notes |
+| `samples/` | short reports of a named run |
