@@ -31,7 +31,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - An aggressor that ends just before the victim starts leaves it 11% of VDD off its rail, and the decoupled delay misses by 10%.
      - high
      - Each validation point is classified from its coupled run before any decoupled value exists. Points more than 5% of VDD off the rail at ts0 form the non-zero initial voltage class, whose share and worst error gate nothing. Charge coupled before ts is taken from the glitch model of the paper's Section 4 for every case.
-     - couple-5.1 and couple-5.2 (waveforms 4.9% and 5.1% off the rail), couple-1.1 and couple-1.2, couple-3.5 to couple-3.8 and couple-4.1 (glitch model by hand and against ngspice); the ``plan:class:nonzero_start`` rows
+     - couple-5.1 and couple-5.2 (waveforms 4.9% and 5.1% off the rail), couple-1.1 and couple-1.2, couple-3.5 to couple-3.8 and couple-4.1 (glitch model against hand calculations and against ngspice); the ``plan:class:nonzero_start`` rows
    * - R5
      - A threshold test on input pins names VPWR for an isolation enable that must be on KAPWR, and a 50%-of-rail test fails correct pins.
      - medium

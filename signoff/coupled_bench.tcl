@@ -3,7 +3,6 @@
 set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $home lib]
 package require elcouple
-package require csv
 
 proc fail {message} {
     puts stderr "coupled_bench: $message"
@@ -15,32 +14,6 @@ proc environment {name} {
         fail "$name is not set; run this bench from signoff"
     }
     return $::env($name)
-}
-
-# Read a CSV file into dicts
-proc rows_of {path} {
-    if {![file readable $path]} {
-        fail "no file $path; run make datasheet first"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set columns [::csv::split [lindex $lines 0]]
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [::csv::split $line]
-        if {[llength $fields] != [llength $columns]} {
-            fail "$path line $number has [llength $fields] fields, not [llength $columns]"
-        }
-        set row {}
-        foreach column $columns field $fields {
-            dict set row $column $field
-        }
-        lappend rows $row
-    }
-    return $rows
 }
 
 # Read the port order of a cell from a netlist
@@ -71,8 +44,12 @@ if {[ports_in $netlist $cell] ne [::elcouple::kit::ports $kit $cell]} {
 }
 
 # Play back the written CSV and the couple stage's record
-set written [rows_of [file join $build csv $cell.csv]]
-set stage [rows_of [file join $build couple $cell.csv]]
+if {[catch {
+    set written [::elcouple::csv::read_view [file join $build csv $cell.csv]]
+    set stage [::elcouple::csv::read_stage [file join $build couple $cell.csv]]
+} message]} {
+    fail "$message; run make datasheet first"
+}
 set netFile [file join $build couple $cell.net]
 if {![file readable $netFile]} {
     fail "no file $netFile; run make datasheet first"

@@ -65,7 +65,7 @@ test couple-2.4 {an unmeasured threshold has no F column} -body {
 } -returnCodes error -match glob -result {couple: no F column*}
 
 # Miller factor and Ceff against hand calculations
-puts "couple: factor by hand"
+puts "couple: factor against hand calculations"
 
 # F table with a start at 100 ps and a 50% crossing at 300 ps for every load
 proc flat_table {} {
@@ -101,7 +101,7 @@ test couple-3.4 {a falling victim with a same-direction ramp also gives -1} -bod
 } -result 1
 
 test couple-3.5 {a ramp that ends before the start leaves only its decayed charge} -body {
-    # Glitch by hand: peak Cx dV/dt R = 40f * 1.8/100p * 1k = 0.72 V, tau = 1k * 140f = 140 ps
+    # Hand calculation of the glitch: peak Cx dV/dt R = 40f * 1.8/100p * 1k = 0.72 V, tau = 1k * 140f = 140 ps
     set ramp {start 0 end 1e-10 from 0 to 1.8}
     set offset [expr {0.72 * (1 - exp(-100.0 / 140.0)) * exp(0.0)}]
     set value [::elcouple::couple::g [flat_table] $rise 100e-15 40e-15 $ramp 50.0 120e-15]
@@ -256,7 +256,7 @@ test couple-8.3 {below 100 ps the limit is 0.2 ps, in both orders} -body {
         [catch {::elcouple::couple::agree probe 50.15e-12 50e-12}]
 } -result {1 1 0}
 
-test couple-8.4 {holding resistance by hand: 58 mV over 100 uA is 580 ohm} -body {
+test couple-8.4 {holding resistance against a hand calculation: 58 mV over 100 uA is 580 ohm} -body {
     near [::elcouple::couple::holding {vlow -0.029 vhigh 0.029}] 580.0
 } -result 1
 

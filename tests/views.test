@@ -264,6 +264,31 @@ test views-2.4 {a garbled left-out item errors} -setup {
     file delete -force [scratchRoot]
 } -returnCodes error -result {csv: left-out item 'lpflow_isobufsrc_8/rise' is not CELL/CORNER/EDGE with EDGE rise or fall}
 
+test views-2.5 {read_view gives back the rows that write_view wrote} -setup {
+    set folder [scratch readview]
+} -body {
+    set path [file join $folder view.csv]
+    ::elcouple::csv::write_view $path [fixtureRows] {}
+    set back [::elcouple::csv::read_view $path]
+    list [llength $back] [expr {[dict keys [lindex $back 0]] eq [linsert [::elcouple::csv::columns] end unwritten_error_pct]}]
+} -cleanup {
+    file delete -force [scratchRoot]
+} -result {32 1}
+
+test views-2.6 {read_view of a stage file fails on its header} -setup {
+    set folder [scratch readviewstage]
+} -body {
+    set path [file join $folder stage.csv]
+    ::elcouple::csv::write_stage $path [fixtureRows]
+    ::elcouple::csv::read_view $path
+} -cleanup {
+    file delete -force [scratchRoot]
+} -returnCodes error -match glob -result {csv: * line 1 is not the view header}
+
+test views-2.7 {read_view of a missing file fails} -body {
+    ::elcouple::csv::read_view /nonexistent/view.csv
+} -returnCodes error -result {csv: no view file /nonexistent/view.csv}
+
 # Pending list
 puts "views: pending list"
 

@@ -3,7 +3,7 @@
 package require csv
 
 namespace eval ::elcouple::csv {
-    namespace export columns write_stage read_stage write_view leftout
+    namespace export columns write_stage read_stage read_view write_view leftout
 
     variable columns {
         corner cell arc edge set point arrival_tv arrival_ps aggressor_slew_ps direction
@@ -114,9 +114,19 @@ proc ::elcouple::csv::write_stage {path rows} {
 
 proc ::elcouple::csv::read_stage {path} {
     variable columns
+    return [Read $path $columns stage]
+}
 
+# Read the user's CSV back into dicts
+proc ::elcouple::csv::read_view {path} {
+    variable columns
+    return [Read $path [concat $columns unwritten_error_pct] view]
+}
+
+# Read a file of the given columns into dicts
+proc ::elcouple::csv::Read {path expected kind} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "csv: no stage file $path"
+        error "csv: no $kind file $path"
     }
     set channel [open $path r]
     fconfigure $channel -encoding utf-8
@@ -133,28 +143,27 @@ proc ::elcouple::csv::read_stage {path} {
     set lines [split $text \n]
 
     set header [::csv::split [string trimright [lindex $lines 0] \r]]
-    if {$header ne [lrange $columns 0 end]} {
-        error "csv: $path line 1 is not the stage header"
+    if {$header ne [lrange $expected 0 end]} {
+        error "csv: $path line 1 is not the $kind header"
     }
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set values [::csv::split [string trimright $line \r]]
-        if {[llength $values] != [llength $columns]} {
-            error "csv: $path line $number has [llength $values] fields, expected [llength $columns]"
+        if {[llength $values] != [llength $expected]} {
+            error "csv: $path line $number has [llength $values] fields, expected [llength $expected]"
         }
         set row [dict create]
-        foreach column $columns value $values {
+        foreach column $expected value $values {
             dict set row $column $value
         }
-        Check "$path line $number" $row
+        Check "$path line $number" [dict remove $row unwritten_error_pct]
         lappend rows $row
     }
     return $rows
 }
 
-# Write the user's CSV
 proc ::elcouple::csv::write_view {path rows leftout} {
     variable columns
     variable decoupled

@@ -2,7 +2,7 @@
 #
 # Every value below is made up for these tests and none comes from an ngspice run.
 # The errors, bounds and shares are consistent with the made-up delays, so that
-# the reports drawn from them can be checked by hand.
+# a report drawn from them can be checked with a calculator.
 
 set rows {
     {corner tt_025C_1v80 cell lpflow_isobufsrc_8 arc A:X edge rise set development point 0 arrival_tv -1.5000 arrival_ps -315.000 aggressor_slew_ps 40.000 direction opposite class quiet start_deviation_pct 0.400 crossings 1 roots 1 outside 0 rv_ohm 300 cv_ff 100.0000 cx_ff 60.0000 input_slew_ps 100.000 coupled_ps 182.422 coupled_first_ps 182.422 fixed_0x_ps 161.000 error_0x_pct -11.743 fixed_1x_ps 182.000 error_1x_pct -0.231 fixed_2x_ps 204.500 error_2x_pct 12.103 factor 1.01000 factor_lo -1.0 factor_hi 3.0 ceff_ff 160.5999 cmin_ff 1.0000 cmax_ff 280.0000 fp_iterations 9 fp_converged 1 nr_iterations 3 relaxed_iterations {} relaxed_converged {} slope -0.2000 agreement_pct 0.000500 decoupled_ps 184.611 interpolated_ps 185.211 error_pct 1.200 interpolated_error_pct 1.529 bound_ps 9.121 error_over_bound 0.2400 start_offset_mv 7.2}
