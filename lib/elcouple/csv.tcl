@@ -164,6 +164,7 @@ proc ::elcouple::csv::Read {path expected kind} {
     return $rows
 }
 
+# Write the user's CSV
 proc ::elcouple::csv::write_view {path rows leftout} {
     variable columns
     variable decoupled
