@@ -50,18 +50,26 @@ if {[catch {
 } message]} {
     fail "$message; run make datasheet first"
 }
-set netFile [file join $build couple $cell.net]
-if {![file readable $netFile]} {
-    fail "no file $netFile; run make datasheet first"
-}
-set channel [open $netFile]
-set net [read $channel]
-close $channel
 set study [::elcouple::study::of $cell]
 puts "coupled_bench: $cell at $corner, [llength $written] written rows"
 
-# Build the validation sweeps from the written arrivals
+# Size the nets and sweep F again on signoff's models and netlist
 set prelude ".include \"$header\""
+::elcouple::run::configure -build [file join $folder build]
+set contexts {}
+foreach edge {rise fall} {
+    set context [::elcouple::couple::context $kit $corner $cell $study $edge $prelude $netlist]
+    dict set context study $study
+    dict set contexts $cell,$edge $context
+}
+puts "coupled_bench: sizing, holding and F sweeps of both edges"
+if {[catch {
+    set contexts [::elcouple::couple::sweep [::elcouple::couple::size $contexts]]
+} message]} {
+    fail $message
+}
+
+# Build the validation sweeps from the written arrivals
 set decks {}
 set sweeps {}
 foreach row $written {
@@ -80,19 +88,22 @@ if {[dict size $sweeps] == 0} {
     fail "the written CSV of $cell holds no validation rows, so nothing can be judged"
 }
 dict for {name sweep} $sweeps {
-    set edge [dict get $sweep edge]
-    set context [::elcouple::couple::context $kit $corner $cell $study $edge $prelude $netlist]
-    dict set context rdrive [dict get $net $edge rdrive]
+    set context [dict get $contexts $cell,[dict get $sweep edge]]
     set points [lsort -integer [dict keys [dict get $sweep points]]]
     set arrivals [lmap point $points {dict get $sweep points $point}]
-    dict set sweeps $name order $points
-    dict set sweeps $name levels [dict get $context levels]
-    lappend decks [::elcouple::couple::coupled $context $name [dict get $sweep slew] \
+    set deck [::elcouple::couple::coupled $context $name [dict get $sweep slew] \
         [dict get $sweep direction] $arrivals]
+    dict set sweeps $name order $points
+    dict set sweeps $name arrivals $arrivals
+    foreach field {ramp_from ramp_to full} {
+        dict set sweeps $name $field [dict get $deck $field]
+    }
+    lappend decks $deck
 }
-::elcouple::run::configure -build [file join $folder build]
 puts "coupled_bench: [llength $decks] fresh coupled sweeps"
-set results [::elcouple::run::sessions $decks]
+if {[catch {::elcouple::run::sessions $decks} results]} {
+    fail $results
+}
 
 # Index the rows by case
 proc case_key {row} {
@@ -111,12 +122,14 @@ foreach row $stage {
     }
 }
 
-# Classify each fresh point from its own run and the CSV's root count
+# Classify each fresh point from its own run and its own root scan
 set points {}
 dict for {name sweep} $sweeps {
-    set levels [dict get $sweep levels]
+    set context [dict get $contexts $cell,[dict get $sweep edge]]
+    set levels [dict get $context levels]
+    set half [expr {[dict get $sweep full] / 2.0}]
     set index 0
-    foreach point [dict get $sweep order] {
+    foreach point [dict get $sweep order] arrival [dict get $sweep arrivals] {
         set measured [::elcouple::couple::point [dict get $results $name] $index $levels]
         incr index
         set key [join [list [dict get $sweep edge] [dict get $sweep slew_ps] [dict get $sweep direction] $point] ,]
@@ -124,14 +137,23 @@ dict for {name sweep} $sweeps {
         if {![dict exists $stageByCase $key]} {
             fail "the couple stage has no record of case $key"
         }
-        set class [::elcouple::couple::classify [dict get $measured deviation] [dict get $row roots] \
-            [dict get $measured crossings]]
+        set ramp [dict create start [expr {$arrival - $half}] end [expr {$arrival + $half}] \
+            from [dict get $sweep ramp_from] to [dict get $sweep ramp_to]]
+        if {[catch {
+            set roots [::elcouple::couple::roots [dict get $context table] $levels [dict get $context cv] \
+                [dict get $context cx] $ramp [dict get $levels mid]]
+            set class [::elcouple::couple::classify [dict get $measured deviation] $roots \
+                [dict get $measured crossings]]
+        } message]} {
+            fail "case $key: $message"
+        }
         if {$class ne [dict get $row class]} {
             puts "coupled_bench: case $key is $class in the fresh run but [dict get $row class] in the CSV"
         }
-        lappend points [dict create key $key class $class written_class [dict get $row class] \
-            coupled [dict get $measured delay] written_ps [dict get $row decoupled_ps] \
-            recorded_ps [dict get $stageByCase $key decoupled_ps]]
+        lappend points [dict create key $key edge [dict get $sweep edge] class $class \
+            written_class [dict get $row class] coupled [dict get $measured delay] \
+            written_ps [dict get $row decoupled_ps] recorded_ps [dict get $stageByCase $key decoupled_ps] \
+            plain_ps [dict get $stageByCase $key plain_decoupled_ps]]
     }
 }
 if {[catch {::elcouple::playback::judge $points} verdict]} {
@@ -142,12 +164,26 @@ if {[catch {::elcouple::playback::solvers $stage} solvers]} {
 }
 
 puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
-puts "factors_out_of_bounds = [dict get $solvers outside]"
+puts "factors_out_of_bounds = [dict get $solvers beyond]"
+puts "cases_outside_bracket = [dict get $solvers outside]"
 puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
 puts "validation_points = [dict get $verdict total]"
 puts "class_mismatches = [dict get $verdict mismatches]"
+proc percent {value} {
+    return [expr {$value eq {} ? "none" : [format %.3f $value]}]
+}
 foreach class {quiet nonzero_start several} {
     set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
     puts "${class}_share_pct = [format %.2f $share]"
-    puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
+    if {[dict get $verdict worst $class] ne {}} {
+        puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
+    }
+}
+foreach edge {rise fall} {
+    set figures [dict get $verdict edges $edge]
+    puts "${edge}_quiet_share_pct = [format %.2f [expr {100.0 * [dict get $figures quiet] / [dict get $figures points]}]]"
+    puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+}
+if {[dict get $verdict plain_worst] ne {}} {
+    puts "quiet_plain_worst_error_pct = [format %.3f [dict get $verdict plain_worst]]"
 }

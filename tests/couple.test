@@ -282,4 +282,117 @@ test couple-7.3 {the grid reaches the 20% bound and holds the fixed-factor loads
         [near [lindex $points 0] 1e-15 1e-6]
 } -result {1 1 1 1 1}
 
+# Hand calculations of the point, drive and window arithmetic
+puts "couple: point, sizing and windows by hand"
+
+# Step and stop of the first tran line of a deck
+proc transient {text} {
+    if {![regexp -line {^\s*tran\s+(\S+)\s+(\S+)\s*$} $text -> step stop]} {
+        error "no tran line in the deck"
+    }
+    list $step $stop
+}
+
+test couple-9.1 {a falling victim 0.09 V below its rail at the start deviates by 5% of VDD} -body {
+    # deviation = |1.71 - 1.8| / 1.8 = 0.09 / 1.8 = 0.05, offset = 1.71 - 1.8 = -0.09 V
+    # delay = lastmid - tin = 1.2 ns - 1.0 ns = 200 ps
+    set results {tin_0 1.0e-9 vstart_0 1.71 firstlow_0 1.3e-9 lastlow_0 1.3e-9
+        firstmid_0 1.2e-9 lastmid_0 1.2e-9 firsthigh_0 1.1e-9 lasthigh_0 1.1e-9
+        quiet_tin 1.0e-9 quiet_start 1.05e-9}
+    set measured [::elcouple::couple::point $results 0 $fall]
+    list [near [dict get $measured deviation] 0.05] [near [dict get $measured offset] -0.09] \
+        [near [dict get $measured delay] 200e-12] [dict get $measured crossings]
+} -result {1 1 1 1}
+
+test couple-9.2 {sizing takes the largest RC drive over the loads and the 20-80% slews} -body {
+    # An RC output crosses 20% and 80% R C ln((100 - 20) / (100 - 80)) = R C ln 4 apart
+    # Drives: 1000 ohm at every load but 0.2 pF, where it is 1100 ohm, so the drive is 1100 ohm
+    # Slews (derate 1.0): 1000 * 0.05p * ln 4 = 69.315 ps ... 1100 * 0.2p * ln 4 = 304.98 ps ... 1000 * 1.2p * ln 4 = 1663.55 ps
+    # Limit: 1.5 ns lies between 0.8 pF (1109.04 ps) and 1.2 pF, both at 1000 ohm, so 1.5n / (1000 ln 4) = 1.08202 pF
+    set ln4 [expr {log(4.0)}]
+    set results {}
+    set expected {}
+    set index 0
+    foreach load $::elcouple::couple::sizingLoads {
+        set drive [expr {$load == 0.2e-12 ? 1100.0 : 1000.0}]
+        set slew [expr {$drive * $load * $ln4}]
+        lappend expected $slew
+        set tlow [expr {1.0e-9 + 30e-12}]
+        dict set results tin_$index 1.0e-9
+        dict set results tlow_$index $tlow
+        dict set results tmid_$index [expr {$tlow + $slew / 2.0}]
+        dict set results thigh_$index [expr {$tlow + $slew}]
+        incr index
+    }
+    set sized [::elcouple::couple::sizing $results $rise]
+    list [near [dict get $sized rdrive] 1100.0] \
+        [lmap slew [dict get $sized slews] hand $expected {near $slew $hand}] \
+        [near [lindex $expected 2] 304.98e-12 1e-4] \
+        [near [dict get $sized limit] [expr {1.5e-9 / (1000.0 * $ln4)}]] \
+        [near [dict get $sized limit] 1.08202e-12 1e-5]
+} -result {1 {1 1 1 1 1 1 1} 1 1 1}
+
+test couple-9.3 {a load sweep's window follows Rdrive + Rv times the largest load} -body {
+    # tin = 100 ps + (100 ps / 0.6) / 2 = 183.333 ps, tau = (2000 + 500) * 200 fF = 500 ps
+    # stop = 183.333 + 100 / 1.2 + 8 * 500 = 4266.667 ps, step = min(100, 500) / 10 = 10 ps
+    # With Rdrive - Rv, tau would be 300 ps and the stop 2666.667 ps
+    set context [::elcouple::couple::context sky130A tt_025C_1v80 lpflow_isobufsrc_8 \
+        [::elcouple::study::of lpflow_isobufsrc_8] rise]
+    dict set context input_slew 100e-12
+    set deck [::elcouple::couple::loadsweep $context probe {10e-15 200e-15 50e-15} 2000.0 rv 500.0]
+    lassign [transient [dict get $deck text]] step stop
+    list [near $stop 4266.6666666667e-12 1e-9] [near $step 10e-12] [near $stop 2666.6666666667e-12 1e-3]
+} -result {1 1 0}
+
+test couple-9.4 {a coupled window's stop includes the latest aggressor's ramp} -body {
+    # Aggressor full ramp 300 ps / 0.6 = 500 ps, so the earliest starts 300 - 250 = 50 ps after tin and needs no lead
+    # tin = 100 ps + (100 ps / 0.6) / 2 = 183.333 ps, tau = (1000 + 300) * (150 + 3 * 40) fF = 351 ps
+    # tail = latest + half ramp = 1000 + 250 = 1250 ps
+    # stop = 183.333 + 300 / 1.2 + 8 * 351 + 1250 = 4491.333 ps, step = min(100, 351) / 10 = 10 ps
+    set context [::elcouple::couple::context sky130A tt_025C_1v80 lpflow_isobufsrc_8 \
+        [::elcouple::study::of lpflow_isobufsrc_8] rise]
+    dict set context input_slew 100e-12
+    dict set context rv 300.0
+    dict set context cv 150e-15
+    dict set context cx 40e-15
+    dict set context rdrive 1000.0
+    set deck [::elcouple::couple::coupled $context probe 300e-12 same {0.3e-9 1.0e-9}]
+    lassign [transient [dict get $deck text]] step stop
+    list [near $stop 4491.3333333333e-12 1e-9] [near $step 10e-12] [near [dict get $deck tin] 183.3333333333e-12 1e-9]
+} -result {1 1 1}
+
+# Agreement limits exact in binary, because 0.2% of a delay is not
+puts "couple: agreement at its limits"
+
+set agreeSetup {
+    set savedShare $::elcouple::couple::agreeShare
+    set savedTime $::elcouple::couple::agreeTime
+    set ::elcouple::couple::agreeShare 0.25
+    set ::elcouple::couple::agreeTime 0.5
+}
+set agreeCleanup {
+    set ::elcouple::couple::agreeShare $savedShare
+    set ::elcouple::couple::agreeTime $savedTime
+}
+
+test couple-9.5 {agreement exactly at the share limit passes in both orders} -setup $agreeSetup -body {
+    # Against 4.0 the limit is max(0.25 * 4.0, 0.5) = 1.0: 5.0 and 3.0 are exactly 1.0 away
+    # Against 5.0 the limit is 1.25, so 4.0 passes inside it
+    list [catch {::elcouple::couple::agree probe 5.0 4.0}] [catch {::elcouple::couple::agree probe 3.0 4.0}] \
+        [catch {::elcouple::couple::agree probe 4.0 5.0}]
+} -cleanup $agreeCleanup -result {0 0 0}
+
+test couple-9.6 {agreement just past the share limit fails in both orders} -setup $agreeSetup -body {
+    # 1.0 + 2^-10 away from 4.0
+    list [catch {::elcouple::couple::agree probe 5.0009765625 4.0}] \
+        [catch {::elcouple::couple::agree probe 2.9990234375 4.0}]
+} -cleanup $agreeCleanup -result {1 1}
+
+test couple-9.7 {agreement exactly at the time limit passes, just past it fails, in both orders} -setup $agreeSetup -body {
+    # Against 1.0 the limit is max(0.25 * 1.0, 0.5) = 0.5
+    list [catch {::elcouple::couple::agree probe 1.5 1.0}] [catch {::elcouple::couple::agree probe 0.5 1.0}] \
+        [catch {::elcouple::couple::agree probe 1.5009765625 1.0}] \
+        [catch {::elcouple::couple::agree probe 0.4990234375 1.0}]
+} -cleanup $agreeCleanup -result {0 0 1 1}
+
 cleanupTests

@@ -587,4 +587,24 @@ test miller-11.9 {g named like a helper of the solver still runs at global level
     relative [dict get $result root] $root
 } -result 0.0
 
+puts "miller: zero coupling and grid spacing"
+
+test miller-12.1 {bracket with a 0 F aggressor beside a 40 fF one} -body {
+    # Coupling 0 + 40f = 40f: Cmin = max(100f - 40f, 1f) = 60f, Cmax = 100f + 3 * 40f = 220f
+    pairNear [::elcouple::miller::bracket [fF 100] [list 0 [fF 40]] -1 3 [fF 1]] [list [fF 60] [fF 220]]
+} -result 1
+
+test miller-12.2 {bracket with a coupling of -1e-18 F fails} -body {
+    ::elcouple::miller::bracket [fF 100] [list -1e-18 [fF 40]] -1 3 [fF 1]
+} -returnCodes error -match glob -result {*coupling capacitance -1e-18 is negative*}
+
+test miller-12.3 {scan with two equal grid points fails} -body {
+    ::elcouple::miller::scan [list linear $root -0.5] {1e-14 1e-14 2e-14}
+} -returnCodes error -match glob -result {*not strictly increasing at 1e-14, 1e-14*}
+
+test miller-12.4 {scan accepts a grid that increases by a step of one part in 10^7} -body {
+    # f = (60f - C) * 1.5 is positive at both points, so no sign changes
+    ::elcouple::miller::scan [list linear $root -0.5] {1e-15 1.0000001e-15}
+} -result {changes 0 intervals {}}
+
 cleanupTests

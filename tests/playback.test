@@ -6,13 +6,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require elcouple
 
-# Make a fresh point: coupled delay in s, written and recorded in ps
-proc point {key class coupled written {recorded {}} {writtenClass {}}} {
+# Make a fresh point: coupled delay in s, written, recorded and plain delays in ps
+proc point {key class coupled written {recorded {}} {writtenClass {}} {edge rise} {plain {}}} {
     if {$writtenClass eq {}} {
         set writtenClass $class
     }
-    dict create key $key class $class written_class $writtenClass coupled $coupled \
-        written_ps $written recorded_ps $recorded
+    dict create key $key edge $edge class $class written_class $writtenClass coupled $coupled \
+        written_ps $written recorded_ps $recorded plain_ps $plain
 }
 
 proc near {value expected {tolerance 1e-9}} {
@@ -48,7 +48,7 @@ test playback-1.5 {the other classes report the recorded error and gate nothing}
     set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 201] \
         [point b nonzero_start 200e-12 {} 230] [point c several 200e-12 {} 190]]]
     list [near [dict get $verdict over_bound] 0.1 1e-6] [near [dict get $verdict worst nonzero_start] 15.0 1e-6] \
-        [near [dict get $verdict worst several] 5.0 1e-6] [dict get $verdict counts]
+        [near [dict get $verdict worst several] -5.0 1e-6] [dict get $verdict counts]
 } -result {1 1 1 {quiet 1 nonzero_start 1 several 1}}
 
 test playback-1.6 {a class that differs from the CSV is counted} -body {
@@ -76,17 +76,66 @@ test playback-1.11 {a coupled delay that is not positive fails} -body {
     ::elcouple::playback::judge [list [point a quiet -1e-12 201]]
 } -returnCodes error -match glob -result {*coupled delay of*}
 
+test playback-1.12 {the worst quiet error keeps its sign and is picked in both orders} -body {
+    # 205 ps is +2.5% and 188 ps is -6% of 200 ps
+    set small [point a quiet 200e-12 205]
+    set large [point b quiet 200e-12 188]
+    list [near [dict get [::elcouple::playback::judge [list $small $large]] worst quiet] -6.0 1e-9] \
+        [near [dict get [::elcouple::playback::judge [list $large $small]] worst quiet] -6.0 1e-9]
+} -result {1 1}
+
+test playback-1.13 {the worst error of an ungated class is picked in both orders} -body {
+    # 230 ps is +15% and 176 ps is -12% of 200 ps
+    set quiet [point q quiet 200e-12 201]
+    set first [point a nonzero_start 200e-12 {} 230]
+    set second [point b nonzero_start 200e-12 {} 176]
+    list [near [dict get [::elcouple::playback::judge [list $quiet $first $second]] worst nonzero_start] 15.0 1e-6] \
+        [near [dict get [::elcouple::playback::judge [list $quiet $second $first]] worst nonzero_start] 15.0 1e-6]
+} -result {1 1}
+
+test playback-1.14 {each edge reports its quiet share and worst error, in both orders} -body {
+    # Rise: +1% and -4%; fall: +3% with one nonzero start, so a half share
+    set points [list [point a quiet 200e-12 202 {} {} rise] [point b quiet 200e-12 192 {} {} rise] \
+        [point c quiet 100e-12 103 {} {} fall] [point d nonzero_start 100e-12 {} 90 {} fall]]
+    set forward [dict get [::elcouple::playback::judge $points] edges]
+    set backward [dict get [::elcouple::playback::judge [lreverse $points]] edges]
+    list [dict get $forward rise points] [dict get $forward rise quiet] \
+        [near [dict get $forward rise worst] -4.0] [near [dict get $backward rise worst] -4.0] \
+        [dict get $forward fall points] [dict get $forward fall quiet] [near [dict get $forward fall worst] 3.0]
+} -result {2 2 1 1 2 1 1}
+
+test playback-1.15 {an edge with points but none quiet fails} -body {
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201 {} {} rise] \
+        [point b nonzero_start 200e-12 {} 201 {} fall]]
+} -returnCodes error -match glob -result {*no fall validation point is quiet-start*}
+
+test playback-1.16 {the plain worst error of the quiet class is picked in both orders} -body {
+    # Plain delays 214 ps (+7%) and 180 ps (-10%) of 200 ps
+    set first [point a quiet 200e-12 201 {} {} rise 214]
+    set second [point b quiet 200e-12 201 {} {} rise 180]
+    list [near [dict get [::elcouple::playback::judge [list $first $second]] plain_worst] -10.0] \
+        [near [dict get [::elcouple::playback::judge [list $second $first]] plain_worst] -10.0]
+} -result {1 1}
+
+test playback-1.17 {an unknown edge fails} -body {
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201 {} {} sideways]]
+} -returnCodes error -match glob -result {*unknown edge 'sideways'}
+
+test playback-1.18 {a garbled plain delay fails} -body {
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201 {} {} rise 2o1]]
+} -returnCodes error -match glob -result {*plain delay*not a number}
+
 # Bounds and solvers
 puts "playback: solvers"
 
-proc row {factor low high agreement} {
-    dict create edge rise set validation point 0 factor $factor factor_lo $low factor_hi $high \
-        agreement_pct $agreement
+proc row {multiplier low high agreement {outside 0}} {
+    dict create edge rise set validation point 0 outside $outside one_minus_beta $multiplier \
+        one_minus_beta_lo $low one_minus_beta_hi $high agreement_pct $agreement
 }
 
-test playback-2.1 {factors at their bounds are inside, just past them outside} -body {
+test playback-2.1 {1 - beta at its bounds is inside, just past them outside} -body {
     dict get [::elcouple::playback::solvers [list [row -1 -1 3 {}] [row 3 -1 3 {}] \
-        [row -1.0001 -1 3 {}] [row 3.0001 -1 3 {}]]] outside
+        [row -1.0001 -1 3 {}] [row 3.0001 -1 3 {}]]] beyond
 } -result 2
 
 test playback-2.2 {the largest disagreement is picked in both orders} -body {
@@ -97,6 +146,23 @@ test playback-2.2 {the largest disagreement is picked in both orders} -body {
 test playback-2.3 {a garbled bound fails} -body {
     ::elcouple::playback::solvers [list [row 1 -1 three {}]]
 } -returnCodes error -match glob -result {*upper bound*not a number}
+
+test playback-2.4 {1 - beta just inside each bound is not counted} -body {
+    dict get [::elcouple::playback::solvers [list [row -0.9999 -1 3 {}] [row 2.9999 -1 3 {}]]] beyond
+} -result 0
+
+test playback-2.5 {a case with no root in the bracket is counted apart} -body {
+    set verdict [::elcouple::playback::solvers [list [row {} {} {} {} 1] [row 1 -1 3 {}]]]
+    list [dict get $verdict outside] [dict get $verdict beyond]
+} -result {1 0}
+
+test playback-2.6 {a root without 1 - beta fails} -body {
+    ::elcouple::playback::solvers [list [row {} -1 3 {}]]
+} -returnCodes error -match glob -result {*has a root but no 1 - beta}
+
+test playback-2.7 {a garbled outside flag fails} -body {
+    ::elcouple::playback::solvers [list [row 1 -1 3 {} yes]]
+} -returnCodes error -match glob -result {*outside flag*not 0 or 1}
 
 # The bench command itself
 puts "playback: bench inputs"

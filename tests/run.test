@@ -298,6 +298,125 @@ test run-5.5 {configure reports the build folder and pool size} -body {
     expr {[::elcouple::run::configure] eq [list -build $build -jobs 3]}
 } -result 1
 
+# Transient limit
+puts "run: transient limit"
+
+proc near {value expected} {
+    expr {abs($value - $expected) <= 1e-9 * abs($expected)}
+}
+
+proc tranDeck {name step stop} {
+    dict create name $name text [caseText rc_tran.sp [list STEP $step STOP $stop]] expect t50
+}
+
+test run-6.1 {scale suffixes in any case, with unit letters after them} -body {
+    # 2n / 1p = 2000, 6.1e-9 / 8e-12 = 762.5, 10 ns / 0.5 ps = 20000
+    list [near [::elcouple::run::Points "tran 1p 2n"] 2000] \
+        [near [::elcouple::run::Points "tran 8e-12 6.1e-9"] 762.5] \
+        [near [::elcouple::run::Points "tran 0.5PS 10NS"] 20000] \
+        [near [::elcouple::run::SpiceNumber 1meg] 1e6] [near [::elcouple::run::SpiceNumber 1MEG] 1e6] \
+        [near [::elcouple::run::SpiceNumber 1m] 1e-3] [near [::elcouple::run::SpiceNumber 1mil] 25.4e-6] \
+        [near [::elcouple::run::SpiceNumber 2.5k] 2.5e3] [near [::elcouple::run::SpiceNumber 3f] 3e-15] \
+        [near [::elcouple::run::SpiceNumber 010n] 10e-9] [near [::elcouple::run::SpiceNumber .5u] 0.5e-6]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test run-6.2 {a smaller TMAX sets the step, and uic is allowed} -body {
+    # 2 ns / min(1 ps, 0.5 ps) = 4000
+    list [near [::elcouple::run::Points "tran 1p 2n 0 0.5p"] 4000] \
+        [near [::elcouple::run::Points "tran 1p 2n 0 5p uic"] 2000] \
+        [near [::elcouple::run::Points ".TRAN 1p 2n UIC"] 2000]
+} -result {1 1 1}
+
+test run-6.3 {garbled tran lines fail} -body {
+    lmap line {"tran {tstep} {tstop}" "tran 1p" "tran" "tran 1p 2n 0 1p later" "tran 0 2n"
+               "tran -1p 2n" "tran 1p 2n 0 0" "tran 1p 1e400" "tran 1p,2n"} {
+        catch {::elcouple::run::Points $line}
+    }
+} -result {1 1 1 1 1 1 1 1 1}
+
+test run-6.4 {tran in .control and .tran in the netlist are found, other lines are not} -body {
+    ::elcouple::run::Transients [join {
+        "tran 1p 1 in the title"
+        ".TRAN 1p 2n"
+        "* .tran 1f 1"
+        "tran1 a 0 b 0 z0=50 td=1n"
+        ".control"
+        "  Tran 2p"
+        "+ 4n"
+        "meas tran t50 when v(out)=0.5 rise=1"
+        ".endc"
+        "tran 1f 1"
+    } \n]
+} -result {2 {.TRAN 1p 2n} 6 {Tran 2p  4n}}
+
+test run-6.5 {a deck at exactly the limit runs} -setup {
+    set build [freshBuild atlimit]
+} -body {
+    set limit $::elcouple::run::pointLimit
+    set results [::elcouple::run::sessions [list [tranDeck atlimit 1p ${limit}p]]]
+    # t50 of the 10 ps run of run-2.1, within 1 ps
+    list [expr {abs([dict get $results atlimit t50] - 1.743567e-09) < 1e-12}] \
+        [file isdirectory [file join $build runs atlimit]]
+} -result {1 1}
+
+test run-6.6 {a deck just past the limit fails naming it without starting ngspice} -setup {
+    set build [freshBuild pastlimit]
+} -body {
+    set limit $::elcouple::run::pointLimit
+    set past [expr {$limit + 1}]
+    set caught [catch {::elcouple::run::sessions [list [rcDeck rc 1k] [tranDeck past 1p ${past}p]]} message]
+    list $caught \
+        [expr {$message eq "run: deck past line 6 asks for $past points, past the limit of $limit: tran 1p ${past}p"}] \
+        [file exists [file join $build runs]] [llength [cacheEntries $build]]
+} -result {1 1 0 0}
+
+test run-6.7 {a TMAX just past the limit fails} -body {
+    set limit $::elcouple::run::pointLimit
+    set text [caseText rc_tran.sp [list STEP "1p" STOP "[expr {$limit / 2 + 1}]p 0 0.5p"]]
+    ::elcouple::run::CheckTransients tmax $text
+} -returnCodes error -match glob -result {run: deck tmax line 6 asks for * points, past the limit of *}
+
+test run-6.8 {a deck past the limit fails even when the cache holds its values} -setup {
+    set build [freshBuild pastcache]
+} -body {
+    set deck [tranDeck past 1p [expr {$::elcouple::run::pointLimit + 1}]p]
+    file mkdir [file join $build cache]
+    set channel [open [file join $build cache [::elcouple::run::key [dict get $deck text]].txt] w]
+    puts $channel "t50 = 1.7e-09"
+    close $channel
+    set caught [catch {::elcouple::run::sessions [list $deck]} message]
+    list $caught [string match "run: deck past line 6 asks for *" $message] \
+        [expr {$::elcouple::run::last eq {}}]
+} -result {1 1 1}
+
+test run-6.9 {a garbled tran line fails naming the deck and line without starting ngspice} -setup {
+    set build [freshBuild garbledtran]
+} -body {
+    set caught [catch {::elcouple::run::sessions [list [tranDeck braces {{step}} {{stop}}]]} message]
+    list $caught $message [file exists [file join $build runs]]
+} -result {1 {run: deck braces line 6: cannot read the transient "tran {step} {stop}": "{step}" is not a SPICE number} 0}
+
+test run-6.10 {a count that rounds just above the limit still passes at it} -setup {
+    set savedLimit $::elcouple::run::pointLimit
+    set ::elcouple::run::pointLimit 2000
+} -body {
+    # 2n / 1p is 2000.0000000000002 in binary, and 2.000001n / 1p is 2000.001
+    list [::elcouple::run::Points "tran 1p 2n"] \
+        [catch {::elcouple::run::CheckTransients rounded "title\n.control\ntran 1p 2n\n.endc\n"}] \
+        [catch {::elcouple::run::CheckTransients past "title\n.control\ntran 1p 2.000001n\n.endc\n"}]
+} -cleanup {
+    set ::elcouple::run::pointLimit $savedLimit
+} -result {2000.0000000000002 0 1}
+
+test run-6.11 {op and dc decks have no transient and are not refused} -setup {
+    set build [freshBuild notran]
+} -body {
+    set results [::elcouple::run::sessions [list \
+        [dict create name op text [caseText divider_op.sp] expect vout] \
+        [dict create name dc text [caseText divider_dc.sp] expect vout]]]
+    list [near [dict get $results op vout] 0.75] [near [dict get $results dc vout] 1.5]
+} -result {1 1}
+
 file delete -force [scratchRoot]
 ::elcouple::run::configure -build [file join $::elcouple::home build]
 set ::elcouple::run::jobs ""

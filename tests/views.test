@@ -83,7 +83,7 @@ puts "views: stage CSV"
 test views-1.1 {the columns keep the stage order} -body {
     set columns [::elcouple::csv::columns]
     list [llength $columns] [lindex $columns 0] [lindex $columns 9] [lindex $columns end]
-} -result {47 corner direction start_offset_mv}
+} -result {53 corner direction plain_error_pct}
 
 test views-1.2 {write_stage and read_stage give back every row} -setup {
     set folder [scratch roundtrip]
@@ -129,7 +129,7 @@ test views-1.6 {a line one field short errors naming its line} -setup {
     ::elcouple::csv::read_stage $path
 } -cleanup {
     file delete -force [scratchRoot]
-} -returnCodes error -match glob -result {csv: */short/stage.csv line 3 has 46 fields, expected 47}
+} -returnCodes error -match glob -result {csv: */short/stage.csv line 3 has 52 fields, expected 53}
 
 test views-1.7 {a line one field long errors naming its line} -setup {
     set path [stageFile long]
@@ -140,7 +140,7 @@ test views-1.7 {a line one field long errors naming its line} -setup {
     ::elcouple::csv::read_stage $path
 } -cleanup {
     file delete -force [scratchRoot]
-} -returnCodes error -match glob -result {csv: */long/stage.csv line 4 has 48 fields, expected 47}
+} -returnCodes error -match glob -result {csv: */long/stage.csv line 4 has 54 fields, expected 53}
 
 test views-1.8 {a blank line between rows errors} -setup {
     set path [stageFile blank]
@@ -150,7 +150,7 @@ test views-1.8 {a blank line between rows errors} -setup {
     ::elcouple::csv::read_stage $path
 } -cleanup {
     file delete -force [scratchRoot]
-} -returnCodes error -match glob -result {csv: */blank/stage.csv line 3 has 0 fields, expected 47}
+} -returnCodes error -match glob -result {csv: */blank/stage.csv line 3 has 0 fields, expected 53}
 
 test views-1.9 {an empty stage file errors} -setup {
     set path [writeText [file join [scratch empty] stage.csv] ""]
@@ -220,12 +220,14 @@ test views-2.2 {write_view blanks the decoupled values of the other classes and 
     set result [list $count]
     foreach row [viewRows $path] original $stage {
         set decoupled {}
-        foreach column {decoupled_ps interpolated_ps ceff_ff factor error_pct interpolated_error_pct error_over_bound} {
+        foreach column {decoupled_ps interpolated_ps ceff_ff beta one_minus_beta start_term_ff error_pct interpolated_error_pct
+                error_over_bound plain_ceff_ff plain_decoupled_ps plain_error_pct} {
             lappend decoupled [dict get $row $column]
         }
         if {[dict get $row class] eq "quiet"} {
             set expected {}
-            foreach column {decoupled_ps interpolated_ps ceff_ff factor error_pct interpolated_error_pct error_over_bound} {
+            foreach column {decoupled_ps interpolated_ps ceff_ff beta one_minus_beta start_term_ff error_pct interpolated_error_pct
+                error_over_bound plain_ceff_ff plain_decoupled_ps plain_error_pct} {
                 lappend expected [dict get $original $column]
             }
             if {$decoupled ne $expected || [dict get $row unwritten_error_pct] ne ""} {
@@ -240,7 +242,7 @@ test views-2.2 {write_view blanks the decoupled values of the other classes and 
     set result
 } -cleanup {
     file delete -force [scratchRoot]
-} -result {32 several |||||| 1 194.337 nonzero_start |||||| 1 174.257 nonzero_start |||||| 1 248.337 several |||||| 1 289.000}
+} -result {32 several ||||||||||| 1 194.337 nonzero_start ||||||||||| 1 174.257 nonzero_start ||||||||||| 1 248.337 several ||||||||||| 1 289.000}
 
 test views-2.3 {write_view drops the rows of a left-out cell, corner and edge only} -setup {
     set folder [scratch leftout]
@@ -464,7 +466,7 @@ test views-5.2 {the report gives the worst error with its point and the unwritte
     list [tableLine $section rise {development}] [tableLine $section fall {validation }]
 } -cleanup {
     file delete -force [scratchRoot]
-} -result {{rise|development|2.100|2, 40 ps opposite|-|-3.400|0.4200} {fall|validation|-1.700|0, 80 ps same|2.900|-|0.3400}}
+} -result {{rise|development|2.100|2, 40 ps opposite|4.700|-|-3.400|0.4200} {fall|validation|-1.700|0, 80 ps same|-2.900|2.900|-|0.3400}}
 
 test views-5.3 {the report names the run and the net} -body {
     set text [cellReport run [rowsOf [fixtureRows] cell lpflow_isobufsrc_8]]
@@ -483,12 +485,12 @@ test views-5.4 {the report counts solver figures and the outside case} -body {
     file delete -force [scratchRoot]
 } -result {fall|validation|1|0|0.001500|0|-}
 
-test views-5.5 {a factor just past either bound is counted and one on the bound is not} -body {
+test views-5.5 {1 - beta just past either bound is counted and one on the bound is not} -body {
     set rows [list \
-        [rowWith {point 0 factor 3.0 factor_hi 3.0}] \
-        [rowWith {point 1 factor 3.00001 factor_hi 3.0}] \
-        [rowWith {point 2 factor -1.0 factor_lo -1.0}] \
-        [rowWith {point 3 factor -1.00001 factor_lo -1.0}]]
+        [rowWith {point 0 one_minus_beta 3.0 one_minus_beta_hi 3.0}] \
+        [rowWith {point 1 one_minus_beta 3.00001 one_minus_beta_hi 3.0}] \
+        [rowWith {point 2 one_minus_beta -1.0 one_minus_beta_lo -1.0}] \
+        [rowWith {point 3 one_minus_beta -1.00001 one_minus_beta_lo -1.0}]]
     set text [cellReport bounds $rows]
     set section [string range $text [string first Solvers $text] [string first "Fixed factors" $text]]
     lindex [split [tableLine $section rise development] |] 3

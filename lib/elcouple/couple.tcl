@@ -328,6 +328,13 @@ proc ::elcouple::couple::coupled {context name slew direction arrivals} {
 
 # Measured quantities of one coupled point
 proc ::elcouple::couple::point {results index levels} {
+    foreach name [list tin_$index vstart_$index firstlow_$index lastlow_$index firstmid_$index \
+            lastmid_$index firsthigh_$index lasthigh_$index quiet_start quiet_tin] {
+        if {![dict exists $results $name]} {
+            error "couple: the coupled results have no $name"
+        }
+        ::elcouple::miller::finite point $name [dict get $results $name]
+    }
     set tin [dict get $results tin_$index]
     set rail [dict get $levels rail]
     set vdd [dict get $levels vdd]
@@ -365,18 +372,30 @@ proc ::elcouple::couple::classify {deviation changes crossings} {
     return quiet
 }
 
-# Map g of one case over the F table
-proc ::elcouple::couple::g {table levels cv cx ramp pct capacitance} {
+# Terms of the map at one capacitance: the victim's window, beta and the start term
+proc ::elcouple::couple::terms {table levels cv cx ramp pct capacitance} {
     set grid [dict get $table grid]
     set tstart [::elcouple::miller::interp $grid [dict get $table tstart] $capacitance]
     set tth [::elcouple::miller::interp $grid [dict get $table [Column $levels $pct]] $capacitance]
     set change [::elcouple::miller::delta $ramp $tstart $tth]
     set victim [VictimChange $levels $pct]
-    set factor [expr {1.0 - $change / $victim}]
 
     # Charge the aggressor moved onto the victim before its start need not come from the driver
     set offset [glitch $ramp [dict get $table resistance] $cv $cx $tstart]
-    return [expr {$cv + $factor * $cx - ($cv + $cx) * $offset / $victim}]
+    return [dict create tstart $tstart tth $tth beta [expr {$change / $victim}] offset $offset \
+        start_term [expr {($cv + $cx) * $offset / $victim}]]
+}
+
+# Map g of one case over the F table, with the Section 4 start term
+proc ::elcouple::couple::g {table levels cv cx ramp pct capacitance} {
+    set at [terms $table $levels $cv $cx $ramp $pct $capacitance]
+    return [expr {$cv + (1.0 - [dict get $at beta]) * $cx - [dict get $at start_term]}]
+}
+
+# Map g of the plain decoupling approximation, without the start term
+proc ::elcouple::couple::g_plain {table levels cv cx ramp pct capacitance} {
+    set at [terms $table $levels $cv $cx $ramp $pct $capacitance]
+    return [expr {$cv + (1.0 - [dict get $at beta]) * $cx}]
 }
 
 # Victim's change from its rail to a threshold
@@ -397,8 +416,8 @@ proc ::elcouple::couple::table {grid crossings levels} {
     return $table
 }
 
-# Solve one case at a threshold
-proc ::elcouple::couple::solve {table levels cv cx ramp pct} {
+# Bracket of one case at a threshold, checked against the F grid
+proc ::elcouple::couple::Bracket {table levels cv cx pct} {
     variable floor
     lassign [::elcouple::miller::bounds [::elcouple::miller::swing [dict get $levels edge] $pct]] low high
     lassign [::elcouple::miller::bracket $cv [list $cx] $low $high $floor] cmin cmax
@@ -406,17 +425,39 @@ proc ::elcouple::couple::solve {table levels cv cx ramp pct} {
     if {$cmax > [lindex $grid end] * (1 + 1e-9)} {
         error "couple: the bracket top $cmax lies beyond the F grid's last point [lindex $grid end]"
     }
-    set command [list ::elcouple::couple::g $table $levels $cv $cx $ramp $pct]
-    set answer [::elcouple::miller::solve $command $cmin $cmax $grid]
+    return [list $cmin $cmax $low $high]
+}
+
+# Count the roots of f over the F grid inside the bracket
+proc ::elcouple::couple::roots {table levels cv cx ramp pct {plain 0}} {
+    lassign [Bracket $table $levels $cv $cx $pct] cmin cmax
+    set points [list $cmin]
+    foreach point [dict get $table grid] {
+        if {$point > $cmin && $point < $cmax} {
+            lappend points $point
+        }
+    }
+    lappend points $cmax
+    set command [list ::elcouple::couple::[expr {$plain ? "g_plain" : "g"}] $table $levels $cv $cx $ramp $pct]
+    return [dict get [::elcouple::miller::scan $command [lsort -real -unique $points]] changes]
+}
+
+# Solve one case at a threshold, with the Section 4 start term unless plain
+proc ::elcouple::couple::solve {table levels cv cx ramp pct {plain 0}} {
+    lassign [Bracket $table $levels $cv $cx $pct] cmin cmax low high
+    set command [list ::elcouple::couple::[expr {$plain ? "g_plain" : "g"}] $table $levels $cv $cx $ramp $pct]
+    set answer [::elcouple::miller::solve $command $cmin $cmax [dict get $table grid]]
     dict set answer cmin $cmin
     dict set answer cmax $cmax
     dict set answer low $low
     dict set answer high $high
+
+    # Read beta off the map at the root, before any clip to the bracket
     if {![dict get $answer outside]} {
-        set ceff [dict get $answer ceff]
-        dict set answer factor [expr {([g $table $levels $cv $cx $ramp $pct $ceff] - $cv) / $cx}]
-        set tstart [::elcouple::miller::interp [dict get $table grid] [dict get $table tstart] $ceff]
-        dict set answer offset [glitch $ramp [dict get $table resistance] $cv $cx $tstart]
+        set at [terms $table $levels $cv $cx $ramp $pct [dict get $answer ceff]]
+        dict set answer beta [dict get $at beta]
+        dict set answer offset [expr {$plain ? 0.0 : [dict get $at offset]}]
+        dict set answer start_term [expr {$plain ? 0.0 : [dict get $at start_term]}]
     }
     return $answer
 }
@@ -483,160 +524,214 @@ proc ::elcouple::couple::sizing {results levels} {
 
 # Run every stage of the coupled studies of some cells at one corner
 proc ::elcouple::couple::study {kit corner cells {sets {development validation}}} {
-    variable sizingLoads
-    variable sizingResistance
     variable edges
-    variable directions
-
-    # Size each net against its cell
     set contexts {}
-    set decks {}
     foreach cell $cells {
         set plan [::elcouple::study::of $cell]
         foreach edge $edges {
             set context [context $kit $corner $cell $plan $edge]
             dict set context study $plan
             dict set contexts $cell,$edge $context
-            lappend decks [loadsweep $context $cell.$edge.sizing $sizingLoads $sizingResistance]
-            lappend decks [hold $context $cell.$edge.hold]
         }
     }
-    set results [::elcouple::run::sessions $decks]
+
+    set contexts [size $contexts]
+    set contexts [sweep $contexts]
+    set sweeps [sweeps $contexts $sets]
+    set measured [measure $contexts $sweeps]
+    set cases [cases $contexts $sweeps $measured]
+    set finals [finals $contexts $cases]
+
+    set rows {}
+    dict for {id case} $cases {
+        set key [dict get $case key]
+        lappend rows [row [dict get $contexts $key] $case [dict get $finals $key]]
+    }
+    return [dict create rows $rows contexts $contexts]
+}
+
+# Size each net against its cell and measure the driver's holding resistance
+proc ::elcouple::couple::size {contexts} {
+    variable sizingLoads
+    variable sizingResistance
+    set decks {}
     dict for {key context} $contexts {
-        lassign [split $key ,] cell edge
-        set sized [sizing [dict get $results $cell.$edge.sizing] [dict get $context levels]]
+        lappend decks [loadsweep $context [Stem $key].sizing $sizingLoads $sizingResistance]
+        lappend decks [hold $context [Stem $key].hold]
+    }
+    set results [::elcouple::run::sessions $decks]
+
+    dict for {key context} $contexts {
+        set sized [sizing [dict get $results [Stem $key].sizing] [dict get $context levels]]
         dict set contexts $key rdrive [dict get $sized rdrive]
-        dict set contexts $key rhold [holding [dict get $results $cell.$edge.hold]]
+        dict set contexts $key rhold [holding [dict get $results [Stem $key].hold]]
         dict set contexts $key sizing $sized
         set total [expr {[dict get $context cv] + 3 * [dict get $context cx]}]
         if {$total > [dict get $sized limit]} {
-            error "couple: the $cell net asks for Cv + 3 Cx = $total F, beyond the $edge limit [dict get $sized limit] F where the output slew reaches 1.5 ns"
+            error "couple: the [dict get $context cell] net asks for Cv + 3 Cx = $total F, beyond the [dict get $context levels edge] limit [dict get $sized limit] F where the output slew reaches 1.5 ns"
         }
     }
+    return $contexts
+}
 
-    # Sweep F over each grid
+# Sweep F over each grid and read the quiet victim at Cv + Cx
+proc ::elcouple::couple::sweep {contexts} {
     set decks {}
     dict for {key context} $contexts {
-        lassign [split $key ,] cell edge
         set points [grid [dict get $context cv] [dict get $context cx] [dict get $context levels]]
         dict set contexts $key grid $points
-        lappend decks [loadsweep $context $cell.$edge.F $points [dict get $context rdrive] \
-            rv [dict get $context rv]]
+        lappend decks [loadsweep $context [Stem $key].F $points [dict get $context rdrive] rv [dict get $context rv]]
     }
     set results [::elcouple::run::sessions $decks]
+
     dict for {key context} $contexts {
-        lassign [split $key ,] cell edge
         set points [dict get $context grid]
-        set table [table $points [crossings [dict get $results $cell.$edge.F] [llength $points]] \
-            [dict get $context levels]]
+        set table [table $points [crossings [dict get $results [Stem $key].F] [llength $points]] [dict get $context levels]]
         dict set table resistance [expr {[dict get $context rhold] + [dict get $context rv]}]
         dict set contexts $key table $table
 
-        # Read the quiet victim at Cv + Cx, a grid point
         set quiet [lsearch -real $points [format %.6g [expr {[dict get $context cv] + [dict get $context cx]}]]]
         if {$quiet < 0} {
-            error "couple: the F grid of $cell $edge lacks Cv + Cx"
+            error "couple: the F grid of $key lacks Cv + Cx"
         }
         set transition [expr {abs([lindex [dict get $table thigh] $quiet] - [lindex [dict get $table tlow] $quiet])}]
         dict set contexts $key quiet_delay [lindex [dict get $table tmid] $quiet]
         dict set contexts $key transition $transition
     }
+    return $contexts
+}
 
-    # Run the coupled sweeps of both point sets
-    set decks {}
+# Plan the coupled arrival sweeps of the chosen point sets
+proc ::elcouple::couple::sweeps {contexts sets} {
+    variable directions
     set sweeps {}
     dict for {key context} $contexts {
-        lassign [split $key ,] cell edge
         set plan [dict get $context study]
         foreach set $sets {
-            set arrivals [lmap unit [dict get $plan arrivals $set] {
+            set units [dict get $plan arrivals $set]
+            set arrivals [lmap unit $units {
                 expr {[dict get $context quiet_delay] + $unit * [dict get $context transition]}
             }]
             foreach slew [dict get $plan $set slews] {
                 foreach direction $directions {
-                    set name $cell.$edge.$set.[format %.0f [expr {$slew * 1e12}]]ps.$direction
-                    set deck [coupled $context $name $slew $direction $arrivals]
-                    lappend decks $deck
+                    set name [Stem $key].$set.[format %.0f [expr {$slew * 1e12}]]ps.$direction
                     dict set sweeps $name [dict create key $key set $set slew $slew direction $direction \
-                        arrivals $arrivals units [dict get $plan arrivals $set] \
-                        from [dict get $deck ramp_from] to [dict get $deck ramp_to] full [dict get $deck full]]
+                        arrivals $arrivals units $units]
                 }
             }
         }
     }
-    set results [::elcouple::run::sessions $decks]
+    return $sweeps
+}
 
-    # Hold each coupled deck's quiet run to the decoupled sweep at Cv + Cx
+# Run the coupled sweeps and hold each quiet run to F at Cv + Cx
+proc ::elcouple::couple::measure {contexts sweeps} {
+    set decks {}
     dict for {name sweep} $sweeps {
         set context [dict get $contexts [dict get $sweep key]]
+        lappend decks [coupled $context $name [dict get $sweep slew] [dict get $sweep direction] \
+            [dict get $sweep arrivals]]
+    }
+    set results [::elcouple::run::sessions $decks]
+
+    set measured {}
+    foreach deck $decks {
+        set name [dict get $deck name]
+        set context [dict get $contexts [dict get $sweeps $name key]]
         set values [dict get $results $name]
         agree "$name quiet delay" [expr {[dict get $values quiet_mid] - [dict get $values quiet_tin]}] \
             [dict get $context quiet_delay]
+        dict set measured $name [dict create values $values from [dict get $deck ramp_from] \
+            to [dict get $deck ramp_to] full [dict get $deck full]]
     }
+    return $measured
+}
 
-    # Classify, then solve every case
+# Classify each point before any decoupled value exists, then solve it
+proc ::elcouple::couple::cases {contexts sweeps measured} {
     set cases {}
     dict for {name sweep} $sweeps {
         set context [dict get $contexts [dict get $sweep key]]
         set levels [dict get $context levels]
         set outputPct [dict get $levels mid]
+        set run [dict get $measured $name]
+        set half [expr {[dict get $run full] / 2.0}]
         set index 0
         foreach arrival [dict get $sweep arrivals] unit [dict get $sweep units] {
-            set measured [point [dict get $results $name] $index $levels]
-            set half [expr {[dict get $sweep full] / 2.0}]
             set ramp [dict create start [expr {$arrival - $half}] end [expr {$arrival + $half}] \
-                from [dict get $sweep from] to [dict get $sweep to]]
-            set case [dict merge $sweep $measured [dict create ramp $ramp arrival $arrival unit $unit point $index]]
-
-            # Scan f over the F grid before any decoupled value exists
-            lassign [::elcouple::miller::bounds [::elcouple::miller::swing [dict get $levels edge] $outputPct]] low high
-            lassign [::elcouple::miller::bracket [dict get $context cv] [list [dict get $context cx]] $low $high $::elcouple::couple::floor] cmin cmax
-            set command [list ::elcouple::couple::g [dict get $context table] $levels \
+                from [dict get $run from] to [dict get $run to]]
+            set case [dict merge $sweep [point [dict get $run values] $index $levels] \
+                [dict create ramp $ramp arrival $arrival unit $unit point $index]]
+            dict set case changes [roots [dict get $context table] $levels \
                 [dict get $context cv] [dict get $context cx] $ramp $outputPct]
-            set points [lsort -real -unique [concat $cmin [lmap point [dict get $context table grid] {
-                if {$point > $cmin && $point < $cmax} {set point} else continue
-            }] $cmax]]
-            set changes [dict get [::elcouple::miller::scan $command $points] changes]
-            dict set case changes $changes
-            dict set case class [classify [dict get $case deviation] $changes [dict get $case crossings]]
+            dict set case class [classify [dict get $case deviation] [dict get $case changes] \
+                [dict get $case crossings]]
 
-            dict set case solution [solve [dict get $context table] $levels \
-                [dict get $context cv] [dict get $context cx] $ramp $outputPct]
+            foreach {field plain} {solution 0 plain 1} {
+                dict set case $field [solve [dict get $context table] $levels \
+                    [dict get $context cv] [dict get $context cx] $ramp $outputPct $plain]
+            }
             dict set cases $name.$index $case
             incr index
         }
     }
+    return $cases
+}
 
-    # Simulate each converged Ceff once more
-    set decks {}
-    set finals {}
-    dict for {key context} $contexts {
-        lassign [split $key ,] cell edge
-        set loads {}
-        dict for {id case} $cases {
-            if {[dict get $case key] eq $key && ![dict get $case solution outside]} {
-                lappend loads [format %.6g [dict get $case solution ceff]]
+# Simulate every converged Ceff once more, corrected and plain
+proc ::elcouple::couple::finals {contexts cases} {
+    set loads {}
+    dict for {id case} $cases {
+        foreach field {solution plain} {
+            if {![dict get $case $field outside]} {
+                dict lappend loads [dict get $case key] [format %.6g [dict get $case $field ceff]]
             }
         }
-        set loads [lsort -real -unique $loads]
-        dict set finals $key $loads
-        if {[llength $loads]} {
-            lappend decks [loadsweep $context $cell.$edge.final $loads [dict get $context rdrive] \
-                rv [dict get $context rv]]
-        }
+    }
+    set decks {}
+    dict for {key points} $loads {
+        set points [lsort -real -unique $points]
+        dict set loads $key $points
+        lappend decks [loadsweep [dict get $contexts $key] [Stem $key].final $points \
+            [dict get $contexts $key rdrive] rv [dict get $contexts $key rv]]
     }
     set results [::elcouple::run::sessions $decks]
-    set rows {}
-    dict for {id case} $cases {
-        set key [dict get $case key]
-        set context [dict get $contexts $key]
-        lappend rows [row $context $case $results [dict get $finals $key]]
+
+    set finals {}
+    dict for {key context} $contexts {
+        set delays {}
+        if {[dict exists $loads $key]} {
+            set values [dict get $results [Stem $key].final]
+            set index 0
+            foreach load [dict get $loads $key] {
+                dict set delays $load [expr {[dict get $values tmid_$index] - [dict get $values tin_$index]}]
+                incr index
+            }
+        }
+        dict set finals $key $delays
     }
-    return [dict create rows $rows contexts $contexts]
+    return $finals
+}
+
+# Deck name stem of a context key
+proc ::elcouple::couple::Stem {key} {
+    return [string map {, .} $key]
+}
+
+# Larger disagreement of the plain and relaxed fixed points with Newton-Raphson
+proc ::elcouple::couple::agreement {solution} {
+    set largest {}
+    foreach key {agreement agreement_relaxed} {
+        set value [dict get $solution $key]
+        if {$value ne {} && ($largest eq {} || $value > $largest)} {
+            set largest $value
+        }
+    }
+    return $largest
 }
 
 # One result row of a case
-proc ::elcouple::couple::row {context case results loads} {
+proc ::elcouple::couple::row {context case finals} {
     lassign [split [dict get $case key] ,] cell edge
     set table [dict get $context table]
     set grid [dict get $table grid]
@@ -663,24 +758,34 @@ proc ::elcouple::couple::row {context case results loads} {
         dict set row error_${factor}x_pct [Pct [expr {($value - $coupled) / $coupled}]]
     }
 
-    foreach column {factor factor_lo factor_hi ceff_ff cmin_ff cmax_ff fp_iterations fp_converged
-                    nr_iterations relaxed_iterations relaxed_converged slope agreement_pct
-                    decoupled_ps interpolated_ps error_pct interpolated_error_pct bound_ps error_over_bound
-                    start_offset_mv} {
-        dict set row $column {}
+    foreach column [::elcouple::csv::columns] {
+        if {![dict exists $row $column]} {
+            dict set row $column {}
+        }
     }
     dict set row bound_ps [Ps [bound $coupled]]
+
+    # Plain decoupling approximation, without the start term
+    set plain [dict get $case plain]
+    dict set row plain_outside [dict get $plain outside]
+    if {![dict get $plain outside]} {
+        set simulated [dict get $finals [format %.6g [dict get $plain ceff]]]
+        dict set row plain_ceff_ff [Ff [dict get $plain ceff]]
+        dict set row plain_decoupled_ps [Ps $simulated]
+        dict set row plain_error_pct [Pct [expr {($simulated - $coupled) / $coupled}]]
+    }
     if {[dict get $solution outside]} {
         return $row
     }
+
     set ceff [dict get $solution ceff]
-    set at [lsearch -real $loads [format %.6g $ceff]]
-    set final [dict get $results $cell.$edge.final]
-    set simulated [expr {[dict get $final tmid_$at] - [dict get $final tin_$at]}]
+    set simulated [dict get $finals [format %.6g $ceff]]
     set interpolated [::elcouple::miller::interp $grid [dict get $table tmid] $ceff]
-    dict set row factor [format %.5f [dict get $solution factor]]
-    dict set row factor_lo [dict get $solution low]
-    dict set row factor_hi [dict get $solution high]
+    dict set row beta [format %.5f [dict get $solution beta]]
+    dict set row one_minus_beta [format %.5f [expr {1.0 - [dict get $solution beta]}]]
+    dict set row one_minus_beta_lo [dict get $solution low]
+    dict set row one_minus_beta_hi [dict get $solution high]
+    dict set row start_term_ff [Ff [dict get $solution start_term]]
     dict set row ceff_ff [Ff $ceff]
     dict set row cmin_ff [Ff [dict get $solution cmin]]
     dict set row cmax_ff [Ff [dict get $solution cmax]]
@@ -693,12 +798,7 @@ proc ::elcouple::couple::row {context case results loads} {
     }
     dict set row slope [format %.4f [dict get $solution slope]]
     dict set row start_offset_mv [format %.3f [expr {1e3 * [dict get $solution offset]}]]
-    set agreement {}
-    foreach key {agreement agreement_relaxed} {
-        if {[dict get $solution $key] ne {}} {
-            set agreement [expr {max([dict get $solution $key], $agreement eq {} ? 0 : $agreement)}]
-        }
-    }
+    set agreement [agreement $solution]
     if {$agreement ne {}} {
         dict set row agreement_pct [format %.6f [expr {100 * $agreement}]]
     }

@@ -9,16 +9,17 @@ namespace eval ::elcouple::csv {
         corner cell arc edge set point arrival_tv arrival_ps aggressor_slew_ps direction
         class start_deviation_pct crossings roots outside rv_ohm cv_ff cx_ff input_slew_ps
         coupled_ps coupled_first_ps fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct
-        fixed_2x_ps error_2x_pct factor factor_lo factor_hi ceff_ff cmin_ff cmax_ff
+        fixed_2x_ps error_2x_pct beta one_minus_beta one_minus_beta_lo one_minus_beta_hi
+        start_offset_mv start_term_ff ceff_ff cmin_ff cmax_ff
         fp_iterations fp_converged nr_iterations relaxed_iterations relaxed_converged
         slope agreement_pct decoupled_ps interpolated_ps error_pct interpolated_error_pct
-        bound_ps error_over_bound start_offset_mv
+        bound_ps error_over_bound plain_outside plain_ceff_ff plain_decoupled_ps plain_error_pct
     }
 
     # Values that only the quiet class gets in the user's CSV
     variable decoupled {
-        decoupled_ps interpolated_ps ceff_ff factor error_pct interpolated_error_pct
-        error_over_bound
+        decoupled_ps interpolated_ps ceff_ff beta one_minus_beta start_term_ff error_pct
+        interpolated_error_pct error_over_bound plain_ceff_ff plain_decoupled_ps plain_error_pct
     }
 
     variable choices {
@@ -27,6 +28,7 @@ namespace eval ::elcouple::csv {
         direction {same opposite}
         edge {rise fall}
         outside {0 1}
+        plain_outside {0 1}
     }
 }
 

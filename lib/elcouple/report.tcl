@@ -178,14 +178,15 @@ proc ::elcouple::report::Figures {items} {
         if {[Field $index $row outside]} {
             dict incr figures outside
         }
-        set factor [Number $index $row factor]
-        if {$factor ne ""} {
-            set low [Number $index $row factor_lo 1]
-            set high [Number $index $row factor_hi 1]
-            if {$factor < $low || $factor > $high} {
+        set multiplier [Number $index $row one_minus_beta]
+        if {$multiplier ne ""} {
+            set low [Number $index $row one_minus_beta_lo 1]
+            set high [Number $index $row one_minus_beta_hi 1]
+            if {$multiplier < $low || $multiplier > $high} {
                 dict incr figures beyond
             }
         }
+        Number $index $row plain_error_pct
         set agreement [Number $index $row agreement_pct]
         if {$agreement ne "" && ([dict get $figures agreement] eq "" || $agreement > [dict get $figures agreement])} {
             dict set figures agreement $agreement
@@ -206,6 +207,7 @@ proc ::elcouple::report::Figures {items} {
     foreach class $classes {
         dict set figures worst_$class [Largest [dict get $figures members_$class] error]
     }
+    dict set figures plain [Largest [dict get $figures members_quiet] plain_error_pct]
     dict set figures bound [Largest [dict get $figures members_quiet] error_over_bound]
     foreach factor {0 1 2} {
         dict set figures fixed_$factor [Largest $items error_${factor}x_pct]
@@ -268,6 +270,7 @@ proc ::elcouple::report::cell {path rows run} {
             set bound [dict get $figures bound]
             lappend accuracyRows [list $edge $set \
                 [Show [lindex $worst 0]] [expr {$worst eq "" ? "-" : [Where [lindex $worst 2]]}] \
+                [Show [lindex [dict get $figures plain] 0]] \
                 [Show [lindex [dict get $figures worst_nonzero_start] 0]] \
                 [Show [lindex [dict get $figures worst_several] 0]] \
                 [Show [lindex $bound 0]]]
@@ -295,11 +298,13 @@ proc ::elcouple::report::cell {path rows run} {
             [dict get $first cx_ff] [dict get $first input_slew_ps]]]] ""
     lappend lines "Classes" [Table {edge set points quiet "nonzero start" "several"} $classRows] ""
     lappend lines "Decoupled delay error" \
-        "Errors are (decoupled - coupled) / coupled in percent. Only the quiet class is written," \
-        "so the nonzero start and several columns give the error of values that were not written." \
-        [Table {edge set "quiet worst" "at point, slew, direction" "nonzero start worst" \
-            "several worst" "quiet worst error/bound"} $accuracyRows] ""
-    lappend lines "Solvers" [Table {edge set "outside model" "factors out of bounds" \
+        "Errors are (decoupled - coupled) / coupled in percent. Decoupled delays carry the start term" \
+        "of the paper's Section 4, and the plain column gives the quiet class solved without it." \
+        "Only the quiet class is written, so the nonzero start and several columns give the error" \
+        "of values that were not written." \
+        [Table {edge set "quiet worst" "at point, slew, direction" "quiet worst, plain" \
+            "nonzero start worst" "several worst" "quiet worst error/bound"} $accuracyRows] ""
+    lappend lines "Solvers" [Table {edge set "outside model" "1 - beta out of bounds" \
         "largest agreement (%)" "fixed point not converged" "largest |slope| there"} $solverRows] ""
     lappend lines "Fixed factors" [Table {edge set "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $fixedRows]
 

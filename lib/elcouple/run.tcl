@@ -15,6 +15,10 @@ namespace eval ::elcouple::run {
 
     variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
+    # Most points (TSTOP / TSTEP) one transient may ask for
+    # The tt datasheet's decks ask for at most 3195 and the unit tests' for 6000, a slow corner's 60 ns at the 0.5 ps step floor for 120000
+    variable pointLimit 200000
+
     # Log lines that fail a session
     variable offending {
         {(?i)^\s*\.?meas(ure)?\M.*\mfailed}
@@ -154,6 +158,7 @@ proc ::elcouple::run::sessions {decks} {
         if {[llength [lsort -unique $expect]] != [llength $expect]} {
             error "run: deck $name expects a result twice: $expect"
         }
+        CheckTransients $name [dict get $deck text]
     }
 
     # Take hits from the cache
@@ -201,6 +206,107 @@ proc ::elcouple::run::sessions {decks} {
         error "run: [llength $failures] of [llength $names] decks failed\n[join $failures \n]"
     }
     return $results
+}
+
+# Refuse a deck whose transient asks for more points than the limit
+proc ::elcouple::run::CheckTransients {name text} {
+    variable pointLimit
+    foreach {number line} [Transients $text] {
+        if {[catch {Points $line} count]} {
+            error "run: deck $name line $number: $count"
+        }
+
+        # Allow for rounding, because a decimal step such as 1p is not exact in binary
+        if {$count > $pointLimit * (1.0 + 1e-9)} {
+            error "run: deck $name line $number asks for [format %.6g $count] points, past the limit of $pointLimit: $line"
+        }
+    }
+}
+
+# Transient commands of a deck, as line numbers and lines
+proc ::elcouple::run::Transients {text} {
+    # Join continuation lines to the line they continue
+    set joined {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$number > 2 && [regexp {^\s*\+(.*)$} $line -> rest]} {
+            lset joined end 1 "[lindex $joined end 1] $rest"
+        } else {
+            lappend joined [list $number $line]
+        }
+    }
+
+    # Take tran inside .control and .tran outside it, after the title line
+    set found {}
+    set control 0
+    foreach entry [lrange $joined 1 end] {
+        lassign $entry number line
+        set command [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        switch -- $command {
+            .control {set control 1}
+            .endc {set control 0}
+            tran - .tran {
+                if {($command eq "tran") == $control} {
+                    lappend found $number [string trim $line]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Points of one transient line, TSTOP over the smaller of TSTEP and TMAX
+proc ::elcouple::run::Points {line} {
+    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+    if {[string equal -nocase [lindex $words end] uic]} {
+        set words [lrange $words 0 end-1]
+    }
+    if {[llength $words] < 2 || [llength $words] > 4} {
+        error "cannot read the transient \"$line\": it needs TSTEP TSTOP ?TSTART ?TMAX?? ?uic?"
+    }
+    set values {}
+    foreach word $words {
+        if {[catch {SpiceNumber $word} value]} {
+            error "cannot read the transient \"$line\": $value"
+        }
+        lappend values $value
+    }
+    lassign $values step stop start largest
+    if {$step <= 0 || $stop <= 0 || ($largest ne "" && $largest <= 0)} {
+        error "cannot read the transient \"$line\": TSTEP, TSTOP and TMAX must be positive"
+    }
+    if {$largest ne ""} {
+        set step [expr {min($step, $largest)}]
+    }
+    return [expr {$stop / $step}]
+}
+
+# Value of a SPICE number with its scale and unit letters
+proc ::elcouple::run::SpiceNumber {word} {
+    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([A-Za-z]*)$} $word -> mantissa letters]} {
+        error "\"$word\" is not a SPICE number"
+    }
+
+    # Read meg and mil ahead of m, and any other letter as a unit, as ngspice does
+    set letters [string tolower $letters]
+    set scales {t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[string match meg* $letters]} {
+        set scale 1e6
+    } elseif {[string match mil* $letters]} {
+        set scale 25.4e-6
+    } elseif {[dict exists $scales [string index $letters 0]]} {
+        set scale [dict get $scales [string index $letters 0]]
+    } else {
+        set scale 1.0
+    }
+
+    # Scan the mantissa, because expr would read a leading zero as octal
+    set value [expr {[scan $mantissa %g] * $scale}]
+    if {!(abs($value) < Inf)} {
+        error "\"$word\" is not a finite number"
+    }
+    return $value
 }
 
 proc ::elcouple::run::ReadCache {cacheFile expect} {

@@ -17,16 +17,25 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 
 | path | content |
 |---|---|
-| `build/tt_025C_1v80/csv/CELL.csv` | every case with its class, Miller factor, Ceff, both iteration counts, g', the decoupled delay (simulated at Ceff and interpolated from F), the coupled delay, the fixed 0X, 1X and 2X delays and every error |
+| `build/tt_025C_1v80/csv/CELL.csv` | every case with its class, the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts, g', the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error |
 | `build/tt_025C_1v80/plots/*.svg` | delay against aggressor arrival for each study (coupled, decoupled and fixed 2X), and error histograms, drawn by gnuplot |
-| `build/tt_025C_1v80/reports/CELL.txt` | the worst error and the share of each class, with the command, date and revision of the run |
+| `build/tt_025C_1v80/reports/CELL.txt` | the share of each class and the worst error of each, the plain approximation's worst error beside the corrected one, and the solver figures, with the command, date and revision of the run |
 | `build/tt_025C_1v80/couple/` | the couple stage's own record of every case, which the views and the bench read |
 
 Times are in ps and capacitances in fF in the CSV. Delays run from the input's 50% crossing to the far node's 50% crossing, and the coupled delay is taken at the last crossing. Error is (decoupled - coupled) / coupled.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml`, and only a last line of `SIGNOFF PASS` is signed off. Its benches (`signoff/coupled_bench.tcl`) play the written CSV back against fresh coupled ngspice runs and print, for the quiet-start validation points, the worst error over its bound (the larger of 5% of the coupled delay and 2 ps), the count of factors outside their bounds and the largest disagreement between the solvers. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+`signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml`, and only a last line of `SIGNOFF PASS` is signed off. Its benches (`signoff/coupled_bench.tcl`) size the nets and sweep F again on the netlist and models that `signoff` supplies, run fresh coupled decks at the written validation arrivals, and classify each point from that run and their own root scan. The figures below are held by `[[spec]]` rows, and the bench also prints the share and worst error of each class and of each edge and the plain approximation's worst error.
+
+| figure | limit |
+|---|---|
+| `quiet_delay_error_over_bound` | worst quiet-start validation error over its bound (the larger of 5% of the coupled delay and 2 ps), at most 1 |
+| `factors_out_of_bounds` | cases whose 1 - beta at the root, before any clip to the bracket, lies outside its charge bounds, 0 |
+| `cases_outside_bracket` | cases whose f has no root in [Cmin, Cmax], 0 |
+| `solver_disagreement_pct` | largest disagreement between converged solvers, at most 0.1% |
+
+Three planted faults (`tests/faults/`) must each turn one of these rows into a failure. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Accuracy
 
@@ -41,7 +50,11 @@ The table gives the quiet-start validation points of `make check` on a clean clo
 
 ## How a case is solved
 
-The victim's start ts is extrapolated from the 20% and 80% crossings of the decoupled waveform as a straight ramp, and G, the aggressor's change over [ts, t50], is exact for a ramp. The Miller factor of the aggressor is 1 - dVa / dVv, where dVv is the victim's change from its rail to the 50% threshold. Charge that the aggressor couples onto the victim before ts, while the driver still holds its rail, is taken from the glitch model of the paper's Section 4 (a first-order circuit of the driver's holding resistance, measured in ngspice, plus Rv, against Cv + Cx) and is not asked of the driver. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds, which for one aggressor at 50% are Cv - Cx and Cv + 3 Cx (never below 1 fF). The final decoupled delay is simulated once more at the converged Ceff.
+The victim's start ts is extrapolated from the 20% and 80% crossings of the decoupled waveform as a straight ramp, and dVa, the aggressor's change over [ts, t50], is exact for a ramp. The Miller factor is beta = dVa / dVv, where dVv is the victim's change from its rail to the 50% threshold, and the decoupled net replaces Cx by (1 - beta) Cx. Charge that the aggressor couples onto the victim before ts, while the driver still holds its rail, is taken from the glitch model of the paper's Section 4 (a first-order circuit of the driver's holding resistance, measured in ngspice, plus Rv, against Cv + Cx). That charge is not asked of the driver, so each case solves
+
+    Ceff = Cv + (1 - beta) Cx - (Cv + Cx) V0 / dVv
+
+where V0 is the glitch model's offset at ts. The last term is the CSV's `start_term_ff`. The plain decoupling approximation, without that term, is solved on every case too, and its error is reported beside the corrected one. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds on 1 - beta, which for one aggressor at 50% are [-1, 3], so Ceff lies in [Cv - Cx, Cv + 3 Cx] (never below 1 fF). The final decoupled delays, corrected and plain, are simulated once more at their converged Ceff.
 
 ## Limits of the first release
 
