@@ -1,7 +1,9 @@
 Design review
 =============
 
-The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). Each row gives the failing case, its severity, what was done about it, and the test or run that covers it. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it.
+This table lists every failing case that a review of the design or of a release has found, and what now covers it. Use it to see which tests and runs hold each fix, and which parts still wait in ``signoff/pending``.
+
+The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V3 and V6. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +18,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - A same-direction aggressor that lies wholly inside the victim's window sends the first solver step from Cmax below the F grid, although the root is inside it.
      - high
      - Both solvers work on the bracket [Cmin, Cmax] from the charge bounds, Newton-Raphson takes a bisection step whenever its update leaves the bracket, and a case is outside the model only when f(Cmin) is negative.
-     - miller-7.1 to miller-7.4 (g at Cmax below Cmin), miller-9.1 to miller-9.3 (outside the model at and past the limit); the outside count in every report
+     - miller-7.1 to miller-7.4 (g at Cmax below Cmin), miller-9.1 to miller-9.3 (outside the model at and past the limit); the outside count in every report and the ``*_bounds_bracket`` rows of ``signoff/elcouple.toml``
    * - R2
      - Where the slope g' of the map is 1 or more in size the plain fixed point alternates between the bracket ends, and a stop on the step leaves too much error near g' = 0.95.
      - high
@@ -28,7 +30,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - The coupled delay is taken at the last crossing, f is scanned over the F grid for sign changes, and points with several roots or crossings form their own class with no decoupled value written.
      - miller-8.1 to miller-8.10 (three-root scan), couple-1.3 and couple-1.4; the class shares in every report and the ``plan:class:several`` rows
    * - R4
-     - An aggressor that ends just before the victim starts leaves it 11% of VDD off its rail, and the decoupled delay misses by 10%.
+     - An aggressor that ends just before the victim starts leaves it well off its rail, and the decoupled delay misses by far more than the 5% bound.
      - high
      - Each validation point is classified from its coupled run before any decoupled value exists. Points more than 5% of VDD off the rail at ts0 form the non-zero initial voltage class, whose share and worst error gate nothing. Charge coupled before ts is taken from the glitch model of the paper's Section 4 for every case.
      - couple-5.1 and couple-5.2 (waveforms 4.9% and 5.1% off the rail), couple-1.1 and couple-1.2, couple-3.5 to couple-3.8 and couple-4.1 (glitch model against hand calculations and against ngspice); the ``plan:class:nonzero_start`` rows
@@ -53,22 +55,22 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - Not built yet. A level-shifter bench prints X's high level, and a spec row on it catches the fault by value.
      - ``plan:fault:level-shifter-rails``
    * - R9
-     - A transient stop and step sized for tt make the ss grid's measurements fail, and a 1 ps step over 60 ns costs 2.8 s a point.
+     - A transient stop and step sized for tt make the ss grid's measurements fail, and a fine step over the longest ss window makes every point slow.
      - medium
      - Every session derives its stop and maximum step from its slews and its largest time constant, using the drive resistance that the sizing sweep measures. The convergence study is not run yet.
      - deck-3.1 to deck-3.10 (both extremes and the clips); ``plan:convergence-study``
    * - R10
-     - Refinement in CI, a bench at every corner and the fault copies come to about 65 minutes on 2 cores.
+     - Refinement in CI, a bench at every corner and the fault copies would take CI past 60 minutes on 2 cores.
      - high
-     - Only the tt corner is built. The bench and the fault copies reuse the cached F sweeps and coupled runs, and ``make check`` prints each stage's time.
+     - Only the tt corner is built. The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
      - ``CI_CORES=0,1 bash .ci/run`` on a clean clone of commit 7c6318c (2026-12-20) took 5 min 2 s on two cores: datasheet 149 s, signoff with both faults 123 s, benchmark 27 s, unit tests 4 s
    * - S1
-     - Four cells from plain netlists put every ss corner 27% to 30% from the kit, beyond the 25% median, so the ss Liberty could never be released, and moving to extracted netlists late would redo every table.
+     - Cells characterised from plain netlists may put the ss corner beyond the 25% median against the kit, and a late move to extracted netlists would redo every table.
      - high
-     - Not built yet. The rule is written into the pending row of the ss corner: all five cells are characterised from Magic netlists with layout capacitance, the same netlists are named in the sign-off configuration, and the ss median is measured before grids and studies are built.
+     - Not built yet. Which netlist the Liberty is characterised from is a measurement still to be made at the Liberty step, because extracted netlists must meet the tighter 10% median. The pending rows say so.
      - ``plan:corner:ss_100C_1v60`` and ``plan:extracted-netlists``
    * - S2
-     - Values could be written for cells that CI never validates, so a 12% miss on an unvalidated cell would stay green.
+     - Values could be written for cells that CI never validates, so a miss on an unvalidated cell would stay green.
      - medium
      - A cell is written only with its own net study, and every cell with a study has a bench in ``signoff/elcouple.toml`` that plays its written CSV back against fresh coupled runs, so CI validates every cell it writes. The rule is written into the pending rows of the three cells not built yet.
      - the benches of ``signoff/elcouple.toml``; ``plan:cell:*`` rows
@@ -77,3 +79,23 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - high
      - Not built yet (one aggressor per case). The rule is written into the pending row: studies with two or more transistor-level drivers on mutually coupled nets, each net's delay and slew gated at 5% or 2 ps.
      - ``plan:multi-aggressor``
+   * - V1
+     - The bench's reference shares the product's deck builder, so a swapped aggressor direction or a delay taken at the first crossing would pass every test and the sign-off.
+     - high
+     - A coupled testbench for lpflow_clkbufkapwr_4 was written by hand (four cases at one arrival on Rv 700 ohm, Cv 110 fF, Cx 90 fF, both opposite cases recrossing 50%), and the product's deck builder and measurement must match it within 0.5 ps. The bench now sizes the nets, sweeps F and counts roots from its own model on the netlist that ``signoff`` supplies, and no longer reads the root count from the CSV.
+     - testbench-2.1 to testbench-4.2 (hand deck against ``couple::coupled`` and ``couple::point``, a swapped direction, a first-crossing delay), testbench-5.1 to testbench-5.4 (aggressor levels for rise and fall, same and opposite), testbench-6.1 to testbench-6.7 (first and last crossings that differ, garbled and missing crossings)
+   * - V2
+     - The bounds count read a factor that the bracket had already clipped, so it could not fail.
+     - high
+     - The CSV now gives the Miller factor ``beta`` (dVa / dVv at the root) and the Cx multiplier ``one_minus_beta`` with its bounds, and the bench counts 1 - beta at the root, before any clip, against the charge bounds. Cases whose f has no root in the bracket are counted as their own figure and held to zero.
+     - playback-2.1 and playback-2.4 (1 - beta at, just inside and just past each bound), playback-2.5 to playback-2.7 (the outside count and garbled rows); the ``start_term_times_four`` fault, caught by ``spec:isobufsrc_8_bounds_bracket``
+   * - V3
+     - Records quoted figures that no named run made, and the pending list held rows that were not true.
+     - medium
+     - Each figure in these notes and in the method notes names its run or was removed. The study files and the method notes now say the same about the early probe at the validation slews. The pending rows of the ff corner, the level shifter, the start correction and the ss corner say what is really open.
+     - this document, the method notes, the study files and ``signoff/pending``
+   * - V6
+     - A random draw of eleven single-line changes left seven uncaught, and one hung CI on an unbounded transient.
+     - high
+     - Every transient is limited by count: a deck whose TSTOP over TSTEP exceeds 200,000 points fails at once, naming the deck and line, before ngspice starts or the cache is read. Each of the seven survivors has a test that fails on it.
+     - run-6.1 to run-6.11 (the limit, at and just past it, and its parsing); couple-9.1 (a falling start's deviation), couple-9.2 (the drive from two crossings), couple-9.3 (the load sweep's time constant), couple-9.4 (the coupled window's tail), couple-9.5 to couple-9.7 (agreement at and past its limit), miller-12.1 and miller-12.2 (a 0 F coupling), miller-12.3 and miller-12.4 (equal grid points)

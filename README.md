@@ -39,14 +39,14 @@ Three planted faults (`tests/faults/`) must each turn one of these rows into a f
 
 ## Accuracy
 
-The table gives the quiet-start validation points of `make check` on a clean clone of commit 7c6318c (2026-12-20). The bound of each point is the larger of 5% of its coupled delay and 2 ps. `doc/method.rst` has the whole run, and `samples/` holds its reports.
+The table gives the quiet-start validation points of `make check` on a clean clone of commit bb53e79 (2026-12-20). The bound of each point is the larger of 5% of its coupled delay and 2 ps. The plain column solves the same points without the start term of the paper's Section 4, and is reported only. `doc/method.rst` has the whole run, and `samples/` holds its reports.
 
-| cell | edge | quiet-start points | worst error | worst error over bound |
-|---|---|---|---|---|
-| lpflow_isobufsrc_8 | rise | 45 of 48 | -1.52% | 0.30 |
-| lpflow_isobufsrc_8 | fall | 33 of 48 | -0.61% | 0.12 |
-| lpflow_clkbufkapwr_4 | rise | 39 of 48 | 2.62% | 0.52 |
-| lpflow_clkbufkapwr_4 | fall | 33 of 48 | 1.34% | 0.27 |
+| cell | edge | quiet-start points | worst error | worst error, plain | worst error over bound |
+|---|---|---|---|---|---|
+| lpflow_isobufsrc_8 | rise | 45 of 48 | -1.52% | 8.59% | 0.30 |
+| lpflow_isobufsrc_8 | fall | 33 of 48 | -0.61% | -3.18% | 0.12 |
+| lpflow_clkbufkapwr_4 | rise | 39 of 48 | 2.62% | 7.16% | 0.52 |
+| lpflow_clkbufkapwr_4 | fall | 33 of 48 | 1.34% | 4.63% | 0.27 |
 
 ## How a case is solved
 
