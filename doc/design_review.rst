@@ -63,7 +63,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - Refinement in CI, a bench at every corner and the fault copies would take CI past 60 minutes on 2 cores.
      - high
      - Only the tt corner is built. The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
-     - ``CI_CORES=0,1 bash .ci/run`` on a clean clone of commit 7c6318c (2026-12-20) took 5 min 2 s on two cores: datasheet 149 s, signoff with both faults 123 s, benchmark 27 s, unit tests 4 s
+     - ``CI_CORES=0,1 bash .ci/run`` under ``taskset -c 0,1`` on a clean clone of commit 2d3221f (2026-12-20) took 5 min 1 s on two cores: unit tests 6 s, datasheet 95 s, benchmark 13 s, signoff 187 s (its own bench runs 40 s, the three faults 146 s)
    * - S1
      - Cells characterised from plain netlists may put the ss corner beyond the 25% median against the kit, and a late move to extracted netlists would redo every table.
      - high
