@@ -169,9 +169,6 @@ puts "cases_outside_bracket = [dict get $solvers outside]"
 puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
 puts "validation_points = [dict get $verdict total]"
 puts "class_mismatches = [dict get $verdict mismatches]"
-proc percent {value} {
-    return [expr {$value eq {} ? "none" : [format %.3f $value]}]
-}
 foreach class {quiet nonzero_start several} {
     set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
     puts "${class}_share_pct = [format %.2f $share]"
@@ -181,6 +178,10 @@ foreach class {quiet nonzero_start several} {
 }
 foreach edge {rise fall} {
     set figures [dict get $verdict edges $edge]
+    if {[dict get $figures points] == 0} {
+        puts "coupled_bench: no $edge validation row is written, so that edge has no figures"
+        continue
+    }
     puts "${edge}_quiet_share_pct = [format %.2f [expr {100.0 * [dict get $figures quiet] / [dict get $figures points]}]]"
     puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
 }
