@@ -429,17 +429,11 @@ proc ::elcouple::couple::Bracket {table levels cv cx pct} {
 }
 
 # Count the roots of f over the F grid inside the bracket
-proc ::elcouple::couple::roots {table levels cv cx ramp pct {plain 0}} {
+proc ::elcouple::couple::roots {table levels cv cx ramp pct} {
     lassign [Bracket $table $levels $cv $cx $pct] cmin cmax
-    set points [list $cmin]
-    foreach point [dict get $table grid] {
-        if {$point > $cmin && $point < $cmax} {
-            lappend points $point
-        }
-    }
-    lappend points $cmax
-    set command [list ::elcouple::couple::[expr {$plain ? "g_plain" : "g"}] $table $levels $cv $cx $ramp $pct]
-    return [dict get [::elcouple::miller::scan $command [lsort -real -unique $points]] changes]
+    set command [list ::elcouple::couple::g $table $levels $cv $cx $ramp $pct]
+    set points [::elcouple::miller::spanning roots [dict get $table grid] $cmin $cmax]
+    return [dict get [::elcouple::miller::scan $command $points] changes]
 }
 
 # Solve one case at a threshold, with the Section 4 start term unless plain

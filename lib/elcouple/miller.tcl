@@ -1,7 +1,7 @@
 # Miller-factor solvers
 
 namespace eval ::elcouple::miller {
-    namespace export swing bounds bracket ramp_value delta interp slope \
+    namespace export swing bounds bracket ramp_value delta interp slope spanning \
         fixed_point newton relaxed scan solve
 
     variable tolerance 1e-5
@@ -330,6 +330,19 @@ proc ::elcouple::miller::scan {command grid} {
     return [dict create changes $changes intervals $intervals]
 }
 
+# Grid points inside a bracket, with both of its ends
+proc ::elcouple::miller::spanning {where grid cmin cmax} {
+    set points [list $cmin]
+    foreach point $grid {
+        finite $where "grid point" $point
+        if {$point > $cmin && $point < $cmax} {
+            lappend points $point
+        }
+    }
+    lappend points $cmax
+    return [lsort -real -unique $points]
+}
+
 # Full solve
 
 proc ::elcouple::miller::solve {command cmin cmax grid} {
@@ -350,16 +363,7 @@ proc ::elcouple::miller::solve {command cmin cmax grid} {
         error "miller::solve: f(Cmax) = $highValue is positive at Cmax $cmax, which the charge bounds rule out, so g gave a factor above its upper bound"
     }
 
-    # Scan the grid points inside the bracket and both of its ends
-    set points [list $cmin]
-    foreach point $grid {
-        finite solve "grid point" $point
-        if {$point > $cmin && $point < $cmax} {
-            lappend points $point
-        }
-    }
-    lappend points $cmax
-    dict set answer changes [dict get [scan $command [lsort -real -unique $points]] changes]
+    dict set answer changes [dict get [scan $command [spanning solve $grid $cmin $cmax]] changes]
 
     set plain [fixed_point $command $cmin $cmax $cmax]
     set nr [newton $command $cmin $cmax $cmax]
