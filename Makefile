@@ -49,6 +49,17 @@ DATASHEET_SCRIPT = \
 	echo 'datasheet: bin/elcouple datasheet $(ELCOUPLE_OPTIONS)'; \
 	bin/elcouple datasheet $(ELCOUPLE_OPTIONS)
 
+STUDIES_CORNER = $(or $(CORNER),tt_025C_1v80)
+
+STUDIES_SCRIPT = \
+	echo 'studies: bin/elcouple datasheet $(ELCOUPLE_OPTIONS) --scope studies --build $(BUILD)/studies'; \
+	bin/elcouple datasheet $(ELCOUPLE_OPTIONS) --scope studies --build $(BUILD)/studies; \
+	mkdir -p samples/studies; \
+	for report in $(BUILD)/studies/$(STUDIES_CORNER)/reports/*.txt; do \
+		cp "$$report" samples/studies/$$(basename "$$report" .txt)_$(STUDIES_CORNER).txt; \
+	done; \
+	echo "studies: reports copied to samples/studies"
+
 BENCH_SCRIPT = \
 	echo "bench: model load"; \
 	tclsh benchmarks/model_load.tcl
@@ -64,7 +75,7 @@ stage = \
 	( $($(2)) ) || failed="$$failed $(1)"; \
 	echo "stage $(1): $$SECONDS s"
 
-.PHONY: datasheet deps test couple bench signoff check clean
+.PHONY: datasheet deps test couple studies bench signoff check clean
 
 datasheet: deps
 	@$(DATASHEET_SCRIPT)
@@ -77,6 +88,10 @@ test:
 
 couple: deps
 	@$(DATASHEET_SCRIPT)
+
+# Run every development and validation net of the families, outside CI
+studies: deps
+	@$(STUDIES_SCRIPT)
 
 bench:
 	@$(BENCH_SCRIPT)

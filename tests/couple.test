@@ -13,36 +13,63 @@ proc near {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)}
 }
 
-# Classification
+# Classification from the model
 puts "couple: classify"
 
-test couple-1.1 {a start just inside 5% of VDD is quiet} -body {
-    ::elcouple::couple::classify 0.0499 1 1
+test couple-1.1 {a model start just inside the 3.5% guard is quiet} -body {
+    ::elcouple::couple::classify 0.0349 1 0.5 2.0
 } -result quiet
 
-test couple-1.2 {a start just outside 5% of VDD is non-zero} -body {
-    ::elcouple::couple::classify 0.0501 1 1
-} -result nonzero_start
+test couple-1.2 {a model start just past the guard is non-zero, with either sign} -body {
+    list [::elcouple::couple::classify 0.0351 1 0.5 2.0] [::elcouple::couple::classify -0.0351 1 0.5 2.0]
+} -result {nonzero_start nonzero_start}
 
 test couple-1.3 {two roots are several} -body {
-    ::elcouple::couple::classify 0.01 2 1
+    ::elcouple::couple::classify 0.01 2 0.5 2.0
 } -result several
 
-test couple-1.4 {two crossings are several} -body {
-    ::elcouple::couple::classify 0.01 1 2
-} -result several
+test couple-1.4 {a recrossing margin just under the 10% guard is recrossing, just over is quiet} -body {
+    list [::elcouple::couple::classify 0.01 1 0.0999 2.0] [::elcouple::couple::classify 0.01 1 0.1001 2.0] \
+        [::elcouple::couple::classify 0.01 1 -0.02 2.0]
+} -result {recrossing quiet recrossing}
 
-test couple-1.5 {a non-zero start takes precedence over several crossings} -body {
-    ::elcouple::couple::classify 0.2 3 2
+test couple-1.5 {a non-zero start takes precedence over several roots, recrossing and overlap} -body {
+    ::elcouple::couple::classify 0.2 3 -0.1 0.5
 } -result nonzero_start
 
-test couple-1.6 {a garbled deviation fails} -body {
-    ::elcouple::couple::classify nan 1 1
-} -returnCodes error -match glob -result {couple: cannot classify*}
+test couple-1.6 {a garbled offset, margin or place fails} -body {
+    list [catch {::elcouple::couple::classify nan 1 0.5 2.0}] [catch {::elcouple::couple::classify 0.01 1 x 2.0}] \
+        [catch {::elcouple::couple::classify 0.01 1 0.5 inf}]
+} -result {1 1 1}
 
-test couple-1.7 {a missing crossing count fails} -body {
-    ::elcouple::couple::classify 0.01 1 {}
-} -returnCodes error -match glob -result {couple: cannot classify*}
+test couple-1.7 {a missing or negative root count fails} -body {
+    list [catch {::elcouple::couple::classify 0.01 {} 0.5 2.0}] [catch {::elcouple::couple::classify 0.01 -1 0.5 2.0}]
+} -result {1 1}
+
+test couple-1.8 {an aggressor ending just inside the overlap window is overlap, at its ends just outside is quiet} -body {
+    list [::elcouple::couple::classify 0.01 1 0.5 -1.0] [::elcouple::couple::classify 0.01 1 0.5 -1.0001] \
+        [::elcouple::couple::classify 0.01 1 0.5 0.8999] [::elcouple::couple::classify 0.01 1 0.5 0.9]
+} -result {overlap quiet overlap quiet}
+
+test couple-1.9 {recrossing takes precedence over overlap, several over recrossing} -body {
+    list [::elcouple::couple::classify 0.01 1 0.0 0.5] [::elcouple::couple::classify 0.01 2 0.0 0.5]
+} -result {recrossing several}
+
+# Class of the coupled run, recorded beside the model's
+puts "couple: measured class"
+
+test couple-1.10 {a measured start just inside and just past 5% of VDD} -body {
+    list [::elcouple::couple::measured_class 0.0499 1] [::elcouple::couple::measured_class 0.0501 1]
+} -result {quiet nonzero_start}
+
+test couple-1.11 {two crossings are a measured recrossing, and a start past 5% comes first} -body {
+    list [::elcouple::couple::measured_class 0.01 2] [::elcouple::couple::measured_class 0.2 2]
+} -result {recrossing nonzero_start}
+
+test couple-1.12 {a garbled deviation or crossing count fails} -body {
+    list [catch {::elcouple::couple::measured_class nan 1}] [catch {::elcouple::couple::measured_class 0.01 0}] \
+        [catch {::elcouple::couple::measured_class 0.01 {}}]
+} -result {1 1 1}
 
 # Levels and the extrapolated start
 puts "couple: levels"
@@ -164,6 +191,7 @@ proc start_case {offset} {
     ::elcouple::run::configure -build $build -jobs 1
     set study [::elcouple::study::of lpflow_isobufsrc_8]
     set context [::elcouple::couple::context sky130A tt_025C_1v80 lpflow_isobufsrc_8 $study rise]
+    set context [::elcouple::couple::net_context $context $study [dict get $study ci net]]
     dict set context rdrive 1000.0
 
     # Drive the output with a ramp that sits at the offset before it rises
@@ -181,13 +209,13 @@ proc start_case {offset} {
 test couple-5.1 {a victim 4.9% off its rail at the start is measured inside the limit} -body {
     set measured [start_case 0.049]
     list [near [dict get $measured deviation] 0.049 1e-2] \
-        [::elcouple::couple::classify [dict get $measured deviation] 1 [dict get $measured crossings]]
+        [::elcouple::couple::measured_class [dict get $measured deviation] [dict get $measured crossings]]
 } -result {1 quiet}
 
 test couple-5.2 {a victim 5.1% off its rail at the start is measured outside the limit} -body {
     set measured [start_case 0.051]
     list [near [dict get $measured deviation] 0.051 1e-2] \
-        [::elcouple::couple::classify [dict get $measured deviation] 1 [dict get $measured crossings]]
+        [::elcouple::couple::measured_class [dict get $measured deviation] [dict get $measured crossings]]
 } -result {1 nonzero_start}
 
 # Study files

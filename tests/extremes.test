@@ -37,7 +37,9 @@ proc readText {path} {
 proc studyContext {} {
     set study [::elcouple::study::of lpflow_isobufsrc_8]
     set context [::elcouple::couple::context sky130A tt_025C_1v80 lpflow_isobufsrc_8 $study rise]
-    dict set context rdrive 1000.0
+    foreach {key value} {rv 300.0 cv 150e-15 cx 40e-15 rdrive 1000.0} {
+        dict set context $key $value
+    }
     return $context
 }
 
@@ -323,6 +325,84 @@ test extremes-5.2 {the worst 0X, 1X and 2X errors keep their sign and are picked
 } -cleanup {
     file delete -force [scratchRoot]
 } -result {{-4.500 2.000 -7.000} {-4.500 2.000 -7.000}}
+
+test extremes-5.3 {every worst of the accuracy table keeps its sign and is picked in both orders} -body {
+    # quiet: error -2.000 beats 1.000, plain -3.000 beats 2.000, error/bound 0.9000 beats 0.4000
+    # nonzero start -6.000 beats 5.000, several 4.000 beats -3.000, recrossing 7.500 beats -7.000,
+    # overlap -2.500 beats 2.000
+    set rows [list \
+        [rowWith {point 0 error_pct 1.000 plain_error_pct -3.000 error_over_bound 0.9000}] \
+        [rowWith {point 1 error_pct -2.000 plain_error_pct 2.000 error_over_bound 0.4000}] \
+        [rowWith {point 2 class nonzero_start error_pct 5.000}] \
+        [rowWith {point 3 class nonzero_start error_pct -6.000}] \
+        [rowWith {point 4 class several error_pct 4.000}] \
+        [rowWith {point 5 class several error_pct -3.000}] \
+        [rowWith {point 6 class recrossing error_pct -7.000}] \
+        [rowWith {point 7 class recrossing error_pct 7.500}] \
+        [rowWith {point 8 class overlap error_pct 2.000}] \
+        [rowWith {point 9 class overlap error_pct -2.500}]]
+    set result {}
+    foreach order [list $rows [lreverse $rows]] {
+        set text [section [cellReport accuracy $order] "Decoupled delay" "A net's values"]
+        lappend result [lrange [split [tableLine $text rise development] |] 2 end]
+    }
+    set result
+} -cleanup {
+    file delete -force [scratchRoot]
+} -result {{-2.000 {d1 point 1, 40 ps opposite} -3.000 -6.000 4.000 7.500 -2.500 0.9000} {-2.000 {d1 point 1, 40 ps opposite} -3.000 -6.000 4.000 7.500 -2.500 0.9000}}
+
+test extremes-5.4 {the worst error and error over bound of each validation net are picked in both orders} -body {
+    # Net v1: error -2.000 beats 1.000 and error/bound 0.9000 beats 0.4000, from different points
+    # Net v2: error 3.000 beats -0.500 and error/bound 0.6000 beats 0.1000, from the same point
+    set rows [list \
+        [rowWith {set validation net v1 point 0 error_pct 1.000 error_over_bound 0.9000}] \
+        [rowWith {set validation net v1 point 1 error_pct -2.000 error_over_bound 0.4000}] \
+        [rowWith {set validation net v2 point 0 error_pct -0.500 error_over_bound 0.1000}] \
+        [rowWith {set validation net v2 point 1 error_pct 3.000 error_over_bound 0.6000}]]
+    set result {}
+    foreach order [list $rows [lreverse $rows]] {
+        set text [section [cellReport nets $order] "A net's values" "Validity by net region"]
+        lappend result [tableLine $text rise v1] [tableLine $text rise v2]
+    }
+    set result
+} -cleanup {
+    file delete -force [scratchRoot]
+} -result {rise|v1|2|-2.000|0.9000|pass rise|v2|2|3.000|0.6000|pass rise|v1|2|-2.000|0.9000|pass rise|v2|2|3.000|0.6000|pass}
+
+test extremes-5.5 {every worst of the validity table keeps its sign and is picked in both orders} -body {
+    # plain -3.000 beats 2.000, start term -2.000 beats 1.000, 0X -4.500 beats 4.000,
+    # 1X 2.000 beats -1.000, 2X -7.000 beats 6.000, with the winners split over both points
+    set first [rowWith {point 0 plain_error_pct -3.000 error_pct 1.000 error_0x_pct -4.500 error_1x_pct -1.000
+        error_2x_pct 6.000}]
+    set second [rowWith {point 1 plain_error_pct 2.000 error_pct -2.000 error_0x_pct 4.000 error_1x_pct 2.000
+        error_2x_pct -7.000}]
+    set result {}
+    foreach rows [list [list $first $second] [list $second $first]] {
+        set text [section [cellReport validity $rows] "Validity by net region, development" \
+            "Validity by net region, validation"]
+        foreach line [regexp -all -inline -line {^  (?:Cx/|Rv ).*$} $text] {
+            lappend result [lrange [split [regsub -all {\s{2,}} [string trim $line] |] |] 1 end]
+        }
+    }
+    set result
+} -cleanup {
+    file delete -force [scratchRoot]
+} -result {{quiet 2 -3.000 -2.000 -4.500 2.000 -7.000} {quiet 2 -3.000 -2.000 -4.500 2.000 -7.000} {quiet 2 -3.000 -2.000 -4.500 2.000 -7.000} {quiet 2 -3.000 -2.000 -4.500 2.000 -7.000}}
+
+test extremes-5.6 {the gate takes the worst error over bound of an item and of a net in both orders} -body {
+    # Item: 0.7000 on v2 beats 0.5000 on v1, net v1: 0.5000 beats 0.2000
+    set rows [list \
+        [rowWith {set validation net v1 point 0 error_over_bound 0.2000}] \
+        [rowWith {set validation net v1 point 1 error_over_bound 0.5000}] \
+        [rowWith {set validation net v2 point 0 error_over_bound 0.7000}]]
+    set result {}
+    foreach order [list $rows [lreverse $rows]] {
+        set item [dict get [::elcouple::csv::gate $order] lpflow_isobufsrc_8/tt_025C_1v80/rise]
+        lappend result [list [dict get $item worst] [dict get $item net] [dict get $item nets v1 worst] \
+            [dict get $item nets v2 worst]]
+    }
+    set result
+} -result {{0.7000 v2 0.5000 0.7000} {0.7000 v2 0.5000 0.7000}}
 
 # Histogram bins
 puts "extremes: histogram bins"

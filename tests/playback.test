@@ -6,13 +6,17 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require elcouple
 
-# Make a fresh point: coupled delay in s, written, recorded and plain delays in ps
-proc point {key class coupled written {recorded {}} {writtenClass {}} {edge rise} {plain {}}} {
-    if {$writtenClass eq {}} {
-        set writtenClass $class
-    }
-    dict create key $key edge $edge class $class written_class $writtenClass coupled $coupled \
-        written_ps $written recorded_ps $recorded plain_ps $plain
+# Make a fresh point: coupled delay in s, written delay in ps, then options for the rest
+#
+# The recorded and plain delays are in ps. The written and measured classes default to the
+# point's own class and to quiet, the edge to rise and the net to v1.
+proc point {key class coupled written args} {
+    set options [dict merge [dict create -recorded {} -written_class $class -edge rise -plain {} \
+        -net v1 -measured quiet] $args]
+    dict create key $key edge [dict get $options -edge] net [dict get $options -net] class $class \
+        written_class [dict get $options -written_class] measured_class [dict get $options -measured] \
+        coupled $coupled written_ps $written recorded_ps [dict get $options -recorded] \
+        plain_ps [dict get $options -plain]
 }
 
 proc near {value expected {tolerance 1e-9}} {
@@ -44,28 +48,37 @@ test playback-1.4 {the worst point is picked in both orders, a negative error in
         [near [dict get [::elcouple::playback::judge [list $large $small]] over_bound] 1.2 1e-6]
 } -result {1 1}
 
-test playback-1.5 {the other classes report the recorded error and gate nothing} -body {
+test playback-1.5 {the other four classes report the recorded error and gate nothing} -body {
     set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 201] \
-        [point b nonzero_start 200e-12 {} 230] [point c several 200e-12 {} 190]]]
+        [point b nonzero_start 200e-12 {} -recorded 230] [point c several 200e-12 {} -recorded 190] \
+        [point d recrossing 200e-12 {} -recorded 212] [point e overlap 200e-12 {} -recorded 184]]]
     list [near [dict get $verdict over_bound] 0.1 1e-6] [near [dict get $verdict worst nonzero_start] 15.0 1e-6] \
-        [near [dict get $verdict worst several] -5.0 1e-6] [dict get $verdict counts]
-} -result {1 1 1 {quiet 1 nonzero_start 1 several 1}}
+        [near [dict get $verdict worst several] -5.0 1e-6] [near [dict get $verdict worst recrossing] 6.0 1e-6] \
+        [near [dict get $verdict worst overlap] -8.0 1e-6] [dict get $verdict counts] [dict get $verdict total]
+} -result {1 1 1 1 1 {quiet 1 nonzero_start 1 several 1 recrossing 1 overlap 1} 5}
 
 test playback-1.6 {a class that differs from the CSV is counted} -body {
     dict get [::elcouple::playback::judge [list [point a quiet 200e-12 201] \
-        [point b several 200e-12 {} 201 quiet]]] mismatches
+        [point b several 200e-12 {} -recorded 201 -written_class quiet]]] mismatches
 } -result 1
 
-test playback-1.7 {a quiet point without a written delay fails} -body {
-    ::elcouple::playback::judge [list [point a quiet 200e-12 {}]]
-} -returnCodes error -match glob -result {*quiet-start but the CSV writes no decoupled delay*}
+test playback-1.7 {a quiet point without a written delay is judged on its recorded one and counted} -body {
+    set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 201] \
+        [point b quiet 200e-12 {} -recorded 230 -written_class overlap]]]
+    list [near [dict get $verdict over_bound] 3.0 1e-6] [dict get $verdict withheld] [dict get $verdict unjudged]
+} -result {1 1 0}
+
+test playback-1.7.1 {a quiet point with no written or recorded delay is counted unjudged and moves no figure} -body {
+    set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 201] [point b quiet 200e-12 {}]]]
+    list [near [dict get $verdict over_bound] 0.1 1e-6] [dict get $verdict withheld] [dict get $verdict unjudged]
+} -result {1 0 1}
 
 test playback-1.8 {a garbled written delay fails} -body {
     ::elcouple::playback::judge [list [point a quiet 200e-12 2x1]]
-} -returnCodes error -match glob -result {*not a number}
+} -returnCodes error -match glob -result {*written delay*not a number}
 
 test playback-1.9 {no quiet point fails} -body {
-    ::elcouple::playback::judge [list [point a nonzero_start 200e-12 {} 201]]
+    ::elcouple::playback::judge [list [point a nonzero_start 200e-12 {} -recorded 201]]
 } -returnCodes error -match glob -result {*nothing to judge}
 
 test playback-1.10 {no point at all fails} -body {
@@ -84,19 +97,23 @@ test playback-1.12 {the worst quiet error keeps its sign and is picked in both o
         [near [dict get [::elcouple::playback::judge [list $large $small]] worst quiet] -6.0 1e-9]
 } -result {1 1}
 
-test playback-1.13 {the worst error of an ungated class is picked in both orders} -body {
+test playback-1.13 {the worst error of each ungated class is picked in both orders} -body {
     # 230 ps is +15% and 176 ps is -12% of 200 ps
     set quiet [point q quiet 200e-12 201]
-    set first [point a nonzero_start 200e-12 {} 230]
-    set second [point b nonzero_start 200e-12 {} 176]
-    list [near [dict get [::elcouple::playback::judge [list $quiet $first $second]] worst nonzero_start] 15.0 1e-6] \
-        [near [dict get [::elcouple::playback::judge [list $quiet $second $first]] worst nonzero_start] 15.0 1e-6]
-} -result {1 1}
+    set picked {}
+    foreach class {nonzero_start several recrossing overlap} {
+        set first [point a $class 200e-12 {} -recorded 230]
+        set second [point b $class 200e-12 {} -recorded 176]
+        lappend picked [near [dict get [::elcouple::playback::judge [list $quiet $first $second]] worst $class] 15.0 1e-6] \
+            [near [dict get [::elcouple::playback::judge [list $quiet $second $first]] worst $class] 15.0 1e-6]
+    }
+    set picked
+} -result {1 1 1 1 1 1 1 1}
 
 test playback-1.14 {each edge reports its quiet share and worst error, in both orders} -body {
     # Rise: +1% and -4%; fall: +3% with one nonzero start, so a half share
-    set points [list [point a quiet 200e-12 202 {} {} rise] [point b quiet 200e-12 192 {} {} rise] \
-        [point c quiet 100e-12 103 {} {} fall] [point d nonzero_start 100e-12 {} 90 {} fall]]
+    set points [list [point a quiet 200e-12 202 -edge rise] [point b quiet 200e-12 192 -edge rise] \
+        [point c quiet 100e-12 103 -edge fall] [point d nonzero_start 100e-12 {} -recorded 90 -edge fall]]
     set forward [dict get [::elcouple::playback::judge $points] edges]
     set backward [dict get [::elcouple::playback::judge [lreverse $points]] edges]
     list [dict get $forward rise points] [dict get $forward rise quiet] \
@@ -104,26 +121,102 @@ test playback-1.14 {each edge reports its quiet share and worst error, in both o
         [dict get $forward fall points] [dict get $forward fall quiet] [near [dict get $forward fall worst] 3.0]
 } -result {2 2 1 1 2 1 1}
 
-test playback-1.15 {an edge with points but none quiet fails} -body {
-    ::elcouple::playback::judge [list [point a quiet 200e-12 201 {} {} rise] \
-        [point b nonzero_start 200e-12 {} 201 {} fall]]
-} -returnCodes error -match glob -result {*no fall validation point is quiet-start*}
+test playback-1.15 {a fall edge with points but none quiet fails, naming the edge} -body {
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201 -edge rise] \
+        [point b nonzero_start 200e-12 {} -recorded 201 -edge fall]]
+} -returnCodes error -match glob -result {*no fall validation point is quiet*}
 
 test playback-1.16 {the plain worst error of the quiet class is picked in both orders} -body {
     # Plain delays 214 ps (+7%) and 180 ps (-10%) of 200 ps
-    set first [point a quiet 200e-12 201 {} {} rise 214]
-    set second [point b quiet 200e-12 201 {} {} rise 180]
+    set first [point a quiet 200e-12 201 -plain 214]
+    set second [point b quiet 200e-12 201 -plain 180]
     list [near [dict get [::elcouple::playback::judge [list $first $second]] plain_worst] -10.0] \
         [near [dict get [::elcouple::playback::judge [list $second $first]] plain_worst] -10.0]
 } -result {1 1}
 
 test playback-1.17 {an unknown edge fails} -body {
-    ::elcouple::playback::judge [list [point a quiet 200e-12 201 {} {} sideways]]
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201 -edge sideways]]
 } -returnCodes error -match glob -result {*unknown edge 'sideways'}
 
 test playback-1.18 {a garbled plain delay fails} -body {
-    ::elcouple::playback::judge [list [point a quiet 200e-12 201 {} {} rise 2o1]]
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201 -plain 2o1]]
 } -returnCodes error -match glob -result {*plain delay*not a number}
+
+test playback-1.19 {each net's worst quiet error is picked in both orders} -body {
+    # v1: +1% and -4% of 200 ps; v3: -2% and +3% of 100 ps
+    set points [list [point a quiet 200e-12 202 -net v1] [point b quiet 200e-12 192 -net v1] \
+        [point c quiet 100e-12 98 -net v3] [point d quiet 100e-12 103 -net v3]]
+    set forward [dict get [::elcouple::playback::judge $points] nets]
+    set backward [dict get [::elcouple::playback::judge [lreverse $points]] nets]
+    list [lsort [dict keys $forward]] [dict get $forward v1 points] [dict get $forward v1 quiet] \
+        [near [dict get $forward v1 worst] -4.0] [near [dict get $backward v1 worst] -4.0] \
+        [near [dict get $forward v3 worst] 3.0] [near [dict get $backward v3 worst] 3.0]
+} -result {{v1 v3} 2 2 1 1 1 1}
+
+test playback-1.20 {a net with points but none quiet is reported with no worst error} -body {
+    set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 202 -net v1] \
+        [point b nonzero_start 200e-12 {} -recorded 230 -net v2]]]
+    dict get $verdict nets v2
+} -result {points 1 quiet 0 worst {}}
+
+test playback-1.21 {an unknown class fails} -body {
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201] [point b glitch 200e-12 {} -recorded 201]]
+} -returnCodes error -match glob -result {*case b has an unknown class 'glitch'}
+
+test playback-1.22 {a recrossing point is reported and never gated} -body {
+    # The recrossing point is 30% off, the quiet one 0.5%
+    set quiet [point a quiet 200e-12 201]
+    set recrossing [point b recrossing 200e-12 {} -recorded 260]
+    set alone [dict get [::elcouple::playback::judge [list $quiet]] over_bound]
+    set verdict [::elcouple::playback::judge [list $quiet $recrossing]]
+    list [expr {[dict get $verdict over_bound] == $alone}] [near [dict get $verdict worst recrossing] 30.0 1e-6] \
+        [dict get $verdict counts recrossing] [near [dict get $verdict worst quiet] 0.5 1e-6]
+} -result {1 1 1 1}
+
+test playback-1.23 {an overlap point is reported and never gated} -body {
+    # The overlap point is -30% off, the quiet one 0.5%
+    set quiet [point a quiet 200e-12 201]
+    set overlap [point b overlap 200e-12 {} -recorded 140]
+    set alone [dict get [::elcouple::playback::judge [list $quiet]] over_bound]
+    set verdict [::elcouple::playback::judge [list $overlap $quiet]]
+    list [expr {[dict get $verdict over_bound] == $alone}] [near [dict get $verdict worst overlap] -30.0 1e-6] \
+        [dict get $verdict counts overlap] [near [dict get $verdict worst quiet] 0.5 1e-6]
+} -result {1 1 1 1}
+
+test playback-1.24 {an error just past its bound gives 1.0001, just inside 0.9999} -body {
+    # The bound of 200 ps is 10 ps, so 10.001 ps late is 1.0001 and 9.999 ps early is 0.9999
+    set past [dict get [::elcouple::playback::judge [list [point a quiet 200e-12 210.001]]] over_bound]
+    set inside [dict get [::elcouple::playback::judge [list [point a quiet 200e-12 190.001]]] over_bound]
+    list [near $past 1.0001 1e-9] [expr {$past > 1}] [near $inside 0.9999 1e-9] [expr {$inside < 1}]
+} -result {1 1 1 1}
+
+test playback-1.25 {a garbled recorded delay of an ungated point fails} -body {
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201] [point b recrossing 200e-12 {} -recorded 2.0.1]]
+} -returnCodes error -match glob -result {*recorded delay of case b is '2.0.1', not a number}
+
+test playback-1.26 {a garbled coupled delay fails} -body {
+    ::elcouple::playback::judge [list [point a quiet 2e-l0 201]]
+} -returnCodes error -match glob -result {*coupled delay of case a is '2e-l0', not a number}
+
+test playback-1.27 {the coupled run's own class is counted where it differs from the model's} -body {
+    set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 201 -measured quiet] \
+        [point b quiet 200e-12 201 -measured recrossing] [point c overlap 200e-12 {} -measured quiet] \
+        [point d nonzero_start 200e-12 {} -measured nonzero_start -written_class quiet]]]
+    list [dict get $verdict disagreements] [dict get $verdict mismatches]
+} -result {2 1}
+
+test playback-1.28 {an unknown measured class fails} -body {
+    ::elcouple::playback::judge [list [point a quiet 200e-12 201 -measured overlap]]
+} -returnCodes error -match glob -result {*unknown measured class 'overlap'}
+
+test playback-1.29 {a net name that cannot name a figure fails} -body {
+    list [catch {::elcouple::playback::judge [list [point a quiet 200e-12 201 -net {v 3}]]} message] $message \
+        [catch {::elcouple::playback::judge [list [point a quiet 200e-12 201 -net {}]]}]
+} -result {1 {playback: case a names its net 'v 3', which cannot name a figure} 1}
+
+test playback-1.30 {a rise edge with points but none quiet fails, naming the edge} -body {
+    ::elcouple::playback::judge [list [point a overlap 200e-12 {} -edge rise] [point b quiet 200e-12 201 -edge fall]]
+} -returnCodes error -match glob -result {*no rise validation point is quiet*}
 
 # Bounds and solvers
 puts "playback: solvers"
@@ -177,4 +270,71 @@ test playback-3.2 {the bench without a cell fails} -body {
     list $code [string match "*usage*" $message]
 } -result {1 1}
 
+# Validation row on the CI net of lpflow_isobufsrc_8, with some values changed
+proc benchRow {changes} {
+    set study [::elcouple::study::of lpflow_isobufsrc_8]
+    set net [dict get $study ci net]
+    set wire [dict get $study nets $net]
+    set row {}
+    foreach column [::elcouple::csv::columns] {
+        dict set row $column {}
+    }
+    set row [dict merge $row [dict create corner tt_025C_1v80 cell lpflow_isobufsrc_8 arc A:X edge rise \
+        set validation net $net layer [dict get $wire layer] spacing [dict get $wire spacing] point 0 \
+        arrival_ps 300.000 aggressor_slew_ps 77.000 direction same class quiet measured_class quiet \
+        outside 0 plain_outside 0 decoupled_ps 250.500 error_pct 0.200 error_over_bound 0.0400 \
+        coupled_ps 250.000 rv_ohm [dict get $wire rv] \
+        cv_ff [format %.4f [expr {[dict get $wire cv] * 1e15}]] \
+        cx_ff [format %.4f [expr {[dict get $wire cx] * 1e15}]]]]
+    return [dict merge $row $changes]
+}
+
+# Run the bench in a scratch project that holds the given written rows
+#
+# The header does not exist, so that a bench that wrongly passes its input checks fails at
+# its first ngspice run instead of simulating.
+proc benchOn {name rows} {
+    global root
+    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        elcouple-playback-[pid] $name]
+    file delete -force $tree
+    file mkdir [file join $tree signoff] [file join $tree run]
+    file copy [file join $root signoff coupled_bench.tcl] [file join $tree signoff]
+    file link -symbolic [file join $tree lib] [file join $root lib]
+    ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv lpflow_isobufsrc_8.csv] $rows {}
+    ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple lpflow_isobufsrc_8.csv] $rows
+    set code [catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
+        SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff coupled_bench.tcl] \
+        lpflow_isobufsrc_8 2>@1} message]
+    return [list $code [lindex [lsearch -all -inline [split $message \n] coupled_bench:*] end]]
+}
+
+test playback-3.3 {a written case on a net that the study lacks fails} -body {
+    benchOn net [list [benchRow {net v9}]]
+} -match glob -result {1 {*lies on net 'v9', which the study of lpflow_isobufsrc_8 does not have}}
+
+test playback-3.4 {a written Cx that is not the study's fails} -body {
+    set row [benchRow {}]
+    dict set row cx_ff [format %.4f [expr {[dict get $row cx_ff] + 0.0001}]]
+    benchOn cx [list $row]
+} -match glob -result {1 {*has cx_ff *, but net * of the study has * fF}}
+
+test playback-3.5 {a case written twice fails} -body {
+    benchOn twice [list [benchRow {}] [benchRow {}]]
+} -match glob -result {1 {*the written CSV of lpflow_isobufsrc_8 holds case rise,*,77.000,same,0 twice}}
+
+test playback-3.6 {a garbled written arrival fails} -body {
+    benchOn arrival [list [benchRow {arrival_ps 3o0}]]
+} -match glob -result {1 {*the arrival of written case * is '3o0', not a number}}
+
+test playback-3.7 {a validation case on a development net fails} -body {
+    benchOn development [list [benchRow {net d1}]]
+} -match glob -result {1 {*is a validation case on d1, a development net}}
+
+test playback-3.8 {a written CSV without validation rows fails} -body {
+    benchOn none [list [benchRow {set development net d1}]]
+} -match glob -result {1 {*holds no validation rows, so nothing can be judged}}
+
+file delete -force [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid]]
 cleanupTests

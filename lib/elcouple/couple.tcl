@@ -20,6 +20,21 @@ namespace eval ::elcouple::couple {
     # Classification limit on the victim's start, share of VDD
     variable startLimit 0.05
 
+    # Time steps of the recrossing model past the threshold crossing
+    variable recrossSteps 400
+
+    # Class rules chosen on the development nets: the guard on the recrossing margin, as a
+    # share of VDD, and the part of the victim's window [ts, tth] where an aggressor that
+    # ends there puts the point in the overlap class, counted in windows from ts
+    variable recrossGuard 0.10
+    variable overlapFrom -1.0
+    variable overlapTo 0.9
+
+    # Guard on the model's start offset, chosen on the development nets, below the 5% limit
+    # because the holding resistance is measured with the input at rest while the glitch
+    # lands as the input stage begins to switch
+    variable startGuard 0.035
+
     # Gate on a decoupled delay: the larger of a share of the coupled delay and a time
     variable errorShare 0.05
     variable errorTime 2e-12
@@ -355,21 +370,105 @@ proc ::elcouple::couple::point {results index levels} {
         quiet_start [expr {[dict get $results quiet_start] - [dict get $results quiet_tin]}]]
 }
 
-# Class of a validation point, from its coupled run and its root scan alone
-proc ::elcouple::couple::classify {deviation changes crossings} {
-    variable startLimit
-    foreach {name value} [list deviation $deviation changes $changes crossings $crossings] {
-        if {![string is double -strict $value] || $value != $value || $value < 0} {
+# Class of a point from the decoupled model alone: the start offset, the root count, the
+# recrossing margin and where the aggressor ends in the victim's window
+proc ::elcouple::couple::classify {offset changes margin place} {
+    variable startGuard
+    variable recrossGuard
+    variable overlapFrom
+    variable overlapTo
+    foreach {name value} [list offset $offset margin $margin place $place] {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
             error "couple: cannot classify with $name '$value'"
         }
+    }
+    if {![string is integer -strict $changes] || $changes < 0} {
+        error "couple: cannot classify with changes '$changes'"
+    }
+    if {abs($offset) > $startGuard} {
+        return nonzero_start
+    }
+    if {$changes > 1} {
+        return several
+    }
+    if {$margin < $recrossGuard} {
+        return recrossing
+    }
+    if {$place >= $overlapFrom && $place < $overlapTo} {
+        return overlap
+    }
+    return quiet
+}
+
+# Class that the coupled run's own start and crossing count would give, recorded beside the model's
+proc ::elcouple::couple::measured_class {deviation crossings} {
+    variable startLimit
+    if {![string is double -strict $deviation] || $deviation != $deviation || $deviation < 0} {
+        error "couple: cannot take a measured class from deviation '$deviation'"
+    }
+    if {![string is integer -strict $crossings] || $crossings < 1} {
+        error "couple: cannot take a measured class from crossings '$crossings'"
     }
     if {$deviation > $startLimit} {
         return nonzero_start
     }
-    if {$changes > 1 || $crossings > 1} {
-        return several
+    if {$crossings > 1} {
+        return recrossing
     }
     return quiet
+}
+
+# Closest return of the victim toward its threshold after tth, as a share of VDD
+#
+# The decoupled waveform past tth is taken as an exponential toward the far rail through its
+# threshold and second slew crossings at this capacitance. The aggressor's change after tth,
+# which no Miller factor sees, is added through the glitch model with the driver holding the
+# far rail. A negative margin means the victim is brought back across its threshold.
+proc ::elcouple::couple::recrossing {table levels cv cx ramp pct capacitance} {
+    variable recrossSteps
+    if {![dict exists $table final]} {
+        error "couple: the F table has no holding resistance at the far rail, so recrossing cannot be judged"
+    }
+    set grid [dict get $table grid]
+    set vdd [dict get $levels vdd]
+    set rising [expr {[dict get $levels edge] eq "rise"}]
+    set tth [::elcouple::miller::interp $grid [dict get $table [Column $levels $pct]] $capacitance]
+    set second [dict get $levels second]
+    set tsecond [::elcouple::miller::interp $grid [dict get $table [Column $levels $second]] $capacitance]
+
+    # Shares of the swing still to go at the threshold and at the second slew threshold
+    set left [expr {$rising ? 1.0 - $pct / 100.0 : $pct / 100.0}]
+    set last [expr {$rising ? 1.0 - $second / 100.0 : $second / 100.0}]
+    if {$tsecond <= $tth || $last >= $left} {
+        error "couple: the second slew crossing at $tsecond s does not follow the threshold crossing at $tth s"
+    }
+    set tau [expr {($tsecond - $tth) / log($left / $last)}]
+    set threshold [expr {$vdd * $pct / 100.0}]
+
+    # Keep the part of the aggressor ramp that moves after tth
+    set start [dict get $ramp start]
+    set end [dict get $ramp end]
+    set resistance [dict get $table final]
+    set settle [expr {$resistance * ($cv + $cx)}]
+
+    # An aggressor that moves with the victim cannot bring it back
+    set margin [expr {$left}]
+    set against [expr {$rising ? [dict get $ramp to] < [dict get $ramp from] : [dict get $ramp to] > [dict get $ramp from]}]
+    if {$against && $end > $tth} {
+        set begin [expr {max($start, $tth)}]
+        set part [dict create start $begin end $end \
+            from [::elcouple::miller::ramp_value $ramp $begin] to [dict get $ramp to]]
+        set stop [expr {$end + 5.0 * max($settle, $tau)}]
+        for {set step 1} {$step <= $recrossSteps} {incr step} {
+            set time [expr {$begin + ($stop - $begin) * $step / double($recrossSteps)}]
+            set rest [expr {$vdd * $left * exp(-($time - $tth) / $tau)}]
+            set victim [expr {$rising ? $vdd - $rest : $rest}]
+            set victim [expr {$victim + [glitch $part $resistance $cv $cx $time]}]
+            set distance [expr {($rising ? $victim - $threshold : $threshold - $victim) / $vdd}]
+            set margin [expr {min($margin, $distance)}]
+        }
+    }
+    return $margin
 }
 
 # Terms of the map at one capacitance: the victim's window, beta and the start term
@@ -422,7 +521,8 @@ proc ::elcouple::couple::Bracket {table levels cv cx pct} {
     lassign [::elcouple::miller::bounds [::elcouple::miller::swing [dict get $levels edge] $pct]] low high
     lassign [::elcouple::miller::bracket $cv [list $cx] $low $high $floor] cmin cmax
     set grid [dict get $table grid]
-    if {$cmax > [lindex $grid end] * (1 + 1e-9)} {
+    # Grid points are written to six digits, so the top may round up to 5e-6 under the bracket
+    if {$cmax > [lindex $grid end] * (1 + 5e-6)} {
         error "couple: the bracket top $cmax lies beyond the F grid's last point [lindex $grid end]"
     }
     return [list $cmin $cmax $low $high]
@@ -482,10 +582,25 @@ proc ::elcouple::couple::context {kit corner cell study edge {prelude {}} {netli
     if {$netlist eq {}} {
         set netlist [::elcouple::kit::netlist $kit]
     }
-    return [dict create kit $kit corner $corner cell $cell arc [dict get $study arc] \
-        input_slew [dict get $study input_slew] rv [dict get $study rv] \
-        cv [dict get $study cv] cx [dict get $study cx] prelude $prelude netlist $netlist \
+    set context [dict create kit $kit corner $corner cell $cell arc [dict get $study arc] \
+        input_slew [dict get $study input_slew] prelude $prelude netlist $netlist \
         levels [levels $header [dict get $table vdd] $edge] rdrive {}]
+    foreach key {rv cv cx} {
+        if {[dict exists $study $key]} {
+            dict set context $key [dict get $study $key]
+        }
+    }
+    return $context
+}
+
+# Context of one net of a study, on the context of its cell and edge
+proc ::elcouple::couple::net_context {context study name} {
+    set net [dict get $study nets $name]
+    foreach key {rv cv cx layer spacing length} {
+        dict set context $key [dict get $net $key]
+    }
+    dict set context net $name
+    return $context
 }
 
 # Output slews of a sizing sweep, the load where the slew limit falls, and the drive
@@ -517,21 +632,24 @@ proc ::elcouple::couple::sizing {results levels} {
 }
 
 # Run every stage of the coupled studies of some cells at one corner
-proc ::elcouple::couple::study {kit corner cells {sets {development validation}}} {
+proc ::elcouple::couple::study {kit corner cells {scope ci}} {
     variable edges
     set contexts {}
     foreach cell $cells {
-        set plan [::elcouple::study::of $cell]
+        set body [::elcouple::study::of $cell]
         foreach edge $edges {
-            set context [context $kit $corner $cell $plan $edge]
-            dict set context study $plan
-            dict set contexts $cell,$edge $context
+            set base [context $kit $corner $cell $body $edge]
+            dict for {net plan} [::elcouple::study::plan $body $scope] {
+                set context [net_context $base $body $net]
+                dict set context plan $plan
+                dict set contexts $cell,$edge,$net $context
+            }
         }
     }
 
     set contexts [size $contexts]
     set contexts [sweep $contexts]
-    set sweeps [sweeps $contexts $sets]
+    set sweeps [sweeps $contexts]
     set measured [measure $contexts $sweeps]
     set cases [cases $contexts $sweeps $measured]
     set finals [finals $contexts $cases]
@@ -544,44 +662,84 @@ proc ::elcouple::couple::study {kit corner cells {sets {development validation}}
     return [dict create rows $rows contexts $contexts]
 }
 
-# Size each net against its cell and measure the driver's holding resistance
+# Cell and edge of a context key
+proc ::elcouple::couple::Group {key} {
+    return [join [lrange [split $key ,] 0 1] ,]
+}
+
+# Size each cell against its nets and measure the driver's holding resistance at both levels
 proc ::elcouple::couple::size {contexts} {
     variable sizingLoads
     variable sizingResistance
     set decks {}
+    set groups {}
     dict for {key context} $contexts {
-        lappend decks [loadsweep $context [Stem $key].sizing $sizingLoads $sizingResistance]
-        lappend decks [hold $context [Stem $key].hold]
+        set group [Group $key]
+        if {[dict exists $groups $group]} continue
+        dict set groups $group $key
+        lappend decks [loadsweep $context [Stem $group].sizing $sizingLoads $sizingResistance]
+        lappend decks [hold $context [Stem $group].hold]
     }
     set results [::elcouple::run::sessions $decks]
 
+    set held {}
+    dict for {group key} $groups {
+        dict set held $group [holding [dict get $results [Stem $group].hold]]
+    }
     dict for {key context} $contexts {
-        set sized [sizing [dict get $results [Stem $key].sizing] [dict get $context levels]]
+        set group [Group $key]
+        set sized [sizing [dict get $results [Stem $group].sizing] [dict get $context levels]]
         dict set contexts $key rdrive [dict get $sized rdrive]
-        dict set contexts $key rhold [holding [dict get $results [Stem $key].hold]]
+        dict set contexts $key rhold [dict get $held $group]
         dict set contexts $key sizing $sized
+
+        # Hold the far level with the other edge's resistance, where that edge is run
+        lassign [split $group ,] cell edge
+        set other $cell,[expr {$edge eq "rise" ? "fall" : "rise"}]
+        if {[dict exists $held $other]} {
+            dict set contexts $key rfinal [dict get $held $other]
+        } else {
+            dict set contexts $key rfinal {}
+        }
         set total [expr {[dict get $context cv] + 3 * [dict get $context cx]}]
         if {$total > [dict get $sized limit]} {
-            error "couple: the [dict get $context cell] net asks for Cv + 3 Cx = $total F, beyond the [dict get $context levels edge] limit [dict get $sized limit] F where the output slew reaches 1.5 ns"
+            error "couple: net [dict get $context net] of [dict get $context cell] asks for Cv + 3 Cx = $total F, beyond the [dict get $context levels edge] limit [dict get $sized limit] F where the output slew reaches 1.5 ns"
         }
     }
     return $contexts
 }
 
-# Sweep F over each grid and read the quiet victim at Cv + Cx
+# Sweep F once per cell, edge and Rv, over the union of the nets' grids
 proc ::elcouple::couple::sweep {contexts} {
-    set decks {}
+    set groups {}
     dict for {key context} $contexts {
         set points [grid [dict get $context cv] [dict get $context cx] [dict get $context levels]]
         dict set contexts $key grid $points
-        lappend decks [loadsweep $context [Stem $key].F $points [dict get $context rdrive] rv [dict get $context rv]]
+        set group [Stem [Group $key]].F.[format %.6g [dict get $context rv]]
+        dict set contexts $key sweep $group
+        if {[dict exists $groups $group]} {
+            dict set groups $group points [concat [dict get $groups $group points] $points]
+        } else {
+            dict set groups $group [dict create key $key points $points]
+        }
+    }
+    set decks {}
+    dict for {group item} $groups {
+        set points [lsort -real -unique [dict get $item points]]
+        dict set groups $group points $points
+        set context [dict get $contexts [dict get $item key]]
+        lappend decks [loadsweep $context $group $points [dict get $context rdrive] rv [dict get $context rv]]
     }
     set results [::elcouple::run::sessions $decks]
 
     dict for {key context} $contexts {
-        set points [dict get $context grid]
-        set table [table $points [crossings [dict get $results [Stem $key].F] [llength $points]] [dict get $context levels]]
+        set group [dict get $context sweep]
+        set points [dict get $groups $group points]
+        set table [table $points [crossings [dict get $results $group] [llength $points]] [dict get $context levels]]
         dict set table resistance [expr {[dict get $context rhold] + [dict get $context rv]}]
+        if {[dict get $context rfinal] ne {}} {
+            dict set table final [expr {[dict get $context rfinal] + [dict get $context rv]}]
+        }
         dict set contexts $key table $table
 
         set quiet [lsearch -real $points [format %.6g [expr {[dict get $context cv] + [dict get $context cx]}]]]
@@ -595,23 +753,22 @@ proc ::elcouple::couple::sweep {contexts} {
     return $contexts
 }
 
-# Plan the coupled arrival sweeps of the chosen point sets
-proc ::elcouple::couple::sweeps {contexts sets} {
+# Plan the coupled arrival sweeps of each net
+proc ::elcouple::couple::sweeps {contexts} {
     variable directions
     set sweeps {}
     dict for {key context} $contexts {
-        set plan [dict get $context study]
-        foreach set $sets {
-            set units [dict get $plan arrivals $set]
-            set arrivals [lmap unit $units {
-                expr {[dict get $context quiet_delay] + $unit * [dict get $context transition]}
-            }]
-            foreach slew [dict get $plan $set slews] {
-                foreach direction $directions {
-                    set name [Stem $key].$set.[format %.0f [expr {$slew * 1e12}]]ps.$direction
-                    dict set sweeps $name [dict create key $key set $set slew $slew direction $direction \
-                        arrivals $arrivals units $units]
-                }
+        set plan [dict get $context plan]
+        set set [dict get $plan set]
+        set units [dict get $plan arrivals]
+        set arrivals [lmap unit $units {
+            expr {[dict get $context quiet_delay] + $unit * [dict get $context transition]}
+        }]
+        foreach slew [dict get $plan slews] {
+            foreach direction $directions {
+                set name [Stem $key].$set.[format %.0f [expr {$slew * 1e12}]]ps.$direction
+                dict set sweeps $name [dict create key $key set $set slew $slew direction $direction \
+                    arrivals $arrivals units $units]
             }
         }
     }
@@ -641,30 +798,60 @@ proc ::elcouple::couple::measure {contexts sweeps} {
     return $measured
 }
 
-# Classify each point before any decoupled value exists, then solve it
+# End of the aggressor ramp in the victim's decoupled window, 0 at ts and 1 at tth
+proc ::elcouple::couple::place_end {table levels ramp pct capacitance} {
+    set grid [dict get $table grid]
+    set tstart [::elcouple::miller::interp $grid [dict get $table tstart] $capacitance]
+    set tth [::elcouple::miller::interp $grid [dict get $table [Column $levels $pct]] $capacitance]
+    if {$tth <= $tstart} {
+        error "couple: the decoupled window \[$tstart, $tth\] is empty"
+    }
+    return [expr {([dict get $ramp end] - $tstart) / ($tth - $tstart)}]
+}
+
+# Solve one case and decide its class from the model, before any coupled value is read
+proc ::elcouple::couple::decide {table levels cv cx ramp pct} {
+    set model [dict create changes [roots $table $levels $cv $cx $ramp $pct]]
+    foreach {field plain} {solution 0 plain 1} {
+        dict set model $field [solve $table $levels $cv $cx $ramp $pct $plain]
+    }
+
+    # Judge the start and the tail at the root, or at Cmin where f has none
+    set solution [dict get $model solution]
+    if {[dict get $solution outside]} {
+        set at [dict get $solution cmin]
+        set offset [dict get [terms $table $levels $cv $cx $ramp $pct $at] offset]
+    } else {
+        set at [dict get $solution ceff]
+        set offset [dict get $solution offset]
+    }
+    dict set model start_share [expr {$offset / [dict get $levels vdd]}]
+    dict set model margin [recrossing $table $levels $cv $cx $ramp $pct $at]
+    dict set model place [place_end $table $levels $ramp $pct $at]
+    dict set model class [classify [dict get $model start_share] [dict get $model changes] \
+        [dict get $model margin] [dict get $model place]]
+    return $model
+}
+
+# Classify and solve each point from the model, and record the coupled run's own class beside it
 proc ::elcouple::couple::cases {contexts sweeps measured} {
     set cases {}
     dict for {name sweep} $sweeps {
         set context [dict get $contexts [dict get $sweep key]]
         set levels [dict get $context levels]
-        set outputPct [dict get $levels mid]
         set run [dict get $measured $name]
         set half [expr {[dict get $run full] / 2.0}]
         set index 0
         foreach arrival [dict get $sweep arrivals] unit [dict get $sweep units] {
             set ramp [dict create start [expr {$arrival - $half}] end [expr {$arrival + $half}] \
                 from [dict get $run from] to [dict get $run to]]
-            set case [dict merge $sweep [point [dict get $run values] $index $levels] \
-                [dict create ramp $ramp arrival $arrival unit $unit point $index]]
-            dict set case changes [roots [dict get $context table] $levels \
-                [dict get $context cv] [dict get $context cx] $ramp $outputPct]
-            dict set case class [classify [dict get $case deviation] [dict get $case changes] \
-                [dict get $case crossings]]
+            set model [decide [dict get $context table] $levels [dict get $context cv] [dict get $context cx] \
+                $ramp [dict get $levels mid]]
+            set case [dict merge $sweep $model [dict create ramp $ramp arrival $arrival unit $unit point $index]]
 
-            foreach {field plain} {solution 0 plain 1} {
-                dict set case $field [solve [dict get $context table] $levels \
-                    [dict get $context cv] [dict get $context cx] $ramp $outputPct $plain]
-            }
+            # Read the coupled run only after the class is fixed
+            set case [dict merge $case [point [dict get $run values] $index $levels]]
+            dict set case measured_class [measured_class [dict get $case deviation] [dict get $case crossings]]
             dict set cases $name.$index $case
             incr index
         }
@@ -735,11 +922,19 @@ proc ::elcouple::couple::row {context case finals} {
     set solution [dict get $case solution]
 
     set row [dict create corner [dict get $context corner] cell $cell arc [dict get $context arc]:X \
-        edge $edge set [dict get $case set] point [dict get $case point] \
+        edge $edge set [dict get $case set] net [dict get $context net] layer [dict get $context layer] \
+        spacing [dict get $context spacing] length_um [dict get $context length] \
+        coupling_ratio [format %.4f [expr {$cx / ($cv + $cx)}]] \
+        rvcx_over_slew [format %.4f [expr {[dict get $context rv] * $cx / [dict get $case slew]}]] \
+        point [dict get $case point] \
         arrival_tv [dict get $case unit] arrival_ps [Ps [dict get $case arrival]] \
         aggressor_slew_ps [Ps [dict get $case slew]] direction [dict get $case direction] \
-        class [dict get $case class] start_deviation_pct [format %.3f [expr {100 * [dict get $case deviation]}]] \
-        crossings [dict get $case crossings] roots [dict get $case changes] \
+        class [dict get $case class] model_offset_pct [format %.3f [expr {100 * [dict get $case start_share]}]] \
+        recross_margin_pct [format %.3f [expr {100 * [dict get $case margin]}]] \
+        aggressor_end_window [format %.4f [dict get $case place]] roots [dict get $case changes] \
+        measured_class [dict get $case measured_class] \
+        start_deviation_pct [format %.3f [expr {100 * [dict get $case deviation]}]] \
+        crossings [dict get $case crossings] \
         outside [dict get $solution outside] rv_ohm [dict get $context rv] cv_ff [Ff $cv] cx_ff [Ff $cx] \
         input_slew_ps [Ps [dict get $context input_slew]] \
         coupled_ps [Ps $coupled] coupled_first_ps [Ps [dict get $case first_delay]]]

@@ -3,11 +3,13 @@
 package require csv
 
 namespace eval ::elcouple::csv {
-    namespace export columns write_stage read_stage read_view write_view leftout
+    namespace export columns write_stage read_stage read_view write_view leftout gate describe
 
     variable columns {
-        corner cell arc edge set point arrival_tv arrival_ps aggressor_slew_ps direction
-        class start_deviation_pct crossings roots outside rv_ohm cv_ff cx_ff input_slew_ps
+        corner cell arc edge set net layer spacing length_um point arrival_tv arrival_ps
+        aggressor_slew_ps direction class model_offset_pct recross_margin_pct aggressor_end_window roots outside
+        measured_class start_deviation_pct crossings rv_ohm cv_ff cx_ff coupling_ratio
+        rvcx_over_slew input_slew_ps
         coupled_ps coupled_first_ps fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct
         fixed_2x_ps error_2x_pct beta one_minus_beta one_minus_beta_lo one_minus_beta_hi
         start_offset_mv start_term_ff ceff_ff cmin_ff cmax_ff
@@ -23,13 +25,19 @@ namespace eval ::elcouple::csv {
     }
 
     variable choices {
-        class {quiet nonzero_start several}
+        class {quiet nonzero_start several recrossing overlap}
+        measured_class {quiet nonzero_start recrossing}
         set {development validation}
+        layer {met2 met3}
+        spacing {min double}
         direction {same opposite}
         edge {rise fall}
         outside {0 1}
         plain_outside {0 1}
     }
+
+    # Reasons a view row gives for values left unwritten
+    variable reasons {"" nonzero_start several recrossing overlap "not validated" missed}
 }
 
 proc ::elcouple::csv::columns {} {
@@ -122,7 +130,7 @@ proc ::elcouple::csv::read_stage {path} {
 # Read the user's CSV back into dicts
 proc ::elcouple::csv::read_view {path} {
     variable columns
-    return [Read $path [concat $columns unwritten_error_pct] view]
+    return [Read $path [concat $columns unwritten_error_pct unwritten] view]
 }
 
 # Read a file of the given columns into dicts
@@ -160,13 +168,139 @@ proc ::elcouple::csv::Read {path expected kind} {
         foreach column $expected value $values {
             dict set row $column $value
         }
-        Check "$path line $number" [dict remove $row unwritten_error_pct]
+        if {$kind eq "view"} {
+            Reason "$path line $number" [dict get $row unwritten]
+        }
+        Check "$path line $number" [dict remove $row unwritten_error_pct unwritten]
         lappend rows $row
     }
     return $rows
 }
 
+# Name a row by its place and its item
+proc ::elcouple::csv::Name {index row} {
+    set parts {}
+    foreach column {cell corner edge set net point} {
+        lappend parts [expr {[dict exists $row $column] ? [dict get $row $column] : "?"}]
+    }
+    return "row $index ([join $parts { }])"
+}
+
+proc ::elcouple::csv::Reason {where reason} {
+    variable reasons
+    if {$reason ni $reasons} {
+        error "csv: $where gives unwritten '$reason', not one of [join [lmap value $reasons {
+            expr {$value eq "" ? "empty" : $value}}] {, }]"
+    }
+    return $reason
+}
+
+# Judge every cell, corner and edge on its quiet validation points
+#
+# A quiet validation point that lies outside the model has no error over bound, so it
+# cannot be judged and its item does not pass.
+proc ::elcouple::csv::gate {rows} {
+    set items [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set where [Name $index $row]
+        Check $where $row
+        foreach column {cell corner net} {
+            if {[dict get $row $column] eq ""} {
+                error "csv: $where has no $column"
+            }
+        }
+        set item [Item "$where item" [join [list [dict get $row cell] [dict get $row corner] [dict get $row edge]] /]]
+        set net [dict get $row net]
+        if {![dict exists $items $item]} {
+            dict set items $item [dict create passed 0 worst {} net {} unjudged 0 nets {}]
+        }
+        if {![dict exists $items $item nets $net]} {
+            dict set items $item nets $net [dict create validation 0 quiet 0 worst {} unjudged 0 passed 0]
+        }
+        if {[dict get $row set] ne "validation"} {
+            continue
+        }
+        set figures [dict get $items $item nets $net]
+        dict incr figures validation
+        if {[dict get $row class] ne "quiet"} {
+            dict set items $item nets $net $figures
+            continue
+        }
+
+        # Read the error over bound of a quiet validation point
+        set ratio [dict get $row error_over_bound]
+        if {$ratio eq ""} {
+            if {[dict get $row outside] ne "1"} {
+                error "csv: $where is quiet and inside the model, but has no error_over_bound"
+            }
+        } elseif {![string is double -strict $ratio] || [catch {expr {$ratio >= 0 && $ratio < Inf}} valid]
+                || !$valid} {
+            error "csv: $where gives error_over_bound '$ratio', not a number of at least 0"
+        }
+        dict incr figures quiet
+        if {$ratio eq ""} {
+            dict incr figures unjudged
+        } elseif {[dict get $figures worst] eq "" || $ratio > [dict get $figures worst]} {
+            dict set figures worst $ratio
+        }
+        dict set items $item nets $net $figures
+    }
+
+    # Pass an item whose quiet validation points are all within their bound
+    dict for {item result} $items {
+        set quiet 0
+        dict for {net figures} [dict get $result nets] {
+            incr quiet [dict get $figures quiet]
+            dict incr result unjudged [dict get $figures unjudged]
+            set ratio [dict get $figures worst]
+            if {$ratio ne "" && ([dict get $result worst] eq "" || $ratio > [dict get $result worst])} {
+                dict set result worst $ratio
+                dict set result net $net
+            }
+        }
+        set passed [expr {$quiet > 0 && [dict get $result unjudged] == 0
+            && ([dict get $result worst] eq "" || [dict get $result worst] <= 1)}]
+        dict set result passed $passed
+        dict for {net figures} [dict get $result nets] {
+            dict set result nets $net passed [expr {$passed && [dict get $figures quiet] > 0}]
+        }
+        dict set items $item $result
+    }
+    return $items
+}
+
+# Say in words why an item of the gate did not pass
+proc ::elcouple::csv::describe {result} {
+    if {[dict get $result passed]} {
+        return "passes"
+    }
+    set quiet 0
+    dict for {net figures} [dict get $result nets] {
+        incr quiet [dict get $figures quiet]
+    }
+    if {$quiet == 0} {
+        return "has no quiet validation point"
+    }
+    set parts {}
+    if {[dict get $result worst] ne ""} {
+        lappend parts "worst quiet validation error over bound [dict get $result worst] (net [dict get $result net])"
+    }
+    set unjudged [dict get $result unjudged]
+    if {$unjudged == 1} {
+        lappend parts "1 quiet validation point outside the model"
+    } elseif {$unjudged > 1} {
+        lappend parts "$unjudged quiet validation points outside the model"
+    }
+    return "misses with [join $parts {, and }]"
+}
+
 # Write the user's CSV
+#
+# Decoupled values are written for the quiet points of a net that passed the gate in
+# these rows. Every other row keeps its record with those values empty, its error in
+# unwritten_error_pct and the reason in unwritten.
 proc ::elcouple::csv::write_view {path rows leftout} {
     variable columns
     variable decoupled
@@ -174,20 +308,38 @@ proc ::elcouple::csv::write_view {path rows leftout} {
     foreach item $leftout {
         Item "left-out item" $item
     }
-    set header [linsert $columns end unwritten_error_pct]
-    set lines [list [::csv::join $header]]
     set index 0
-    set written 0
     foreach row $rows {
         incr index
         Check "row $index for $path" $row
-        if {"[dict get $row cell]/[dict get $row corner]/[dict get $row edge]" in $leftout} {
+    }
+    set gate [gate $rows]
+
+    set header [concat $columns unwritten_error_pct unwritten]
+    set lines [list [::csv::join $header]]
+    set written 0
+    foreach row $rows {
+        set item "[dict get $row cell]/[dict get $row corner]/[dict get $row edge]"
+        if {$item in $leftout} {
             continue
+        }
+
+        # Give the first reason that keeps the values out
+        set net [dict get $gate $item nets [dict get $row net]]
+        if {[dict get $row class] ne "quiet"} {
+            set reason [dict get $row class]
+        } elseif {[dict get $net quiet] == 0} {
+            set reason "not validated"
+        } elseif {![dict get $gate $item passed]} {
+            set reason missed
+        } else {
+            set reason ""
         }
 
         # Keep the error of an unwritten value apart from the written ones
         dict set row unwritten_error_pct {}
-        if {[dict get $row class] ne "quiet"} {
+        dict set row unwritten $reason
+        if {$reason ne ""} {
             dict set row unwritten_error_pct [dict get $row error_pct]
             foreach column $decoupled {
                 dict set row $column {}

@@ -1,7 +1,8 @@
 # Playback of written delays against fresh coupled runs
 
 namespace eval ::elcouple::playback {
-    variable classes {quiet nonzero_start several}
+    variable classes {quiet nonzero_start several recrossing overlap}
+    variable measured {quiet nonzero_start recrossing}
     variable edges {rise fall}
 }
 
@@ -24,6 +25,7 @@ proc ::elcouple::playback::Larger {current value} {
 # Judge fresh points against the written and recorded decoupled delays
 proc ::elcouple::playback::judge {points} {
     variable classes
+    variable measured
     variable edges
     if {[llength $points] == 0} {
         error "playback: no validation point to judge"
@@ -38,39 +40,69 @@ proc ::elcouple::playback::judge {points} {
     foreach edge $edges {
         dict set perEdge $edge [dict create points 0 quiet 0 worst {}]
     }
+    set perNet {}
     set overBound 0.0
     set plainWorst {}
     set mismatches 0
+    set disagreements 0
+    set withheld 0
+    set unjudged 0
 
     foreach point $points {
         set key [dict get $point key]
         set class [dict get $point class]
         set edge [dict get $point edge]
+        set net [dict get $point net]
         if {$class ni $classes} {
             error "playback: case $key has an unknown class '$class'"
         }
         if {$edge ni $edges} {
             error "playback: case $key has an unknown edge '$edge'"
         }
+        if {![string is wordchar -strict $net]} {
+            error "playback: case $key names its net '$net', which cannot name a figure"
+        }
+        if {[dict get $point measured_class] ni $measured} {
+            error "playback: case $key has an unknown measured class '[dict get $point measured_class]'"
+        }
+
+        # Count the written class and the coupled run's own class against the model's
         if {$class ne [dict get $point written_class]} {
             incr mismatches
         }
+        if {$class ne [dict get $point measured_class]} {
+            incr disagreements
+        }
         dict incr counts $class
         dict set perEdge $edge points [expr {[dict get $perEdge $edge points] + 1}]
+        if {![dict exists $perNet $net]} {
+            dict set perNet $net [dict create points 0 quiet 0 worst {}]
+        }
+        dict set perNet $net points [expr {[dict get $perNet $net points] + 1}]
         set coupled [Number "the coupled delay of case $key" [dict get $point coupled]]
         if {$coupled <= 0} {
             error "playback: case $key has a coupled delay of $coupled s"
         }
 
         # Judge the written value of a quiet point and the recorded one of any other
+        #
+        # A quiet point whose value the views withheld (a missed item, or a class that the
+        # writer decided otherwise) is judged on its recorded value, so that a miss shows as a
+        # value here, and one with no decoupled value at all is counted as unjudged.
         if {$class eq "quiet"} {
-            if {[dict get $point written_ps] eq ""} {
-                error "playback: case $key is quiet-start but the CSV writes no decoupled delay for it"
+            if {[dict get $point written_ps] ne ""} {
+                set decoupled [expr {[Number "the written delay of case $key" [dict get $point written_ps]] * 1e-12}]
+            } elseif {[dict get $point recorded_ps] ne ""} {
+                set decoupled [expr {[Number "the recorded delay of case $key" [dict get $point recorded_ps]] * 1e-12}]
+                incr withheld
+            } else {
+                incr unjudged
+                continue
             }
-            set decoupled [expr {[Number "the written delay of case $key" [dict get $point written_ps]] * 1e-12}]
             set over [expr {abs($decoupled - $coupled) / [::elcouple::couple::bound $coupled]}]
             set overBound [expr {max($overBound, $over)}]
             dict set perEdge $edge quiet [expr {[dict get $perEdge $edge quiet] + 1}]
+            dict set perNet $net quiet [expr {[dict get $perNet $net quiet] + 1}]
         } elseif {[dict get $point recorded_ps] eq ""} {
             continue
         } else {
@@ -80,6 +112,7 @@ proc ::elcouple::playback::judge {points} {
         dict set worst $class [Larger [dict get $worst $class] $error]
         if {$class eq "quiet"} {
             dict set perEdge $edge worst [Larger [dict get $perEdge $edge worst] $error]
+            dict set perNet $net worst [Larger [dict get $perNet $net worst] $error]
 
             # Keep the plain decoupling approximation beside the corrected one
             if {[dict get $point plain_ps] ne ""} {
@@ -92,14 +125,15 @@ proc ::elcouple::playback::judge {points} {
     # An edge with points but none in the quiet class leaves its gate nothing to judge
     foreach edge $edges {
         if {[dict get $perEdge $edge points] > 0 && [dict get $perEdge $edge quiet] == 0} {
-            error "playback: no $edge validation point is quiet-start, so the $edge delay gate has nothing to judge"
+            error "playback: no $edge validation point is quiet, so the $edge delay gate has nothing to judge"
         }
     }
     if {[dict get $counts quiet] == 0} {
-        error "playback: no validation point is quiet-start, so the delay gate has nothing to judge"
+        error "playback: no validation point is quiet, so the delay gate has nothing to judge"
     }
     return [dict create over_bound $overBound worst $worst counts $counts total [llength $points] \
-        mismatches $mismatches edges $perEdge plain_worst $plainWorst]
+        mismatches $mismatches disagreements $disagreements edges $perEdge nets $perNet \
+        plain_worst $plainWorst withheld $withheld unjudged $unjudged]
 }
 
 # Count multipliers outside their bounds, cases outside the bracket and the largest solver disagreement

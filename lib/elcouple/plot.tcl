@@ -1,9 +1,18 @@
 # Study plots
 
 namespace eval ::elcouple::plot {
-    namespace export study histogram
+    namespace export study histogram decoupled
 
     variable terminal {set terminal svg size 900,560 noenhanced font "sans,12" background rgb "white"}
+
+    # Point type and colour of each class
+    variable marks {
+        quiet {7 #1f77b4}
+        nonzero_start {5 #d62728}
+        several {9 #9467bd}
+        recrossing {11 #ff7f0e}
+        overlap {13 #2ca02c}
+    }
 }
 
 # Read row values
@@ -93,8 +102,8 @@ proc ::elcouple::plot::study {dir rows} {
             continue
         }
         set slew [format %g [Value $index $row aggressor_slew_ps]]
-        set key [Stem $index $row [join [list [Field $index $row cell] [Field $index $row edge] \
-            [Field $index $row direction] ${slew}ps] _]]
+        set key [Stem $index $row [join [list [Field $index $row cell] [Field $index $row net] \
+            [Field $index $row edge] [Field $index $row direction] ${slew}ps] _]]
         set scope [list [Field $index $row corner] [Field $index $row arc]]
         if {[dict exists $groups $key] && [dict get $groups $key scope] ne $scope} {
             error "plot: [Name $index $row] mixes [join $scope { }] into $key.svg with [join [dict get $groups $key scope] { }]"
@@ -129,7 +138,7 @@ proc ::elcouple::plot::study {dir rows} {
 
         lassign [dict get $group scope] corner arc
         set row [lindex [dict get $group rows] 0 1]
-        set title "[dict get $row cell] $arc [dict get $row edge] at $corner,\
+        set title "[dict get $row cell] $arc [dict get $row edge] at $corner, net [dict get $row net],\
             [dict get $row direction] aggressor, slew [dict get $group slew] ps"
         set series [list "'$data' using 1:2 with lines linewidth 2 title 'coupled'"]
         if {$decoupled > 0} {
@@ -258,6 +267,103 @@ proc ::elcouple::plot::histogram {dir rows} {
             incr block
         }
         lappend script "unset multiplot" "unset output"
+
+        Save $data $lines
+        try {
+            lappend written [Draw $path [join $script \n]]
+        } finally {
+            file delete $data
+        }
+    }
+    return $written
+}
+
+# Draw decoupled against coupled delay over the validation points of each cell
+proc ::elcouple::plot::decoupled {dir rows} {
+    variable terminal
+    variable marks
+    Folder $dir
+
+    # Collect the points of each cell and class
+    set cells [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set cell [Stem $index $row [Field $index $row cell]]
+        set scope [list [Field $index $row corner] [Field $index $row arc]]
+        if {[dict exists $cells $cell] && [dict get $cells $cell scope] ne $scope} {
+            error "plot: [Name $index $row] mixes [join $scope { }] into ${cell}_decoupled_vs_coupled.svg with [join [dict get $cells $cell scope] { }]"
+        }
+        if {![dict exists $cells $cell]} {
+            dict set cells $cell [dict create scope $scope points [dict map {class mark} $marks {list}]]
+        }
+        set set [Field $index $row set]
+        if {$set ni {development validation}} {
+            error "plot: [Name $index $row] gives set '$set', not development or validation"
+        }
+        if {$set ne "validation"} {
+            continue
+        }
+        set class [Field $index $row class]
+        if {![dict exists $marks $class]} {
+            error "plot: [Name $index $row] gives class '$class', not one of [join [dict keys $marks] {, }]"
+        }
+        set value [Value $index $row decoupled_ps 1]
+        if {$value eq ""} {
+            continue
+        }
+        set point [list [Value $index $row coupled_ps] $value]
+        dict set cells $cell points $class [linsert [dict get $cells $cell points $class] end $point]
+    }
+    if {[dict size $cells] == 0} {
+        error "plot: no rows to draw in $dir"
+    }
+
+    set written {}
+    dict for {cell group} $cells {
+        set path [file join $dir ${cell}_decoupled_vs_coupled.svg]
+        set data [file join $dir ${cell}_decoupled_vs_coupled.dat]
+        lassign [dict get $group scope] corner arc
+
+        # Write one data block a class, and keep both axes to the same range
+        set lines {}
+        set series {}
+        set values {}
+        set count 0
+        dict for {class points} [dict get $group points] {
+            if {[llength $points] == 0} {
+                continue
+            }
+            if {[llength $series] > 0} {
+                lappend lines "" ""
+            }
+            lappend lines "# $class" {*}[lmap point $points {join $point " "}]
+            lassign [dict get $marks $class] type colour
+            lappend series "'$data' index [llength $series] using 1:2 with points pointtype $type\
+                pointsize 0.8 linecolor rgb '$colour' title '$class ([llength $points])'"
+            lappend values {*}[concat {*}$points]
+            incr count [llength $points]
+        }
+        set script [list $terminal "set output '$path'" \
+            "set title \"$cell $arc at $corner, $count validation points with a decoupled value\"" \
+            {set xlabel "coupled delay (ps)"} {set ylabel "decoupled delay (ps)"} \
+            {set key outside right top} {set grid} {set size ratio -1}]
+        if {$count > 0} {
+            set low [expr {0.95 * [tcl::mathfunc::min {*}$values]}]
+            set high [expr {1.05 * [tcl::mathfunc::max {*}$values]}]
+            if {$high <= $low} {
+                set high [expr {$low + 1.0}]
+            }
+        } else {
+            set low 0.0
+            set high 1.0
+            lappend script {set label 1 "no validation point with a decoupled value" at graph 0.02, 0.95}
+        }
+        lappend script "set xrange \[$low:$high\]" "set yrange \[$low:$high\]"
+        lappend series {x with lines linewidth 1 linecolor rgb 'black' title 'decoupled = coupled'} \
+            {1.05 * x with lines dashtype 2 linecolor rgb 'gray40' title '+5%'} \
+            {0.95 * x with lines dashtype 2 linecolor rgb 'gray40' title '-5%'}
+        lappend script "plot [join $series {, }]" "unset output"
 
         Save $data $lines
         try {

@@ -1,0 +1,678 @@
+#!/usr/bin/env tclsh
+# Net families of the studies
+
+namespace eval ::nets {
+    variable here [file dirname [file normalize [info script]]]
+    variable kit sky130A
+    variable corner ss_100C_1v60
+    variable arc A
+    variable inputSlew 100e-12
+
+    # Magic names, rule tags and OpenRCX metal numbers of each routing layer
+    # OpenRCX counts li1 as metal 1, so met2 is its metal 3.
+    variable layers {
+        met2 {
+            resist {resist (allm2)/metal2}
+            width {width allm2,m2fill (met2.1)}
+            spacing {spacing allm2 allm2,obsm2,m2fill (met2.2)}
+            metal 3
+        }
+        met3 {
+            resist {resist (allm3)/metal3}
+            width {width allm3,m3fill (met3.1)}
+            spacing {spacing allm3 allm3,obsm3,m3fill (met3.2)}
+            metal 4
+        }
+    }
+    variable spacings {min 1 double 2}
+
+    # CIF units in one um, by the unit word of a scalefactor
+    variable cifUnits {nanometers 1000 angstroms 10000}
+
+    variable cells {
+        lpflow_isobufsrc_8 {seed 6211 replaced 8101}
+        lpflow_clkbufkapwr_4 {seed 6223 replaced 4102}
+    }
+    variable development {
+        d1 {met2 min 250}
+        d2 {met2 min 500}
+        d3 {met2 min 850}
+        d4 {met2 double 1100}
+        d5 {met3 min 400}
+        d6 {met3 min 800}
+        d7 {met3 double 650}
+    }
+    variable developmentSlews {40 150 500}
+
+    # Net lengths in um
+    variable shortest 200
+    variable longest 2000
+
+    variable validationNets 4
+    variable slewRange {60 400}
+    variable validationSlews 2
+
+    # Arrivals in victim transition times
+    variable reach 1.5
+    variable steps 8
+    variable validationArrivals 12
+    variable margin 0.02
+    variable ciArrivals 8
+
+    # Draws allowed per value before the draw is taken to be stuck
+    variable drawLimit 10000
+
+    variable numberPattern {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+}
+
+# Paths of the kit's technology files
+proc ::nets::kitFiles {} {
+    variable kit
+    set root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root $::env(PDK_ROOT)
+    }
+    set tech [file join $root $kit libs.tech]
+    return [dict create \
+        magic [file join $tech magic $kit.tech] \
+        rcx [file join $tech openlane rules.openrcx.$kit.nom.calibre]]
+}
+
+proc ::nets::Number {text path what} {
+    variable numberPattern
+    if {![regexp $numberPattern $text]} {
+        error "nets: $path gives $what as '$text', not a number"
+    }
+    return [expr {double($text)}]
+}
+
+proc ::nets::Positive {text path what} {
+    set value [Number $text $path $what]
+    if {$value <= 0} {
+        error "nets: $path gives $what as '$text', not a positive number"
+    }
+    return $value
+}
+
+proc ::nets::ReadLines {path} {
+    if {![file isfile $path]} {
+        error "nets: $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+# Magic technology file
+#
+# Continued lines are joined and comments dropped, and each line keeps
+# whether it started in the first column, because only those open and
+# close sections.
+proc ::nets::TechLines {path} {
+    set lines {}
+    set pending ""
+    foreach line [ReadLines $path] {
+        set line [string trimright $line \r]
+        if {$pending ne ""} {
+            set line "$pending [string trimleft $line]"
+            set pending ""
+        }
+        if {[string index $line end] eq "\\"} {
+            set pending [string range $line 0 end-1]
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        lappend lines [list [expr {![string is space [string index $line 0]]}] $words $line]
+    }
+    return $lines
+}
+
+proc ::nets::TechSection {lines name path} {
+    set inside 0
+    set body {}
+    foreach entry $lines {
+        lassign $entry first words
+        if {!$inside} {
+            if {$first && $words eq [list $name]} {
+                set inside 1
+            }
+            continue
+        }
+        if {$first && $words eq {end}} {
+            return $body
+        }
+        lappend body $entry
+    }
+    if {$inside} {
+        error "nets: $path has no end to its $name section"
+    }
+    error "nets: $path has no $name section"
+}
+
+proc ::nets::TechStyle {section name sectionName path} {
+    set inside 0
+    set body {}
+    foreach entry $section {
+        set words [lindex $entry 1]
+        if {[lindex $words 0] eq "style"} {
+            if {$inside} {
+                break
+            }
+            set inside [expr {[lindex $words 1] eq $name}]
+            continue
+        }
+        if {$inside} {
+            lappend body $entry
+        }
+    }
+    if {!$inside} {
+        error "nets: $path has no style $name in its $sectionName section"
+    }
+    return $body
+}
+
+# Lines of the first block opened by a variants line
+proc ::nets::TechVariants {style variants path} {
+    set inside 0
+    set body {}
+    foreach entry $style {
+        set words [lindex $entry 1]
+        if {[lindex $words 0] eq "variants"} {
+            if {$inside} {
+                return $body
+            }
+            set inside [expr {$words eq [list variants $variants]}]
+            continue
+        }
+        if {$inside} {
+            lappend body $entry
+        }
+    }
+    if {!$inside} {
+        error "nets: $path has no 'variants $variants' block in its extract style ngspice"
+    }
+    return $body
+}
+
+# Value that follows the leading words of the one line that carries a tag
+proc ::nets::TechRule {lines rule path} {
+    set lead [lrange $rule 0 end-1]
+    set tag [lindex $rule end]
+    set found {}
+    foreach entry $lines {
+        lassign $entry first words line
+        if {[lrange $words 0 [llength $lead]-1] eq $lead
+                && ($tag eq "" || [string first $tag $line] >= 0)} {
+            lappend found [lindex $words [llength $lead]]
+        }
+    }
+    set text [string trim [join $rule]]
+    if {[llength $found] == 0} {
+        error "nets: $path has no rule '$text'"
+    }
+    if {[llength $found] > 1} {
+        error "nets: $path has the rule '$text' [llength $found] times"
+    }
+    return [lindex $found 0]
+}
+
+# Sheet resistance, width and spacing of each layer from Magic's file
+proc ::nets::magic {path} {
+    variable layers
+    variable cifUnits
+    set lines [TechLines $path]
+
+    # Find the typical resistances of the ngspice extraction
+    set extract [TechStyle [TechSection $lines extract $path] ngspice extract $path]
+    set typical [TechVariants $extract (),(orig),(si) $path]
+
+    # Find the DRC scale and the lambda of its CIF style
+    set drc [TechSection $lines drc $path]
+    set scale [Positive [TechRule $drc {scalefactor {}} $path] $path "the drc scalefactor"]
+    set cifStyle [TechRule $drc {cifstyle {}} $path]
+    set cif [TechStyle [TechSection $lines cifoutput $path] $cifStyle cifoutput $path]
+    set scaleLine [lsearch -inline -index {1 0} $cif scalefactor]
+    lassign [lindex $scaleLine 1] keyword factor unit
+    if {$scaleLine eq {} || ![dict exists $cifUnits $unit]} {
+        error "nets: $path gives no scalefactor in nanometers or angstroms for the cifoutput style $cifStyle"
+    }
+    set lambda [Positive $factor $path "the cifoutput $cifStyle scalefactor"]
+    set perUm [dict get $cifUnits $unit]
+
+    # Convert each layer's rules to ohm per square and um
+    # A DRC distance is in lambda / scalefactor, and one product and one division keep 140 at exactly 0.14.
+    set wires {}
+    dict for {layer names} $layers {
+        set resist [dict get $names resist]
+        set sheet [Positive [TechRule $typical [list {*}$resist {}] $path] $path "'[join $resist]'"]
+        dict set wires $layer sheet [expr {$sheet / 1000.0}]
+        foreach rule {width spacing} {
+            set words [dict get $names $rule]
+            set value [Positive [TechRule $drc $words $path] $path "the [lindex $words end] $rule"]
+            dict set wires $layer $rule [expr {$value * $lambda / ($scale * $perUm)}]
+        }
+    }
+    return $wires
+}
+
+# Coupling and ground per um of each layer at its spacings from the OpenRCX rules
+proc ::nets::rcx {path wires} {
+    variable layers
+    variable spacings
+    set lines [lmap line [ReadLines $path] {regexp -all -inline {\S+} $line}]
+
+    dict for {layer names} $layers {
+        set table "Metal [dict get $names metal] OVER 0"
+        set start [lsearch -exact $lines $table]
+        if {$start < 0} {
+            error "nets: $path has no table '$table' ($layer over the substrate)"
+        }
+        if {[lsearch -exact -start [expr {$start + 1}] $lines $table] >= 0} {
+            error "nets: $path has the table '$table' twice"
+        }
+
+        # Check the table's header against the Magic width
+        set header [lindex $lines $start+1]
+        if {[lrange $header 0 1] ne {DIST count} || [lindex $header 3] ne "width" || [llength $header] != 5} {
+            error "nets: $path table '$table' has no 'DIST count N width W' line: [join $header]"
+        }
+        set count [lindex $header 2]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "nets: $path table '$table' gives a row count of '$count'"
+        }
+        set width [Positive [lindex $header 4] $path "the width of table '$table'"]
+        set magicWidth [dict get $wires $layer width]
+        if {abs($width - $magicWidth) > 1e-9} {
+            error "nets: $path table '$table' is for width $width um, not the Magic minimum width $magicWidth um of $layer"
+        }
+
+        # Read the rows
+        set rows {}
+        set row {}
+        set number [expr {$start + 2}]
+        foreach row [lrange $lines $start+2 end] {
+            incr number
+            if {$row eq {END DIST}} {
+                break
+            }
+            if {[llength $row] != 4} {
+                error "nets: $path line $number in table '$table' is not 'spacing coupling ground resistance': [join $row]"
+            }
+            lappend rows [lmap word $row {Number $word $path "a value on line $number of table '$table'"}]
+        }
+        if {$row ne {END DIST}} {
+            error "nets: $path table '$table' has no END DIST"
+        }
+        if {[llength $rows] != $count} {
+            error "nets: $path table '$table' has [llength $rows] rows, not the $count its header gives"
+        }
+
+        # Take the rows at the minimum spacing and twice it, in F per um
+        set spacing [dict get $wires $layer spacing]
+        dict for {name factor} $spacings {
+            set wanted [expr {$factor * $spacing}]
+            set match {}
+            foreach row $rows {
+                if {abs([lindex $row 0] - $wanted) < 1e-9} {
+                    set match $row
+                }
+            }
+            if {$match eq {}} {
+                error "nets: $path table '$table' has no row at the $name spacing $wanted um"
+            }
+            lassign $match -> coupling ground
+            if {$coupling <= 0 || $ground <= 0} {
+                error "nets: $path table '$table' gives no positive coupling and ground at $wanted um"
+            }
+            dict set wires $layer coupling_$name [expr {$coupling * 1e-12}]
+            dict set wires $layer ground_$name [expr {$ground * 1e-12}]
+        }
+    }
+    return $wires
+}
+
+proc ::nets::wires {{files {}}} {
+    if {$files eq {}} {
+        set files [kitFiles]
+    }
+    return [rcx [dict get $files rcx] [magic [dict get $files magic]]]
+}
+
+# Rv, Cv and Cx of one net, with one switching and one quiet neighbour
+proc ::nets::net {wires layer spacing length} {
+    set wire [dict get $wires $layer]
+    set coupling [dict get $wire coupling_$spacing]
+    set ground [dict get $wire ground_$spacing]
+    return [dict create \
+        rv [expr {[dict get $wire sheet] / [dict get $wire width] * $length}] \
+        cv [expr {($ground + $coupling) * $length}] \
+        cx [expr {$coupling * $length}]]
+}
+
+# Longest net whose Cv + 3 Cx stays within the limit
+proc ::nets::longest {wires layer spacing limit} {
+    variable longest
+    set unit [net $wires $layer $spacing 1]
+    set perUm [expr {[dict get $unit cv] + 3 * [dict get $unit cx]}]
+    return [expr {min($longest, int(floor($limit / $perUm)))}]
+}
+
+# Smaller of the rise and fall limits
+proc ::nets::clip {limits} {
+    variable numberPattern
+    set edge {}
+    foreach candidate {rise fall} {
+        if {![dict exists $limits $candidate]} {
+            error "nets: no $candidate limit in '$limits'"
+        }
+        set value [dict get $limits $candidate]
+        if {![regexp $numberPattern $value] || $value <= 0} {
+            error "nets: the $candidate limit '$value' is not a positive number"
+        }
+        if {$edge eq {} || $value < [dict get $limits $edge]} {
+            set edge $candidate
+        }
+    }
+    return [dict create limit [dict get $limits $edge] edge $edge]
+}
+
+# Validation net with the largest Rv Cx
+proc ::nets::ci {nets} {
+    set best {}
+    dict for {name net} $nets {
+        if {[dict get $net set] ne "validation"} {
+            continue
+        }
+        set product [expr {[dict get $net rv] * [dict get $net cx]}]
+        if {$best eq {} || $product > $largest} {
+            set best $name
+            set largest $product
+        }
+    }
+    if {$best eq {}} {
+        error "nets: no validation net to pick the CI net from"
+    }
+    return $best
+}
+
+# Development arrivals
+proc ::nets::grid {} {
+    variable reach
+    variable steps
+    set grid {}
+    for {set step -$steps} {$step <= $steps} {incr step} {
+        lappend grid [expr {$reach * $step / double($steps)}]
+    }
+    return $grid
+}
+
+# Draw a cell's family: nets first, then slews, then arrivals
+proc ::nets::family {wires limit seed} {
+    variable layers
+    variable spacings
+    variable development
+    variable developmentSlews
+    variable shortest
+    variable validationNets
+    variable slewRange
+    variable validationSlews
+    variable reach
+    variable validationArrivals
+    variable margin
+    variable drawLimit
+
+    # Size each layer and spacing
+    set lengths {}
+    foreach layer [dict keys $layers] {
+        foreach spacing [dict keys $spacings] {
+            dict set lengths $layer $spacing [longest $wires $layer $spacing $limit]
+        }
+    }
+
+    # Place the development nets
+    set nets {}
+    dict for {name shape} $development {
+        lassign $shape layer spacing length
+        set reachable [dict get $lengths $layer $spacing]
+        if {$length > $reachable} {
+            error "nets: development net $name ($layer $spacing $length um) is longer than $reachable um, where Cv + 3 Cx reaches the limit $limit F"
+        }
+        dict set nets $name [dict merge [dict create set development layer $layer spacing $spacing length $length] \
+            [net $wires $layer $spacing $length]]
+    }
+
+    expr {srand($seed)}
+
+    # Draw the validation nets, redrawing any repeat
+    set taken [dict values $development]
+    for {set index 1} {$index <= $validationNets} {incr index} {
+        set tries 0
+        while 1 {
+            if {[incr tries] > $drawLimit} {
+                error "nets: no new validation net after $drawLimit draws"
+            }
+            set layer [lindex [dict keys $layers] [expr {int(rand() * [dict size $layers])}]]
+            set spacing [lindex [dict keys $spacings] [expr {int(rand() * [dict size $spacings])}]]
+            set reachable [dict get $lengths $layer $spacing]
+            set length [expr {$shortest + int(rand() * ($reachable - $shortest + 1))}]
+            if {[list $layer $spacing $length] ni $taken} {
+                break
+            }
+        }
+        lappend taken [list $layer $spacing $length]
+        dict set nets v$index [dict merge [dict create set validation layer $layer spacing $spacing length $length] \
+            [net $wires $layer $spacing $length]]
+    }
+
+    # Draw the validation slews in whole ps
+    lassign $slewRange low high
+    set slews {}
+    set tries 0
+    while {[llength $slews] < $validationSlews} {
+        if {[incr tries] > $drawLimit} {
+            error "nets: no new validation slew after $drawLimit draws"
+        }
+        set slew [expr {$low + int(rand() * ($high - $low + 1))}]
+        if {$slew ni $slews && $slew ni $developmentSlews} {
+            lappend slews $slew
+        }
+    }
+
+    # Draw the validation arrivals clear of the grid
+    set grid [grid]
+    set arrivals {}
+    set tries 0
+    while {[llength $arrivals] < $validationArrivals} {
+        if {[incr tries] > $drawLimit} {
+            error "nets: no new validation arrival after $drawLimit draws"
+        }
+        set arrival [format %.4f [expr {$reach * (2.0 * rand() - 1.0)}]]
+        set near [expr {$arrival in $arrivals}]
+        foreach point $grid {
+            if {abs($arrival - $point) < $margin} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            lappend arrivals $arrival
+        }
+    }
+
+    return [dict create lengths $lengths nets $nets slews $slews grid $grid arrivals $arrivals \
+        ci [ci $nets] seed $seed]
+}
+
+proc ::nets::Digits {value} {
+    return [format %.6g $value]
+}
+
+# Text of a study file
+proc ::nets::studyText {cell wires clip family replaced} {
+    variable arc
+    variable inputSlew
+    variable corner
+    variable developmentSlews
+    variable ciArrivals
+    set seed [dict get $family seed]
+
+    set lines [list \
+        "# Net study of $cell" \
+        "# Generated by studies/nets.tcl from the kit's sky130A.tech and rules.openrcx.sky130A.nom.calibre," \
+        "# and rewritten by rerunning it." \
+        "# The validation draw uses seed $seed. It replaced the seed $replaced draw because those validation" \
+        "# slews were seen by an early probe before the settings were fixed." \
+        "cell $cell" \
+        "arc $arc" \
+        "input_slew $inputSlew" \
+        "clip {corner $corner limit [Digits [dict get $clip limit]] edge [dict get $clip edge]}"]
+
+    lappend lines "wires \{"
+    dict for {layer wire} $wires {
+        set fields {}
+        foreach key {sheet width spacing coupling_min ground_min coupling_double ground_double} {
+            lappend fields $key [Digits [dict get $wire $key]]
+        }
+        foreach spacing {min double} {
+            lappend fields longest_$spacing [dict get $family lengths $layer $spacing]
+        }
+        lappend lines "    $layer [list $fields]"
+    }
+    lappend lines "\}"
+
+    lappend lines "nets \{"
+    dict for {name net} [dict get $family nets] {
+        set fields {}
+        foreach key {set layer spacing length} {
+            lappend fields $key [dict get $net $key]
+        }
+        foreach key {rv cv cx} {
+            lappend fields $key [Digits [dict get $net $key]]
+        }
+        lappend lines "    $name [list $fields]"
+    }
+    lappend lines "\}"
+
+    set developmentText [lmap slew $developmentSlews {string cat $slew e-12}]
+    set validationText [lmap slew [dict get $family slews] {Digits [expr {$slew * 1e-12}]}]
+    lappend lines \
+        "development {slews [list $developmentText]}" \
+        "validation {slews [list $validationText] seed $seed judged {}}" \
+        "ci {net [dict get $family ci] arrivals $ciArrivals}" \
+        "points $cell.points.csv"
+    return "[join $lines \n]\n"
+}
+
+# Text of a points file
+proc ::nets::pointsText {family} {
+    set lines {set,point,arrival}
+    set index 0
+    foreach arrival [dict get $family grid] {
+        lappend lines "development,$index,[format %.4f $arrival]"
+        incr index
+    }
+    set index 0
+    foreach arrival [dict get $family arrivals] {
+        lappend lines "validation,$index,[format %.4f $arrival]"
+        incr index
+    }
+    return "[join $lines \n]\n"
+}
+
+# Rise and fall limits of each cell, measured by the product's sizing sweep
+proc ::nets::limits {cells} {
+    variable kit
+    variable corner
+    variable arc
+    variable inputSlew
+    set study [dict create arc $arc input_slew $inputSlew rv 1 cv 1e-15 cx 1e-15]
+    set decks {}
+    set contexts {}
+    foreach cell $cells {
+        foreach edge {rise fall} {
+            set context [::elcouple::couple::context $kit $corner $cell $study $edge]
+            dict set contexts $cell $edge $context
+            lappend decks [::elcouple::couple::loadsweep $context $cell.$edge.sizing \
+                $::elcouple::couple::sizingLoads $::elcouple::couple::sizingResistance]
+        }
+    }
+    set results [::elcouple::run::sessions $decks]
+
+    set limits {}
+    foreach cell $cells {
+        foreach edge {rise fall} {
+            set sized [::elcouple::couple::sizing [dict get $results $cell.$edge.sizing] \
+                [dict get $contexts $cell $edge levels]]
+            dict set limits $cell $edge [dict get $sized limit]
+        }
+    }
+    return $limits
+}
+
+proc ::nets::Write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::nets::main {arguments} {
+    variable here
+    variable cells
+    variable corner
+    package require cmdline
+    fconfigure stdout -buffering line
+
+    # Parse the options
+    set home [file dirname $here]
+    set options [list \
+        {j.arg 2 "most ngspice sessions at once"} \
+        [list build.arg [file join $home build nets] "build folder of the sizing runs"]]
+    set usage "tclsh studies/nets.tcl ?options?\n\noptions:"
+    if {[catch {::cmdline::getoptions arguments $options $usage} settings]} {
+        puts stderr $settings
+        return 2
+    }
+    if {[llength $arguments]} {
+        puts stderr "nets: unexpected arguments: $arguments"
+        return 2
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        set ::env(PDK_ROOT) /opt/pdk
+    }
+
+    # Read the wires
+    set files [kitFiles]
+    puts "nets: wires from [dict get $files magic] and [dict get $files rcx]"
+    set wires [wires $files]
+    dict for {layer wire} $wires {
+        puts "nets: $layer [join [lmap {key value} $wire {string cat $key " " [Digits $value]}] {, }]"
+    }
+
+    # Measure the limits at the slow corner
+    lappend ::auto_path [file join $home lib]
+    package require elcouple
+    ::elcouple::run::configure -build [dict get $settings build] -jobs [dict get $settings j]
+    puts "nets: sizing [join [dict keys $cells] {, }] at $corner in [dict get $settings build]"
+    set limits [limits [dict keys $cells]]
+
+    # Draw and write each cell's family
+    # The limit is rounded as written, so that the file alone gives back its longest nets.
+    dict for {cell plan} $cells {
+        set clip [clip [dict get $limits $cell]]
+        dict set clip limit [Digits [dict get $clip limit]]
+        puts "nets: $cell rise [Digits [dict get $limits $cell rise]] F, fall [Digits [dict get $limits $cell fall]] F, clip at [dict get $clip edge]"
+        set family [family $wires [dict get $clip limit] [dict get $plan seed]]
+        set study [file join $here $cell.study]
+        Write $study [studyText $cell $wires $clip $family [dict get $plan replaced]]
+        Write [file join $here $cell.points.csv] [pointsText $family]
+        puts "nets: wrote $study and $cell.points.csv, seed [dict get $plan seed], CI net [dict get $family ci]"
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::nets::main $::argv]
+}

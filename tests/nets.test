@@ -1,0 +1,423 @@
+# Net family tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require elcouple
+source [file join $root studies nets.tcl]
+
+set files [::nets::kitFiles]
+set wires [::nets::wires $files]
+set scratch [file join [::tcltest::temporaryDirectory] nets]
+file mkdir $scratch
+
+# Limits measured at ss_100C_1v60, as the committed studies give them
+set limits {lpflow_isobufsrc_8 3.96202e-13 lpflow_clkbufkapwr_4 4.15296e-13}
+
+proc near {value expected {tolerance 1e-12}} {
+    expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)}
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a copy of a kit file with its lines passed through an edit
+proc edited {source name edit} {
+    set lines [split [read_text $source] \n]
+    set lines [apply [list lines $edit] $lines]
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Index of the line that opens an OpenRCX table
+proc table_start {lines table} {
+    set index [lsearch -exact $lines $table]
+    if {$index < 0} {
+        error "no table '$table' to edit"
+    }
+    return $index
+}
+
+# Replace one row of a table, or drop it and lower the count
+proc edit_row {lines table spacing replacement} {
+    set start [table_start $lines $table]
+    set index [expr {$start + 2}]
+    while {[lindex [lindex $lines $index] 0] ne $spacing} {
+        if {[lindex $lines $index] eq "END DIST"} {
+            error "no row $spacing in '$table'"
+        }
+        incr index
+    }
+    if {$replacement eq {}} {
+        set lines [lreplace $lines $index $index]
+        lassign [lindex $lines $start+1] dist count number width value
+        lset lines $start+1 "DIST count [expr {$number - 1}] width $value"
+    } else {
+        lset lines $index $replacement
+    }
+    return $lines
+}
+
+proc kit_pair {magic rcx} {
+    dict create magic $magic rcx $rcx
+}
+
+# Cv + 3 Cx of a net
+proc load_of {net} {
+    expr {[dict get $net cv] + 3 * [dict get $net cx]}
+}
+
+# Parse a study file as its reader does: comments dropped, then key and value pairs
+proc parse_study {path} {
+    set body {}
+    foreach line [split [read_text $path] \n] {
+        if {![string match #* [string trim $line]]} {
+            append body $line \n
+        }
+    }
+    return $body
+}
+
+# Wires read from the kit
+puts "nets: wires from the kit"
+
+test nets-1.1 {wire data read from the kit are the kit's typical and minimum values} -body {
+    set expected {
+        met2 {sheet 0.125 width 0.14 spacing 0.14 coupling_min 1.04487e-16 ground_min 8.43597e-18
+            coupling_double 8.01056e-17 ground_double 1.02685e-17}
+        met3 {sheet 0.047 width 0.3 spacing 0.3 coupling_min 1.10251e-16 ground_min 9.54098e-18
+            coupling_double 7.9152e-17 ground_double 1.19046e-17}
+    }
+    set wrong {}
+    dict for {layer values} $expected {
+        dict for {key value} $values {
+            set read [dict get $wires $layer $key]
+            if {![near $read $value]} {
+                lappend wrong "$layer $key $read"
+            }
+        }
+    }
+    list $wrong [lsort [dict keys $wires]] [lsort [dict keys [dict get $wires met2]]]
+} -result {{} {met2 met3} {coupling_double coupling_min ground_double ground_min sheet spacing width}}
+
+test nets-1.2 {the drc scalefactor divides every rule distance} -body {
+    set magic [edited [dict get $files magic] scale.tech {
+        set index [lsearch -exact $lines " scalefactor 10 "]
+        lset lines $index " scalefactor 20"
+        set lines
+    }]
+    set halved [::nets::magic $magic]
+    list [dict get $halved met2 width] [dict get $halved met2 spacing] [dict get $halved met3 width] \
+        [dict get $halved met3 spacing] [dict get $halved met2 sheet]
+} -result {0.07 0.07 0.15 0.15 0.125}
+
+# Nets against hand calculations
+puts "nets: nets against hand calculations"
+
+test nets-2.1 {a met2 net at minimum spacing, 800 um, against the hand calculation} -body {
+    # Rv = 0.125 / 0.14 * 800, Cx = 0.000104487 pF/um * 800, Cv = (8.43597e-06 + 0.000104487) pF/um * 800
+    set rv [expr {0.125 / 0.14 * 800}]
+    set cx [expr {0.000104487 * 1e-12 * 800}]
+    set cv [expr {(8.43597e-06 + 0.000104487) * 1e-12 * 800}]
+    set net [::nets::net $wires met2 min 800]
+    list [near [dict get $net rv] $rv 1e-4] [near [dict get $net cv] $cv 1e-4] [near [dict get $net cx] $cx 1e-4] \
+        [near [dict get $net rv] 714.29 1e-4] [near [dict get $net cv] 90.34e-15 1e-4] \
+        [near [dict get $net cx] 83.59e-15 1e-4]
+} -result {1 1 1 1 1 1}
+
+test nets-2.2 {a met3 net at double spacing, 650 um, against the hand calculation} -body {
+    # Rv = 0.047 / 0.3 * 650 = 101.83 ohm, Cx = 7.9152e-05 pF/um * 650 = 51.45 fF, Cv = 59.19 fF
+    set rv [expr {0.047 / 0.3 * 650}]
+    set cx [expr {7.9152e-05 * 1e-12 * 650}]
+    set cv [expr {(1.19046e-05 + 7.9152e-05) * 1e-12 * 650}]
+    set net [::nets::net $wires met3 double 650]
+    list [near [dict get $net rv] $rv 1e-4] [near [dict get $net cv] $cv 1e-4] [near [dict get $net cx] $cx 1e-4] \
+        [near [dict get $net rv] 101.83 1e-4] [near [dict get $net cv] 59.19e-15 1e-4] \
+        [near [dict get $net cx] 51.45e-15 1e-4]
+} -result {1 1 1 1 1 1}
+
+test nets-2.3 {the longest net stops at 2000 um} -body {
+    list [::nets::longest $wires met2 min 1.2e-12] [::nets::longest $wires met3 double 1.2e-12] \
+        [::nets::longest $wires met2 min 3.96202e-13]
+} -result {2000 2000 929}
+
+# Missing and garbled kit files
+puts "nets: missing and garbled kit files"
+
+test nets-3.1 {a missing tech file fails naming it} -body {
+    ::nets::wires [kit_pair [file join $scratch none.tech] [dict get $files rcx]]
+} -returnCodes error -match glob -result "*[file join $scratch none.tech] is missing"
+
+test nets-3.2 {a tech file without the met2 resist line fails naming it} -body {
+    set magic [edited [dict get $files magic] noresist.tech {
+        lsearch -all -inline -not -regexp $lines {^\s*resist \(allm2\)/metal2\s+125\s*$}
+    }]
+    ::nets::wires [kit_pair $magic [dict get $files rcx]]
+} -returnCodes error -match glob -result {*noresist.tech has no rule 'resist (allm2)/metal2'}
+
+test nets-3.3 {a garbled met2.1 width fails naming the rule and the text} -body {
+    set magic [edited [dict get $files magic] garbled.tech {
+        lmap line $lines {string map {{allm2,m2fill 140 } {allm2,m2fill 14O }} $line}
+    }]
+    ::nets::wires [kit_pair $magic [dict get $files rcx]]
+} -returnCodes error -match glob -result {*garbled.tech gives the (met2.1) width as '14O', not a number}
+
+test nets-3.4 {a tech file whose drc section has no scalefactor fails} -body {
+    set magic [edited [dict get $files magic] noscale.tech {
+        lsearch -all -inline -not -exact $lines " scalefactor 10 "
+    }]
+    ::nets::wires [kit_pair $magic [dict get $files rcx]]
+} -returnCodes error -match glob -result {*noscale.tech has no rule 'scalefactor'}
+
+test nets-3.5 {a missing rules file fails naming it} -body {
+    ::nets::wires [kit_pair [dict get $files magic] [file join $scratch none.calibre]]
+} -returnCodes error -match glob -result "*[file join $scratch none.calibre] is missing"
+
+test nets-3.6 {a rules file without the Metal 3 OVER 0 table fails naming it} -body {
+    set rcx [edited [dict get $files rcx] notable.calibre {
+        lsearch -all -inline -not -exact $lines "Metal 3 OVER 0"
+    }]
+    ::nets::wires [kit_pair [dict get $files magic] $rcx]
+} -returnCodes error -match glob -result {*notable.calibre has no table 'Metal 3 OVER 0' (met2 over the substrate)}
+
+test nets-3.7 {a table whose width is not the Magic width fails} -body {
+    set rcx [edited [dict get $files rcx] width.calibre {
+        set start [table_start $lines "Metal 4 OVER 0"]
+        lset lines $start+1 "DIST count 12 width 0.31"
+        set lines
+    }]
+    ::nets::wires [kit_pair [dict get $files magic] $rcx]
+} -returnCodes error -match glob -result {*width.calibre table 'Metal 4 OVER 0' is for width 0.31 um, not the Magic minimum width 0.3 um of met3}
+
+test nets-3.8 {a table without the minimum spacing row fails} -body {
+    set rcx [edited [dict get $files rcx] nomin.calibre {
+        edit_row $lines "Metal 3 OVER 0" 0.14 {}
+    }]
+    ::nets::wires [kit_pair [dict get $files magic] $rcx]
+} -returnCodes error -match glob -result {*nomin.calibre table 'Metal 3 OVER 0' has no row at the min spacing 0.14 um}
+
+test nets-3.9 {a table without the double spacing row fails} -body {
+    set rcx [edited [dict get $files rcx] nodouble.calibre {
+        edit_row $lines "Metal 4 OVER 0" 0.6 {}
+    }]
+    ::nets::wires [kit_pair [dict get $files magic] $rcx]
+} -returnCodes error -match glob -result {*nodouble.calibre table 'Metal 4 OVER 0' has no row at the double spacing 0.6 um}
+
+test nets-3.10 {a garbled coupling fails naming the line and the table} -body {
+    set rcx [edited [dict get $files rcx] garbled.calibre {
+        edit_row $lines "Metal 3 OVER 0" 0.28 "0.28 8.01056e-O5 1.02685e-05 0.000618813"
+    }]
+    ::nets::wires [kit_pair [dict get $files magic] $rcx]
+} -returnCodes error -match glob -result {*garbled.calibre gives a value on line * of table 'Metal 3 OVER 0' as '8.01056e-O5', not a number}
+
+test nets-3.11 {a table with fewer rows than its count fails} -body {
+    set rcx [edited [dict get $files rcx] count.calibre {
+        set start [table_start $lines "Metal 3 OVER 0"]
+        lreplace $lines $start+5 $start+5
+    }]
+    ::nets::wires [kit_pair [dict get $files magic] $rcx]
+} -returnCodes error -match glob -result {*count.calibre table 'Metal 3 OVER 0' has 11 rows, not the 12 its header gives}
+
+# The draw
+puts "nets: the draw"
+
+test nets-4.1 {the same seed draws the same family, another seed another} -body {
+    set first [::nets::family $wires 3.96202e-13 6211]
+    set again [::nets::family $wires 3.96202e-13 6211]
+    set other [::nets::family $wires 3.96202e-13 6212]
+    list [expr {$first eq $again}] [expr {[dict get $first nets] eq [dict get $other nets]}]
+} -result {1 0}
+
+test nets-4.2 {no validation net repeats a development net or an earlier validation net} -body {
+    set repeats 0
+    foreach limit [dict values $limits] {
+        for {set seed 1} {$seed <= 200} {incr seed} {
+            set shapes {}
+            dict for {name net} [dict get [::nets::family $wires $limit $seed] nets] {
+                lappend shapes [list [dict get $net layer] [dict get $net spacing] [dict get $net length]]
+            }
+            incr repeats [expr {[llength $shapes] - [llength [lsort -unique $shapes]]}]
+        }
+    }
+    set repeats
+} -result 0
+
+test nets-4.3 {validation lengths lie in 200 um to the longest of their layer and spacing} -body {
+    set outside {}
+    foreach limit [list {*}[dict values $limits] 1.2e-12] {
+        for {set seed 1} {$seed <= 200} {incr seed} {
+            set family [::nets::family $wires $limit $seed]
+            dict for {name net} [dict get $family nets] {
+                set length [dict get $net length]
+                set longest [dict get $family lengths [dict get $net layer] [dict get $net spacing]]
+                if {[dict get $net set] eq "validation"
+                        && ($length < 200 || $length > $longest || $length != int($length))} {
+                    lappend outside "$limit $seed $name $length"
+                }
+            }
+        }
+    }
+    set outside
+} -result {}
+
+test nets-4.4 {development nets keep their fixed shapes} -body {
+    set family [::nets::family $wires 3.96202e-13 6211]
+    lmap name {d1 d2 d3 d4 d5 d6 d7} {
+        set net [dict get $family nets $name]
+        list [dict get $net layer] [dict get $net spacing] [dict get $net length]
+    }
+} -result {{met2 min 250} {met2 min 500} {met2 min 850} {met2 double 1100} {met3 min 400} {met3 min 800} {met3 double 650}}
+
+test nets-4.5 {a development net just past the clip fails, one at the clip passes} -body {
+    # d4 (met2, double, 1100 um) asks for the largest Cv + 3 Cx of the development nets
+    set needs [lmap {name shape} $::nets::development {load_of [::nets::net $wires {*}$shape]}]
+    set need [load_of [::nets::net $wires met2 double 1100]]
+    list [expr {$need == [tcl::mathfunc::max {*}$needs]}] \
+        [catch {::nets::family $wires [expr {$need * (1 + 1e-9)}] 6211}] \
+        [catch {::nets::family $wires [expr {$need * (1 - 1e-6)}] 6211} message] $message
+} -match glob -result {1 0 1 {nets: development net d4 (met2 double 1100 um) is longer than 1099 um*}}
+
+test nets-4.6 {validation slews are whole ps in 60 to 400 ps, distinct and off the development slews} -body {
+    set wrong {}
+    foreach limit [dict values $limits] {
+        for {set seed 1} {$seed <= 200} {incr seed} {
+            set slews [dict get [::nets::family $wires $limit $seed] slews]
+            foreach slew $slews {
+                if {$slew < 60 || $slew > 400 || $slew != int($slew) || $slew in {40 150 500}} {
+                    lappend wrong "$seed $slew"
+                }
+            }
+            if {[llength $slews] != 2 || [llength [lsort -unique $slews]] != 2} {
+                lappend wrong "$seed $slews"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test nets-4.7 {validation arrivals keep 0.02 transition times away from the development grid} -body {
+    set wrong {}
+    for {set seed 1} {$seed <= 200} {incr seed} {
+        set family [::nets::family $wires 3.96202e-13 $seed]
+        set arrivals [dict get $family arrivals]
+        if {[llength $arrivals] != 12} {
+            lappend wrong "$seed count [llength $arrivals]"
+        }
+        foreach arrival $arrivals {
+            if {abs($arrival) >= 1.5} {
+                lappend wrong "$seed $arrival"
+            }
+            foreach point [dict get $family grid] {
+                if {abs($arrival - $point) < 0.02} {
+                    lappend wrong "$seed $arrival near $point"
+                }
+            }
+        }
+    }
+    list $wrong [llength [::nets::grid]] [lindex [::nets::grid] 0] [lindex [::nets::grid] 1] [lindex [::nets::grid] end]
+} -result {{} 17 -1.5 -1.3125 1.5}
+
+# Picks of the clip edge and the CI net
+puts "nets: clip edge and CI net"
+
+test nets-5.1 {the clip takes the smaller limit in both orders} -body {
+    list [::nets::clip {rise 4e-13 fall 5e-13}] [::nets::clip {rise 5e-13 fall 4e-13}]
+} -result {{limit 4e-13 edge rise} {limit 4e-13 edge fall}}
+
+test nets-5.2 {a missing or garbled limit fails} -body {
+    list [catch {::nets::clip {rise 4e-13}} first] $first [catch {::nets::clip {rise 4e-13 fall nan}} second] $second
+} -result {1 {nets: no fall limit in 'rise 4e-13'} 1 {nets: the fall limit 'nan' is not a positive number}}
+
+test nets-5.3 {the CI net has the largest Rv Cx of the validation nets, in both orders} -body {
+    set small {set validation rv 100 cx 50e-15}
+    set large {set validation rv 200 cx 30e-15}
+    set development {set development rv 1000 cx 90e-15}
+    list [::nets::ci [list d1 $development v1 $small v2 $large]] \
+        [::nets::ci [list d1 $development v1 $large v2 $small]]
+} -result {v2 v1}
+
+test nets-5.4 {a family without validation nets has no CI net} -body {
+    ::nets::ci {d1 {set development rv 1000 cx 90e-15}}
+} -returnCodes error -result {nets: no validation net to pick the CI net from}
+
+# Committed study and points files
+puts "nets: committed studies against the generator"
+
+foreach {cell seed} {lpflow_isobufsrc_8 6211 lpflow_clkbufkapwr_4 6223} {
+    test nets-6.1.$cell "the $cell study is a key and value list with the study keys" -body {
+        set study [parse_study [file join $root studies $cell.study]]
+        list [dict keys $study] [dict get $study cell] [dict get $study validation seed] \
+            [dict get $study validation judged] [dict get $study clip corner] [dict get $study points]
+    } -result [list {cell arc input_slew clip wires nets development validation ci points} \
+        $cell $seed {} ss_100C_1v60 $cell.points.csv]
+
+    test nets-6.2.$cell "the $cell study is what the generator draws from the kit at its written limit" -body {
+        set path [file join $root studies $cell.study]
+        set study [parse_study $path]
+        set family [::nets::family $wires [dict get $study clip limit] $seed]
+        set wrong {}
+
+        # Compare the wires and the longest nets
+        dict for {layer wire} [dict get $study wires] {
+            dict for {key value} $wire {
+                if {[string match longest_* $key]} {
+                    set computed [dict get $family lengths $layer [string range $key 8 end]]
+                } else {
+                    set computed [::nets::Digits [dict get $wires $layer $key]]
+                }
+                if {$value ne $computed} {
+                    lappend wrong "$layer $key $value, computed $computed"
+                }
+            }
+        }
+
+        # Compare every net, each figure as the generator writes it
+        if {[dict keys [dict get $study nets]] ne [dict keys [dict get $family nets]]} {
+            lappend wrong "nets [dict keys [dict get $study nets]]"
+        }
+        dict for {name net} [dict get $family nets] {
+            foreach key {set layer spacing length} {
+                if {[dict get $study nets $name $key] ne [dict get $net $key]} {
+                    lappend wrong "$name $key"
+                }
+            }
+            foreach key {rv cv cx} {
+                if {[dict get $study nets $name $key] ne [::nets::Digits [dict get $net $key]]} {
+                    lappend wrong "$name $key [dict get $study nets $name $key], computed [dict get $net $key]"
+                }
+            }
+        }
+
+        # Compare the slews, the CI net and the whole text
+        set slews [lmap slew [dict get $family slews] {::nets::Digits [expr {$slew * 1e-12}]}]
+        if {[dict get $study validation slews] ne $slews} {
+            lappend wrong "slews [dict get $study validation slews], computed $slews"
+        }
+        if {[dict get $study ci] ne [list net [dict get $family ci] arrivals 8]} {
+            lappend wrong "ci [dict get $study ci]"
+        }
+        set clip [dict create limit [dict get $study clip limit] edge [dict get $study clip edge]]
+        set replaced [dict get {lpflow_isobufsrc_8 8101 lpflow_clkbufkapwr_4 4102} $cell]
+        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced]} {
+            lappend wrong "text"
+        }
+        set wrong
+    } -result {}
+
+    test nets-6.3.$cell "the $cell points file is what the generator draws" -body {
+        set study [parse_study [file join $root studies $cell.study]]
+        set family [::nets::family $wires [dict get $study clip limit] $seed]
+        expr {[read_text [file join $root studies $cell.points.csv]] eq [::nets::pointsText $family]}
+    } -result 1
+}
+
+file delete -force $scratch
+cleanupTests
