@@ -3,7 +3,7 @@ Design review
 
 This table lists every failing case that a review of the design or of a release has found, and what now covers it. Use it to see which tests and runs hold each fix, and which parts still wait in ``signoff/pending``.
 
-The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V3 and V6. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
+The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, and a review of the change to net families added N1 to N5. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
 
 .. list-table::
    :header-rows: 1
@@ -27,13 +27,13 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - R3
      - A late opposite aggressor pulls the victim back below 50% after its first crossing, and a weak victim with a sharp aggressor gives f several roots.
      - high
-     - The coupled delay is taken at the last crossing, f is scanned over the F grid for sign changes, and points with several roots or crossings form their own class with no decoupled value written.
-     - miller-8.1 to miller-8.10 (three-root scan), couple-1.3 and couple-1.4; the class shares in every report and the ``plan:class:several`` rows
+     - The coupled delay is taken at the last crossing, f is scanned over the F grid for sign changes, and points with several roots, or that the recrossing model brings back toward the threshold, form their own classes with no decoupled value written.
+     - miller-8.1 to miller-8.10 (three-root scan), couple-1.3, couple-1.4 and couple-1.9, classes-1.1 to classes-1.7 (the recrossing model against hand calculations); the class shares in every report and the ``plan:class:several`` and ``plan:class:recrossing`` rows
    * - R4
      - An aggressor that ends just before the victim starts leaves it well off its rail, and the decoupled delay misses by far more than the 5% bound.
      - high
-     - Each validation point is classified from its coupled run before any decoupled value exists. Points more than 5% of VDD off the rail at ts0 form the non-zero initial voltage class, whose share and worst error gate nothing. Charge coupled before ts is taken from the glitch model of the paper's Section 4 for every case.
-     - couple-5.1 and couple-5.2 (waveforms 4.9% and 5.1% off the rail), couple-1.1 and couple-1.2, couple-3.5 to couple-3.8 and couple-4.1 (glitch model against hand calculations and against ngspice); the ``plan:class:nonzero_start`` rows
+     - Each point is classified from the model before any coupled result is read. Points whose Section 4 glitch offset at the decoupled start exceeds 3.5% of VDD form the non-zero initial voltage class, whose share and worst error gate nothing. Charge coupled before ts is taken from the glitch model for every case.
+     - couple-1.1, couple-1.2 and couple-1.5 (the start guard just inside and just past), couple-5.1 and couple-5.2 and couple-1.10 (the measured start at 4.9% and 5.1%), couple-3.5 to couple-3.8 and couple-4.1 (glitch model against hand calculations and against ngspice); the ``plan:class:nonzero_start`` and ``plan:glitch-resistance`` rows
    * - R5
      - A threshold test on input pins names VPWR for an isolation enable that must be on KAPWR, and a 50%-of-rail test fails correct pins.
      - medium
@@ -62,8 +62,8 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - R10
      - Refinement in CI, a bench at every corner and the fault copies would take CI past 60 minutes on 2 cores.
      - high
-     - Only the tt corner is built. The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
-     - ``CI_CORES=0,1 bash .ci/run`` under ``taskset -c 0,1`` on a clean clone of commit 2d3221f (2026-12-20) took 5 min 1 s on two cores: unit tests 6 s, datasheet 95 s, benchmark 13 s, signoff 187 s (its own bench runs 40 s, the three faults 146 s)
+     - Only the tt corner is built, and CI runs one validation net per cell (N4). The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
+     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit e6f3c2a (2026-12-20) took 4 min 22 s on two cores: unit tests 18 s, datasheet 42 s, benchmark 19 s, signoff 183 s (its own benches 49 s, the three faults 134 s)
    * - S1
      - Cells characterised from plain netlists may put the ss corner beyond the 25% median against the kit, and a late move to extracted netlists would redo every table.
      - high
@@ -99,3 +99,72 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - high
      - Every transient is limited by count: a deck whose TSTOP over TSTEP exceeds 200,000 points fails at once, naming the deck and line, before ngspice starts or the cache is read. Each of the seven survivors has a test that fails on it.
      - run-6.1 to run-6.11 (the limit, at and just past it, and its parsing); couple-9.1 (a falling start's deviation), couple-9.2 (the drive from two crossings), couple-9.3 (the load sweep's time constant), couple-9.4 (the coupled window's tail), couple-9.5 to couple-9.7 (agreement at and past its limit), miller-12.1 and miller-12.2 (a 0 F coupling), miller-12.3 and miller-12.4 (equal grid points)
+   * - V4
+     - The accuracy claim rests on one weakly coupled net picked from three candidates, while long met2 and met3 nets couple at 0.4 or more and miss by up to 34%.
+     - high
+     - Each cell has a family of nets built from the kit's wire data (``studies/nets.tcl``): seven development nets at fixed lengths and four validation nets drawn with a new seed, all at Cx / (Cv + Cx) of 0.465 to 0.481 and clipped by the sizing rule at ss_100C_1v60. The gate judges the worst quiet validation error over every validation net, per cell and edge, and the report gives the validity of the method by net region.
+     - nets-1.1 to nets-6.3 (wire data read from the kit, one met2 and one met3 net against a hand calculation, the draw and the committed studies); ``make studies`` on commit e6f3c2a, whose worst quiet validation error was 0.69 of the bound; ``plan:families:coupling-ratio`` and ``plan:families:validation-reach``
+   * - V5
+     - The coupled reference run decides which points the gate judges.
+     - high
+     - Every point's class comes from its inputs and the decoupled model: the glitch offset at the decoupled start, the root scan, the recrossing model and where the aggressor ends in the victim's window. The coupled run's own class is written beside it as ``measured_class`` and counted, and the bench decides classes the same way from its own model.
+     - couple-1.1 to couple-1.12, classes-2.1 and classes-2.2; the class agreement table of every report and the bench's ``measured_class_disagreements``
+   * - N1
+     - A late opposite aggressor after the victim has switched is quiet by the model but recrosses in the coupled run (-52%).
+     - high
+     - The recrossing model runs the glitch model past tth on the decoupled waveform, and a point whose victim it brings within 10% of VDD of its threshold, or back across, is in the recrossing class, reported and listed, never gated.
+     - classes-4.1 to classes-4.3 (lpflow_clkbufkapwr_4 rising into Rv 700 ohm, Cv 110 fF, Cx 90 fF with a falling 80 ps aggressor at u = 0.7: decoupled 510.6 ps, coupled last crossing 1055.1 ps); ``plan:class:recrossing`` rows
+   * - N2
+     - The quiet class admits starts up to 5% of VDD, where the plain approximation misses by twice the offset, so the start term of Section 4 is part of g for every case.
+     - medium
+     - The start term is part of g for every case, the plain approximation's error is written beside it, and the quiet class stops at a model offset of 3.5% of VDD because the glitch model's holding resistance is measured with the input at rest.
+     - couple-3.5 to couple-3.8 and couple-4.1; the plain columns of every report (worst quiet validation error 7.09% plain against 3.45% corrected on lpflow_isobufsrc_8 rising, ``make studies`` on commit e6f3c2a); ``plan:glitch-resistance``
+   * - N4
+     - Gated studies for five cells, two corners, several aggressors and coupled drivers would take 61 to 71 minutes on two cores if all ran in CI.
+     - high
+     - Development nets never run in CI. CI runs one validation net per built cell with the first 8 of its 12 arrivals, with F sweeps shared per cell, edge and Rv, and ``make studies`` runs the whole families.
+     - the two-core CI time in R10 and the budget below
+
+CI budget
+---------
+
+The two-core run of R10 sets the measured lines. Each line not built yet is estimated from that run: 42 s for the 128 points of the datasheet stage gives about 0.33 s a point on two cores, the benches took about 25 s a cell, and each fault copy about 45 s. The Liberty line is the architecture's estimate of 16 to 26 CPU-minutes, halved for two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage in CI
+     - points
+     - two-core time
+   * - unit tests
+     - few
+     - 18 s, measured
+   * - one-aggressor validation at tt, two cells, one net each, 8 arrivals
+     - 128
+     - 42 s, measured
+   * - benchmark
+     - few
+     - 19 s, measured
+   * - ``signoff run``: benches of two cells, and three faults on one cell
+     - its own
+     - 183 s, measured
+   * - the three other cells at tt, one net each, with their benches
+     - 192
+     - about 2.5 min
+   * - the ss corner for five cells, with its benches
+     - 320
+     - about 4 min
+   * - one two-aggressor net per cell at tt
+     - about 1,300
+     - about 7 min
+   * - one two-driver study at tt, 8 skews
+     - about 400 deck-equivalents
+     - about 2 min
+   * - two more planted faults
+     - their own
+     - about 1.5 min
+   * - Liberty characterisation of five cells at tt and ss, and the level shifter at lowlv
+     - about 2,100
+     - 8 to 13 min
+
+That comes to about 30 to 35 minutes on two cores, within the 60 minutes that CI allows.

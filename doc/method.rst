@@ -1,26 +1,18 @@
 Method notes
 ============
 
-The couple stage gives you, for each cell, edge and aggressor, the effective capacitance Ceff at which the cell driving its net with the coupling capacitor grounded reproduces the delay of the coupled net. It follows the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer), with the start correction of its Section 4. These notes describe the net, the decks, the solve and the reference runs that judge it, and they end with the figures of one named run.
+The couple stage gives you, for each cell, net, edge and aggressor, the effective capacitance Ceff at which the cell driving its net with the coupling capacitor grounded reproduces the delay of the coupled net. It follows the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer), with the start correction of its Section 4. These notes describe the nets, the decks, the solve, the classes and the reference runs that judge them, and they end with the figures of two named runs.
 
-Net and points
---------------
+Nets and points
+---------------
 
-Each cell drives its A to X arc into one lumped net, and one ideal ramp drives the aggressor.
+Each cell drives its A to X arc, with a 100 ps input slew (20% to 80%), into a family of lumped nets, and one ideal ramp drives the aggressor. ``studies/nets.tcl`` builds every net from the kit's wire data: the sheet resistance and minimum width and spacing of met2 and met3 from the Magic technology file, and the coupling and ground capacitance per um over the substrate from the kit's OpenRCX rules, at minimum and at twice minimum spacing. A net of length L has
 
-.. list-table::
-   :header-rows: 1
+::
 
-   * - element
-     - value in both studies
-   * - Rv, from X to the far node
-     - 300 ohm
-   * - Cv, from the far node to ground
-     - 150 fF
-   * - Cx, from the far node to the aggressor
-     - 40 fF
-   * - input slew (20% to 80%)
-     - 100 ps
+    Rv = sheet / width * L,   Cx = coupling * L,   Cv = (ground + coupling) * L
+
+because its second neighbour is quiet and couples to ground. nets-2.1 and nets-2.2 check one met2 and one met3 net against this calculation from the kit's numbers. Every net lies at Cx / (Cv + Cx) of 0.465 to 0.481. Each family is clipped so that Cv + 3 Cx stays within the load at which the cell's output slew reaches 1.5 ns at ss_100C_1v60 (396.2 fF for lpflow_isobufsrc_8 and 415.3 fF for lpflow_clkbufkapwr_4, both on the rising output), which limits the nets to 879 um to 1264 um by layer and spacing.
 
 An arrival u places the aggressor's 50% crossing at d0 + u T after the input's 50% crossing, where d0 and T are the far node's delay and 20% to 80% transition with the aggressor quiet (the F sweep at Cv + Cx). Both directions are run at every arrival and slew.
 
@@ -28,17 +20,25 @@ An arrival u places the aggressor's 50% crossing at d0 + u T after the input's 5
    :header-rows: 1
 
    * - set
-     - arrivals
+     - nets
      - aggressor slews
-     - cases per edge
+     - arrivals
+     - runs in
    * - development
-     - 17, from -1.5 to +1.5 in steps of 0.1875
+     - seven at fixed lengths: met2 minimum spacing 250, 500 and 850 um, met2 double 1100 um, met3 minimum 400 and 800 um, met3 double 650 um
      - 40, 150 and 500 ps
-     - 102
+     - 17, from -1.5 to +1.5 in steps of 0.1875
+     - ``make studies``
    * - validation
-     - 12, drawn by ``studies/draw_points.tcl`` with a fixed seed per cell, none within 0.02 of a development arrival
-     - 80 and 300 ps
-     - 48
+     - four per cell, drawn with seed 6211 (lpflow_isobufsrc_8) or 6223 (lpflow_clkbufkapwr_4) from 200 um to the longest net of the layer and spacing, none equal to a development net
+     - two per cell drawn from 60 to 400 ps with the same seed (77 and 308 ps; 108 and 295 ps)
+     - 12 drawn with the same seed, none within 0.02 of a development arrival
+     - ``make studies``
+   * - CI
+     - the validation net with the largest Rv Cx (v3 of lpflow_isobufsrc_8, v2 of lpflow_clkbufkapwr_4)
+     - the two validation slews
+     - the first 8 validation arrivals
+     - ``make datasheet`` and ``make check``
 
 Decks
 -----
@@ -55,10 +55,10 @@ Every simulation is a filled template from ``templates/``, run as its own ngspic
      - seven pin loads from 50 fF to 1.2 pF
      - the load at which the output slew reaches 1.5 ns, and the drive resistance (the largest slew / (ln 4 C) over the loads)
    * - hold
-     - a DC sweep of a test current into X before the edge
-     - the driver's holding resistance at its rail
+     - a DC sweep of a test current into X before each edge
+     - the driver's holding resistance at each rail; the rail before the other edge is the far rail of this one
    * - F
-     - Rv into a grounded far-end C, over 41 uniform points from 1 fF to the largest charge bound of the 20%, 50% and 80% thresholds, plus Cv, Cv + Cx, Cv + 2 Cx and Cv + 3 Cx
+     - Rv into a grounded far-end C, over 41 uniform points from 1 fF to the largest charge bound of the 20%, 50% and 80% thresholds, plus Cv, Cv + Cx, Cv + 2 Cx and Cv + 3 Cx; one session per cell, edge and Rv over the union of its nets' grids
      - the far node's 20%, 50% and 80% crossings at each C, and the extrapolated start
    * - coupled
      - a quiet run, then one run per arrival, for one slew and direction
@@ -67,7 +67,7 @@ Every simulation is a filled template from ``templates/``, run as its own ngspic
      - Rv into each converged Ceff, corrected and plain
      - the decoupled delays that are written
 
-The stage stops if Cv + 3 Cx exceeds the sizing load, and it checks that each coupled deck's quiet delay agrees with F at Cv + Cx within 0.2% or 0.2 ps. Every session's stop and maximum step come from its slews and its largest time constant. A deck whose transient asks for more than 200,000 points (TSTOP over TSTEP) is refused before ngspice starts, so a runaway window fails at once with the deck's name.
+The stage stops if a net asks for Cv + 3 Cx beyond the sizing load, and it checks that each coupled deck's quiet delay agrees with F at Cv + Cx within 0.2% or 0.2 ps. Every session's stop and maximum step come from its slews and its largest time constant. A deck whose transient asks for more than 200,000 points (TSTOP over TSTEP) is refused before ngspice starts, so a runaway window fails at once with the deck's name.
 
 The Miller factor and the start term
 ------------------------------------
@@ -90,36 +90,48 @@ The fixed point and Newton-Raphson both start at Cmax and stay on the bracket [C
 Classes
 -------
 
-Each validation point is classified before any decoupled value exists, from its coupled run's start offset and crossing count and from the root scan of the model.
+A delay calculator that uses the method has no coupled run to consult, so each point's class is decided from its inputs and the decoupled model alone, before any coupled result is read. The rules are tried in this order.
 
 .. list-table::
    :header-rows: 1
 
    * - class
-     - rule
+     - rule, from the model
      - treatment
-   * - quiet start
-     - the coupled victim lies within 5% of VDD of its rail at ts0, f has one root, and every threshold is crossed once
-     - written and gated
    * - non-zero initial voltage
-     - the victim is more than 5% of VDD from its rail at ts0
-     - not written; share and worst error reported
-   * - several
-     - f changes sign more than once, or a threshold is crossed more than once
-     - not written; share and worst error reported
+     - the Section 4 glitch offset at the decoupled start, at the root, exceeds 3.5% of VDD
+     - not written; listed with its worst validation error
+   * - several roots
+     - f changes sign more than once over the F grid inside the bracket
+     - not written; listed
+   * - recrossing
+     - the recrossing model leaves the victim less than 10% of VDD from its threshold after tth, or brings it back across
+     - not written; listed
+   * - overlap
+     - the aggressor's ramp ends at a place p in [-1, 0.9) of the decoupled window, where p = (t_end - ts) / (tth - ts) at the root
+     - not written; listed
+   * - quiet
+     - none of the above
+     - written and gated
+
+The recrossing model takes the decoupled waveform at the root past tth as an exponential toward the far rail through its 50% and second slew crossings in F, and adds the glitch that the aggressor's change after tth couples through the driver holding the far rail (the Section 4 circuit with the far rail's holding resistance plus Rv against Cv + Cx). An aggressor moving with the victim cannot bring it back. The rule exists because a late opposite aggressor that starts after tth at every C in the bracket gives G = 0, one root and no start offset: on lpflow_clkbufkapwr_4 rising into Rv 700 ohm, Cv 110 fF and Cx 90 fF with a falling 80 ps aggressor at u = 0.7, the decoupled delay is 510.6 ps while the coupled far node dips below 50% and crosses again at 1055.1 ps (-51.6%). classes-4.1 to classes-4.3 run that case in ngspice: the model puts it in the recrossing class with a negative margin, and the coupled run recorded beside it crosses 50% twice.
+
+The coupled run's own class (a start more than 5% of VDD off the rail at ts0, or a threshold crossed more than once) is written beside the model's as ``measured_class``, and each report counts where the two differ. It never chooses which points are judged.
 
 The sign-off bench
 ------------------
 
-``signoff/coupled_bench.tcl`` judges what was written. It runs on the models and netlist that ``signoff`` supplies, so none of its decks come from the datasheet's cache. It sizes both edges, measures the holding resistance and sweeps F again, runs fresh coupled decks at the written validation arrivals, and classifies each point from that run and from its own root scan. Its deck builder and crossing measurement are the product's, so they are checked against a coupled testbench written by hand (``tests/cases/coupled/``) for lpflow_clkbufkapwr_4 on Rv 700 ohm, Cv 110 fF and Cx 90 fF: four cases at one arrival, in which both opposite cases recross 50%. The product's last-crossing delays match the hand deck within 0.5 ps (testbench-2.1 to testbench-4.2), which a swapped aggressor direction or a first-crossing delay would break.
+``signoff/coupled_bench.tcl`` judges what was written. It runs on the models and netlist that ``signoff`` supplies, so none of its decks come from the datasheet's cache. For every net in the written CSV it sizes both edges, measures the holding resistance at both rails and sweeps F again, decides each point's class from that model alone, and runs fresh coupled decks at the written validation arrivals. A quiet point is judged on its written value, or on the couple stage's recorded value where the views withheld it, so a miss shows as a value and a planted fault is caught by value. Its deck builder and crossing measurement are the product's, so they are checked against a coupled testbench written by hand (``tests/cases/coupled/``) for lpflow_clkbufkapwr_4 on Rv 700 ohm, Cv 110 fF and Cx 90 fF: four cases at one arrival, in which both opposite cases recross 50%. The product's last-crossing delays match the hand deck within 0.5 ps (testbench-2.1 to testbench-4.2).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - limit
-   * - worst quiet-start error over its bound
+   * - worst quiet-class error over its bound
      - at most 1
+   * - quiet-class points with no decoupled value to judge
+     - 0
    * - cases whose 1 - beta at the root lies outside its charge bounds
      - 0
    * - cases whose f has no root in [Cmin, Cmax]
@@ -127,76 +139,271 @@ The sign-off bench
    * - largest disagreement between converged solvers
      - at most 0.1%
 
-The bench also prints the share and worst error of each class and of each edge, the count of points whose fresh class differs from the written one, and the plain approximation's worst quiet error.
+The bench also prints the share and worst error of each class, of each edge and of each validation net, the count of points whose fresh class differs from the written one, the count where the fresh coupled run's own class differs from the model's, and the plain approximation's worst quiet error.
 
 How the settings were chosen
 ----------------------------
 
-The net was chosen from three candidate nets on the development points, and the start correction was added because the quiet class missed the 5% gate on development points without it. The figures of that comparison were not kept, so none is quoted here. Before the classes and the correction existed, an early probe ran one candidate net (Cv 100 fF, Cx 60 fF) at the validation slews of 80 and 300 ps on the development arrivals. No validation arrival was run before the net, the grid and the correction were fixed, but the validation slews were seen, and the study files say so.
+Every rule of the classes was chosen on the development nets alone, with the validation nets not yet run. The start limit of 5%, the several-roots rule and a recrossing rule on the sign of the margin were tried first. On the development nets the quiet class then missed its bound in three places, and each was traced to a quantity of the model:
+
+* Late opposite aggressors that the coupled run turned back across 50% (up to -61%) mostly had a negative margin in the model, but some kept up to 7.8% of VDD above the threshold, so the recrossing rule takes a guard of 10% of VDD.
+* Aggressors that end inside the victim's window, before tth, missed by up to 21% (same direction, ending early) and 16% (opposite), and the misses stopped where the aggressor ended at 0.9 of the window or more than one window before ts, so that region is the overlap class.
+* On lpflow_isobufsrc_8 rising, the glitch model's start offset was about half the coupled run's (4.2% against 8.7% of VDD on d5 with a 150 ps same-direction aggressor at u = -0.75, an error of 8.5%), so the quiet class stops at a model offset of 3.5% of VDD.
+
+With these rules the worst quiet error over the development nets was 0.58, 0.53, 0.53 and 0.62 of the bound (rise and fall of lpflow_isobufsrc_8, then of lpflow_clkbufkapwr_4), and the settings were fixed. The validation draw of the first release (seeds 8101 and 4102, slews of 80 and 300 ps) had been seen by an early probe, and its slews were also run once on a temporary net while the rules were explored, so the validation nets, slews and arrivals were drawn anew with seeds 6211 and 6223. That draw was first run by ``make studies`` on commit e6f3c2a, and the study files record it.
 
 Results
 -------
 
-The figures below come from ``make check`` on a clean clone of commit bb53e79 (2026-12-20, eight cores): the datasheet stage and ``signoff run signoff/elcouple.toml``.
+The figures below come from ``make studies`` on a clone of commit e6f3c2a (2026-12-20), over every development and validation net. ``samples/studies/`` holds its reports.
 
-.. list-table:: Validation cases
+.. list-table:: Validation points over the four validation nets of each cell
    :header-rows: 1
 
    * - cell
      - edge
-     - quiet start
+     - quiet
      - non-zero start
-     - several
+     - recrossing
+     - overlap
      - worst quiet error
      - worst quiet error, plain
      - worst error over bound
    * - lpflow_isobufsrc_8
      - rise
-     - 45 of 48
-     - 1
-     - 2
-     - -1.52%
-     - 8.59%
-     - 0.30
+     - 78 of 192
+     - 42
+     - 23
+     - 49
+     - 3.45%
+     - 7.09%
+     - 0.69
    * - lpflow_isobufsrc_8
      - fall
-     - 33 of 48
-     - 15
+     - 31 of 192
+     - 147
+     - 14
      - 0
-     - -0.61%
-     - -3.18%
-     - 0.12
+     - 0.29%
+     - 1.62%
+     - 0.06
    * - lpflow_clkbufkapwr_4
      - rise
-     - 39 of 48
+     - 66 of 192
+     - 101
+     - 17
      - 8
-     - 1
-     - 2.62%
-     - 7.16%
-     - 0.52
+     - 0.28%
+     - 3.29%
+     - 0.06
    * - lpflow_clkbufkapwr_4
      - fall
-     - 33 of 48
+     - 56 of 192
+     - 114
+     - 17
+     - 5
+     - 0.21%
+     - 2.88%
+     - 0.04
+
+No validation point had several roots. The worst validation errors of the classes that are not gated were 20.7% and 21.3% (non-zero start), -2.8% and -50.4% (recrossing) and 13.1% and 8.4% (overlap), for lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4 in turn. The model's class differed from the coupled run's own class on 140 of 384 validation points of lpflow_isobufsrc_8 and 62 of 384 of lpflow_clkbufkapwr_4, counting every overlap point as a difference because the coupled run has no such class.
+
+The validity of the method by net region, over the validation points of both edges, is below. Every net lies at Cx / (Cv + Cx) of 0.465 to 0.481, so the table is split by Rv Cx over the aggressor slew. Errors are the worst in size, with their sign.
+
+.. list-table:: Validity by region, validation points of lpflow_isobufsrc_8
+   :header-rows: 1
+
+   * - Rv Cx / slew
+     - class
+     - points
+     - plain
+     - with start term
+     - 0X
+     - 1X
+     - 2X
+   * - below 0.1
+     - quiet
+     - 78
+     - 7.09%
+     - 3.45%
+     - -60.8%
+     - 50.3%
+     - 101.3%
+   * - below 0.1
+     - non-zero start
+     - 147
+     - 35.2%
+     - 20.7%
+     - -54.5%
+     - 39.3%
+     - 86.6%
+   * - below 0.1
+     - recrossing
+     - 28
+     - -5.22%
+     - -2.79%
+     - -59.0%
+     - -37.8%
+     - 33.9%
+   * - below 0.1
+     - overlap
+     - 35
+     - 14.4%
+     - 13.1%
+     - -61.1%
+     - -41.0%
+     - 48.8%
+   * - 0.1 to 0.3
+     - quiet
+     - 31
+     - 0.83%
+     - 0.38%
+     - -30.3%
+     - 45.2%
+     - 89.0%
+   * - 0.1 to 0.3
+     - non-zero start
+     - 42
+     - 35.5%
+     - 17.6%
+     - -42.7%
+     - 36.8%
+     - 76.4%
+   * - 0.1 to 0.3
+     - recrossing
+     - 9
+     - -1.07%
+     - -0.92%
+     - -30.3%
+     - -17.5%
+     - 30.2%
+   * - 0.1 to 0.3
+     - overlap
      - 14
+     - 3.36%
+     - 2.21%
+     - -57.0%
+     - -38.4%
+     - 34.0%
+
+.. list-table:: Validity by region, validation points of lpflow_clkbufkapwr_4
+   :header-rows: 1
+
+   * - Rv Cx / slew
+     - class
+     - points
+     - plain
+     - with start term
+     - 0X
+     - 1X
+     - 2X
+   * - below 0.1
+     - quiet
+     - 90
+     - 3.29%
+     - 0.28%
+     - -34.1%
+     - 86.4%
+     - 149.9%
+   * - below 0.1
+     - non-zero start
+     - 166
+     - 73.1%
+     - 21.3%
+     - -57.8%
+     - 103.9%
+     - 173.4%
+   * - below 0.1
+     - recrossing
+     - 25
+     - -1.82%
+     - -1.02%
+     - -38.8%
+     - -16.0%
+     - 34.1%
+   * - below 0.1
+     - overlap
+     - 7
+     - 8.72%
+     - 5.77%
+     - -59.1%
+     - -37.8%
+     - 45.8%
+   * - 0.1 to 0.3
+     - quiet
+     - 19
+     - 0.07%
+     - 0.07%
+     - -35.8%
+     - 0.64%
+     - 35.8%
+   * - 0.1 to 0.3
+     - non-zero start
+     - 28
+     - 50.2%
+     - 10.3%
+     - -59.6%
+     - 85.0%
+     - 151.3%
+   * - 0.1 to 0.3
+     - recrossing
      - 1
-     - 1.34%
-     - 4.63%
-     - 0.27
+     - -0.60%
+     - -0.60%
+     - -30.8%
+     - -2.12%
+     - 26.5%
+   * - 0.3 to 1
+     - quiet
+     - 13
+     - -0.08%
+     - -0.08%
+     - -35.8%
+     - 108.3%
+     - 182.9%
+   * - 0.3 to 1
+     - non-zero start
+     - 21
+     - 89.1%
+     - 15.1%
+     - 64.3%
+     - 156.1%
+     - 247.8%
+   * - 0.3 to 1
+     - recrossing
+     - 8
+     - -50.4%
+     - -50.4%
+     - -68.1%
+     - -50.4%
+     - 35.8%
+   * - 0.3 to 1
+     - overlap
+     - 6
+     - 8.43%
+     - 8.43%
+     - -60.2%
+     - -38.0%
+     - -15.7%
 
-Over all 600 cases, no 1 - beta lay outside its bounds and no case lay outside the bracket, with or without the start term. The largest disagreement between converged solvers was 0.002%. The plain fixed point reached its 60 iterations on 13 cases, every one with g' between -1.14 and -2.33, and the relaxed update converged on each in 2 to 9 iterations. Newton-Raphson took at most 18 iterations. The bench's fresh classes agreed with the written ones on all 192 validation points.
+The validation nets reach Rv Cx over the slew of 0.27 on lpflow_isobufsrc_8 and 0.66 on lpflow_clkbufkapwr_4, against 2.16 on the development nets, so the gate says nothing beyond those values, and ``signoff/pending`` says so. The reports in ``samples/studies/`` give the same table for the development points.
 
-.. list-table:: Planted faults
+Over all 3,624 cases of the run, no 1 - beta lay outside its bounds and no case lay outside the bracket, with or without the start term. The largest disagreement between converged solvers was 0.0047%. The plain fixed point reached its 60 iterations on 212 cases, with |g'| from 0.82 to 5.7, and the relaxed update converged on each in 2 to 20 iterations. Newton-Raphson took at most 6 iterations.
+
+The CI run, ``make check`` on a clean clone of commit e6f3c2a pinned to two cores, judged the CI nets (v3 of lpflow_isobufsrc_8 and v2 of lpflow_clkbufkapwr_4, 64 points each): the worst quiet error was 0.09 of the bound on lpflow_isobufsrc_8 and 0.01 on lpflow_clkbufkapwr_4, and ``signoff`` caught each planted fault by value.
+
+.. list-table:: Planted faults, caught on the CI net of lpflow_isobufsrc_8
    :header-rows: 1
 
    * - fault
      - caught by
      - value
    * - the aggressor's change has its sign flipped
-     - worst quiet error over bound, lpflow_isobufsrc_8
-     - 9.52
+     - worst quiet error over bound
+     - 17.69
    * - the delay factor taken at the slew threshold
-     - worst quiet error over bound, lpflow_isobufsrc_8
-     - 5.05
+     - worst quiet error over bound
+     - 4.51
    * - the same-direction start term four times too large
-     - cases outside the bracket, lpflow_isobufsrc_8
-     - 32
+     - cases outside the bracket
+     - 4

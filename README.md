@@ -1,6 +1,6 @@
 # elcouple-datasheet
 
-elcouple-datasheet gives you reference timing data for sky130_fd_sc_hd lpflow cells that drive long nets coupled to other nets. For each cell it simulates, in ngspice, the victim driving a lumped net (Rv to a far node with Cv to ground and Cx to an aggressor), finds the effective capacitance and Miller factor that make a decoupled net reproduce the coupled delay, and checks that decoupled delay against direct coupled runs. The method is the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer). Every number comes from the project's own ngspice runs on the kit's transistor netlists.
+elcouple-datasheet gives you reference timing data for sky130_fd_sc_hd lpflow cells that drive long nets coupled to other nets. For each cell it simulates, in ngspice, the victim driving a family of met2 and met3 nets built from the kit's own wire data (each a lumped Rv to a far node, with Cv to ground and Cx to one switching neighbour), finds the effective capacitance and Miller factor that make a decoupled net reproduce the coupled delay, and checks that decoupled delay against direct coupled runs. The method is the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer). Every number comes from the project's own ngspice runs on the kit's transistor netlists.
 
 ## Quick start
 
@@ -8,45 +8,69 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 
 | command | what it does |
 |---|---|
-| `make datasheet` | runs the coupled studies of the default cells at tt_025C_1v80 and writes every view |
+| `make datasheet` | runs the CI net of each default cell at tt_025C_1v80 (one validation net, its first 8 arrivals) and writes every view |
 | `make check` | runs every unit test, the datasheet, the model-load benchmark and `signoff run signoff/elcouple.toml`, then prints `signoff/pending` |
+| `make studies` | runs every development and validation net of both families into `build/studies/` and copies the reports to `samples/studies/`; it is not part of CI |
 
-`make datasheet JOBS=2` limits the ngspice sessions that run at once (the default is the core count). `bin/elcouple datasheet --cells lpflow_isobufsrc_8 --corner tt_025C_1v80` selects cells and the corner directly.
+`make datasheet JOBS=2` limits the ngspice sessions that run at once (the default is the core count). `bin/elcouple datasheet --cells lpflow_isobufsrc_8 --corner tt_025C_1v80` selects cells and the corner directly, and `--scope studies` runs the whole families.
 
 ## Outputs
 
 | path | content |
 |---|---|
-| `build/tt_025C_1v80/csv/CELL.csv` | every case with its class, the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts, g', the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error |
-| `build/tt_025C_1v80/plots/*.svg` | delay against aggressor arrival for each study (coupled, decoupled and fixed 2X), and error histograms, drawn by gnuplot |
-| `build/tt_025C_1v80/reports/CELL.txt` | the share of each class and the worst error of each, the plain approximation's worst error beside the corrected one, and the solver figures, with the command, date and revision of the run |
+| `build/tt_025C_1v80/csv/CELL.csv` | every case with its net, the class from the model beside the class its coupled run would give (`measured_class`), the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts, g', the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error; the column `unwritten` says why a row carries no decoupled value |
+| `build/tt_025C_1v80/plots/*.svg` | decoupled against coupled delay over every validation point, coloured by class, and error histograms, drawn by gnuplot; a run with development points also draws delay against aggressor arrival for each net |
+| `build/tt_025C_1v80/reports/CELL.txt` | the nets, the share of each class, how often the model's class differs from the coupled run's, the worst error of each class and of each validation net, the validity of the method by net region, and the solver figures, with the command, date and revision of the run |
 | `build/tt_025C_1v80/couple/` | the couple stage's own record of every case, which the views and the bench read |
 
 Times are in ps and capacitances in fF in the CSV. Delays run from the input's 50% crossing to the far node's 50% crossing, and the coupled delay is taken at the last crossing. Error is (decoupled - coupled) / coupled.
 
+A decoupled delay is written only for a quiet-class point of a validation net whose cell, corner and edge passed the gate in the same run. A miss withholds the values of that cell, corner and edge, prints a line that starts with `MISS`, and fails the sign-off bench until the item is listed in `signoff/pending` as left out.
+
 ## Sign-off
 
-`signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml`, and only a last line of `SIGNOFF PASS` is signed off. Its benches (`signoff/coupled_bench.tcl`) size the nets and sweep F again on the netlist and models that `signoff` supplies, run fresh coupled decks at the written validation arrivals, and classify each point from that run and their own root scan. The figures below are held by `[[spec]]` rows, and the bench also prints the share and worst error of each class and of each edge and the plain approximation's worst error.
+`signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml`, and only a last line of `SIGNOFF PASS` is signed off. Its benches (`signoff/coupled_bench.tcl`) size the nets and sweep F again on the netlist and models that `signoff` supplies, decide each point's class from that model alone, run fresh coupled decks at the written validation arrivals, and judge the quiet class. The figures below are held by `[[spec]]` rows, and the bench also prints the share and worst error of each class, of each edge and of each validation net, the plain approximation's worst error, and how often the fresh coupled run's own class differs from the model's.
 
 | figure | limit |
 |---|---|
-| `quiet_delay_error_over_bound` | worst quiet-start validation error over its bound (the larger of 5% of the coupled delay and 2 ps), at most 1 |
+| `quiet_delay_error_over_bound` | worst quiet-class validation error over its bound (the larger of 5% of the coupled delay and 2 ps), at most 1 |
+| `quiet_unjudged_points` | quiet-class validation points with no decoupled value to judge, 0 |
 | `factors_out_of_bounds` | cases whose 1 - beta at the root, before any clip to the bracket, lies outside its charge bounds, 0 |
 | `cases_outside_bracket` | cases whose f has no root in [Cmin, Cmax], 0 |
 | `solver_disagreement_pct` | largest disagreement between converged solvers, at most 0.1% |
 
 Three planted faults (`tests/faults/`) must each turn one of these rows into a failure. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
+## Net families
+
+`studies/nets.tcl` reads the sheet resistance and minimum width and spacing of met2 and met3 from the kit's Magic technology file (`sky130A.tech`), and their coupling and ground capacitance per um from the kit's OpenRCX rules (`rules.openrcx.sky130A.nom.calibre`, over the substrate). A net is a layer, a length, a spacing (minimum or twice minimum) and one switching neighbour at that spacing; the second neighbour is quiet and its coupling counts in Cv. The generator writes `studies/CELL.study` and `studies/CELL.points.csv`; rerun it rather than editing them.
+
+| layer | sheet (ohm/sq) | width (um) | min spacing (um) | Cx at min / double spacing (fF/um) | Cv at min / double spacing (fF/um) |
+|---|---|---|---|---|---|
+| met2 | 0.125 | 0.14 | 0.14 | 0.1045 / 0.0801 | 0.1129 / 0.0904 |
+| met3 | 0.047 | 0.30 | 0.30 | 0.1103 / 0.0792 | 0.1198 / 0.0911 |
+
+So Cx / (Cv + Cx) lies between 0.465 and 0.481 on every net. Each family is clipped so that Cv + 3 Cx stays within the load at which the cell's output slew reaches 1.5 ns at ss_100C_1v60, the slowest corner that will run it. The clip and the longest net of each layer and spacing are:
+
+| cell | clip (fF, rising output) | met2 min | met2 double | met3 min | met3 double |
+|---|---|---|---|---|---|
+| lpflow_isobufsrc_8 | 396.2 | 929 um | 1198 um | 879 um | 1206 um |
+| lpflow_clkbufkapwr_4 | 415.3 | 973 um | 1255 um | 921 um | 1264 um |
+
+Each cell has seven development nets at fixed lengths (met2 minimum spacing 250, 500 and 850 um, met2 double 1100 um, met3 minimum 400 and 800 um, met3 double 650 um) with aggressor slews of 40, 150 and 500 ps at 17 arrivals, and four validation nets drawn with a fixed seed from 200 um to the longest net, none equal to a development net, with two aggressor slews drawn from 60 to 400 ps and 12 drawn arrivals. CI runs the validation net with the largest Rv Cx of each cell at its first 8 arrivals.
+
 ## Accuracy
 
-The table gives the quiet-start validation points of `make check` on a clean clone of commit bb53e79 (2026-12-20). The bound of each point is the larger of 5% of its coupled delay and 2 ps. The plain column solves the same points without the start term of the paper's Section 4, and is reported only. `doc/method.rst` has the whole run, and `samples/` holds its reports.
+The table gives the validation points of `make studies` on a clone of commit e6f3c2a (2026-12-20), over all four validation nets of each cell. Every class rule was chosen on the development nets before any validation net was run. The bound of each point is the larger of 5% of its coupled delay and 2 ps. The plain column solves the same points without the start term of the paper's Section 4, and is reported only. `samples/studies/` holds the run's reports, and `doc/method.rst` the validity table by net region.
 
-| cell | edge | quiet-start points | worst error | worst error, plain | worst error over bound |
+| cell | edge | quiet points | worst error | worst error, plain | worst error over bound |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_8 | rise | 45 of 48 | -1.52% | 8.59% | 0.30 |
-| lpflow_isobufsrc_8 | fall | 33 of 48 | -0.61% | -3.18% | 0.12 |
-| lpflow_clkbufkapwr_4 | rise | 39 of 48 | 2.62% | 7.16% | 0.52 |
-| lpflow_clkbufkapwr_4 | fall | 33 of 48 | 1.34% | 4.63% | 0.27 |
+| lpflow_isobufsrc_8 | rise | 78 of 192 | 3.45% | 7.09% | 0.69 |
+| lpflow_isobufsrc_8 | fall | 31 of 192 | 0.29% | 1.62% | 0.06 |
+| lpflow_clkbufkapwr_4 | rise | 66 of 192 | 0.28% | 3.29% | 0.06 |
+| lpflow_clkbufkapwr_4 | fall | 56 of 192 | 0.21% | 2.88% | 0.04 |
+
+The quiet class holds where the aggressor ends well before the victim's window or overlaps its threshold crossing late in the window. Where an aggressor ends inside the window on these nets, the decoupled delay misses by up to 13% on the validation nets, and those points stand in their own class (below).
 
 ## How a case is solved
 
@@ -56,30 +80,32 @@ The victim's start ts is extrapolated from the 20% and 80% crossings of the deco
 
 where V0 is the glitch model's offset at ts. The last term is the CSV's `start_term_ff`. The plain decoupling approximation, without that term, is solved on every case too, and its error is reported beside the corrected one. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds on 1 - beta, which for one aggressor at 50% are [-1, 3], so Ceff lies in [Cv - Cx, Cv + 3 Cx] (never below 1 fF). The final decoupled delays, corrected and plain, are simulated once more at their converged Ceff.
 
-## Limits of the first release
+## Classes and limits
 
-Two cells (lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), the A to X arc, one input slew (100 ps), one net per cell, one aggressor per case and the tt_025C_1v80 corner are built. Slew factors, Liberty, Verilog, SDF, the other three cells and the ss and ff corners are not built yet, and each stands in `signoff/pending`.
+Two cells (lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), the A to X arc, one input slew (100 ps), one aggressor per case and the tt_025C_1v80 corner are built. Slew factors, Liberty, Verilog, SDF, the other three cells and the ss and ff corners are not built yet, and each stands in `signoff/pending`.
 
-Each validation point is classified from its coupled run and its root scan before any decoupled value exists.
+Each point's class comes from its inputs and the decoupled model alone, before any coupled result is read. The coupled run's own start offset and crossing count are recorded beside it and choose nothing. The rules are tried in this order:
 
-| class | rule | treatment |
+| class | rule, from the model | treatment |
 |---|---|---|
-| quiet start | the coupled victim lies within 5% of VDD of its rail at ts0 (its start with the aggressor quiet), f has one root, and the victim crosses each threshold once | decoupled value written and gated |
-| non-zero initial voltage | the victim is more than 5% of VDD from its rail at ts0 | no decoupled value is written; share and worst error are reported and gate nothing |
-| several roots or crossings | f changes sign more than once, or the victim crosses a threshold more than once | no decoupled value is written; share and worst error are reported and the class stands in `signoff/pending` |
+| non-zero initial voltage | the Section 4 glitch offset at the decoupled start exceeds 3.5% of VDD | not written; share and worst error reported and listed |
+| several roots | f changes sign more than once over the bracket | not written; listed |
+| recrossing | the glitch model, run past tth on the decoupled waveform, brings the victim within 10% of VDD of its threshold or back across it | not written; listed |
+| overlap | the aggressor's ramp ends between one window before ts and 0.9 of the window [ts, tth] | not written; listed |
+| quiet | none of the above | written and gated |
 
-A cell, edge or corner whose quiet-start class misses the gate is left out of the written CSV and listed in `signoff/pending` by name with its measured error.
+The start limit is 3.5% of VDD and not 5% because the glitch model's holding resistance is measured with the input at rest, and on the development nets it gave about half the start offset of the coupled runs on lpflow_isobufsrc_8 rising. A cell, edge or corner whose quiet class misses the gate is left out of the written CSV and listed in `signoff/pending` by name with its measured error.
 
 ## Layout
 
 | path | holds |
 |---|---|
 | `bin/elcouple` | command line |
-| `lib/elcouple/` | the Tcl package: kit, corners, cells, deck, run, miller, study, couple, csv, plot, report |
+| `lib/elcouple/` | the Tcl package: kit, corners, cells, deck, run, miller, study, couple, csv, plot, report, playback |
 | `templates/` | SPICE deck templates |
-| `studies/` | the net study of each cell and its development and validation points, with `draw_points.tcl` |
+| `studies/` | `nets.tcl`, which builds the net families from the kit's wire data, and the study and points files it writes |
 | `signoff/` | `elcouple.toml`, `pending` and the bench command |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
 | `benchmarks/` | the model-load benchmark |
 | `doc/` | the design review table and the method notes |
-| `samples/` | short reports of a named run |
+| `samples/` | short reports of named runs, with `samples/studies/` from `make studies` |

@@ -1,8 +1,12 @@
 # Samples
 
-These short reports were written by `bin/elcouple datasheet` (through `make check`) on a clean clone of commit bb53e79 on 2026-12-20, and copied here unchanged. Each names the command, date and revision of its run. To make them again, run `make datasheet` and read `build/tt_025C_1v80/reports/`.
+These short reports are copied unchanged from named runs, and each names the command, date and revision that made it.
 
-| file | content |
-|---|---|
-| `lpflow_isobufsrc_8_tt_025C_1v80.txt` | classes, worst errors with and without the start term, solver figures and fixed-factor errors of lpflow_isobufsrc_8 |
-| `lpflow_clkbufkapwr_4_tt_025C_1v80.txt` | the same for lpflow_clkbufkapwr_4 |
+| file | run | content |
+|---|---|---|
+| `lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make check` (the datasheet stage, `bin/elcouple datasheet -j 2`) on a clean clone of commit e6f3c2a, 2026-12-20, pinned to two cores | the CI net of lpflow_isobufsrc_8: classes, class agreement, worst errors with and without the start term, the validity table, solver figures and fixed-factor errors |
+| `lpflow_clkbufkapwr_4_tt_025C_1v80.txt` | the same run | the same for lpflow_clkbufkapwr_4 |
+| `studies/lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make studies` on a clone of commit e6f3c2a, 2026-12-20 | every development and validation net of lpflow_isobufsrc_8 |
+| `studies/lpflow_clkbufkapwr_4_tt_025C_1v80.txt` | the same run | every development and validation net of lpflow_clkbufkapwr_4 |
+
+To make them again, run `make datasheet` and read `build/tt_025C_1v80/reports/`, or run `make studies`, which copies its reports here.
