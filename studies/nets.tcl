@@ -153,39 +153,17 @@ proc ::nets::TechSection {lines name path} {
     error "nets: $path has no $name section"
 }
 
-proc ::nets::TechStyle {section name sectionName path} {
+# Lines of the block that a line KEYWORD VALUE opens, up to the next KEYWORD line
+proc ::nets::TechBlock {lines keyword value path where} {
     set inside 0
     set body {}
-    foreach entry $section {
+    foreach entry $lines {
         set words [lindex $entry 1]
-        if {[lindex $words 0] eq "style"} {
-            if {$inside} {
-                break
-            }
-            set inside [expr {[lindex $words 1] eq $name}]
-            continue
-        }
-        if {$inside} {
-            lappend body $entry
-        }
-    }
-    if {!$inside} {
-        error "nets: $path has no style $name in its $sectionName section"
-    }
-    return $body
-}
-
-# Lines of the first block opened by a variants line
-proc ::nets::TechVariants {style variants path} {
-    set inside 0
-    set body {}
-    foreach entry $style {
-        set words [lindex $entry 1]
-        if {[lindex $words 0] eq "variants"} {
+        if {[lindex $words 0] eq $keyword} {
             if {$inside} {
                 return $body
             }
-            set inside [expr {$words eq [list variants $variants]}]
+            set inside [expr {[lindex $words 1] eq $value}]
             continue
         }
         if {$inside} {
@@ -193,7 +171,7 @@ proc ::nets::TechVariants {style variants path} {
         }
     }
     if {!$inside} {
-        error "nets: $path has no 'variants $variants' block in its extract style ngspice"
+        error "nets: $path has no '$keyword $value' block in $where"
     }
     return $body
 }
@@ -227,14 +205,14 @@ proc ::nets::magic {path} {
     set lines [TechLines $path]
 
     # Find the typical resistances of the ngspice extraction
-    set extract [TechStyle [TechSection $lines extract $path] ngspice extract $path]
-    set typical [TechVariants $extract (),(orig),(si) $path]
+    set extract [TechBlock [TechSection $lines extract $path] style ngspice $path "its extract section"]
+    set typical [TechBlock $extract variants (),(orig),(si) $path "its extract style ngspice"]
 
     # Find the DRC scale and the lambda of its CIF style
     set drc [TechSection $lines drc $path]
     set scale [Positive [TechRule $drc {scalefactor {}} $path] $path "the drc scalefactor"]
     set cifStyle [TechRule $drc {cifstyle {}} $path]
-    set cif [TechStyle [TechSection $lines cifoutput $path] $cifStyle cifoutput $path]
+    set cif [TechBlock [TechSection $lines cifoutput $path] style $cifStyle $path "its cifoutput section"]
     set scaleLine [lsearch -inline -index {1 0} $cif scalefactor]
     lassign [lindex $scaleLine 1] keyword factor unit
     if {$scaleLine eq {} || ![dict exists $cifUnits $unit]} {
