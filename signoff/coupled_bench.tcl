@@ -241,6 +241,7 @@ puts "class_mismatches = [dict get $verdict mismatches]"
 puts "measured_class_disagreements = [dict get $verdict disagreements]"
 puts "quiet_withheld_points = [dict get $verdict withheld]"
 puts "quiet_unjudged_points = [dict get $verdict unjudged]"
+puts "written_not_quiet_points = [dict get $verdict written_other]"
 foreach class $::elcouple::playback::classes {
     set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
     puts "${class}_share_pct = [format %.2f $share]"
@@ -254,10 +255,14 @@ foreach edge {rise fall} {
     set figures [dict get $verdict edges $edge]
     if {[dict get $figures points] == 0} {
         puts "coupled_bench: no $edge validation row is written, so that edge has no figures"
+        puts "${edge}_quiet_points = 0"
         continue
     }
+    puts "${edge}_quiet_points = [dict get $figures quiet]"
     puts "${edge}_quiet_share_pct = [format %.2f [expr {100.0 * [dict get $figures quiet] / [dict get $figures points]}]]"
-    puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+    if {[dict get $figures worst] ne {}} {
+        puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+    }
 }
 foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
     set figures [dict get $verdict nets $net]

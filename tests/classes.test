@@ -48,13 +48,13 @@ puts "classes: recrossing model"
 test classes-1.1 {a late opposite ramp leaves the rising victim the hand-calculated margin} -body {
     set ramp {start 4e-10 end 5e-10 from 1.8 to 0}
     set margin [::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 40e-15 $ramp 50.0 150e-15]
-    list [near $margin [hand_margin] 2e-3] [expr {$margin > 0.13 && $margin < 0.14}]
+    list [near $margin [hand_margin] 1e-9] [expr {$margin > 0.13 && $margin < 0.14}]
 } -result {1 1}
 
 test classes-1.2 {the falling victim with a rising ramp is the mirror image} -body {
     set ramp {start 4e-10 end 5e-10 from 0 to 1.8}
     set margin [::elcouple::couple::recrossing [tail_table fall] $fall 100e-15 40e-15 $ramp 50.0 150e-15]
-    near $margin [hand_margin] 2e-3
+    near $margin [hand_margin] 1e-9
 } -result 1
 
 test classes-1.3 {a larger coupling capacitance brings the victim back across the threshold} -body {
@@ -84,6 +84,28 @@ test classes-1.7 {a second slew crossing before the threshold crossing fails} -b
     ::elcouple::couple::recrossing $table $rise 100e-15 40e-15 {start 4e-10 end 5e-10 from 1.8 to 0} 50.0 150e-15
 } -returnCodes error -match glob -result {couple: the second slew crossing*}
 
+# F table whose crossings differ at every load: 50% at 300, 400 and 520 ps, 80% at 460, 600 and 790 ps
+proc sloped_table {} {
+    dict create grid {100e-15 200e-15 300e-15} tlow {1.4e-10 1.9e-10 2.5e-10} \
+        tmid {3e-10 4e-10 5.2e-10} thigh {4.6e-10 6e-10 7.9e-10} tstart {4e-11 6e-11 9e-11} final 1000.0
+}
+
+test classes-1.8 {off the grid in the last interval the margin follows the interpolated crossings} -body {
+    # At 250 fF: tth 460 ps and t80 695 ps, so tau = 235 ps / ln 2.5; an opposite ramp from 560 to 660 ps
+    set tau [expr {235.0 / log(2.5)}]
+    set hand [expr {(1.8 - 0.9 * exp(-200.0 / $tau) - 0.72 * (1.0 - exp(-100.0 / 140.0)) - 0.9) / 1.8}]
+    set ramp {start 5.6e-10 end 6.6e-10 from 1.8 to 0}
+    near [::elcouple::couple::recrossing [sloped_table] $rise 100e-15 40e-15 $ramp 50.0 250e-15] $hand 1e-9
+} -result 1
+
+test classes-1.9 {between grid points the margin follows the interpolated crossings} -body {
+    # At 150 fF: tth 350 ps and t80 530 ps, so tau = 180 ps / ln 2.5; an opposite ramp from 450 to 550 ps
+    set tau [expr {180.0 / log(2.5)}]
+    set hand [expr {(1.8 - 0.9 * exp(-200.0 / $tau) - 0.72 * (1.0 - exp(-100.0 / 140.0)) - 0.9) / 1.8}]
+    set ramp {start 4.5e-10 end 5.5e-10 from 1.8 to 0}
+    near [::elcouple::couple::recrossing [sloped_table] $rise 100e-15 40e-15 $ramp 50.0 150e-15] $hand 1e-9
+} -result 1
+
 # End of the aggressor in the victim's window
 puts "classes: aggressor end in the window"
 
@@ -92,6 +114,14 @@ test classes-2.1 {an aggressor ending at ts is at 0 and one ending at tth at 1} 
     list [near [::elcouple::couple::place_end $table $rise {start 0 end 4e-11 from 0 to 1.8} 50.0 150e-15] 0.0] \
         [near [::elcouple::couple::place_end $table $rise {start 0 end 3e-10 from 0 to 1.8} 50.0 150e-15] 1.0] \
         [near [::elcouple::couple::place_end $table $rise {start 0 end 1.3e-10 from 0 to 1.8} 50.0 150e-15] [expr {90.0 / 260.0}]]
+} -result {1 1 1}
+
+test classes-2.1.1 {the window follows the interpolated start and crossing off the grid and in the last interval} -body {
+    # At 150 fF the window is [50, 350] ps, at 250 fF it is [75, 460] ps
+    set table [sloped_table]
+    list [near [::elcouple::couple::place_end $table $rise {start 0 end 2e-10 from 0 to 1.8} 50.0 150e-15] 0.5] \
+        [near [::elcouple::couple::place_end $table $rise {start 0 end 2.675e-10 from 0 to 1.8} 50.0 250e-15] 0.5] \
+        [near [::elcouple::couple::place_end $table $rise {start 0 end 4.6e-10 from 0 to 1.8} 50.0 250e-15] 1.0]
 } -result {1 1 1}
 
 test classes-2.2 {an empty window fails} -body {
@@ -131,13 +161,13 @@ test classes-2.4 {every F grid reaches the bracket top of each threshold once wr
 puts "classes: studies"
 
 # Write a study of one development and one validation net beside the committed points file
-proc write_study {name nets {ci {net v1 arrivals 8}} {limit 1e-12}} {
+proc write_study {name nets {ci {net v1 arrivals 8}} {limit 1e-12} {slews 80e-12}} {
     set folder [::tcltest::temporaryDirectory]
     file copy -force [file join $::elcouple::home studies lpflow_isobufsrc_8.points.csv] [file join $folder probe.points.csv]
     set path [file join $folder $name.study]
     set channel [open $path w]
     puts $channel "cell lpflow_isobufsrc_8\narc A\ninput_slew 100e-12\nclip {corner ss_100C_1v60 limit $limit edge rise}"
-    puts $channel "wires {}\nnets {$nets}\ndevelopment {slews {40e-12}}\nvalidation {slews {80e-12} seed 1 judged {}}"
+    puts $channel "wires {}\nnets {$nets}\ndevelopment {slews {40e-12}}\nvalidation {slews {$slews} seed 1 judged {}}"
     puts $channel "ci {$ci}\npoints probe.points.csv"
     close $channel
     return $path
@@ -190,11 +220,30 @@ test classes-3.7 {a net on an unknown layer or without a Cx fails} -body {
         [catch {::elcouple::study::load [write_study nocx "$development v1 {set validation layer met2 spacing min length 1 rv 1 cv 1e-15}"]}]
 } -result {1 1}
 
+test classes-3.9 {a net named twice fails} -body {
+    ::elcouple::study::load [write_study twice "$development $validation v1 {set validation layer met3 spacing min length 300 rv 47 cv 36e-15 cx 33e-15}"]
+} -returnCodes error -match glob -result {*names a net more than once}
+
+test classes-3.10 {two slews of a set that round to the same ps fail, two a ps apart load} -body {
+    set nets "$development $validation"
+    list [catch {::elcouple::study::load [write_study slews $nets {net v1 arrivals 8} 1e-12 {108.0e-12 108.4e-12}]} message] \
+        [string match {*two validation slews that round to 108 ps*} $message] \
+        [catch {::elcouple::study::load [write_study slews $nets {net v1 arrivals 8} 1e-12 {108e-12 109e-12}]}]
+} -result {1 1 0}
+
+test classes-3.11 {a key given twice fails} -body {
+    set path [write_study keys "$development $validation"]
+    set channel [open $path a]
+    puts $channel "arc SLEEP"
+    close $channel
+    ::elcouple::study::load $path
+} -returnCodes error -match glob -result {*gives a key more than once}
+
 test classes-3.8 {an unknown scope fails} -body {
     ::elcouple::study::plan [::elcouple::study::of lpflow_isobufsrc_8] nightly
 } -returnCodes error -match glob -result {study: scope 'nightly'*}
 
-foreach name {same tight loose devci many layer nocx} {
+foreach name {same tight loose devci many layer nocx twice slews keys} {
     file delete [file join [::tcltest::temporaryDirectory] $name.study]
 }
 file delete [file join [::tcltest::temporaryDirectory] probe.points.csv]

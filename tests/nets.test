@@ -351,13 +351,13 @@ test nets-5.4 {a family without validation nets has no CI net} -body {
 # Committed study and points files
 puts "nets: committed studies against the generator"
 
-foreach {cell seed} {lpflow_isobufsrc_8 6211 lpflow_clkbufkapwr_4 6223} {
+foreach {cell seed} {lpflow_isobufsrc_8 7211 lpflow_clkbufkapwr_4 7223} {
     test nets-6.1.$cell "the $cell study is a key and value list with the study keys" -body {
         set study [parse_study [file join $root studies $cell.study]]
         list [dict keys $study] [dict get $study cell] [dict get $study validation seed] \
             [dict get $study validation judged] [dict get $study clip corner] [dict get $study points]
     } -result [list {cell arc input_slew clip wires nets development validation ci points} \
-        $cell $seed e6f3c2a ss_100C_1v60 $cell.points.csv]
+        $cell $seed {} ss_100C_1v60 $cell.points.csv]
 
     test nets-6.2.$cell "the $cell study is what the generator draws from the kit at its written limit" -body {
         set path [file join $root studies $cell.study]
@@ -405,8 +405,8 @@ foreach {cell seed} {lpflow_isobufsrc_8 6211 lpflow_clkbufkapwr_4 6223} {
             lappend wrong "ci [dict get $study ci]"
         }
         set clip [dict create limit [dict get $study clip limit] edge [dict get $study clip edge]]
-        set replaced [dict get {lpflow_isobufsrc_8 8101 lpflow_clkbufkapwr_4 4102} $cell]
-        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced e6f3c2a]} {
+        set replaced [dict get {lpflow_isobufsrc_8 6211 lpflow_clkbufkapwr_4 6223} $cell]
+        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced {}]} {
             lappend wrong "text"
         }
         set wrong

@@ -77,9 +77,11 @@ test playback-1.8 {a garbled written delay fails} -body {
     ::elcouple::playback::judge [list [point a quiet 200e-12 2x1]]
 } -returnCodes error -match glob -result {*written delay*not a number}
 
-test playback-1.9 {no quiet point fails} -body {
-    ::elcouple::playback::judge [list [point a nonzero_start 200e-12 {} -recorded 201]]
-} -returnCodes error -match glob -result {*nothing to judge}
+test playback-1.9 {no quiet point gives zero quiet points on both edges, which the spec rows hold to at least 1} -body {
+    set verdict [::elcouple::playback::judge [list [point a nonzero_start 200e-12 {} -recorded 201]]]
+    list [dict get $verdict counts quiet] [dict get $verdict edges rise quiet] [dict get $verdict edges fall quiet] \
+        [dict get $verdict over_bound]
+} -result {0 0 0 0.0}
 
 test playback-1.10 {no point at all fails} -body {
     ::elcouple::playback::judge {}
@@ -121,10 +123,11 @@ test playback-1.14 {each edge reports its quiet share and worst error, in both o
         [dict get $forward fall points] [dict get $forward fall quiet] [near [dict get $forward fall worst] 3.0]
 } -result {2 2 1 1 2 1 1}
 
-test playback-1.15 {a fall edge with points but none quiet fails, naming the edge} -body {
-    ::elcouple::playback::judge [list [point a quiet 200e-12 201 -edge rise] \
-        [point b nonzero_start 200e-12 {} -recorded 201 -edge fall]]
-} -returnCodes error -match glob -result {*no fall validation point is quiet*}
+test playback-1.15 {a fall edge with points but none quiet counts zero judged quiet points there} -body {
+    set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 201 -edge rise] \
+        [point b nonzero_start 200e-12 {} -recorded 201 -edge fall]]]
+    list [dict get $verdict edges rise quiet] [dict get $verdict edges fall points] [dict get $verdict edges fall quiet]
+} -result {1 1 0}
 
 test playback-1.16 {the plain worst error of the quiet class is picked in both orders} -body {
     # Plain delays 214 ps (+7%) and 180 ps (-10%) of 200 ps
@@ -214,9 +217,24 @@ test playback-1.29 {a net name that cannot name a figure fails} -body {
         [catch {::elcouple::playback::judge [list [point a quiet 200e-12 201 -net {}]]}]
 } -result {1 {playback: case a names its net 'v 3', which cannot name a figure} 1}
 
-test playback-1.30 {a rise edge with points but none quiet fails, naming the edge} -body {
-    ::elcouple::playback::judge [list [point a overlap 200e-12 {} -edge rise] [point b quiet 200e-12 201 -edge fall]]
-} -returnCodes error -match glob -result {*no rise validation point is quiet*}
+test playback-1.30 {a rise edge whose only quiet point has no value counts it unjudged and no judged point} -body {
+    set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 {} -edge rise] [point b quiet 200e-12 201 -edge fall]]]
+    list [dict get $verdict edges rise points] [dict get $verdict edges rise quiet] [dict get $verdict unjudged] \
+        [dict get $verdict edges fall quiet]
+} -result {1 0 1 1}
+
+test playback-1.31 {a value written for a point this model calls overlap is still held to its bound} -body {
+    # 230 ps written against 200 ps coupled is 3 times the 10 ps bound, while the quiet point is at 0.1
+    set verdict [::elcouple::playback::judge [list [point a quiet 200e-12 201] \
+        [point b overlap 200e-12 230 -written_class quiet]]]
+    list [near [dict get $verdict over_bound] 3.0 1e-6] [dict get $verdict written_other] [dict get $verdict mismatches]
+} -result {1 1 1}
+
+test playback-1.32 {a withheld quiet value past its bound moves the figure, just inside it does not} -body {
+    set past [::elcouple::playback::judge [list [point a quiet 200e-12 201] [point b quiet 200e-12 {} -recorded 210.02]]]
+    set inside [::elcouple::playback::judge [list [point a quiet 200e-12 201] [point b quiet 200e-12 {} -recorded 209.98]]]
+    list [expr {[dict get $past over_bound] > 1}] [expr {[dict get $inside over_bound] < 1}] [dict get $past withheld]
+} -result {1 1 1}
 
 # Bounds and solvers
 puts "playback: solvers"

@@ -458,9 +458,14 @@ proc ::elcouple::couple::recrossing {table levels cv cx ramp pct capacitance} {
         set begin [expr {max($start, $tth)}]
         set part [dict create start $begin end $end \
             from [::elcouple::miller::ramp_value $ramp $begin] to [dict get $ramp to]]
+
+        # Sample the ramp's end, where the glitch peaks, beside the uniform steps
         set stop [expr {$end + 5.0 * max($settle, $tau)}]
+        set times [list $end]
         for {set step 1} {$step <= $recrossSteps} {incr step} {
-            set time [expr {$begin + ($stop - $begin) * $step / double($recrossSteps)}]
+            lappend times [expr {$begin + ($stop - $begin) * $step / double($recrossSteps)}]
+        }
+        foreach time $times {
             set rest [expr {$vdd * $left * exp(-($time - $tth) / $tau)}]
             set victim [expr {$rising ? $vdd - $rest : $rest}]
             set victim [expr {$victim + [glitch $part $resistance $cv $cx $time]}]

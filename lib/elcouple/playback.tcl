@@ -47,6 +47,7 @@ proc ::elcouple::playback::judge {points} {
     set disagreements 0
     set withheld 0
     set unjudged 0
+    set writtenOther 0
 
     foreach point $points {
         set key [dict get $point key]
@@ -84,23 +85,30 @@ proc ::elcouple::playback::judge {points} {
             error "playback: case $key has a coupled delay of $coupled s"
         }
 
-        # Judge the written value of a quiet point and the recorded one of any other
-        #
-        # A quiet point whose value the views withheld (a missed item, or a class that the
-        # writer decided otherwise) is judged on its recorded value, so that a miss shows as a
-        # value here, and one with no decoupled value at all is counted as unjudged.
+        # Hold every written value to its bound, whatever class this model gives the point
+        set written [dict get $point written_ps]
+        if {$written ne ""} {
+            set value [expr {[Number "the written delay of case $key" $written] * 1e-12}]
+            set overBound [expr {max($overBound, abs($value - $coupled) / [::elcouple::couple::bound $coupled])}]
+            if {$class ne "quiet"} {
+                incr writtenOther
+            }
+        }
+
+        # Judge a quiet point on its written value, or on its recorded one where the views
+        # withheld it (a missed item, or a class that the writer decided otherwise), so that a
+        # miss shows as a value here; one with no decoupled value at all is counted as unjudged
         if {$class eq "quiet"} {
-            if {[dict get $point written_ps] ne ""} {
-                set decoupled [expr {[Number "the written delay of case $key" [dict get $point written_ps]] * 1e-12}]
+            if {$written ne ""} {
+                set decoupled $value
             } elseif {[dict get $point recorded_ps] ne ""} {
                 set decoupled [expr {[Number "the recorded delay of case $key" [dict get $point recorded_ps]] * 1e-12}]
+                set overBound [expr {max($overBound, abs($decoupled - $coupled) / [::elcouple::couple::bound $coupled])}]
                 incr withheld
             } else {
                 incr unjudged
                 continue
             }
-            set over [expr {abs($decoupled - $coupled) / [::elcouple::couple::bound $coupled]}]
-            set overBound [expr {max($overBound, $over)}]
             dict set perEdge $edge quiet [expr {[dict get $perEdge $edge quiet] + 1}]
             dict set perNet $net quiet [expr {[dict get $perNet $net quiet] + 1}]
         } elseif {[dict get $point recorded_ps] eq ""} {
@@ -122,18 +130,9 @@ proc ::elcouple::playback::judge {points} {
         }
     }
 
-    # An edge with points but none in the quiet class leaves its gate nothing to judge
-    foreach edge $edges {
-        if {[dict get $perEdge $edge points] > 0 && [dict get $perEdge $edge quiet] == 0} {
-            error "playback: no $edge validation point is quiet, so the $edge delay gate has nothing to judge"
-        }
-    }
-    if {[dict get $counts quiet] == 0} {
-        error "playback: no validation point is quiet, so the delay gate has nothing to judge"
-    }
     return [dict create over_bound $overBound worst $worst counts $counts total [llength $points] \
         mismatches $mismatches disagreements $disagreements edges $perEdge nets $perNet \
-        plain_worst $plainWorst withheld $withheld unjudged $unjudged]
+        plain_worst $plainWorst withheld $withheld unjudged $unjudged written_other $writtenOther]
 }
 
 # Count multipliers outside their bounds, cases outside the bracket and the largest solver disagreement

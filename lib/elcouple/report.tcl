@@ -193,7 +193,8 @@ proc ::elcouple::report::Band {value bands} {
 # Gather the figures of one edge and set
 proc ::elcouple::report::Figures {items} {
     variable classes
-    set figures [dict create points [llength $items] outside 0 beyond 0 agreement "" stalled 0 slope "" differ 0]
+    set figures [dict create points [llength $items] outside 0 beyond 0 agreement "" stalled 0 slope "" differ 0 \
+        coupling 0]
     foreach class $classes {
         dict set figures $class 0
         dict set figures worst_$class {}
@@ -221,6 +222,15 @@ proc ::elcouple::report::Figures {items} {
         Error $index $row
         Plain $index $row
         Number $index $row error_over_bound
+
+        # Count the quiet points where the quiet-aggressor load Cv + Cx already misses the bound
+        if {$class eq "quiet"} {
+            set coupled [Number $index $row coupled_ps 1]
+            set fixed [Number $index $row fixed_1x_ps 1]
+            if {abs($fixed - $coupled) > [Number $index $row bound_ps 1]} {
+                dict incr figures coupling
+            }
+        }
 
         if {[Field $index $row outside]} {
             dict incr figures outside
@@ -343,6 +353,7 @@ proc ::elcouple::report::cell {path rows run} {
     set classRows {}
     set differRows {}
     set accuracyRows {}
+    set couplingRows {}
     set solverRows {}
     set fixedRows {}
     foreach edge {rise fall} {
@@ -357,6 +368,8 @@ proc ::elcouple::report::cell {path rows run} {
             }
             lappend classRows $line
             lappend differRows [list $edge $set $total [Share [dict get $figures differ] $total]]
+            lappend couplingRows [list $edge $set [dict get $figures quiet] \
+                [Share [dict get $figures coupling] [dict get $figures quiet]]]
 
             set worst [dict get $figures worst_quiet]
             set line [list $edge $set [Show [lindex $worst 0]] \
@@ -482,6 +495,10 @@ proc ::elcouple::report::cell {path rows run} {
         lappend lines [Table {region class points "worst plain (%)" "worst with start term (%)" \
             "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $validity] ""
     }
+    lappend lines "Quiet points that test the coupling" \
+        "A quiet point tests the method where the quiet-aggressor load Cv + Cx (the 1X factor) misses" \
+        "the coupled delay by more than the bound; elsewhere any factor near 1 would pass." \
+        [Table {edge set "quiet points" "1X misses the bound"} $couplingRows] ""
     lappend lines "Solvers" [Table {edge set "outside model" "1 - beta out of bounds" \
         "largest agreement (%)" "fixed point not converged" "largest |slope| there"} $solverRows] ""
     lappend lines "Fixed factors" [Table {edge set "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $fixedRows]

@@ -38,6 +38,9 @@ proc ::elcouple::study::load {path} {
     if {[catch {dict size $body}]} {
         error "study: $path is not a list of key and value lines"
     }
+    if {[llength $body] != 2 * [dict size $body]} {
+        error "study: $path gives a key more than once"
+    }
     foreach key $keys {
         if {![dict exists $body $key]} {
             error "study: $path has no '$key'"
@@ -57,14 +60,24 @@ proc ::elcouple::study::load {path} {
         if {[catch {dict get $body $set slews} slews] || [llength $slews] == 0} {
             error "study: $path gives no $set slews"
         }
+        # Keep the slews apart in whole ps, which name their sweeps
+        set names {}
         foreach slew $slews {
             Positive $path "a $set slew" $slew
+            set name [format %.0f [expr {$slew * 1e12}]]
+            if {$name in $names} {
+                error "study: $path gives two $set slews that round to $name ps, which would share a sweep"
+            }
+            lappend names $name
         }
     }
 
     # Check every net and keep it within the sizing clip
     if {[catch {dict size [dict get $body nets]}] || [dict size [dict get $body nets]] == 0} {
         error "study: $path has no nets"
+    }
+    if {[llength [dict get $body nets]] != 2 * [dict size [dict get $body nets]]} {
+        error "study: $path names a net more than once"
     }
     dict for {name net} [dict get $body nets] {
         if {[catch {dict size $net}]} {
