@@ -191,8 +191,9 @@ proc start_case {offset} {
     ::elcouple::run::configure -build $build -jobs 1
     set study [::elcouple::study::of lpflow_isobufsrc_8]
     set context [::elcouple::couple::context sky130A tt_025C_1v80 lpflow_isobufsrc_8 $study rise]
-    set context [::elcouple::couple::net_context $context $study [dict get $study ci net]]
-    dict set context rdrive 1000.0
+    foreach {key value} {rv 300.0 cv 150e-15 cx 40e-15 rdrive 1000.0} {
+        dict set context $key $value
+    }
 
     # Drive the output with a ramp that sits at the offset before it rises
     set level [expr {1.8 * $offset}]
