@@ -63,7 +63,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - Refinement in CI, a bench at every corner and the fault copies would take CI past 60 minutes on 2 cores.
      - high
      - Only the tt corner is built, and CI runs one validation net per cell (N4). The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
-     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit e6f3c2a (2026-12-20) took 4 min 22 s on two cores: unit tests 18 s, datasheet 42 s, benchmark 19 s, signoff 183 s (its own benches 49 s, the three faults 134 s)
+     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 2164413 (2026-12-20) took 5 min 27 s on two cores: unit tests 21 s, datasheet 62 s, benchmark 17 s, signoff 227 s (its own benches 57 s, the three faults 169 s)
    * - S1
      - Cells characterised from plain netlists may put the ss corner beyond the 25% median against the kit, and a late move to extracted netlists would redo every table.
      - high
@@ -103,7 +103,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - The accuracy claim rests on one weakly coupled net picked from three candidates, while long met2 and met3 nets couple at 0.4 or more and miss by up to 34%.
      - high
      - Each cell has a family of nets built from the kit's wire data (``studies/nets.tcl``): seven development nets at fixed lengths and four validation nets drawn with a new seed, all at Cx / (Cv + Cx) of 0.465 to 0.481 and clipped by the sizing rule at ss_100C_1v60. The gate judges the worst quiet validation error over every validation net, per cell and edge, and the report gives the validity of the method by net region.
-     - nets-1.1 to nets-6.3 (wire data read from the kit, one met2 and one met3 net against a hand calculation, the draw and the committed studies); ``make studies`` on commit e6f3c2a, whose worst quiet validation error was 0.69 of the bound; ``plan:families:coupling-ratio`` and ``plan:families:validation-reach``
+     - nets-1.1 to nets-6.3 (wire data read from the kit, one met2 and one met3 net against a hand calculation, the draw and the committed studies); ``make studies`` on commit 2164413, whose worst quiet validation error was 0.66 of the bound; ``plan:families:coupling-ratio`` and ``plan:families:validation-reach``
    * - V5
      - The coupled reference run decides which points the gate judges.
      - high
@@ -118,7 +118,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - The quiet class admits starts up to 5% of VDD, where the plain approximation misses by twice the offset, so the start term of Section 4 is part of g for every case.
      - medium
      - The start term is part of g for every case, the plain approximation's error is written beside it, and the quiet class stops at a model offset of 3.5% of VDD because the glitch model's holding resistance is measured with the input at rest.
-     - couple-3.5 to couple-3.8 and couple-4.1; the plain columns of every report (worst quiet validation error 7.09% plain against 3.45% corrected on lpflow_isobufsrc_8 rising, ``make studies`` on commit e6f3c2a); ``plan:glitch-resistance``
+     - couple-3.5 to couple-3.8 and couple-4.1; the plain columns of every report (worst quiet validation error 6.76% plain against 3.31% corrected on lpflow_isobufsrc_8 rising, ``make studies`` on commit 2164413); ``plan:glitch-resistance``
    * - N4
      - Gated studies for five cells, two corners, several aggressors and coupled drivers would take 61 to 71 minutes on two cores if all ran in CI.
      - high
@@ -128,7 +128,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The two-core run of R10 sets the measured lines. Each line not built yet is estimated from that run: 42 s for the 128 points of the datasheet stage gives about 0.33 s a point on two cores, the benches took about 25 s a cell, and each fault copy about 45 s. The Liberty line is the architecture's estimate of 16 to 26 CPU-minutes, halved for two cores.
+The two-core run of R10 sets the measured lines. Each line not built yet is estimated from that run: 62 s for the 128 points of the datasheet stage gives about 0.5 s a point on two cores, the benches took about 30 s a cell, and each fault copy about 56 s. The Liberty line is the architecture's estimate of 16 to 26 CPU-minutes, halved for two cores.
 
 .. list-table::
    :header-rows: 1
@@ -141,30 +141,33 @@ The two-core run of R10 sets the measured lines. Each line not built yet is esti
      - 18 s, measured
    * - one-aggressor validation at tt, two cells, one net each, 8 arrivals
      - 128
-     - 42 s, measured
+     - 62 s, measured
    * - benchmark
      - few
-     - 19 s, measured
+     - 17 s, measured
    * - ``signoff run``: benches of two cells, and three faults on one cell
      - its own
-     - 183 s, measured
+     - 227 s, measured
+   * - the aggressor-sign fault on lpflow_clkbufkapwr_4, added after that run
+     - its own
+     - about 1 min
    * - the three other cells at tt, one net each, with their benches
      - 192
-     - about 2.5 min
+     - about 3 min
    * - the ss corner for five cells, with its benches
      - 320
-     - about 4 min
+     - about 5 min
    * - one two-aggressor net per cell at tt
      - about 1,300
-     - about 7 min
+     - about 11 min
    * - one two-driver study at tt, 8 skews
      - about 400 deck-equivalents
-     - about 2 min
+     - about 3.5 min
    * - two more planted faults
      - their own
-     - about 1.5 min
+     - about 2 min
    * - Liberty characterisation of five cells at tt and ss, and the level shifter at lowlv
      - about 2,100
      - 8 to 13 min
 
-That comes to about 30 to 35 minutes on two cores, within the 60 minutes that CI allows.
+That comes to about 39 to 44 minutes on two cores, within the 60 minutes that CI allows.

@@ -30,12 +30,12 @@ An arrival u places the aggressor's 50% crossing at d0 + u T after the input's 5
      - 17, from -1.5 to +1.5 in steps of 0.1875
      - ``make studies``
    * - validation
-     - four per cell, drawn with seed 6211 (lpflow_isobufsrc_8) or 6223 (lpflow_clkbufkapwr_4) from 200 um to the longest net of the layer and spacing, none equal to a development net
-     - two per cell drawn from 60 to 400 ps with the same seed (77 and 308 ps; 108 and 295 ps)
+     - four per cell, one on each layer and spacing, drawn with seed 7211 (lpflow_isobufsrc_8) or 7223 (lpflow_clkbufkapwr_4) from 200 um to the longest net of the layer and spacing, none equal to a development net
+     - two per cell drawn from 60 to 400 ps with the same seed (371 and 141 ps; 244 and 333 ps)
      - 12 drawn with the same seed, none within 0.02 of a development arrival
      - ``make studies``
    * - CI
-     - the validation net with the largest Rv Cx (v3 of lpflow_isobufsrc_8, v2 of lpflow_clkbufkapwr_4)
+     - the validation net with the largest Rv Cx (v2, met2 at double spacing, of both cells)
      - the two validation slews
      - the first 8 validation arrivals
      - ``make datasheet`` and ``make check``
@@ -121,17 +121,19 @@ The coupled run's own class (a start more than 5% of VDD off the rail at ts0, or
 The sign-off bench
 ------------------
 
-``signoff/coupled_bench.tcl`` judges what was written. It runs on the models and netlist that ``signoff`` supplies, so none of its decks come from the datasheet's cache. For every net in the written CSV it sizes both edges, measures the holding resistance at both rails and sweeps F again, decides each point's class from that model alone, and runs fresh coupled decks at the written validation arrivals. A quiet point is judged on its written value, or on the couple stage's recorded value where the views withheld it, so a miss shows as a value and a planted fault is caught by value. Its deck builder and crossing measurement are the product's, so they are checked against a coupled testbench written by hand (``tests/cases/coupled/``) for lpflow_clkbufkapwr_4 on Rv 700 ohm, Cv 110 fF and Cx 90 fF: four cases at one arrival, in which both opposite cases recross 50%. The product's last-crossing delays match the hand deck within 0.5 ps (testbench-2.1 to testbench-4.2).
+``signoff/coupled_bench.tcl`` judges what was written. It runs on the models and netlist that ``signoff`` supplies, so none of its decks come from the datasheet's cache. For every net in the written CSV it sizes both edges, measures the holding resistance at both rails and sweeps F again, decides each point's class from that model alone, and runs fresh coupled decks at the written validation arrivals. A quiet point is judged on its written value, or on the couple stage's recorded value where the views withheld it, and every written value is held to its bound whatever class the bench gives it, so a miss shows as a value and a planted fault is caught by value. Its deck builder and crossing measurement are the product's, so they are checked against a coupled testbench written by hand (``tests/cases/coupled/``) for lpflow_clkbufkapwr_4 on Rv 700 ohm, Cv 110 fF and Cx 90 fF: four cases at one arrival, in which both opposite cases recross 50%. The product's last-crossing delays match the hand deck within 0.5 ps (testbench-2.1 to testbench-4.2).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - limit
-   * - worst quiet-class error over its bound
+   * - worst error over its bound, of every quiet-class point and every written value
      - at most 1
    * - quiet-class points with no decoupled value to judge
      - 0
+   * - quiet-class points that each edge's gate judges
+     - at least 1
    * - cases whose 1 - beta at the root lies outside its charge bounds
      - 0
    * - cases whose f has no root in [Cmin, Cmax]
@@ -150,12 +152,14 @@ Every rule of the classes was chosen on the development nets alone, with the val
 * Aggressors that end inside the victim's window, before tth, missed by up to 21% (same direction, ending early) and 16% (opposite), and the misses stopped where the aggressor ended at 0.9 of the window or more than one window before ts, so that region is the overlap class.
 * On lpflow_isobufsrc_8 rising, the glitch model's start offset was about half the coupled run's (4.2% against 8.7% of VDD on d5 with a 150 ps same-direction aggressor at u = -0.75, an error of 8.5%), so the quiet class stops at a model offset of 3.5% of VDD.
 
-With these rules the worst quiet error over the development nets was 0.58, 0.53, 0.53 and 0.62 of the bound (rise and fall of lpflow_isobufsrc_8, then of lpflow_clkbufkapwr_4), and the settings were fixed. The validation draw of the first release (seeds 8101 and 4102, slews of 80 and 300 ps) had been seen by an early probe, and its slews were also run once on a temporary net while the rules were explored, so the validation nets, slews and arrivals were drawn anew with seeds 6211 and 6223. That draw was first run by ``make studies`` on commit e6f3c2a, and the study files record it.
+With these rules the worst quiet error over the development nets was 0.58, 0.53, 0.53 and 0.62 of the bound (rise and fall of lpflow_isobufsrc_8, then of lpflow_clkbufkapwr_4), and the settings were fixed.
+
+The validation draw of the first release (seeds 8101 and 4102, slews of 80 and 300 ps) had been seen by an early probe, and its slews were also run once on a temporary net while the rules were explored, so a new draw (seeds 6211 and 6223) first judged commit e6f3c2a, where its worst quiet error was 0.69 of the bound. A review of that commit then found that the recrossing margin was sampled on a uniform time grid that could miss the aggressor's end, where the glitch peaks, so the margin now samples it too. That moved one or two development points a cell and edge out of the quiet class and changed no worst error there, but it changes the model after that draw was run, so the validation nets, slews and arrivals were drawn once more, with seeds 7211 and 7223 and one net on each layer and spacing. That draw first judged commit 2164413, and the study files record it.
 
 Results
 -------
 
-The figures below come from ``make studies`` on a clone of commit e6f3c2a (2026-12-20), over every development and validation net. ``samples/studies/`` holds its reports.
+The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. ``samples/studies/`` holds its reports.
 
 .. list-table:: Validation points over the four validation nets of each cell
    :header-rows: 1
@@ -171,42 +175,42 @@ The figures below come from ``make studies`` on a clone of commit e6f3c2a (2026-
      - worst error over bound
    * - lpflow_isobufsrc_8
      - rise
-     - 78 of 192
-     - 42
-     - 23
-     - 49
-     - 3.45%
-     - 7.09%
-     - 0.69
+     - 60 of 192
+     - 61
+     - 34
+     - 37
+     - 3.31%
+     - 6.76%
+     - 0.66
    * - lpflow_isobufsrc_8
      - fall
-     - 31 of 192
-     - 147
+     - 13 of 192
+     - 164
      - 14
-     - 0
-     - 0.29%
-     - 1.62%
-     - 0.06
+     - 1
+     - 0.47%
+     - 1.92%
+     - 0.09
    * - lpflow_clkbufkapwr_4
      - rise
-     - 66 of 192
-     - 101
-     - 17
-     - 8
-     - 0.28%
-     - 3.29%
-     - 0.06
+     - 63 of 192
+     - 94
+     - 31
+     - 4
+     - -2.51%
+     - 5.45%
+     - 0.50
    * - lpflow_clkbufkapwr_4
      - fall
-     - 56 of 192
-     - 114
-     - 17
-     - 5
-     - 0.21%
-     - 2.88%
-     - 0.04
+     - 41 of 192
+     - 122
+     - 27
+     - 2
+     - 0.46%
+     - 2.82%
+     - 0.09
 
-No validation point had several roots. The worst validation errors of the classes that are not gated were 20.7% and 21.3% (non-zero start), -2.8% and -50.4% (recrossing) and 13.1% and 8.4% (overlap), for lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4 in turn. The model's class differed from the coupled run's own class on 140 of 384 validation points of lpflow_isobufsrc_8 and 62 of 384 of lpflow_clkbufkapwr_4, counting every overlap point as a difference because the coupled run has no such class.
+No validation point had several roots. The worst validation errors of the classes that are not gated were 11.1% and 15.3% (non-zero start), -45.8% and -32.2% (recrossing) and 10.1% and 3.8% (overlap), for lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4 in turn. Of the quiet validation points, 52 of 60 and 11 of 13 (lpflow_isobufsrc_8, rise and fall) and 29 of 63 and 20 of 41 (lpflow_clkbufkapwr_4) lie where the quiet-aggressor load Cv + Cx misses the bound, so those test the coupling and the rest would pass with any factor near 1. The model's class differed from the coupled run's own class on 120 of 384 validation points of lpflow_isobufsrc_8 and 86 of 384 of lpflow_clkbufkapwr_4, counting every overlap point as a difference because the coupled run has no such class.
 
 The validity of the method by net region, over the validation points of both edges, is below. Every net lies at Cx / (Cv + Cx) of 0.465 to 0.481, so the table is split by Rv Cx over the aggressor slew. Errors are the worst in size, with their sign.
 
@@ -223,68 +227,100 @@ The validity of the method by net region, over the validation points of both edg
      - 2X
    * - below 0.1
      - quiet
-     - 78
-     - 7.09%
-     - 3.45%
-     - -60.8%
-     - 50.3%
-     - 101.3%
+     - 45
+     - 6.76%
+     - 3.31%
+     - -60.7%
+     - 47.2%
+     - 97.1%
    * - below 0.1
      - non-zero start
-     - 147
-     - 35.2%
-     - 20.7%
-     - -54.5%
-     - 39.3%
-     - 86.6%
+     - 144
+     - 21.4%
+     - 11.1%
+     - -58.9%
+     - 105.8%
+     - 175.6%
    * - below 0.1
      - recrossing
-     - 28
-     - -5.22%
-     - -2.79%
-     - -59.0%
-     - -37.8%
+     - 26
+     - -4.38%
+     - -2.02%
+     - -59.6%
+     - -38.8%
      - 33.9%
    * - below 0.1
      - overlap
-     - 35
+     - 25
      - 14.4%
-     - 13.1%
-     - -61.1%
-     - -41.0%
-     - 48.8%
+     - 10.1%
+     - -60.8%
+     - -40.6%
+     - 47.8%
    * - 0.1 to 0.3
      - quiet
-     - 31
-     - 0.83%
-     - 0.38%
-     - -30.3%
-     - 45.2%
-     - 89.0%
+     - 15
+     - 0.48%
+     - 0.48%
+     - -32.4%
+     - 45.6%
+     - 92.6%
    * - 0.1 to 0.3
      - non-zero start
-     - 42
-     - 35.5%
-     - 17.6%
-     - -42.7%
-     - 36.8%
-     - 76.4%
+     - 61
+     - 25.9%
+     - 4.65%
+     - -56.7%
+     - 89.7%
+     - 151.1%
    * - 0.1 to 0.3
      - recrossing
-     - 9
-     - -1.07%
-     - -0.92%
-     - -30.3%
-     - -17.5%
-     - 30.2%
+     - 14
+     - -2.51%
+     - -2.51%
+     - -59.6%
+     - -39.2%
+     - 32.3%
    * - 0.1 to 0.3
      - overlap
-     - 14
-     - 3.36%
-     - 2.21%
-     - -57.0%
-     - -38.4%
-     - 34.0%
+     - 6
+     - 2.17%
+     - 2.94%
+     - -59.1%
+     - -39.4%
+     - -19.8%
+   * - 0.3 to 1
+     - quiet
+     - 13
+     - 0.62%
+     - 0.62%
+     - -33.5%
+     - 50.0%
+     - 100.1%
+   * - 0.3 to 1
+     - non-zero start
+     - 20
+     - 35.5%
+     - 7.63%
+     - -57.5%
+     - 111.7%
+     - 182.5%
+   * - 0.3 to 1
+     - recrossing
+     - 8
+     - -45.8%
+     - -45.8%
+     - -64.0%
+     - -45.8%
+     - 33.4%
+   * - 0.3 to 1
+     - overlap
+     - 7
+     - 2.92%
+     - 5.90%
+     - -60.3%
+     - -40.3%
+     - -20.3%
 
 .. list-table:: Validity by region, validation points of lpflow_clkbufkapwr_4
    :header-rows: 1
@@ -299,111 +335,91 @@ The validity of the method by net region, over the validation points of both edg
      - 2X
    * - below 0.1
      - quiet
-     - 90
-     - 3.29%
-     - 0.28%
-     - -34.1%
-     - 86.4%
-     - 149.9%
+     - 67
+     - 5.45%
+     - 2.06%
+     - -63.8%
+     - 50.3%
+     - 104.9%
    * - below 0.1
      - non-zero start
-     - 166
-     - 73.1%
-     - 21.3%
-     - -57.8%
-     - 103.9%
-     - 173.4%
+     - 172
+     - 56.4%
+     - 15.3%
+     - -59.3%
+     - 88.4%
+     - 156.8%
    * - below 0.1
      - recrossing
-     - 25
-     - -1.82%
-     - -1.02%
-     - -38.8%
-     - -16.0%
-     - 34.1%
+     - 46
+     - -20.7%
+     - -20.7%
+     - -64.7%
+     - -44.5%
+     - 36.3%
    * - below 0.1
      - overlap
-     - 7
-     - 8.72%
-     - 5.77%
-     - -59.1%
-     - -37.8%
-     - 45.8%
+     - 3
+     - 2.68%
+     - 2.68%
+     - -62.2%
+     - -40.5%
+     - -18.9%
    * - 0.1 to 0.3
      - quiet
-     - 19
-     - 0.07%
-     - 0.07%
-     - -35.8%
-     - 0.64%
-     - 35.8%
+     - 37
+     - -2.51%
+     - -2.51%
+     - -63.3%
+     - 52.7%
+     - 107.0%
    * - 0.1 to 0.3
      - non-zero start
-     - 28
-     - 50.2%
-     - 10.3%
-     - -59.6%
-     - 85.0%
-     - 151.3%
+     - 44
+     - 57.2%
+     - 10.6%
+     - -57.9%
+     - 97.9%
+     - 168.3%
    * - 0.1 to 0.3
      - recrossing
-     - 1
-     - -0.60%
-     - -0.60%
-     - -30.8%
-     - -2.12%
-     - 26.5%
-   * - 0.3 to 1
-     - quiet
-     - 13
-     - -0.08%
-     - -0.08%
-     - -35.8%
-     - 108.3%
-     - 182.9%
-   * - 0.3 to 1
-     - non-zero start
-     - 21
-     - 89.1%
-     - 15.1%
-     - 64.3%
-     - 156.1%
-     - 247.8%
-   * - 0.3 to 1
-     - recrossing
-     - 8
-     - -50.4%
-     - -50.4%
-     - -68.1%
-     - -50.4%
-     - 35.8%
-   * - 0.3 to 1
+     - 12
+     - -32.2%
+     - -32.2%
+     - -64.8%
+     - -45.3%
+     - 35.6%
+   * - 0.1 to 0.3
      - overlap
-     - 6
-     - 8.43%
-     - 8.43%
-     - -60.2%
-     - -38.0%
-     - -15.7%
+     - 3
+     - 3.75%
+     - 3.75%
+     - -61.0%
+     - -39.4%
+     - -17.9%
 
-The validation nets reach Rv Cx over the slew of 0.27 on lpflow_isobufsrc_8 and 0.66 on lpflow_clkbufkapwr_4, against 2.16 on the development nets, so the gate says nothing beyond those values, and ``signoff/pending`` says so. The reports in ``samples/studies/`` give the same table for the development points.
+The validation nets reach Rv Cx over the slew of 0.38 on lpflow_isobufsrc_8 and 0.28 on lpflow_clkbufkapwr_4, against 2.16 on the development nets, so the gate says nothing beyond those values, and ``signoff/pending`` says so. The reports in ``samples/studies/`` give the same table for the development points.
 
-Over all 3,624 cases of the run, no 1 - beta lay outside its bounds and no case lay outside the bracket, with or without the start term. The largest disagreement between converged solvers was 0.0047%. The plain fixed point reached its 60 iterations on 212 cases, with |g'| from 0.82 to 5.7, and the relaxed update converged on each in 2 to 20 iterations. Newton-Raphson took at most 6 iterations.
+Over all 3,624 cases of the run, no 1 - beta lay outside its bounds and no case lay outside the bracket, with or without the start term. The largest disagreement between converged solvers was 0.0051%. The plain fixed point reached its 60 iterations on 202 cases, with |g'| from 0.82 to 5.7, and the relaxed update converged on each in 2 to 20 iterations. Newton-Raphson took at most 6 iterations.
 
-The CI run, ``make check`` on a clean clone of commit e6f3c2a pinned to two cores, judged the CI nets (v3 of lpflow_isobufsrc_8 and v2 of lpflow_clkbufkapwr_4, 64 points each): the worst quiet error was 0.09 of the bound on lpflow_isobufsrc_8 and 0.01 on lpflow_clkbufkapwr_4, and ``signoff`` caught each planted fault by value.
+The CI run, ``make check`` on a clean clone of commit 2164413 pinned to two cores, judged the CI nets (v2 of each cell, 64 points each): the worst quiet error was 0.11 of the bound on lpflow_isobufsrc_8 and 0.13 on lpflow_clkbufkapwr_4, and ``signoff`` caught each planted fault by value.
 
-.. list-table:: Planted faults, caught on the CI net of lpflow_isobufsrc_8
+.. list-table:: Planted faults, caught on the CI nets
    :header-rows: 1
 
    * - fault
+     - cell
      - caught by
      - value
    * - the aggressor's change has its sign flipped
-     - worst quiet error over bound
-     - 17.69
+     - lpflow_isobufsrc_8
+     - worst error over bound
+     - 20.44
    * - the delay factor taken at the slew threshold
-     - worst quiet error over bound
-     - 4.51
+     - lpflow_isobufsrc_8
+     - worst error over bound
+     - 3.89
    * - the same-direction start term four times too large
+     - lpflow_isobufsrc_8
      - cases outside the bracket
-     - 4
+     - 11

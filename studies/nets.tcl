@@ -30,8 +30,8 @@ namespace eval ::nets {
     variable cifUnits {nanometers 1000 angstroms 10000}
 
     variable cells {
-        lpflow_isobufsrc_8 {seed 7211 replaced 6211 judged {}}
-        lpflow_clkbufkapwr_4 {seed 7223 replaced 6223 judged {}}
+        lpflow_isobufsrc_8 {seed 7211 replaced 6211 judged 2164413}
+        lpflow_clkbufkapwr_4 {seed 7223 replaced 6223 judged 2164413}
     }
     variable development {
         d1 {met2 min 250}

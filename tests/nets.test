@@ -357,7 +357,7 @@ foreach {cell seed} {lpflow_isobufsrc_8 7211 lpflow_clkbufkapwr_4 7223} {
         list [dict keys $study] [dict get $study cell] [dict get $study validation seed] \
             [dict get $study validation judged] [dict get $study clip corner] [dict get $study points]
     } -result [list {cell arc input_slew clip wires nets development validation ci points} \
-        $cell $seed {} ss_100C_1v60 $cell.points.csv]
+        $cell $seed 2164413 ss_100C_1v60 $cell.points.csv]
 
     test nets-6.2.$cell "the $cell study is what the generator draws from the kit at its written limit" -body {
         set path [file join $root studies $cell.study]
@@ -406,7 +406,7 @@ foreach {cell seed} {lpflow_isobufsrc_8 7211 lpflow_clkbufkapwr_4 7223} {
         }
         set clip [dict create limit [dict get $study clip limit] edge [dict get $study clip edge]]
         set replaced [dict get {lpflow_isobufsrc_8 6211 lpflow_clkbufkapwr_4 6223} $cell]
-        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced {}]} {
+        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced 2164413]} {
             lappend wrong "text"
         }
         set wrong

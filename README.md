@@ -25,7 +25,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 
 Times are in ps and capacitances in fF in the CSV. Delays run from the input's 50% crossing to the far node's 50% crossing, and the coupled delay is taken at the last crossing. Error is (decoupled - coupled) / coupled.
 
-A decoupled delay is written only for a quiet-class point of a validation net whose cell, corner and edge passed the gate in the same run. A miss withholds the values of that cell, corner and edge, prints a line that starts with `MISS`, and fails the sign-off bench until the item is listed in `signoff/pending` as left out.
+A decoupled delay is written only for a quiet-class point of a validation net whose cell, corner and edge passed the gate in the same run. A miss withholds the values of that cell, corner and edge, prints a line `elcouple: MISS ...` naming it, and fails the sign-off bench until the item is listed in `signoff/pending` as left out.
 
 ## Sign-off
 
@@ -33,13 +33,14 @@ A decoupled delay is written only for a quiet-class point of a validation net wh
 
 | figure | limit |
 |---|---|
-| `quiet_delay_error_over_bound` | worst quiet-class validation error over its bound (the larger of 5% of the coupled delay and 2 ps), at most 1 |
+| `quiet_delay_error_over_bound` | worst validation error over its bound (the larger of 5% of the coupled delay and 2 ps) of every quiet-class point and every written value, at most 1 |
 | `quiet_unjudged_points` | quiet-class validation points with no decoupled value to judge, 0 |
+| `rise_quiet_points`, `fall_quiet_points` | quiet-class validation points that each edge's gate judges, at least 1 |
 | `factors_out_of_bounds` | cases whose 1 - beta at the root, before any clip to the bracket, lies outside its charge bounds, 0 |
 | `cases_outside_bracket` | cases whose f has no root in [Cmin, Cmax], 0 |
 | `solver_disagreement_pct` | largest disagreement between converged solvers, at most 0.1% |
 
-Three planted faults (`tests/faults/`) must each turn one of these rows into a failure. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+Three planted faults (`tests/faults/`) must each turn one of these rows into a failure; the aggressor-sign fault is planted on both cells. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Net families
 
@@ -57,20 +58,20 @@ So Cx / (Cv + Cx) lies between 0.465 and 0.481 on every net. Each family is clip
 | lpflow_isobufsrc_8 | 396.2 | 929 um | 1198 um | 879 um | 1206 um |
 | lpflow_clkbufkapwr_4 | 415.3 | 973 um | 1255 um | 921 um | 1264 um |
 
-Each cell has seven development nets at fixed lengths (met2 minimum spacing 250, 500 and 850 um, met2 double 1100 um, met3 minimum 400 and 800 um, met3 double 650 um) with aggressor slews of 40, 150 and 500 ps at 17 arrivals, and four validation nets drawn with a fixed seed from 200 um to the longest net, none equal to a development net, with two aggressor slews drawn from 60 to 400 ps and 12 drawn arrivals. CI runs the validation net with the largest Rv Cx of each cell at its first 8 arrivals.
+Each cell has seven development nets at fixed lengths (met2 minimum spacing 250, 500 and 850 um, met2 double 1100 um, met3 minimum 400 and 800 um, met3 double 650 um) with aggressor slews of 40, 150 and 500 ps at 17 arrivals, and four validation nets, one on each layer and spacing, drawn with a fixed seed from 200 um to the longest net and none equal to a development net, with two aggressor slews drawn from 60 to 400 ps and 12 drawn arrivals. CI runs the validation net with the largest Rv Cx of each cell at its first 8 arrivals.
 
 ## Accuracy
 
-The table gives the validation points of `make studies` on a clone of commit e6f3c2a (2026-12-20), over all four validation nets of each cell. Every class rule was chosen on the development nets before any validation net was run. The bound of each point is the larger of 5% of its coupled delay and 2 ps. The plain column solves the same points without the start term of the paper's Section 4, and is reported only. `samples/studies/` holds the run's reports, and `doc/method.rst` the validity table by net region.
+The table gives the validation points of `make studies` on a clone of commit 2164413 (2026-12-20), over all four validation nets of each cell. Every class rule was chosen on the development nets before this validation draw was run. The bound of each point is the larger of 5% of its coupled delay and 2 ps. The plain column solves the same points without the start term of the paper's Section 4, and is reported only. The last column counts the quiet points where the quiet-aggressor load Cv + Cx misses the bound, which are the points that test the coupling. `samples/studies/` holds the run's reports, and `doc/method.rst` the validity table by net region.
 
-| cell | edge | quiet points | worst error | worst error, plain | worst error over bound |
-|---|---|---|---|---|---|
-| lpflow_isobufsrc_8 | rise | 78 of 192 | 3.45% | 7.09% | 0.69 |
-| lpflow_isobufsrc_8 | fall | 31 of 192 | 0.29% | 1.62% | 0.06 |
-| lpflow_clkbufkapwr_4 | rise | 66 of 192 | 0.28% | 3.29% | 0.06 |
-| lpflow_clkbufkapwr_4 | fall | 56 of 192 | 0.21% | 2.88% | 0.04 |
+| cell | edge | quiet points | worst error | worst error, plain | worst error over bound | quiet points that test the coupling |
+|---|---|---|---|---|---|---|
+| lpflow_isobufsrc_8 | rise | 60 of 192 | 3.31% | 6.76% | 0.66 | 52 |
+| lpflow_isobufsrc_8 | fall | 13 of 192 | 0.47% | 1.92% | 0.09 | 11 |
+| lpflow_clkbufkapwr_4 | rise | 63 of 192 | -2.51% | 5.45% | 0.50 | 29 |
+| lpflow_clkbufkapwr_4 | fall | 41 of 192 | 0.46% | 2.82% | 0.09 | 20 |
 
-The quiet class holds where the aggressor ends well before the victim's window or overlaps its threshold crossing late in the window. Where an aggressor ends inside the window on these nets, the decoupled delay misses by up to 13% on the validation nets, and those points stand in their own class (below).
+The quiet class holds where the aggressor ends well before the victim's window or overlaps its threshold crossing late in the window. Where an aggressor ends inside the window on these nets, the decoupled delay misses by up to 10% on the validation nets, and a late opposite aggressor can turn the victim back by up to -46%; those points stand in their own classes (below), with their worst errors in `signoff/pending`.
 
 ## How a case is solved
 

@@ -4,9 +4,9 @@ These short reports are copied unchanged from named runs, and each names the com
 
 | file | run | content |
 |---|---|---|
-| `lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make check` (the datasheet stage, `bin/elcouple datasheet -j 2`) on a clean clone of commit e6f3c2a, 2026-12-20, pinned to two cores | the CI net of lpflow_isobufsrc_8: classes, class agreement, worst errors with and without the start term, the validity table, solver figures and fixed-factor errors |
+| `lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make check` (the datasheet stage, `bin/elcouple datasheet -j 2`) on a clean clone of commit 2164413, 2026-12-20, pinned to two cores | the CI net of lpflow_isobufsrc_8: classes, class agreement, worst errors with and without the start term, the validity table, the quiet points that test the coupling, solver figures and fixed-factor errors |
 | `lpflow_clkbufkapwr_4_tt_025C_1v80.txt` | the same run | the same for lpflow_clkbufkapwr_4 |
-| `studies/lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make studies` on a clone of commit e6f3c2a, 2026-12-20 | every development and validation net of lpflow_isobufsrc_8 |
+| `studies/lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make studies` on a clone of commit 2164413, 2026-12-20 | every development and validation net of lpflow_isobufsrc_8 |
 | `studies/lpflow_clkbufkapwr_4_tt_025C_1v80.txt` | the same run | every development and validation net of lpflow_clkbufkapwr_4 |
 
 To make them again, run `make datasheet` and read `build/tt_025C_1v80/reports/`, or run `make studies`, which copies its reports here.
