@@ -63,7 +63,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - Refinement in CI, a bench at every corner and the fault copies would take CI past 60 minutes on 2 cores.
      - high
      - Only the tt corner is built, and CI runs one validation net per cell (N4). The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
-     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 2164413 (2026-12-20) took 5 min 27 s on two cores: unit tests 21 s, datasheet 62 s, benchmark 17 s, signoff 227 s (its own benches 57 s, the three faults 169 s)
+     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 69b16f6 (2026-12-20) took 5 min 5 s on two cores: unit tests 20 s, datasheet 63 s, benchmark 16 s, signoff 205 s (its own benches 56 s, the four fault entries 149 s)
    * - S1
      - Cells characterised from plain netlists may put the ss corner beyond the 25% median against the kit, and a late move to extracted netlists would redo every table.
      - high
@@ -128,7 +128,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The two-core run of R10 sets the measured lines. Each line not built yet is estimated from that run: 62 s for the 128 points of the datasheet stage gives about 0.5 s a point on two cores, the benches took about 30 s a cell, and each fault copy about 56 s. The Liberty line is the architecture's estimate of 16 to 26 CPU-minutes, halved for two cores.
+The two-core run of R10 sets the measured lines. Each line not built yet is estimated from that run: 63 s for the 128 points of the datasheet stage gives about 0.5 s a point on two cores, the benches took about 30 s a cell, and each fault copy about 40 s. The Liberty line is the architecture's estimate of 16 to 26 CPU-minutes, halved for two cores.
 
 .. list-table::
    :header-rows: 1
@@ -138,19 +138,16 @@ The two-core run of R10 sets the measured lines. Each line not built yet is esti
      - two-core time
    * - unit tests
      - few
-     - 18 s, measured
+     - 20 s, measured
    * - one-aggressor validation at tt, two cells, one net each, 8 arrivals
      - 128
-     - 62 s, measured
+     - 63 s, measured
    * - benchmark
      - few
-     - 17 s, measured
-   * - ``signoff run``: benches of two cells, and three faults on one cell
+     - 16 s, measured
+   * - ``signoff run``: benches of two cells, and four fault entries
      - its own
-     - 227 s, measured
-   * - the aggressor-sign fault on lpflow_clkbufkapwr_4, added after that run
-     - its own
-     - about 1 min
+     - 205 s, measured
    * - the three other cells at tt, one net each, with their benches
      - 192
      - about 3 min
@@ -165,9 +162,9 @@ The two-core run of R10 sets the measured lines. Each line not built yet is esti
      - about 3.5 min
    * - two more planted faults
      - their own
-     - about 2 min
+     - about 1.5 min
    * - Liberty characterisation of five cells at tt and ss, and the level shifter at lowlv
      - about 2,100
      - 8 to 13 min
 
-That comes to about 39 to 44 minutes on two cores, within the 60 minutes that CI allows.
+That comes to about 37 to 42 minutes on two cores, within the 60 minutes that CI allows.

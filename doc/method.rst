@@ -402,7 +402,7 @@ The validation nets reach Rv Cx over the slew of 0.38 on lpflow_isobufsrc_8 and 
 
 Over all 3,624 cases of the run, no 1 - beta lay outside its bounds and no case lay outside the bracket, with or without the start term. The largest disagreement between converged solvers was 0.0051%. The plain fixed point reached its 60 iterations on 202 cases, with |g'| from 0.82 to 5.7, and the relaxed update converged on each in 2 to 20 iterations. Newton-Raphson took at most 6 iterations.
 
-The CI run, ``make check`` on a clean clone of commit 2164413 pinned to two cores, judged the CI nets (v2 of each cell, 64 points each): the worst quiet error was 0.11 of the bound on lpflow_isobufsrc_8 and 0.13 on lpflow_clkbufkapwr_4, and ``signoff`` caught each planted fault by value.
+The CI run, ``make check`` on a clean clone of commit 69b16f6 pinned to two cores, judged the CI nets (v2 of each cell, 64 points each): the worst quiet error was 0.11 of the bound on lpflow_isobufsrc_8 and 0.13 on lpflow_clkbufkapwr_4, and ``signoff`` caught each planted fault by value.
 
 .. list-table:: Planted faults, caught on the CI nets
    :header-rows: 1
@@ -423,3 +423,7 @@ The CI run, ``make check`` on a clean clone of commit 2164413 pinned to two core
      - lpflow_isobufsrc_8
      - cases outside the bracket
      - 11
+   * - the aggressor's change has its sign flipped
+     - lpflow_clkbufkapwr_4
+     - worst error over bound
+     - 8.86
