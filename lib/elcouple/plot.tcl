@@ -79,6 +79,16 @@ proc ::elcouple::plot::Draw {path script} {
     return $path
 }
 
+# Draw one SVG from its data file, which is deleted after
+proc ::elcouple::plot::Render {path data lines script} {
+    Save $data $lines
+    try {
+        return [Draw $path [join $script \n]]
+    } finally {
+        file delete $data
+    }
+}
+
 proc ::elcouple::plot::Save {path lines} {
     set channel [open $path w]
     try {
@@ -153,12 +163,7 @@ proc ::elcouple::plot::study {dir rows} {
         }
         lappend script "plot [join $series {, }]" "unset output"
 
-        Save $data [lmap point $points {join $point " "}]
-        try {
-            lappend written [Draw $path [join $script \n]]
-        } finally {
-            file delete $data
-        }
+        lappend written [Render $path $data [lmap point $points {join $point " "}] $script]
     }
     return $written
 }
@@ -268,12 +273,7 @@ proc ::elcouple::plot::histogram {dir rows} {
         }
         lappend script "unset multiplot" "unset output"
 
-        Save $data $lines
-        try {
-            lappend written [Draw $path [join $script \n]]
-        } finally {
-            file delete $data
-        }
+        lappend written [Render $path $data $lines $script]
     }
     return $written
 }
@@ -365,12 +365,7 @@ proc ::elcouple::plot::decoupled {dir rows} {
             {0.95 * x with lines dashtype 2 linecolor rgb 'gray40' title '-5%'}
         lappend script "plot [join $series {, }]" "unset output"
 
-        Save $data $lines
-        try {
-            lappend written [Draw $path [join $script \n]]
-        } finally {
-            file delete $data
-        }
+        lappend written [Render $path $data $lines $script]
     }
     return $written
 }
