@@ -79,6 +79,20 @@ proc ::elcouple::plot::Draw {path script} {
     return $path
 }
 
+# Cell of a row, added to the caller's groups with its corner and arc, which one file must not mix
+proc ::elcouple::plot::Cell {groupsName index row suffix fields} {
+    upvar 1 $groupsName groups
+    set cell [Stem $index $row [Field $index $row cell]]
+    set scope [list [Field $index $row corner] [Field $index $row arc]]
+    if {[dict exists $groups $cell] && [dict get $groups $cell scope] ne $scope} {
+        error "plot: [Name $index $row] mixes [join $scope { }] into $cell$suffix.svg with [join [dict get $groups $cell scope] { }]"
+    }
+    if {![dict exists $groups $cell]} {
+        dict set groups $cell [dict merge [dict create scope $scope] $fields]
+    }
+    return $cell
+}
+
 # Draw one SVG from its data file, which is deleted after
 proc ::elcouple::plot::Render {path data lines script} {
     Save $data $lines
@@ -216,15 +230,8 @@ proc ::elcouple::plot::histogram {dir rows} {
     set index 0
     foreach row $rows {
         incr index
-        set cell [Stem $index $row [Field $index $row cell]]
-        set scope [list [Field $index $row corner] [Field $index $row arc]]
-        if {[dict exists $cells $cell] && [dict get $cells $cell scope] ne $scope} {
-            error "plot: [Name $index $row] mixes [join $scope { }] into ${cell}_errors.svg with [join [dict get $cells $cell scope] { }]"
-        }
-        if {![dict exists $cells $cell]} {
-            dict set cells $cell [dict create scope $scope points 0 \
-                decoupled {} fixed_0x {} fixed_1x {} fixed_2x {}]
-        }
+        set cell [Cell cells $index $row _errors \
+            [dict create points 0 decoupled {} fixed_0x {} fixed_1x {} fixed_2x {}]]
         dict set cells $cell points [expr {[dict get $cells $cell points] + 1}]
         foreach {name column label} $panels {
             if {$name eq "decoupled"} {
@@ -289,14 +296,8 @@ proc ::elcouple::plot::decoupled {dir rows} {
     set index 0
     foreach row $rows {
         incr index
-        set cell [Stem $index $row [Field $index $row cell]]
-        set scope [list [Field $index $row corner] [Field $index $row arc]]
-        if {[dict exists $cells $cell] && [dict get $cells $cell scope] ne $scope} {
-            error "plot: [Name $index $row] mixes [join $scope { }] into ${cell}_decoupled_vs_coupled.svg with [join [dict get $cells $cell scope] { }]"
-        }
-        if {![dict exists $cells $cell]} {
-            dict set cells $cell [dict create scope $scope points [dict map {class mark} $marks {list}]]
-        }
+        set cell [Cell cells $index $row _decoupled_vs_coupled \
+            [dict create points [dict map {class mark} $marks {list}]]]
         set set [Field $index $row set]
         if {$set ni {development validation}} {
             error "plot: [Name $index $row] gives set '$set', not development or validation"
