@@ -719,7 +719,6 @@ proc ::elcouple::couple::sweep {contexts} {
     set groups {}
     dict for {key context} $contexts {
         set points [grid [dict get $context cv] [dict get $context cx] [dict get $context levels]]
-        dict set contexts $key grid $points
         set group [Stem [Group $key]].F.[format %.6g [dict get $context rv]]
         dict set contexts $key sweep $group
         if {[dict exists $groups $group]} {
