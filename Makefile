@@ -62,7 +62,9 @@ STUDIES_SCRIPT = \
 
 BENCH_SCRIPT = \
 	echo "bench: model load"; \
-	tclsh benchmarks/model_load.tcl
+	tclsh benchmarks/model_load.tcl; \
+	echo "bench: ngspice cost"; \
+	tclsh benchmarks/ngspice_cost.tcl
 
 SIGNOFF_SCRIPT = \
 	echo "signoff: signoff run signoff/elcouple.toml"; \

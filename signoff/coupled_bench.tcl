@@ -197,7 +197,7 @@ dict for {name sweep} $sweeps {
             from [dict get $sweep ramp_from] to [dict get $sweep ramp_to]]
         if {[catch {
             set model [::elcouple::couple::decide [dict get $context table] $levels [dict get $context cv] \
-                [dict get $context cx] $ramp [dict get $levels mid]]
+                [list [::elcouple::couple::aggressor [dict get $context cx] $ramp]] [dict get $levels mid]]
             set measured [::elcouple::couple::point $values $index $levels]
             set measuredClass [::elcouple::couple::measured_class [dict get $measured deviation] \
                 [dict get $measured crossings]]

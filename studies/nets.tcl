@@ -9,19 +9,22 @@ namespace eval ::nets {
     variable inputSlew 100e-12
 
     # Magic names, rule tags and OpenRCX metal numbers of each routing layer
-    # OpenRCX counts li1 as metal 1, so met2 is its metal 3.
+    # OpenRCX counts li1 as metal 1, so met2 is its metal 3. The across table
+    # holds the same wire with the other layer's routing present.
     variable layers {
         met2 {
             resist {resist (allm2)/metal2}
             width {width allm2,m2fill (met2.1)}
             spacing {spacing allm2 allm2,obsm2,m2fill (met2.2)}
             metal 3
+            across {table {Metal 3 UNDER 4} layer met3 side above}
         }
         met3 {
             resist {resist (allm3)/metal3}
             width {width allm3,m3fill (met3.1)}
             spacing {spacing allm3 allm3,obsm3,m3fill (met3.2)}
             metal 4
+            across {table {Metal 4 OVER 3} layer met2 side below}
         }
     }
     variable spacings {min 1 double 2}
@@ -57,6 +60,42 @@ namespace eval ::nets {
     variable validationArrivals 12
     variable margin 0.02
     variable ciArrivals 8
+
+    # Aggressor studies: victims as layer, spacing, aggressor count and length in um
+    variable aggressorSeeds {
+        lpflow_isobufsrc_8 {development 7311 validation 7321}
+        lpflow_clkbufkapwr_4 {development 7313 validation 7323}
+    }
+    variable developmentVictims {
+        e1 {met2 min 2 350}
+        e2 {met3 min 2 500}
+        e3 {met2 min 3 450}
+        e4 {met3 double 3 600}
+    }
+    variable validationVictims {
+        w1 {met2 2}
+        w2 {met3 2}
+        w3 {met2 3}
+        w4 {met3 3}
+    }
+    variable victimCases 24
+    variable aggressorSlews {40 500}
+    variable ciCases 12
+
+    # Driver studies: the cells along each row, named n1 onwards
+    variable driverStudies {
+        pair {lpflow_isobufsrc_8 lpflow_clkbufkapwr_4}
+        row4 {lpflow_isobufsrc_8 lpflow_clkbufkapwr_4 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4}
+    }
+    variable driverWire {met2 min}
+    variable driverShare 0.9
+    variable driverSeeds {development 7331 validation 7343 replaced 7341}
+    variable driverCases {
+        development {pair 16 row4 12}
+        validation {pair 16 row4 12}
+    }
+    variable skewRange 600
+    variable ciDriver {study pair cases 16}
 
     # Draws allowed per value before the draw is taken to be stuck
     variable drawLimit 10000
@@ -236,77 +275,118 @@ proc ::nets::magic {path} {
     return $wires
 }
 
+# Rows of one OpenRCX table, checked against the Magic width of its layer
+proc ::nets::RcxTable {lines table path layer width where} {
+    set start [lsearch -exact $lines $table]
+    if {$start < 0} {
+        error "nets: $path has no table '$table' ($where)"
+    }
+    if {[lsearch -exact -start [expr {$start + 1}] $lines $table] >= 0} {
+        error "nets: $path has the table '$table' twice"
+    }
+
+    # Check the table's header against the Magic width
+    set header [lindex $lines $start+1]
+    if {[lrange $header 0 1] ne {DIST count} || [lindex $header 3] ne "width" || [llength $header] != 5} {
+        error "nets: $path table '$table' has no 'DIST count N width W' line: [join $header]"
+    }
+    set count [lindex $header 2]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "nets: $path table '$table' gives a row count of '$count'"
+    }
+    set tableWidth [Positive [lindex $header 4] $path "the width of table '$table'"]
+    if {abs($tableWidth - $width) > 1e-9} {
+        error "nets: $path table '$table' is for width $tableWidth um, not the Magic minimum width $width um of $layer"
+    }
+
+    # Read the rows
+    set rows {}
+    set row {}
+    set number [expr {$start + 2}]
+    foreach row [lrange $lines $start+2 end] {
+        incr number
+        if {$row eq {END DIST}} {
+            break
+        }
+        if {[llength $row] != 4} {
+            error "nets: $path line $number in table '$table' is not 'spacing coupling ground resistance': [join $row]"
+        }
+        lappend rows [lmap word $row {Number $word $path "a value on line $number of table '$table'"}]
+    }
+    if {$row ne {END DIST}} {
+        error "nets: $path table '$table' has no END DIST"
+    }
+    if {[llength $rows] != $count} {
+        error "nets: $path table '$table' has [llength $rows] rows, not the $count its header gives"
+    }
+    return $rows
+}
+
+# Coupling and ground of the row at one spacing, in pF per um
+proc ::nets::RcxRow {rows table path name wanted} {
+    set match {}
+    foreach row $rows {
+        if {abs([lindex $row 0] - $wanted) < 1e-9} {
+            set match $row
+        }
+    }
+    if {$match eq {}} {
+        error "nets: $path table '$table' has no row at the $name spacing $wanted um"
+    }
+    lassign $match -> coupling ground
+    if {$coupling <= 0 || $ground <= 0} {
+        error "nets: $path table '$table' gives no positive coupling and ground at $wanted um"
+    }
+    return [list $coupling $ground]
+}
+
 # Coupling and ground per um of each layer at its spacings from the OpenRCX rules
 proc ::nets::rcx {path wires} {
     variable layers
     variable spacings
     set lines [lmap line [ReadLines $path] {regexp -all -inline {\S+} $line}]
 
+    # Take the rows at the minimum spacing and twice it, in F per um
     dict for {layer names} $layers {
         set table "Metal [dict get $names metal] OVER 0"
-        set start [lsearch -exact $lines $table]
-        if {$start < 0} {
-            error "nets: $path has no table '$table' ($layer over the substrate)"
+        set rows [RcxTable $lines $table $path $layer [dict get $wires $layer width] "$layer over the substrate"]
+        set spacing [dict get $wires $layer spacing]
+        dict for {name factor} $spacings {
+            lassign [RcxRow $rows $table $path $name [expr {$factor * $spacing}]] coupling ground
+            dict set wires $layer coupling_$name [expr {$coupling * 1e-12}]
+            dict set wires $layer ground_$name [expr {$ground * 1e-12}]
         }
-        if {[lsearch -exact -start [expr {$start + 1}] $lines $table] >= 0} {
-            error "nets: $path has the table '$table' twice"
-        }
+    }
+    return $wires
+}
 
-        # Check the table's header against the Magic width
-        set header [lindex $lines $start+1]
-        if {[lrange $header 0 1] ne {DIST count} || [lindex $header 3] ne "width" || [llength $header] != 5} {
-            error "nets: $path table '$table' has no 'DIST count N width W' line: [join $header]"
-        }
-        set count [lindex $header 2]
-        if {![string is integer -strict $count] || $count < 1} {
-            error "nets: $path table '$table' gives a row count of '$count'"
-        }
-        set width [Positive [lindex $header 4] $path "the width of table '$table'"]
-        set magicWidth [dict get $wires $layer width]
-        if {abs($width - $magicWidth) > 1e-9} {
-            error "nets: $path table '$table' is for width $width um, not the Magic minimum width $magicWidth um of $layer"
-        }
+# Ground per um that the routing across each layer adds, at its spacings
+#
+# The across table's ground minus the OVER 0 ground is the coupling to the
+# layer across, which the aggressor studies switch as one more aggressor.
+proc ::nets::across {path wires} {
+    variable layers
+    variable spacings
+    set lines [lmap line [ReadLines $path] {regexp -all -inline {\S+} $line}]
 
-        # Read the rows
-        set rows {}
-        set row {}
-        set number [expr {$start + 2}]
-        foreach row [lrange $lines $start+2 end] {
-            incr number
-            if {$row eq {END DIST}} {
-                break
-            }
-            if {[llength $row] != 4} {
-                error "nets: $path line $number in table '$table' is not 'spacing coupling ground resistance': [join $row]"
-            }
-            lappend rows [lmap word $row {Number $word $path "a value on line $number of table '$table'"}]
-        }
-        if {$row ne {END DIST}} {
-            error "nets: $path table '$table' has no END DIST"
-        }
-        if {[llength $rows] != $count} {
-            error "nets: $path table '$table' has [llength $rows] rows, not the $count its header gives"
-        }
+    dict for {layer names} $layers {
+        set width [dict get $wires $layer width]
+        set bare "Metal [dict get $names metal] OVER 0"
+        set bareRows [RcxTable $lines $bare $path $layer $width "$layer over the substrate"]
+        set covered [dict get $names across table]
+        set where "$layer with [dict get $names across layer] [dict get $names across side]"
+        set coveredRows [RcxTable $lines $covered $path $layer $width $where]
 
-        # Take the rows at the minimum spacing and twice it, in F per um
+        # Subtract the grounds at the minimum spacing and twice it
         set spacing [dict get $wires $layer spacing]
         dict for {name factor} $spacings {
             set wanted [expr {$factor * $spacing}]
-            set match {}
-            foreach row $rows {
-                if {abs([lindex $row 0] - $wanted) < 1e-9} {
-                    set match $row
-                }
+            set ground [lindex [RcxRow $bareRows $bare $path $name $wanted] 1]
+            set total [lindex [RcxRow $coveredRows $covered $path $name $wanted] 1]
+            if {$total <= $ground} {
+                error "nets: $path table '$covered' gives no more ground than '$bare' at $wanted um"
             }
-            if {$match eq {}} {
-                error "nets: $path table '$table' has no row at the $name spacing $wanted um"
-            }
-            lassign $match -> coupling ground
-            if {$coupling <= 0 || $ground <= 0} {
-                error "nets: $path table '$table' gives no positive coupling and ground at $wanted um"
-            }
-            dict set wires $layer coupling_$name [expr {$coupling * 1e-12}]
-            dict set wires $layer ground_$name [expr {$ground * 1e-12}]
+            dict set wires $layer across_$name [expr {($total - $ground) * 1e-12}]
         }
     }
     return $wires
@@ -563,6 +643,426 @@ proc ::nets::pointsText {family} {
     return "[join $lines \n]\n"
 }
 
+# Rv, Cv and one Cx per aggressor of a victim whose neighbours all switch
+#
+# Two aggressors are the same-layer neighbours, and a third is the wire
+# across, whose coupling is taken out of the ground of the across table.
+proc ::nets::victim {wires layer spacing length count} {
+    variable layers
+    if {$count ni {2 3}} {
+        error "nets: a victim has 2 or 3 aggressors, not '$count'"
+    }
+    set wire [dict get $wires $layer]
+    set cx [expr {[dict get $wire coupling_$spacing] * $length}]
+    set aggressors [dict create left [dict create cx $cx] right [dict create cx $cx]]
+    if {$count == 3} {
+        dict set aggressors [dict get $layers $layer across side] \
+            [dict create cx [expr {[dict get $wire across_$spacing] * $length}]]
+    }
+    return [dict create \
+        rv [expr {[dict get $wire sheet] / [dict get $wire width] * $length}] \
+        cv [expr {[dict get $wire ground_$spacing] * $length}] \
+        aggressors $aggressors]
+}
+
+proc ::nets::Coupled {victim} {
+    set total 0.0
+    dict for {name aggressor} [dict get $victim aggressors] {
+        set total [expr {$total + [dict get $aggressor cx]}]
+    }
+    return $total
+}
+
+# Longest victim whose Cv + 3 sum Cx stays within the limit
+proc ::nets::reach {wires layer spacing count limit} {
+    variable longest
+    set unit [victim $wires $layer $spacing 1 $count]
+    set perUm [expr {[dict get $unit cv] + 3 * [Coupled $unit]}]
+    return [expr {min($longest, int(floor($limit / $perUm)))}]
+}
+
+# Two-aggressor validation victim with the largest Rv sum Cx
+proc ::nets::ciVictim {victims} {
+    set best {}
+    dict for {name victim} $victims {
+        if {[dict get $victim set] ne "validation" || [dict size [dict get $victim aggressors]] != 2} {
+            continue
+        }
+        set product [expr {[dict get $victim rv] * [Coupled $victim]}]
+        if {$best eq {} || $product > $largest} {
+            set best $name
+            set largest $product
+        }
+    }
+    if {$best eq {}} {
+        error "nets: no two-aggressor validation victim to pick the CI victim from"
+    }
+    return $best
+}
+
+# One case: arrival, slew and direction of each aggressor
+proc ::nets::aggressorCase {names} {
+    variable reach
+    variable aggressorSlews
+    lassign $aggressorSlews low high
+    set case {}
+    foreach name $names {
+        set arrival [format %.4f [expr {$reach * (2.0 * rand() - 1.0)}]]
+        set slew [expr {$low + int(rand() * ($high - $low + 1))}]
+        set direction [expr {rand() < 0.5 ? "same" : "opposite"}]
+        dict set case $name [dict create arrival $arrival slew $slew direction $direction]
+    }
+    return $case
+}
+
+# Refuse cases that never mix the directions or never keep them alike
+#
+# The draw is not repeated, so that a seed always gives the cases it gave.
+proc ::nets::directions {name cases} {
+    set mixed 0
+    set alike 0
+    foreach case $cases {
+        set seen [lsort -unique [lmap {aggressor draw} $case {dict get $draw direction}]]
+        if {[llength $seen] > 1} {
+            set mixed 1
+        } else {
+            set alike 1
+        }
+    }
+    if {!$mixed} {
+        error "nets: victim $name has no case with its aggressors switching in opposite directions"
+    }
+    if {!$alike} {
+        error "nets: victim $name has no case with all its aggressors switching in one direction"
+    }
+}
+
+# Draw a cell's aggressor study: validation victims and their cases, then development cases
+proc ::nets::aggressorFamily {wires limit seeds} {
+    variable layers
+    variable spacings
+    variable developmentVictims
+    variable validationVictims
+    variable victimCases
+    variable shortest
+    variable drawLimit
+
+    # Size each layer, spacing and aggressor count
+    set reaches {}
+    foreach layer [dict keys $layers] {
+        foreach spacing [dict keys $spacings] {
+            foreach count {2 3} {
+                dict set reaches $layer $spacing $count [reach $wires $layer $spacing $count $limit]
+            }
+        }
+    }
+
+    # Place the development victims
+    set victims {}
+    dict for {name shape} $developmentVictims {
+        lassign $shape layer spacing count length
+        set reachable [dict get $reaches $layer $spacing $count]
+        if {$length > $reachable} {
+            error "nets: development victim $name ($layer $spacing, $count aggressors, $length um) is longer than $reachable um, where Cv + 3 sum Cx reaches the limit $limit F"
+        }
+        dict set victims $name [dict merge [dict create set development layer $layer spacing $spacing length $length] \
+            [victim $wires $layer $spacing $length $count]]
+    }
+
+    expr {srand([dict get $seeds validation])}
+
+    # Draw each validation victim's spacing and length, redrawing a development shape
+    set taken [dict values $developmentVictims]
+    dict for {name shape} $validationVictims {
+        lassign $shape layer count
+        set tries 0
+        while 1 {
+            if {[incr tries] > $drawLimit} {
+                error "nets: no new validation victim after $drawLimit draws"
+            }
+            set spacing [lindex [dict keys $spacings] [expr {int(rand() * [dict size $spacings])}]]
+            set reachable [dict get $reaches $layer $spacing $count]
+            if {$reachable < $shortest} {
+                error "nets: $layer at $spacing spacing with $count aggressors reaches $reachable um, short of $shortest um"
+            }
+            set length [expr {$shortest + int(rand() * ($reachable - $shortest + 1))}]
+            if {[list $layer $spacing $count $length] ni $taken} {
+                break
+            }
+        }
+        lappend taken [list $layer $spacing $count $length]
+        dict set victims $name [dict merge [dict create set validation layer $layer spacing $spacing length $length] \
+            [victim $wires $layer $spacing $length $count]]
+    }
+
+    # Draw the validation cases after the victims, then the development cases
+    set cases {}
+    foreach set {validation development} {
+        if {$set eq "development"} {
+            expr {srand([dict get $seeds development])}
+        }
+        dict for {name victim} $victims {
+            if {[dict get $victim set] ne $set} {
+                continue
+            }
+            set drawn {}
+            for {set index 0} {$index < $victimCases} {incr index} {
+                lappend drawn [aggressorCase [dict keys [dict get $victim aggressors]]]
+            }
+            directions $name $drawn
+            dict set cases $name $drawn
+        }
+    }
+
+    # Keep the cases in victim order
+    set ordered {}
+    foreach name [dict keys $victims] {
+        dict set ordered $name [dict get $cases $name]
+    }
+    return [dict create reaches $reaches victims $victims cases $ordered seeds $seeds ci [ciVictim $victims]]
+}
+
+# Text of an aggressor study file
+proc ::nets::aggressorText {cell wires clip family} {
+    variable layers
+    variable corner
+    variable victimCases
+    variable ciCases
+    set seeds [dict get $family seeds]
+
+    set lines [list \
+        "# Aggressor study of $cell" \
+        "# Generated by studies/nets.tcl from the kit's sky130A.tech and rules.openrcx.sky130A.nom.calibre," \
+        "# and rewritten by rerunning it." \
+        "# The validation victims and their cases are drawn with seed [dict get $seeds validation], and the" \
+        "# development cases with seed [dict get $seeds development]. These draws have judged no commit yet." \
+        "# Across capacitances are the ground of the table with the other layer present (Metal 3 UNDER 4" \
+        "# for met2, Metal 4 OVER 3 for met3) less the ground of the OVER 0 table." \
+        "cell $cell" \
+        "clip {corner $corner limit [Digits [dict get $clip limit]] edge [dict get $clip edge]}"]
+
+    lappend lines "wires \{"
+    dict for {layer wire} $wires {
+        set fields {}
+        foreach key {sheet width spacing coupling_min ground_min coupling_double ground_double across_min across_double} {
+            lappend fields $key [Digits [dict get $wire $key]]
+        }
+        lappend fields across [dict get $layers $layer across side]
+        foreach spacing {min double} {
+            foreach count {2 3} {
+                lappend fields longest_${spacing}_$count [dict get $family reaches $layer $spacing $count]
+            }
+        }
+        lappend lines "    $layer [list $fields]"
+    }
+    lappend lines "\}"
+
+    lappend lines "victims \{"
+    dict for {name victim} [dict get $family victims] {
+        set fields {}
+        foreach key {set layer spacing length} {
+            lappend fields $key [dict get $victim $key]
+        }
+        foreach key {rv cv} {
+            lappend fields $key [Digits [dict get $victim $key]]
+        }
+        set aggressors {}
+        dict for {aggressor values} [dict get $victim aggressors] {
+            lappend aggressors $aggressor [list cx [Digits [dict get $values cx]]]
+        }
+        lappend fields aggressors $aggressors
+        lappend lines "    $name [list $fields]"
+    }
+    lappend lines "\}"
+
+    lappend lines \
+        "development {seed [dict get $seeds development] cases $victimCases}" \
+        "validation {seed [dict get $seeds validation] cases $victimCases}" \
+        "ci {victim [dict get $family ci] cases $ciCases}" \
+        "cases $cell.aggressors.csv"
+    return "[join $lines \n]\n"
+}
+
+# Text of an aggressor cases file
+proc ::nets::aggressorCasesText {family} {
+    set lines {victim,case,aggressor,arrival,slew_ps,direction}
+    dict for {name cases} [dict get $family cases] {
+        set index 0
+        foreach case $cases {
+            dict for {aggressor draw} $case {
+                lappend lines [join [list $name $index $aggressor \
+                    [dict get $draw arrival] [dict get $draw slew] [dict get $draw direction]] ,]
+            }
+            incr index
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Rv and Cv of each net of a row, and Cx of each adjacent pair
+#
+# Each end net has a quiet neighbour on its outer side, whose coupling counts in Cv.
+proc ::nets::row {wires layer spacing length cells} {
+    set wire [dict get $wires $layer]
+    set coupling [dict get $wire coupling_$spacing]
+    set ground [dict get $wire ground_$spacing]
+    set rv [expr {[dict get $wire sheet] / [dict get $wire width] * $length}]
+    set last [expr {[llength $cells] - 1}]
+    set nets {}
+    set couplings {}
+    set index 0
+    foreach cell $cells {
+        set quiet [expr {($index == 0) + ($index == $last)}]
+        set name n[expr {$index + 1}]
+        dict set nets $name [dict create cell $cell rv $rv cv [expr {($ground + $quiet * $coupling) * $length}]]
+        if {$index > 0} {
+            lappend couplings [list n$index $name [expr {$coupling * $length}]]
+        }
+        incr index
+    }
+    return [dict create nets $nets couplings $couplings]
+}
+
+# Longest row in which every net's Cv + 3 sum Cx stays within its own cell's limit
+proc ::nets::rowReach {wires layer spacing cells clips} {
+    variable longest
+    set unit [row $wires $layer $spacing 1 $cells]
+    set shortest {}
+    dict for {name net} [dict get $unit nets] {
+        set cell [dict get $net cell]
+        if {![dict exists $clips $cell limit]} {
+            error "nets: no clip limit for $cell, which drives $name"
+        }
+        set coupled 0.0
+        foreach coupling [dict get $unit couplings] {
+            if {$name in [lrange $coupling 0 1]} {
+                set coupled [expr {$coupled + [lindex $coupling 2]}]
+            }
+        }
+        set perUm [expr {[dict get $net cv] + 3 * $coupled}]
+        set reachable [expr {min($longest, int(floor([dict get $clips $cell limit] / $perUm)))}]
+        if {$shortest eq {} || $reachable < $shortest} {
+            set shortest $reachable
+        }
+    }
+    return $shortest
+}
+
+# One case: output edge and input skew in ps of each net, n1 at zero skew
+proc ::nets::driverCase {names} {
+    variable skewRange
+    set case {}
+    foreach name $names {
+        set edge [expr {rand() < 0.5 ? "rise" : "fall"}]
+        if {$name eq [lindex $names 0]} {
+            set skew 0
+        } else {
+            set skew [expr {-$skewRange + int(rand() * (2 * $skewRange + 1))}]
+        }
+        dict set case $name [dict create edge $edge skew $skew]
+    }
+    return $case
+}
+
+# Size the driver studies and draw their cases
+proc ::nets::driverFamily {wires clips} {
+    variable driverStudies
+    variable driverWire
+    variable driverShare
+    variable driverSeeds
+    variable driverCases
+    lassign $driverWire layer spacing
+
+    # Place each row at a round length below its shortest reach
+    set studies {}
+    dict for {study cells} $driverStudies {
+        set reachable [rowReach $wires $layer $spacing $cells $clips]
+        set length [expr {10 * int(round($driverShare * $reachable / 10.0))}]
+        if {$length > $reachable || $length < 10} {
+            error "nets: driver study $study reaches $reachable um, too short for a round length"
+        }
+        dict set studies $study [dict merge [dict create layer $layer spacing $spacing length $length reach $reachable] \
+            [row $wires $layer $spacing $length $cells]]
+    }
+
+    # Draw each set with its own seed
+    set cases {}
+    foreach set {development validation} {
+        expr {srand([dict get $driverSeeds $set])}
+        dict for {study count} [dict get $driverCases $set] {
+            set names [dict keys [dict get $studies $study nets]]
+            set drawn {}
+            for {set index 0} {$index < $count} {incr index} {
+                lappend drawn [driverCase $names]
+            }
+            dict set cases $study $set $drawn
+        }
+    }
+    return [dict create studies $studies cases $cases]
+}
+
+# Text of the driver study file
+proc ::nets::driverText {clips family} {
+    variable corner
+    variable driverSeeds
+    variable driverCases
+    variable ciDriver
+
+    set lines [list \
+        "# Coupled driver studies" \
+        "# Generated by studies/nets.tcl from the kit's sky130A.tech and rules.openrcx.sky130A.nom.calibre," \
+        "# and rewritten by rerunning it." \
+        "# The development cases are drawn with seed [dict get $driverSeeds development] and the validation cases with" \
+        "# seed [dict get $driverSeeds validation]. The validation draw replaced the seed [dict get $driverSeeds replaced] draw, whose CI cases" \
+        "# were run before the glitch on driven neighbours and the recrossing guard of these studies" \
+        "# were chosen on the development cases. These draws have judged no commit yet."]
+
+    set clipText {}
+    dict for {cell clip} $clips {
+        lappend clipText $cell [list corner $corner limit [Digits [dict get $clip limit]] edge [dict get $clip edge]]
+    }
+    lappend lines "clip [list $clipText]"
+
+    lappend lines "studies \{"
+    dict for {study row} [dict get $family studies] {
+        set nets {}
+        dict for {name net} [dict get $row nets] {
+            lappend nets $name [list cell [dict get $net cell] rv [Digits [dict get $net rv]] cv [Digits [dict get $net cv]]]
+        }
+        set couplings [lmap coupling [dict get $row couplings] {
+            lassign $coupling first second cx
+            list $first $second [Digits $cx]
+        }]
+        set fields [list layer [dict get $row layer] spacing [dict get $row spacing] length [dict get $row length] \
+            nets $nets couplings $couplings]
+        lappend lines "    $study [list $fields]"
+    }
+    lappend lines "\}"
+
+    foreach set {development validation} {
+        lappend lines "$set {seed [dict get $driverSeeds $set] cases [list [dict get $driverCases $set]]}"
+    }
+    lappend lines "ci [list $ciDriver]" "cases drivers.csv"
+    return "[join $lines \n]\n"
+}
+
+# Text of the driver cases file
+proc ::nets::driverCasesText {family} {
+    set lines {study,set,case,net,edge,skew_ps}
+    dict for {study sets} [dict get $family cases] {
+        dict for {set cases} $sets {
+            set index 0
+            foreach case $cases {
+                dict for {name draw} $case {
+                    lappend lines [join [list $study $set $index $name [dict get $draw edge] [dict get $draw skew]] ,]
+                }
+                incr index
+            }
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
 # Rise and fall limits of each cell, measured by the product's sizing sweep
 proc ::nets::limits {cells} {
     variable kit
@@ -603,6 +1103,7 @@ proc ::nets::main {arguments} {
     variable here
     variable cells
     variable corner
+    variable aggressorSeeds
     package require cmdline
     fconfigure stdout -buffering line
 
@@ -641,9 +1142,11 @@ proc ::nets::main {arguments} {
 
     # Draw and write each cell's family
     # The limit is rounded as written, so that the file alone gives back its longest nets.
+    set clips {}
     dict for {cell plan} $cells {
         set clip [clip [dict get $limits $cell]]
         dict set clip limit [Digits [dict get $clip limit]]
+        dict set clips $cell $clip
         puts "nets: $cell rise [Digits [dict get $limits $cell rise]] F, fall [Digits [dict get $limits $cell fall]] F, clip at [dict get $clip edge]"
         set family [family $wires [dict get $clip limit] [dict get $plan seed]]
         set study [file join $here $cell.study]
@@ -651,6 +1154,30 @@ proc ::nets::main {arguments} {
         Write [file join $here $cell.points.csv] [pointsText $family]
         puts "nets: wrote $study and $cell.points.csv, seed [dict get $plan seed], CI net [dict get $family ci]"
     }
+
+    # Draw and write each cell's aggressor study
+    set stacked [across [dict get $files rcx] $wires]
+    dict for {cell seeds} $aggressorSeeds {
+        set clip [dict get $clips $cell]
+        set family [aggressorFamily $stacked [dict get $clip limit] $seeds]
+        set study [file join $here $cell.aggressors]
+        Write $study [aggressorText $cell $stacked $clip $family]
+        Write [file join $here $cell.aggressors.csv] [aggressorCasesText $family]
+        dict for {name victim} [dict get $family victims] {
+            puts "nets: $cell $name [dict get $victim set] [dict get $victim layer] [dict get $victim spacing] [dict get $victim length] um, [dict size [dict get $victim aggressors]] aggressors"
+        }
+        puts "nets: wrote $study and $cell.aggressors.csv, seeds [dict get $seeds development] and [dict get $seeds validation], CI victim [dict get $family ci]"
+    }
+
+    # Draw and write the driver studies
+    set drivers [driverFamily $wires $clips]
+    set study [file join $here drivers.study]
+    Write $study [driverText $clips $drivers]
+    Write [file join $here drivers.csv] [driverCasesText $drivers]
+    dict for {name row} [dict get $drivers studies] {
+        puts "nets: driver study $name [dict size [dict get $row nets]] nets, [dict get $row length] um of the shortest reach [dict get $row reach] um"
+    }
+    puts "nets: wrote $study and drivers.csv"
     return 0
 }
 

@@ -25,6 +25,7 @@ foreach value @LOADS@
   echo tlow_$&index = $&tlow
   echo tmid_$&index = $&tmid
   echo thigh_$&index = $&thigh
+@MORE@
   let index = index + 1
 end
 .endc

@@ -13,6 +13,11 @@ proc near {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)}
 }
 
+# One aggressor of a coupling capacitance and a wave
+proc one {cx wave} {
+    list [::elcouple::couple::aggressor $cx $wave]
+}
+
 # F table of a victim that crosses 20%, 50% and 80% of its swing at 140, 300 and 460 ps at every load
 proc tail_table {edge} {
     set grid {1e-15 100e-15 200e-15 300e-15}
@@ -47,41 +52,41 @@ puts "classes: recrossing model"
 
 test classes-1.1 {a late opposite ramp leaves the rising victim the hand-calculated margin} -body {
     set ramp {start 4e-10 end 5e-10 from 1.8 to 0}
-    set margin [::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 40e-15 $ramp 50.0 150e-15]
+    set margin [::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 [one 40e-15 $ramp] 50.0 150e-15]
     list [near $margin [hand_margin] 1e-9] [expr {$margin > 0.13 && $margin < 0.14}]
 } -result {1 1}
 
 test classes-1.2 {the falling victim with a rising ramp is the mirror image} -body {
     set ramp {start 4e-10 end 5e-10 from 0 to 1.8}
-    set margin [::elcouple::couple::recrossing [tail_table fall] $fall 100e-15 40e-15 $ramp 50.0 150e-15]
+    set margin [::elcouple::couple::recrossing [tail_table fall] $fall 100e-15 [one 40e-15 $ramp] 50.0 150e-15]
     near $margin [hand_margin] 1e-9
 } -result 1
 
 test classes-1.3 {a larger coupling capacitance brings the victim back across the threshold} -body {
     # At 500 ps the glitch is 100 fF * 18 V/ns * 1 kohm * (1 - exp(-100 / 200)) = 0.708 V against 0.614 V of lead
     set ramp {start 4e-10 end 5e-10 from 1.8 to 0}
-    expr {[::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 100e-15 $ramp 50.0 150e-15] < 0}
+    expr {[::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 [one 100e-15 $ramp] 50.0 150e-15] < 0}
 } -result 1
 
 test classes-1.4 {a ramp with the victim cannot bring it back} -body {
     set ramp {start 4e-10 end 5e-10 from 0 to 1.8}
-    ::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 100e-15 $ramp 50.0 150e-15
+    ::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 [one 100e-15 $ramp] 50.0 150e-15
 } -result 0.5
 
 test classes-1.5 {an opposite ramp that ends before tth leaves the whole margin} -body {
     set ramp {start 1e-10 end 2.9e-10 from 1.8 to 0}
-    ::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 100e-15 $ramp 50.0 150e-15
+    ::elcouple::couple::recrossing [tail_table rise] $rise 100e-15 [one 100e-15 $ramp] 50.0 150e-15
 } -result 0.5
 
 test classes-1.6 {a table without the far rail's holding resistance fails} -body {
     set ramp {start 4e-10 end 5e-10 from 1.8 to 0}
-    ::elcouple::couple::recrossing [dict remove [tail_table rise] final] $rise 100e-15 40e-15 $ramp 50.0 150e-15
+    ::elcouple::couple::recrossing [dict remove [tail_table rise] final] $rise 100e-15 [one 40e-15 $ramp] 50.0 150e-15
 } -returnCodes error -match glob -result {couple: the F table has no holding resistance*}
 
 test classes-1.7 {a second slew crossing before the threshold crossing fails} -body {
     set table [tail_table rise]
     dict set table thigh {2e-10 2e-10 2e-10 2e-10}
-    ::elcouple::couple::recrossing $table $rise 100e-15 40e-15 {start 4e-10 end 5e-10 from 1.8 to 0} 50.0 150e-15
+    ::elcouple::couple::recrossing $table $rise 100e-15 [one 40e-15 {start 4e-10 end 5e-10 from 1.8 to 0}] 50.0 150e-15
 } -returnCodes error -match glob -result {couple: the second slew crossing*}
 
 # F table whose crossings differ at every load: 50% at 300, 400 and 520 ps, 80% at 460, 600 and 790 ps
@@ -95,7 +100,7 @@ test classes-1.8 {off the grid in the last interval the margin follows the inter
     set tau [expr {235.0 / log(2.5)}]
     set hand [expr {(1.8 - 0.9 * exp(-200.0 / $tau) - 0.72 * (1.0 - exp(-100.0 / 140.0)) - 0.9) / 1.8}]
     set ramp {start 5.6e-10 end 6.6e-10 from 1.8 to 0}
-    near [::elcouple::couple::recrossing [sloped_table] $rise 100e-15 40e-15 $ramp 50.0 250e-15] $hand 1e-9
+    near [::elcouple::couple::recrossing [sloped_table] $rise 100e-15 [one 40e-15 $ramp] 50.0 250e-15] $hand 1e-9
 } -result 1
 
 test classes-1.9 {between grid points the margin follows the interpolated crossings} -body {
@@ -103,7 +108,7 @@ test classes-1.9 {between grid points the margin follows the interpolated crossi
     set tau [expr {180.0 / log(2.5)}]
     set hand [expr {(1.8 - 0.9 * exp(-200.0 / $tau) - 0.72 * (1.0 - exp(-100.0 / 140.0)) - 0.9) / 1.8}]
     set ramp {start 4.5e-10 end 5.5e-10 from 1.8 to 0}
-    near [::elcouple::couple::recrossing [sloped_table] $rise 100e-15 40e-15 $ramp 50.0 150e-15] $hand 1e-9
+    near [::elcouple::couple::recrossing [sloped_table] $rise 100e-15 [one 40e-15 $ramp] 50.0 150e-15] $hand 1e-9
 } -result 1
 
 # End of the aggressor in the victim's window
@@ -111,23 +116,23 @@ puts "classes: aggressor end in the window"
 
 test classes-2.1 {an aggressor ending at ts is at 0 and one ending at tth at 1} -body {
     set table [tail_table rise]
-    list [near [::elcouple::couple::place_end $table $rise {start 0 end 4e-11 from 0 to 1.8} 50.0 150e-15] 0.0] \
-        [near [::elcouple::couple::place_end $table $rise {start 0 end 3e-10 from 0 to 1.8} 50.0 150e-15] 1.0] \
-        [near [::elcouple::couple::place_end $table $rise {start 0 end 1.3e-10 from 0 to 1.8} 50.0 150e-15] [expr {90.0 / 260.0}]]
+    list [near [::elcouple::couple::place_end $table $rise [one 0 {start 0 end 4e-11 from 0 to 1.8}] 50.0 150e-15] 0.0] \
+        [near [::elcouple::couple::place_end $table $rise [one 0 {start 0 end 3e-10 from 0 to 1.8}] 50.0 150e-15] 1.0] \
+        [near [::elcouple::couple::place_end $table $rise [one 0 {start 0 end 1.3e-10 from 0 to 1.8}] 50.0 150e-15] [expr {90.0 / 260.0}]]
 } -result {1 1 1}
 
 test classes-2.1.1 {the window follows the interpolated start and crossing off the grid and in the last interval} -body {
     # At 150 fF the window is [50, 350] ps, at 250 fF it is [75, 460] ps
     set table [sloped_table]
-    list [near [::elcouple::couple::place_end $table $rise {start 0 end 2e-10 from 0 to 1.8} 50.0 150e-15] 0.5] \
-        [near [::elcouple::couple::place_end $table $rise {start 0 end 2.675e-10 from 0 to 1.8} 50.0 250e-15] 0.5] \
-        [near [::elcouple::couple::place_end $table $rise {start 0 end 4.6e-10 from 0 to 1.8} 50.0 250e-15] 1.0]
+    list [near [::elcouple::couple::place_end $table $rise [one 0 {start 0 end 2e-10 from 0 to 1.8}] 50.0 150e-15] 0.5] \
+        [near [::elcouple::couple::place_end $table $rise [one 0 {start 0 end 2.675e-10 from 0 to 1.8}] 50.0 250e-15] 0.5] \
+        [near [::elcouple::couple::place_end $table $rise [one 0 {start 0 end 4.6e-10 from 0 to 1.8}] 50.0 250e-15] 1.0]
 } -result {1 1 1}
 
 test classes-2.2 {an empty window fails} -body {
     set table [tail_table rise]
     dict set table tstart {3e-10 3e-10 3e-10 3e-10}
-    ::elcouple::couple::place_end $table $rise {start 0 end 1e-10 from 0 to 1.8} 50.0 150e-15
+    ::elcouple::couple::place_end $table $rise [one 0 {start 0 end 1e-10 from 0 to 1.8}] 50.0 150e-15
 } -returnCodes error -match glob -result {couple: the decoupled window*}
 
 # Bracket against the top of the F grid
@@ -136,9 +141,9 @@ puts "classes: bracket and grid"
 test classes-2.3 {a bracket top 1.4e-6 over the grid's last point is kept, one 9e-6 over fails} -body {
     # Cv 100 fF and Cx 40 fF give Cmax = 100 + 3 * 40 = 220 fF at 50%
     set table [dict create grid {1e-15 100e-15 219.9997e-15}]
-    set kept [catch {::elcouple::couple::Bracket $table $rise 100e-15 40e-15 50.0}]
+    set kept [catch {::elcouple::couple::Bracket $table $rise 100e-15 {40e-15} 50.0}]
     set table [dict create grid {1e-15 100e-15 219.998e-15}]
-    set refused [catch {::elcouple::couple::Bracket $table $rise 100e-15 40e-15 50.0} message]
+    set refused [catch {::elcouple::couple::Bracket $table $rise 100e-15 {40e-15} 50.0} message]
     list $kept $refused [string match {couple: the bracket top*} $message]
 } -result {0 1 1}
 
@@ -258,7 +263,7 @@ proc late_case {} {
         return $late
     }
     set build [file join [::tcltest::temporaryDirectory] classes-late]
-    ::elcouple::run::configure -build $build -jobs 2
+    ::elcouple::run::configure -build $build -jobs 2 -progress none
     set body [dict create arc A input_slew 100e-12 \
         nets {n1 {set development layer met2 spacing min length 800 rv 700 cv 110e-15 cx 90e-15}}]
     set contexts {}
@@ -276,7 +281,7 @@ proc late_case {} {
     set half [expr {[dict get $deck full] / 2.0}]
     set ramp [dict create start [expr {$arrival - $half}] end [expr {$arrival + $half}] \
         from [dict get $deck ramp_from] to [dict get $deck ramp_to]]
-    set model [::elcouple::couple::decide [dict get $context table] $levels 110e-15 90e-15 $ramp 50.0]
+    set model [::elcouple::couple::decide [dict get $context table] $levels 110e-15 [one 90e-15 $ramp] 50.0]
     set measured [::elcouple::couple::point [dict get [::elcouple::run::sessions [list $deck]] late] 0 $levels]
     file delete -force $build
     set late [dict create model $model measured $measured quiet [dict get $context quiet_delay] \

@@ -13,6 +13,11 @@ proc near {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)}
 }
 
+# One aggressor of a coupling capacitance and a wave
+proc one {cx wave} {
+    list [::elcouple::couple::aggressor $cx $wave]
+}
+
 # Classification from the model
 puts "couple: classify"
 
@@ -104,26 +109,26 @@ proc flat_table {} {
 
 test couple-3.1 {a same-direction ramp inside the window gives a factor of -1} -body {
     set ramp {start 1.5e-10 end 2.5e-10 from 0 to 1.8}
-    set value [::elcouple::couple::g [flat_table] $rise 100e-15 40e-15 $ramp 50.0 120e-15]
+    set value [::elcouple::couple::g [flat_table] $rise 100e-15 [one 40e-15 $ramp] 50.0 120e-15]
     near $value [expr {100e-15 - 40e-15}]
 } -result 1
 
 test couple-3.2 {an opposite ramp inside the window gives a factor of 3} -body {
     set ramp {start 1.5e-10 end 2.5e-10 from 1.8 to 0}
-    set value [::elcouple::couple::g [flat_table] $rise 100e-15 40e-15 $ramp 50.0 120e-15]
+    set value [::elcouple::couple::g [flat_table] $rise 100e-15 [one 40e-15 $ramp] 50.0 120e-15]
     near $value [expr {100e-15 + 3 * 40e-15}]
 } -result 1
 
 test couple-3.3 {half a same-direction ramp inside the window gives a factor of 0} -body {
     # Half the swing (0.9 V) falls between 100 ps and 300 ps, and none before the start
     set ramp {start 2e-10 end 4e-10 from 0 to 1.8}
-    set value [::elcouple::couple::g [flat_table] $rise 100e-15 40e-15 $ramp 50.0 120e-15]
+    set value [::elcouple::couple::g [flat_table] $rise 100e-15 [one 40e-15 $ramp] 50.0 120e-15]
     near $value 100e-15
 } -result 1
 
 test couple-3.4 {a falling victim with a same-direction ramp also gives -1} -body {
     set ramp {start 1.5e-10 end 2.5e-10 from 1.8 to 0}
-    set value [::elcouple::couple::g [flat_table] $fall 100e-15 40e-15 $ramp 50.0 120e-15]
+    set value [::elcouple::couple::g [flat_table] $fall 100e-15 [one 40e-15 $ramp] 50.0 120e-15]
     near $value [expr {100e-15 - 40e-15}]
 } -result 1
 
@@ -131,7 +136,7 @@ test couple-3.5 {a ramp that ends before the start leaves only its decayed charg
     # Hand calculation of the glitch: peak Cx dV/dt R = 40f * 1.8/100p * 1k = 0.72 V, tau = 1k * 140f = 140 ps
     set ramp {start 0 end 1e-10 from 0 to 1.8}
     set offset [expr {0.72 * (1 - exp(-100.0 / 140.0)) * exp(0.0)}]
-    set value [::elcouple::couple::g [flat_table] $rise 100e-15 40e-15 $ramp 50.0 120e-15]
+    set value [::elcouple::couple::g [flat_table] $rise 100e-15 [one 40e-15 $ramp] 50.0 120e-15]
     near $value [expr {100e-15 + 40e-15 - 140e-15 * $offset / 0.9}]
 } -result 1
 
@@ -156,7 +161,7 @@ puts "couple: glitch against ngspice"
 test couple-4.1 {the glitch model matches ngspice on a held RC victim} -setup {
     set build [file join [::tcltest::temporaryDirectory] couple-glitch]
     file delete -force $build
-    ::elcouple::run::configure -build $build -jobs 1
+    ::elcouple::run::configure -build $build -jobs 1 -progress none
 } -body {
     set text [join {
         "* glitch of a resistor-held victim"
@@ -188,7 +193,7 @@ proc start_case {offset} {
     global rise
     set build [file join [::tcltest::temporaryDirectory] couple-start]
     file delete -force $build
-    ::elcouple::run::configure -build $build -jobs 1
+    ::elcouple::run::configure -build $build -jobs 1 -progress none
     set study [::elcouple::study::of lpflow_isobufsrc_8]
     set context [::elcouple::couple::context sky130A tt_025C_1v80 lpflow_isobufsrc_8 $study rise]
     foreach {key value} {rv 300.0 cv 150e-15 cx 40e-15 rdrive 1000.0} {

@@ -607,4 +607,18 @@ test miller-12.4 {scan accepts a grid that increases by a step of one part in 10
     ::elcouple::miller::scan [list linear $root -0.5] {1e-15 1.0000001e-15}
 } -result {changes 0 intervals {}}
 
+# Map flat at one level, as g is where the factor sits on a bound at every load
+proc pinned {level capacitance} {
+    return $level
+}
+
+puts "miller: root on a bracket end"
+
+test miller-13.1 {Newton takes a root on Cmin, where g is flat at its lower bound, in one step} -body {
+    # First-release net (Cv 150f, Cx 40f) with the aggressor ramp inside [ts, t50] at every load, so the factor is -1
+    lassign [::elcouple::miller::bracket [fF 150] [list [fF 40]] -1 3 [fF 1]] low high
+    set nr [::elcouple::miller::newton [list pinned $low] $low $high $high]
+    list [dict get $nr converged] [dict get $nr iterations] [near [dict get $nr root] $low]
+} -result {1 1 1}
+
 cleanupTests

@@ -419,5 +419,321 @@ foreach {cell seed} {lpflow_isobufsrc_8 7211 lpflow_clkbufkapwr_4 7223} {
     } -result 1
 }
 
+# Aggressor victims against hand calculations
+puts "nets: aggressor victims against hand calculations"
+
+set stacked [::nets::across [dict get $files rcx] $wires]
+
+# Sum of a victim's Cx and its Cv + 3 sum Cx
+proc coupled_of {victim} {
+    set total 0.0
+    dict for {name aggressor} [dict get $victim aggressors] {
+        set total [expr {$total + [dict get $aggressor cx]}]
+    }
+    return $total
+}
+
+proc victim_load {victim} {
+    expr {[dict get $victim cv] + 3 * [coupled_of $victim]}
+}
+
+test nets-7.1 {across capacitances are the grounds of the UNDER 4 and OVER 3 tables less those of OVER 0} -body {
+    # met2: 1.73094e-05 - 8.43597e-06 and 2.14319e-05 - 1.02685e-05 pF/um
+    # met3: 2.85769e-05 - 9.54098e-06 and 3.38559e-05 - 1.19046e-05 pF/um
+    list [near [dict get $stacked met2 across_min] 8.87343e-18 1e-9] \
+        [near [dict get $stacked met2 across_double] 11.1634e-18 1e-9] \
+        [near [dict get $stacked met3 across_min] 19.03592e-18 1e-9] \
+        [near [dict get $stacked met3 across_double] 21.9513e-18 1e-9] \
+        [expr {[dict remove [dict get $stacked met2] across_min across_double] eq [dict get $wires met2]}]
+} -result {1 1 1 1 1}
+
+test nets-7.2 {a met2 victim at minimum spacing with a met3 wire above, 400 um, against the hand calculation} -body {
+    # Rv = 0.125 / 0.14 * 400 = 357.14 ohm, Cv = 8.43597e-06 pF/um * 400 = 3.374 fF
+    # left and right 0.000104487 pF/um * 400 = 41.79 fF, above 8.87343e-06 pF/um * 400 = 3.549 fF
+    set victim [::nets::victim $stacked met2 min 400 3]
+    list [dict keys [dict get $victim aggressors]] [near [dict get $victim rv] 357.14 1e-4] \
+        [near [dict get $victim cv] 3.374e-15 1e-3] \
+        [near [dict get $victim aggressors left cx] 41.79e-15 1e-3] \
+        [near [dict get $victim aggressors right cx] 41.79e-15 1e-3] \
+        [near [dict get $victim aggressors above cx] 3.549e-15 1e-3] \
+        [near [dict get $victim cv] [expr {8.43597e-06 * 1e-12 * 400}]] \
+        [near [dict get $victim aggressors above cx] [expr {(1.73094e-05 - 8.43597e-06) * 1e-12 * 400}] 1e-9]
+} -result {{left right above} 1 1 1 1 1 1 1}
+
+test nets-7.3 {a met3 victim at double spacing with a met2 wire below, 600 um, against the hand calculation} -body {
+    # Rv = 0.047 / 0.3 * 600 = 94 ohm, Cv = 1.19046e-05 pF/um * 600 = 7.143 fF
+    # left and right 7.9152e-05 pF/um * 600 = 47.49 fF, below 2.19513e-05 pF/um * 600 = 13.17 fF
+    set victim [::nets::victim $stacked met3 double 600 3]
+    set pair [::nets::victim $stacked met3 double 600 2]
+    list [dict keys [dict get $victim aggressors]] [near [dict get $victim rv] 94.0 1e-9] \
+        [near [dict get $victim cv] 7.143e-15 1e-3] \
+        [near [dict get $victim aggressors left cx] 47.49e-15 1e-3] \
+        [near [dict get $victim aggressors below cx] 13.17e-15 1e-3] \
+        [dict keys [dict get $pair aggressors]] [expr {[dict get $pair cv] == [dict get $victim cv]}]
+} -result {{left right below} 1 1 1 1 {left right} 1}
+
+test nets-7.4 {a victim with 1 or 4 aggressors fails} -body {
+    list [catch {::nets::victim $stacked met2 min 400 1} first] $first [catch {::nets::victim $stacked met2 min 400 4}]
+} -result {1 {nets: a victim has 2 or 3 aggressors, not '1'} 1}
+
+test nets-7.5 {the reach of a met2 victim with two aggressors at minimum spacing against the hand calculation} -body {
+    # Cv + 3 sum Cx per um = 8.43597e-18 + 6 * 1.04487e-16 = 6.35358e-16 F, and 3.96202e-13 F / 6.35358e-16 F = 623.6 um
+    set reach [::nets::reach $stacked met2 min 2 3.96202e-13]
+    list $reach [expr {[victim_load [::nets::victim $stacked met2 min $reach 2]] <= 3.96202e-13}] \
+        [expr {[victim_load [::nets::victim $stacked met2 min [expr {$reach + 1}] 2]] > 3.96202e-13}]
+} -result {623 1 1}
+
+test nets-7.6 {a rules file without the Metal 3 UNDER 4 table fails naming it} -body {
+    set rcx [edited [dict get $files rcx] noacross.calibre {
+        lsearch -all -inline -not -exact $lines "Metal 3 UNDER 4"
+    }]
+    ::nets::across $rcx $wires
+} -returnCodes error -match glob -result {*noacross.calibre has no table 'Metal 3 UNDER 4' (met2 with met3 above)}
+
+test nets-7.7 {an across table with no more ground than OVER 0 fails} -body {
+    set rcx [edited [dict get $files rcx] thin.calibre {
+        edit_row $lines "Metal 4 OVER 3" 0.6 "0.6 7.0922e-05 1.19046e-05 8.54545e-05"
+    }]
+    ::nets::across $rcx $wires
+} -returnCodes error -match glob -result {*thin.calibre table 'Metal 4 OVER 3' gives no more ground than 'Metal 4 OVER 0' at 0.6 um}
+
+# The aggressor draw
+puts "nets: the aggressor draw"
+
+set seeds {development 7311 validation 7321}
+
+test nets-8.1 {the same seeds draw the same aggressor study, another validation seed another} -body {
+    set first [::nets::aggressorFamily $stacked 3.96202e-13 $seeds]
+    set again [::nets::aggressorFamily $stacked 3.96202e-13 $seeds]
+    set other [::nets::aggressorFamily $stacked 3.96202e-13 {development 7311 validation 7322}]
+    list [expr {$first eq $again}] [expr {[dict get $first victims] eq [dict get $other victims]}] \
+        [expr {[dict get $first cases e1] eq [dict get $other cases e1]}] \
+        [expr {[dict get $first cases w1] eq [dict get $other cases w1]}]
+} -result {1 0 1 0}
+
+test nets-8.2 {development victims keep their shapes at 50% to 90% of their reach for both cells} -body {
+    set wrong {}
+    foreach limit [dict values $limits] {
+        set family [::nets::aggressorFamily $stacked $limit $seeds]
+        foreach name {e1 e2 e3 e4} {
+            set victim [dict get $family victims $name]
+            set count [dict size [dict get $victim aggressors]]
+            set reach [dict get $family reaches [dict get $victim layer] [dict get $victim spacing] $count]
+            set share [expr {[dict get $victim length] / double($reach)}]
+            if {$share < 0.5 || $share > 0.9} {
+                lappend wrong "$limit $name $share"
+            }
+        }
+    }
+    set family [::nets::aggressorFamily $stacked 3.96202e-13 $seeds]
+    list $wrong [lmap name {e1 e2 e3 e4} {
+        set victim [dict get $family victims $name]
+        list [dict get $victim layer] [dict get $victim spacing] [dict keys [dict get $victim aggressors]] [dict get $victim length]
+    }]
+} -result {{} {{met2 min {left right} 350} {met3 min {left right} 500} {met2 min {left right above} 450} {met3 double {left right below} 600}}}
+
+test nets-8.3 {a development victim just past its reach fails, one at its reach passes} -body {
+    # e2 (met3, min, two aggressors, 500 um) asks for the largest Cv + 3 sum Cx of the development victims
+    set needs [lmap {name shape} $::nets::developmentVictims {
+        lassign $shape layer spacing count length
+        victim_load [::nets::victim $stacked $layer $spacing $length $count]
+    }]
+    set need [victim_load [::nets::victim $stacked met3 min 500 2]]
+    list [expr {$need == [tcl::mathfunc::max {*}$needs]}] \
+        [catch {::nets::aggressorFamily $stacked [expr {$need * (1 + 1e-9)}] $seeds}] \
+        [catch {::nets::aggressorFamily $stacked [expr {$need * (1 - 1e-6)}] $seeds} message] $message
+} -match glob -result {1 0 1 {nets: development victim e2 (met3 min, 2 aggressors, 500 um) is longer than 499 um*}}
+
+test nets-8.4 {validation victims lie in 200 um to their reach and never equal a development victim} -body {
+    set wrong {}
+    set spacings {}
+    foreach limit [dict values $limits] {
+        for {set seed 1} {$seed <= 100} {incr seed} {
+            set family [::nets::aggressorFamily $stacked $limit [list development 1 validation $seed]]
+            set shapes {}
+            dict for {name victim} [dict get $family victims] {
+                set count [dict size [dict get $victim aggressors]]
+                set length [dict get $victim length]
+                lappend shapes [list [dict get $victim layer] [dict get $victim spacing] $count $length]
+                if {[dict get $victim set] ne "validation"} continue
+                dict set spacings [dict get $victim spacing] 1
+                set reach [dict get $family reaches [dict get $victim layer] [dict get $victim spacing] $count]
+                if {$length < 200 || $length > $reach || $length != int($length)} {
+                    lappend wrong "$seed $name $length"
+                }
+            }
+            if {[llength [lsort -unique $shapes]] != [llength $shapes]} {
+                lappend wrong "$seed repeats"
+            }
+            set kinds [lmap name {w1 w2 w3 w4} {
+                set victim [dict get $family victims $name]
+                list [dict get $victim layer] [dict keys [dict get $victim aggressors]]
+            }]
+            if {$kinds ne {{met2 {left right}} {met3 {left right}} {met2 {left right above}} {met3 {left right below}}}} {
+                lappend wrong "$seed kinds $kinds"
+            }
+        }
+    }
+    list $wrong [lsort [dict keys $spacings]]
+} -result {{} {double min}}
+
+test nets-8.5 {a validation draw that lands on a development shape is drawn again} -setup {
+    set saved $::nets::developmentVictims
+} -body {
+    # Plant w1's first draw as a fifth development victim
+    set family [::nets::aggressorFamily $stacked 3.96202e-13 $seeds]
+    set first [dict get $family victims w1]
+    dict set ::nets::developmentVictims e5 [list met2 [dict get $first spacing] 2 [dict get $first length]]
+    set again [::nets::aggressorFamily $stacked 3.96202e-13 $seeds]
+    set redrawn [dict get $again victims w1]
+    list [dict get $again victims e5 length] [expr {[dict get $first length] == [dict get $again victims e5 length]}] \
+        [expr {[list [dict get $redrawn spacing] [dict get $redrawn length]] ne [list [dict get $first spacing] [dict get $first length]]}]
+} -cleanup {
+    set ::nets::developmentVictims $saved
+} -match glob -result {* 1 1}
+
+test nets-8.6 {cases draw arrivals in [-1.5, 1.5], whole-ps slews in 40 to 500 ps and both directions} -body {
+    set wrong {}
+    set directions {}
+    foreach limit [dict values $limits] {
+        for {set seed 1} {$seed <= 20} {incr seed} {
+            set family [::nets::aggressorFamily $stacked $limit [list development [expr {$seed + 1000}] validation $seed]]
+            dict for {name cases} [dict get $family cases] {
+                if {[llength $cases] != 24} {
+                    lappend wrong "$seed $name count [llength $cases]"
+                }
+                foreach case $cases {
+                    if {[dict keys $case] ne [dict keys [dict get $family victims $name aggressors]]} {
+                        lappend wrong "$seed $name [dict keys $case]"
+                    }
+                    dict for {aggressor draw} $case {
+                        set arrival [dict get $draw arrival]
+                        set slew [dict get $draw slew]
+                        dict set directions [dict get $draw direction] 1
+                        if {abs($arrival) > 1.5 || ![regexp {^-?\d\.\d{4}$} $arrival]} {
+                            lappend wrong "$seed $name arrival $arrival"
+                        }
+                        if {$slew < 40 || $slew > 500 || ![string is integer -strict $slew]} {
+                            lappend wrong "$seed $name slew $slew"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list $wrong [lsort [dict keys $directions]]
+} -result {{} {opposite same}}
+
+test nets-8.7 {cases that never mix the directions or never keep them alike fail, one of each passes} -body {
+    set same {arrival 0.1 slew 40 direction same}
+    set opposite {arrival 0.1 slew 40 direction opposite}
+    set alike [list [list left $same right $same] [list left $opposite right $opposite above $opposite]]
+    set mixed [list [list left $same right $opposite] [list left $opposite right $opposite above $same]]
+    list [catch {::nets::directions d1 $alike} first] $first \
+        [catch {::nets::directions d2 $mixed} second] $second \
+        [catch {::nets::directions d3 [concat $alike [lrange $mixed 0 0]]}] \
+        [catch {::nets::directions d4 [concat [lrange $alike 1 1] $mixed]}]
+} -result {1 {nets: victim d1 has no case with its aggressors switching in opposite directions} 1 {nets: victim d2 has no case with all its aggressors switching in one direction} 0 0}
+
+test nets-8.8 {the CI victim has the largest Rv sum Cx of the two-aggressor validation victims, in both orders} -body {
+    set small {set validation rv 100 aggressors {left {cx 20e-15} right {cx 20e-15}}}
+    set large {set validation rv 200 aggressors {left {cx 15e-15} right {cx 15e-15}}}
+    set three {set validation rv 1000 aggressors {left {cx 50e-15} right {cx 50e-15} above {cx 5e-15}}}
+    set development {set development rv 1000 aggressors {left {cx 50e-15} right {cx 50e-15}}}
+    list [::nets::ciVictim [list e1 $development w1 $small w2 $large w3 $three]] \
+        [::nets::ciVictim [list e1 $development w1 $large w2 $small w3 $three]] \
+        [catch {::nets::ciVictim [list e1 $development w3 $three]}]
+} -result {w2 w1 1}
+
+# Driver rows
+puts "nets: driver rows"
+
+test nets-9.1 {the pair at 840 um against the hand calculation} -body {
+    # Rv = 0.125 / 0.14 * 840 = 750 ohm, Cv = (8.43597e-06 + 0.000104487) pF/um * 840 = 94.86 fF
+    # Cx = 0.000104487 pF/um * 840 = 87.77 fF
+    set row [::nets::row $wires met2 min 840 {lpflow_isobufsrc_8 lpflow_clkbufkapwr_4}]
+    list [dict keys [dict get $row nets]] [dict get $row nets n2 cell] [near [dict get $row nets n1 rv] 750.0 1e-9] \
+        [near [dict get $row nets n1 cv] 94.86e-15 1e-3] [near [dict get $row nets n2 cv] 94.86e-15 1e-3] \
+        [llength [dict get $row couplings]] [lrange [lindex [dict get $row couplings] 0] 0 1] \
+        [near [lindex [dict get $row couplings] 0 2] 87.77e-15 1e-3]
+} -result {{n1 n2} lpflow_clkbufkapwr_4 1 1 1 1 {n1 n2} 1}
+
+test nets-9.2 {a row of four has quiet neighbours at its ends only} -body {
+    # Ends: (8.43597e-06 + 0.000104487) pF/um * 560 = 63.24 fF, middle: 8.43597e-06 pF/um * 560 = 4.724 fF
+    set row [::nets::row $wires met2 min 560 {a b c d}]
+    list [lmap name {n1 n2 n3 n4} {near [dict get $row nets $name cv] [expr {$name in {n1 n4} ? 63.24e-15 : 4.724e-15}] 1e-3}] \
+        [lmap coupling [dict get $row couplings] {lrange $coupling 0 1}] \
+        [lmap coupling [dict get $row couplings] {near [lindex $coupling 2] [expr {0.000104487e-12 * 560}]}]
+} -result {{1 1 1 1} {{n1 n2} {n2 n3} {n3 n4}} {1 1 1}}
+
+test nets-9.3 {the row length is 90% of the shortest reach rounded to 10 um, with the smaller limit in both orders} -body {
+    # Pair: (g + 4c) per um sets 929 um at 3.96202e-13 F, so 840 um; row of four: the middle nets' (g + 6c) sets 623 um, so 560 um
+    set first [::nets::driverFamily $wires {lpflow_isobufsrc_8 {limit 3.96202e-13} lpflow_clkbufkapwr_4 {limit 6e-13}}]
+    set second [::nets::driverFamily $wires {lpflow_isobufsrc_8 {limit 6e-13} lpflow_clkbufkapwr_4 {limit 3.96202e-13}}]
+    set both [::nets::driverFamily $wires {lpflow_isobufsrc_8 {limit 6e-13} lpflow_clkbufkapwr_4 {limit 6e-13}}]
+    list [lmap family [list $first $second $both] {
+        list [dict get $family studies pair reach] [dict get $family studies pair length] \
+            [dict get $family studies row4 reach] [dict get $family studies row4 length]
+    }]
+} -result {{{929 840 623 560} {929 840 623 560} {1407 1270 944 850}}}
+
+test nets-9.4 {a row whose cell has no clip fails} -body {
+    ::nets::driverFamily $wires {lpflow_isobufsrc_8 {limit 3.96202e-13}}
+} -returnCodes error -result {nets: no clip limit for lpflow_clkbufkapwr_4, which drives n2}
+
+test nets-9.5 {driver cases give n1 no skew, the other nets whole-ps skews in [-600, 600] ps and both edges} -body {
+    set clips {lpflow_isobufsrc_8 {limit 3.96202e-13} lpflow_clkbufkapwr_4 {limit 4.15296e-13}}
+    set family [::nets::driverFamily $wires $clips]
+    set again [::nets::driverFamily $wires $clips]
+    set wrong {}
+    set edges {}
+    set counts {}
+    dict for {study sets} [dict get $family cases] {
+        dict for {set cases} $sets {
+            lappend counts $study $set [llength $cases]
+            foreach case $cases {
+                dict for {name draw} $case {
+                    set skew [dict get $draw skew]
+                    dict set edges [dict get $draw edge] 1
+                    if {($name eq "n1" && $skew != 0) || abs($skew) > 600 || ![string is integer -strict $skew]} {
+                        lappend wrong "$study $set $name $skew"
+                    }
+                }
+            }
+        }
+    }
+    list $wrong [lsort [dict keys $edges]] $counts [expr {$family eq $again}]
+} -result {{} {fall rise} {pair development 16 pair validation 16 row4 development 12 row4 validation 12} 1}
+
+# Committed aggressor and driver studies
+puts "nets: committed aggressor and driver studies against the generator"
+
+foreach cell {lpflow_isobufsrc_8 lpflow_clkbufkapwr_4} {
+    test nets-10.1.$cell "the $cell aggressor study and cases are what the generator draws at the net study's clip" -body {
+        set single [parse_study [file join $root studies $cell.study]]
+        set clip [dict create limit [dict get $single clip limit] edge [dict get $single clip edge]]
+        set family [::nets::aggressorFamily $stacked [dict get $clip limit] [dict get $::nets::aggressorSeeds $cell]]
+        set study [parse_study [file join $root studies $cell.aggressors]]
+        list [dict keys $study] [dict get $study development] [dict get $study validation] \
+            [expr {[read_text [file join $root studies $cell.aggressors]] eq [::nets::aggressorText $cell $stacked $clip $family]}] \
+            [expr {[read_text [file join $root studies $cell.aggressors.csv]] eq [::nets::aggressorCasesText $family]}]
+    } -result [list {cell clip wires victims development validation ci cases} \
+        [list seed [dict get $::nets::aggressorSeeds $cell development] cases 24] \
+        [list seed [dict get $::nets::aggressorSeeds $cell validation] cases 24] 1 1]
+}
+
+test nets-10.2 {the driver studies and cases are what the generator draws at the net studies' clips} -body {
+    set clips {}
+    foreach cell {lpflow_isobufsrc_8 lpflow_clkbufkapwr_4} {
+        set single [parse_study [file join $root studies $cell.study]]
+        dict set clips $cell [dict create limit [dict get $single clip limit] edge [dict get $single clip edge]]
+    }
+    set family [::nets::driverFamily $wires $clips]
+    set study [parse_study [file join $root studies drivers.study]]
+    list [dict keys $study] [dict get $study studies pair length] [dict get $study studies row4 length] \
+        [expr {[read_text [file join $root studies drivers.study]] eq [::nets::driverText $clips $family]}] \
+        [expr {[read_text [file join $root studies drivers.csv]] eq [::nets::driverCasesText $family]}]
+} -result {{clip studies development validation ci cases} 840 560 1 1}
+
 file delete -force $scratch
 cleanupTests

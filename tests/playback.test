@@ -275,6 +275,133 @@ test playback-2.7 {a garbled outside flag fails} -body {
     ::elcouple::playback::solvers [list [row 1 -1 3 {} yes]]
 } -returnCodes error -match glob -result {*outside flag*not 0 or 1}
 
+# Bounds and solvers of several aggressors and of driver studies
+puts "playback: solvers of several aggressors and driver studies"
+
+# Make a record of a victim with several aggressors: 1 - beta of each in order, bounds -1 and 3
+proc victimRow {factors agreement {outside 0}} {
+    set row [dict create edge rise set validation net w1 point 0 aggressor_count [llength $factors] \
+        outside $outside one_minus_beta_lo -1 one_minus_beta_hi 3 agreement_pct $agreement]
+    foreach index {1 2 3} {
+        dict set row a${index}_one_minus_beta [lindex $factors $index-1]
+    }
+    return $row
+}
+
+# Make the root of one net of a driver study: 1 - beta of each neighbour, bounds -1 and 3
+proc netRoot {factors agreement {fixed 1} {newton 1} {outside 0}} {
+    dict create edge fall set validation net pair.n1 point 0 outside $outside \
+        neighbours [lrange {n2 n3 n4} 0 [expr {max([llength $factors], 1) - 1}]] one_minus_beta $factors \
+        one_minus_beta_lo -1 one_minus_beta_hi 3 fp_converged $fixed nr_converged $newton \
+        solver_agreement_pct $agreement
+}
+
+test playback-2.8 {each aggressor's 1 - beta just past a bound is counted, just inside is not} -body {
+    set verdict [::elcouple::playback::solvers [list [victimRow {1 3.0001} {}] [victimRow {-1.0001 1 2} {}] \
+        [victimRow {2.9999 -0.9999} {}]] aggressors]
+    list [dict get $verdict beyond] [dict get $verdict judged]
+} -result {2 7}
+
+test playback-2.9 {the largest disagreement of several aggressors is picked in both orders} -body {
+    list [dict get [::elcouple::playback::solvers [list [victimRow {1 1} 0.002] [victimRow {1 1} 0.09]] aggressors] disagreement] \
+        [dict get [::elcouple::playback::solvers [list [victimRow {1 1} 0.09] [victimRow {1 1} 0.002]] aggressors] disagreement]
+} -result {0.09 0.09}
+
+test playback-2.10 {a second aggressor with a root but no 1 - beta fails} -body {
+    ::elcouple::playback::solvers [list [victimRow {1 {}} {}]] aggressors
+} -returnCodes error -match glob -result {*case rise validation w1 0 has a root but no 1 - beta 2}
+
+test playback-2.11 {1 - beta past the aggressor count fails} -body {
+    set row [victimRow {1 1} {}]
+    dict set row a3_one_minus_beta 1.2
+    ::elcouple::playback::solvers [list $row] aggressors
+} -returnCodes error -match glob -result {*1 - beta of aggressor 3, past its 2 aggressors}
+
+test playback-2.12 {a garbled 1 - beta of a second aggressor fails} -body {
+    ::elcouple::playback::solvers [list [victimRow {1 O.5} {}]] aggressors
+} -returnCodes error -match glob -result {*1 - beta 2 of case * is 'O.5', not a number}
+
+test playback-2.13 {a victim outside the bracket is counted and needs no factor} -body {
+    set verdict [::elcouple::playback::solvers [list [victimRow {{} {}} {} 1] [victimRow {1 1} {}]] aggressors]
+    list [dict get $verdict outside] [dict get $verdict beyond] [dict get $verdict judged]
+} -result {1 0 2}
+
+test playback-2.14 {a garbled aggressor count fails} -body {
+    set row [victimRow {1 1} {}]
+    dict set row aggressor_count 4
+    ::elcouple::playback::solvers [list $row] aggressors
+} -returnCodes error -match glob -result {*aggressor_count '4', not 1, 2 or 3}
+
+test playback-2.15 {each neighbour's 1 - beta of a driven net is judged, just past a bound counted} -body {
+    set verdict [::elcouple::playback::solvers [list [netRoot {1 3.0001} 0.001] [netRoot {-0.9999} 0.001]] drivers]
+    list [dict get $verdict beyond] [dict get $verdict judged]
+} -result {1 3}
+
+test playback-2.16 {a driven net's disagreement counts only where both solvers converged, picked in both orders} -body {
+    set both [netRoot {1} 0.004]
+    set larger [netRoot {1} 0.03]
+    set fixed [netRoot {1} 75.0 0 1]
+    list [dict get [::elcouple::playback::solvers [list $both $fixed $larger] drivers] disagreement] \
+        [dict get [::elcouple::playback::solvers [list $larger $fixed $both] drivers] disagreement]
+} -result {0.03 0.03}
+
+test playback-2.17 {a net whose Newton-Raphson did not converge has no root to judge} -body {
+    set verdict [::elcouple::playback::solvers [list [netRoot {} 90.0 1 0] [netRoot {1} 0.001]] drivers]
+    list [dict get $verdict beyond] [dict get $verdict judged] [dict get $verdict disagreement]
+} -result {0 1 0.001}
+
+test playback-2.18 {a count of 1 - beta other than the neighbour count fails} -body {
+    set row [netRoot {1 1} 0.001]
+    dict set row neighbours {n2}
+    ::elcouple::playback::solvers [list $row] drivers
+} -returnCodes error -match glob -result {*gives 2 values of 1 - beta for 1 neighbours}
+
+test playback-2.19 {a garbled convergence flag of a driven net fails} -body {
+    ::elcouple::playback::solvers [list [netRoot {1} 0.001 yes]] drivers
+} -returnCodes error -match glob -result {*fixed-point flag of case fall validation pair.n1 0 is 'yes', not 0 or 1}
+
+test playback-2.20 {an unknown record kind fails} -body {
+    ::elcouple::playback::solvers [list [netRoot {1} 0.001]] nokind
+} -returnCodes error -match glob -result {playback: no record kind 'nokind'*}
+
+# Convergence of the joint solvers
+puts "playback: convergence"
+
+proc solve {id fixed fixedCount newton newtonCount} {
+    dict create id $id fp_converged $fixed fp_iterations $fixedCount nr_converged $newton nr_iterations $newtonCount
+}
+
+test playback-2.21 {unconverged cases of each solver are counted apart} -body {
+    set figures [::elcouple::playback::convergence [list [solve a 0 60 1 3] [solve b 1 5 0 20] [solve c 0 60 1 4]]]
+    list [dict get $figures fp_unconverged] [dict get $figures nr_unconverged] [dict get $figures cases]
+} -result {2 1 3}
+
+test playback-2.22 {the median of an odd count is the middle one, of an even count the mean of the middle two} -body {
+    set odd [::elcouple::playback::convergence [list [solve a 1 9 1 4] [solve b 1 5 1 2] [solve c 1 60 1 3]]]
+    set even [::elcouple::playback::convergence [list [solve a 1 9 1 4] [solve b 1 5 1 2] [solve c 1 60 1 3] [solve d 1 12 1 3]]]
+    list [dict get $odd fp_median] [dict get $odd nr_median] [dict get $even fp_median] [dict get $even nr_median]
+} -result {9 3 10.5 3.0}
+
+test playback-2.23 {the largest iteration count is picked in both orders} -body {
+    set cases [list [solve a 1 7 1 2] [solve b 0 60 1 5]]
+    list [dict get [::elcouple::playback::convergence $cases] fp_largest] \
+        [dict get [::elcouple::playback::convergence [lreverse $cases]] fp_largest] \
+        [dict get [::elcouple::playback::convergence $cases] nr_largest] \
+        [dict get [::elcouple::playback::convergence [lreverse $cases]] nr_largest]
+} -result {60 60 5 5}
+
+test playback-2.24 {a garbled iteration count fails} -body {
+    ::elcouple::playback::convergence [list [solve a 1 9 1 3.5]]
+} -returnCodes error -match glob -result {*nr iteration count of case a is '3.5', not a count}
+
+test playback-2.25 {a garbled convergence flag fails} -body {
+    ::elcouple::playback::convergence [list [solve a 2 9 1 3]]
+} -returnCodes error -match glob -result {*fp convergence flag of case a is '2', not 0 or 1}
+
+test playback-2.26 {no solved case fails} -body {
+    ::elcouple::playback::convergence {}
+} -returnCodes error -match glob -result {playback: no solved case to count}
+
 # The bench command itself
 puts "playback: bench inputs"
 
@@ -353,6 +480,222 @@ test playback-3.7 {a validation case on a development net fails} -body {
 test playback-3.8 {a written CSV without validation rows fails} -body {
     benchOn none [list [benchRow {set development net d1}]]
 } -match glob -result {1 {*holds no validation rows, so nothing can be judged}}
+
+# The bench of several aggressors
+puts "playback: several-aggressor bench inputs"
+
+test playback-4.1 {the bench of several aggressors without signoff's environment fails} -body {
+    set code [catch {exec env -u SIGNOFF_HEADER tclsh [file join $root signoff aggressors_bench.tcl] lpflow_isobufsrc_8 2>@1} message]
+    list $code [string match "*SIGNOFF_HEADER is not set*" $message]
+} -result {1 1}
+
+test playback-4.2 {the bench of several aggressors without a cell fails} -body {
+    set code [catch {exec tclsh [file join $root signoff aggressors_bench.tcl] 2>@1} message]
+    list $code [string match "*usage*" $message]
+} -result {1 1}
+
+# Make the validation row of case 0 on the CI victim of lpflow_isobufsrc_8, with some values changed
+proc victimBenchRow {changes} {
+    set study [::elcouple::study::aggressors_of lpflow_isobufsrc_8]
+    set victim [dict get $study ci victim]
+    set wire [dict get $study victims $victim]
+    set drawn [lindex [dict get $study cases $victim] 0]
+    set row {}
+    foreach column [::elcouple::csv::columns aggressors] {
+        dict set row $column {}
+    }
+    set coupling 0.0
+    set index 0
+    dict for {name entry} [dict get $wire aggressors] {
+        incr index
+        set ramp [dict get $drawn $name]
+        dict set row a${index}_name $name
+        dict set row a${index}_cx_ff [format %.4f [expr {[dict get $entry cx] * 1e15}]]
+        dict set row a${index}_arrival_tv [format %.4f [dict get $ramp arrival]]
+        dict set row a${index}_slew_ps [format %.3f [expr {[dict get $ramp slew] * 1e12}]]
+        dict set row a${index}_direction [dict get $ramp direction]
+        dict set row a${index}_one_minus_beta 1.00000
+        set coupling [expr {$coupling + [dict get $entry cx]}]
+    }
+    set row [dict merge $row [dict create corner tt_025C_1v80 cell lpflow_isobufsrc_8 arc A:X edge rise \
+        set validation net $victim layer [dict get $wire layer] spacing [dict get $wire spacing] \
+        length_um [dict get $wire length] point 0 aggressor_count $index class quiet measured_class quiet \
+        outside 0 plain_outside 0 decoupled_ps 250.500 error_pct 0.200 error_over_bound 0.0400 \
+        coupled_ps 250.000 one_minus_beta_lo -1.0 one_minus_beta_hi 3.0 rv_ohm [dict get $wire rv] \
+        cv_ff [format %.4f [expr {[dict get $wire cv] * 1e15}]] cx_ff [format %.4f [expr {$coupling * 1e15}]]]]
+    return [dict merge $row $changes]
+}
+
+# Run a bench in a scratch project that holds the given written rows
+#
+# The header does not exist, so that a bench that wrongly passes its input checks fails at
+# its first ngspice run instead of simulating.
+proc scratchBench {bench name files arguments} {
+    global root
+    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        elcouple-playback-[pid] $name]
+    file delete -force $tree
+    file mkdir [file join $tree signoff] [file join $tree run]
+    file copy [file join $root signoff $bench.tcl] [file join $tree signoff]
+    file link -symbolic [file join $tree lib] [file join $root lib]
+    foreach {file rows kind} $files {
+        ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv $file] $rows {} $kind
+        ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple $file] $rows $kind
+    }
+    set code [catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
+        SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff $bench.tcl] {*}$arguments 2>@1} message]
+    return [list $code [lindex [lsearch -all -inline [split $message \n] $bench:*] end]]
+}
+
+proc victimBenchOn {name rows} {
+    scratchBench aggressors_bench $name [list lpflow_isobufsrc_8.aggressors.csv $rows aggressors] lpflow_isobufsrc_8
+}
+
+test playback-4.3 {a written case on a victim that the study lacks fails} -body {
+    victimBenchOn victim [list [victimBenchRow {net w9}]]
+} -match glob -result {1 {*lies on victim 'w9', which the aggressor study of lpflow_isobufsrc_8 does not have}}
+
+test playback-4.4 {a written Cx of the second aggressor that is not the study's fails} -body {
+    set row [victimBenchRow {}]
+    dict set row a2_cx_ff [format %.4f [expr {[dict get $row a2_cx_ff] + 0.0001}]]
+    victimBenchOn cx [list $row]
+} -match glob -result {1 {*has a2_cx_ff *, but aggressor right of w1 has * fF}}
+
+test playback-4.5 {a written sum of Cx that is not the study's fails} -body {
+    set row [victimBenchRow {}]
+    dict set row cx_ff [format %.4f [expr {[dict get $row cx_ff] - 0.0001}]]
+    victimBenchOn sum [list $row]
+} -match glob -result {1 {*has cx_ff *, but the aggressors of w1 sum to * fF}}
+
+test playback-4.6 {aggressors written in another order than the study's fail} -body {
+    set row [victimBenchRow {}]
+    set row [dict merge $row [dict create a1_name [dict get $row a2_name] a2_name [dict get $row a1_name]]]
+    victimBenchOn order [list $row]
+} -match glob -result {1 {*names aggressor 1 'right', but victim w1 of the study has left}}
+
+test playback-4.7 {a written arrival that is not the study's case fails} -body {
+    set row [victimBenchRow {}]
+    dict set row a1_arrival_tv [format %.4f [expr {[dict get $row a1_arrival_tv] + 0.0001}]]
+    victimBenchOn arrival [list $row]
+} -match glob -result {1 {*which are not case 0 of w1 in the study}}
+
+test playback-4.8 {a point past the victim's cases fails} -body {
+    victimBenchOn point [list [victimBenchRow {point 24}]]
+} -match glob -result {1 {*has point '24', not one of the 24 cases of w1}}
+
+test playback-4.9 {a case written twice fails} -body {
+    victimBenchOn twice [list [victimBenchRow {}] [victimBenchRow {}]]
+} -match glob -result {1 {*the written CSV of lpflow_isobufsrc_8 holds case rise,w1,0 twice}}
+
+test playback-4.10 {a validation case on a development victim fails} -body {
+    victimBenchOn development [list [victimBenchRow {net e1}]]
+} -match glob -result {1 {*is a validation case on e1, a development victim}}
+
+test playback-4.11 {a written CSV without validation rows fails} -body {
+    victimBenchOn none [list [victimBenchRow {set development}]]
+} -match glob -result {1 {*holds no validation rows, so nothing can be judged}}
+
+test playback-4.12 {a garbled written Rv fails} -body {
+    victimBenchOn rv [list [victimBenchRow {rv_ohm 6o5}]]
+} -match glob -result {1 {*Rv of written case rise,w1,0 is '6o5', not a number}}
+
+# The bench of the driver studies
+puts "playback: driver bench inputs"
+
+test playback-5.1 {the driver bench without signoff's environment fails} -body {
+    set code [catch {exec env -u SIGNOFF_NETLIST SIGNOFF_HEADER=absent.spice SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_DIR=[file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid]] \
+        tclsh [file join $root signoff drivers_bench.tcl] 2>@1} message]
+    list $code [string match "*SIGNOFF_NETLIST is not set*" $message]
+} -result {1 1}
+
+test playback-5.2 {the driver bench given an argument fails} -body {
+    set code [catch {exec tclsh [file join $root signoff drivers_bench.tcl] lpflow_isobufsrc_8 2>@1} message]
+    list $code [string match "*usage*" $message]
+} -result {1 1}
+
+# Make the validation rows of both nets of case 0 of the CI study, with some values of one net changed
+proc netBenchRows {net changes} {
+    set body [::elcouple::study::drivers_of]
+    set study [dict get $body ci study]
+    set layout [dict get $body studies $study]
+    set drawn [lindex [dict get $body cases $study validation] 0]
+    set rows {}
+    dict for {name wire} [dict get $layout nets] {
+        set coupling 0.0
+        set neighbours {}
+        foreach entry [dict get $layout couplings] {
+            lassign $entry first second cx
+            if {$first eq $name || $second eq $name} {
+                set coupling [expr {$coupling + $cx}]
+                lappend neighbours [expr {$first eq $name ? $second : $first}]
+            }
+        }
+        set row {}
+        foreach column [::elcouple::csv::columns drivers] {
+            dict set row $column {}
+        }
+        set row [dict merge $row [dict create corner tt_025C_1v80 study $study set validation point 0 \
+            net $study.$name cell [dict get $wire cell] arc A:X edge [dict get $drawn $name edge] \
+            skew_ps [format %.3f [expr {[dict get $drawn $name skew] * 1e12}]] neighbours $neighbours \
+            layer [dict get $layout layer] spacing [dict get $layout spacing] length_um [dict get $layout length] \
+            class quiet measured_class quiet outside 0 rv_ohm [dict get $wire rv] \
+            cv_ff [format %.4f [expr {[dict get $wire cv] * 1e15}]] cx_ff [format %.4f [expr {$coupling * 1e15}]] \
+            coupled_ps 250.000 decoupled_ps 250.500 error_pct 0.200 error_over_bound 0.0400]]
+        if {$name eq $net} {
+            set row [dict merge $row $changes]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc netBenchOn {name rows} {
+    scratchBench drivers_bench $name [list drivers.csv $rows drivers] {}
+}
+
+test playback-5.3 {a written net that the studies lack fails} -body {
+    netBenchOn net [netBenchRows n2 {net pair.n9}]
+} -match glob -result {1 {*lies on 'pair.n9', which the driver studies do not have}}
+
+test playback-5.4 {a written sum of Cx that is not the study's fails} -body {
+    set rows [netBenchRows n2 {}]
+    lset rows 1 [dict replace [lindex $rows 1] cx_ff [format %.4f [expr {[dict get [lindex $rows 1] cx_ff] + 0.0001}]]]
+    netBenchOn cx $rows
+} -match glob -result {1 {*has cx_ff *, but the couplings of pair.n2 sum to * fF}}
+
+test playback-5.5 {a written skew that is not the study's case fails} -body {
+    set rows [netBenchRows n2 {}]
+    lset rows 1 [dict replace [lindex $rows 1] skew_ps [format %.3f [expr {[dict get [lindex $rows 1] skew_ps] + 0.001}]]]
+    netBenchOn skew $rows
+} -match glob -result {1 {*which is not validation case 0 of pair in the study}}
+
+test playback-5.6 {a written case without one of its nets fails} -body {
+    netBenchOn missing [lrange [netBenchRows n2 {}] 0 0]
+} -match glob -result {1 {*holds validation case 0 of pair without net n2}}
+
+test playback-5.7 {a net written twice fails} -body {
+    set rows [netBenchRows n2 {}]
+    netBenchOn twice [concat $rows [lrange $rows 0 0]]
+} -match glob -result {1 {*holds net pair,0,n1 twice}}
+
+test playback-5.8 {a net driven by another cell than the study's fails} -body {
+    netBenchOn cell [netBenchRows n2 {cell lpflow_isobufsrc_8}]
+} -match glob -result {1 {*is driven by lpflow_isobufsrc_8, but pair.n2 of the study by lpflow_clkbufkapwr_4}}
+
+test playback-5.9 {a net not named as STUDY.NET fails} -body {
+    netBenchOn name [netBenchRows n2 {net n2}]
+} -match glob -result {1 {*names the net 'n2', not STUDY.NET}}
+
+test playback-5.10 {a written CSV without validation rows fails} -body {
+    set rows [lmap row [netBenchRows n2 {}] {dict replace $row set development}]
+    netBenchOn none $rows
+} -match glob -result {1 {*holds no validation rows, so nothing can be judged}}
+
+test playback-5.11 {a garbled written Cv fails} -body {
+    netBenchOn cv [netBenchRows n1 {cv_ff 94.8S53}]
+} -match glob -result {1 {*cv_ff of written net pair,0,n1 is '94.8S53', not a number}}
 
 file delete -force [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid]]
 cleanupTests

@@ -7,6 +7,10 @@ package require elcouple
 
 set cases [file join [file dirname [file normalize [info script]]] cases run]
 
+# Keep the progress report out of the test log
+set savedProgress $::elcouple::run::progress
+::elcouple::run::configure -progress none
+
 proc scratchRoot {} {
     set root [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     return [file join $root elcouple-run-[pid]]
@@ -41,6 +45,39 @@ proc cacheEntries {build} {
 
 proc lastOf {name} {
     dict get $::elcouple::run::last $name
+}
+
+# Keep what a script writes to stdout, swallowing it
+proc captureWrite {method channel args} {
+    switch -- $method {
+        initialize {return {initialize finalize write}}
+        write {
+            append ::captured [lindex $args 0]
+            return ""
+        }
+    }
+}
+
+proc captured {script} {
+    set ::captured ""
+    flush stdout
+    chan push stdout captureWrite
+    try {
+        uplevel 1 $script
+    } finally {
+        flush stdout
+        chan pop stdout
+    }
+    return $::captured
+}
+
+proc withProgress {mode script} {
+    ::elcouple::run::configure -progress $mode
+    try {
+        uplevel 1 [list captured $script]
+    } finally {
+        ::elcouple::run::configure -progress none
+    }
 }
 
 # Version and key
@@ -291,11 +328,11 @@ test run-5.3 {-jobs that is not a number errors} -body {
 
 test run-5.4 {an unknown option errors} -body {
     ::elcouple::run::configure -threads 2
-} -returnCodes error -result {run: unknown option "-threads", expected -build or -jobs}
+} -returnCodes error -result {run: unknown option "-threads", expected -build, -jobs or -progress}
 
-test run-5.5 {configure reports the build folder and pool size} -body {
+test run-5.5 {configure reports the build folder, pool size and progress mode} -body {
     set build [freshBuild report 3]
-    expr {[::elcouple::run::configure] eq [list -build $build -jobs 3]}
+    expr {[::elcouple::run::configure] eq [list -build $build -jobs 3 -progress none]}
 } -result 1
 
 # Transient limit
@@ -417,7 +454,110 @@ test run-6.11 {op and dc decks have no transient and are not refused} -setup {
     list [near [dict get $results op vout] 0.75] [near [dict get $results dc vout] 1.5]
 } -result {1 1}
 
+# Progress report
+puts "run: progress report"
+
+set progressLine {^run: (\d+) of (\d+) sessions, (\d+) from the cache, \d+ s$}
+
+# Done, total and hit counts of each report line
+proc progressCounts {lines} {
+    lmap line $lines {
+        if {![regexp $::progressLine $line -> done total hits]} {
+            return -code error "not a progress line: \"$line\""
+        }
+        list $done $total $hits
+    }
+}
+
+test run-7.1 {plain mode ends with a line of every deck done} -setup {
+    set build [freshBuild plain]
+} -body {
+    set output [withProgress plain {
+        ::elcouple::run::sessions [list [rcDeck slow 3k] [rcDeck fast 1k] [rcDeck middle 2k]]
+    }]
+    # Three decks cross a further tenth with each session
+    list [string first \r $output] [expr {[string index $output end] eq "\n"}] \
+        [progressCounts [split [string trimright $output \n] \n]]
+} -result {-1 1 {{1 3 0} {2 3 0} {3 3 0}}}
+
+test run-7.2 {cache hits are done at once and counted} -setup {
+    set build [freshBuild plainhits]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck slow 3k] [rcDeck fast 1k]]
+    set output [withProgress plain {
+        ::elcouple::run::sessions [list [rcDeck slow 3k] [rcDeck fast 1k] [rcDeck middle 2k]]
+    }]
+    progressCounts [split [string trimright $output \n] \n]
+} -result {{2 3 2} {3 3 2}}
+
+test run-7.3 {a call of hits alone prints one line} -setup {
+    set build [freshBuild allhits]
+} -body {
+    set decks [list [rcDeck slow 3k] [rcDeck fast 1k]]
+    ::elcouple::run::sessions $decks
+    set output [withProgress plain {::elcouple::run::sessions $decks}]
+    progressCounts [split [string trimright $output \n] \n]
+} -result {{2 2 2}}
+
+test run-7.4 {plain mode prints a line a further tenth, not one a session} -body {
+    set output [withProgress plain {
+        ::elcouple::run::ProgressStart 25 [clock milliseconds]
+        ::elcouple::run::ProgressAdd 0 0
+        for {set session 0} {$session < 25} {incr session} {
+            ::elcouple::run::ProgressAdd 0 1
+        }
+        ::elcouple::run::ProgressEnd
+    }]
+    lmap counts [progressCounts [split [string trimright $output \n] \n]] {lindex $counts 0}
+} -result {3 5 8 10 13 15 18 20 23 25}
+
+test run-7.5 {line mode redraws one line with carriage returns and ends it with a newline} -setup {
+    set build [freshBuild line]
+} -body {
+    ::elcouple::run::sessions [list [rcDeck slow 3k]]
+    set output [withProgress line {
+        ::elcouple::run::sessions [list [rcDeck slow 3k] [rcDeck fast 1k] [rcDeck middle 2k]]
+    }]
+    # The one-second redraw can add lines, so only the first and last are fixed
+    set counts [progressCounts [lrange [split [string trimright $output \n] \r] 1 end]]
+    list [expr {[string index $output 0] eq "\r"}] \
+        [expr {[string first \n $output] == [string length $output] - 1}] \
+        [lindex $counts 0] [lindex $counts end]
+} -result {1 1 {1 3 1} {3 3 1}}
+
+test run-7.6 {a failing call still ends the line and counts the failed session} -setup {
+    set build [freshBuild linefail]
+} -body {
+    set output [withProgress line {
+        catch {::elcouple::run::sessions [list [dict create name never text [caseText rc_never.sp] expect t50]]}
+    }]
+    list [expr {[string index $output 0] eq "\r"}] \
+        [expr {[string first \n $output] == [string length $output] - 1}] \
+        [lindex [progressCounts [lrange [split [string trimright $output \n] \r] 1 end]] end]
+} -result {1 1 {1 1 0}}
+
+test run-7.7 {none prints nothing} -setup {
+    set build [freshBuild none]
+} -body {
+    withProgress none {::elcouple::run::sessions [list [rcDeck rc 1k]]}
+} -result {}
+
+test run-7.8 {a bad progress mode is refused and the mode kept} -body {
+    set caught [catch {::elcouple::run::configure -progress loud} message]
+    list $caught $message [dict get [::elcouple::run::configure] -progress]
+} -result {1 {run: -progress must be auto, line, plain or none, got "loud"} none}
+
+test run-7.9 {a file and a pipe are not terminals} -body {
+    file mkdir [scratchRoot]
+    set file [open [file join [scratchRoot] terminal.txt] w]
+    set pipe [open |[list cat] w]
+    list [::elcouple::run::IsTerminal $file] [::elcouple::run::IsTerminal $pipe]
+} -cleanup {
+    close $file
+    close $pipe
+} -result {0 0}
+
 file delete -force [scratchRoot]
-::elcouple::run::configure -build [file join $::elcouple::home build]
+::elcouple::run::configure -build [file join $::elcouple::home build] -progress $savedProgress
 set ::elcouple::run::jobs ""
 cleanupTests

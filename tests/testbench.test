@@ -94,7 +94,7 @@ proc delay {case side} {
 set build [file join [::tcltest::temporaryDirectory] testbench]
 set simulation {
     file delete -force $build
-    ::elcouple::run::configure -build $build -jobs 2
+    ::elcouple::run::configure -build $build -jobs 2 -progress none
 }
 
 # The hand deck itself

@@ -101,16 +101,20 @@ proc ::elcouple::couple::prelude {kit corner} {
 }
 
 # Supplies, input ramp and side pins of one arc
-proc ::elcouple::couple::sources {cell corner arc edge full tin} {
+#
+# A prefix names the signal nodes and their sources apart, so that several cells can share one
+# deck and its supplies.
+proc ::elcouple::couple::sources {cell corner arc edge full tin {prefix ""}} {
     set description [::elcouple::cells::get $cell]
     set rails [::elcouple::cells::rails_of $cell $corner]
-    set lines {}
+    set supplies {}
     set nodes {}
     foreach rail [lsort [dict keys $rails]] {
         set node [string tolower $rail]
-        lappend lines "v$node $node 0 [dict get $rails $rail]"
+        lappend supplies "v$node $node 0 [dict get $rails $rail]"
         dict set nodes $rail $node
     }
+    set lines {}
 
     # Find the arc and the input edge that gives this output edge
     set found {}
@@ -144,26 +148,37 @@ proc ::elcouple::couple::sources {cell corner arc edge full tin} {
     if {$begin <= 0} {
         error "couple: the input ramp of $cell would begin at $begin s"
     }
-    set pin [string tolower $arc]
-    lappend lines "vin $pin 0 pwl(0 $from $begin $from [expr {$begin + $full}] $to)"
+    set pin $prefix[string tolower $arc]
+    lappend lines "v${prefix}in $pin 0 pwl(0 $from $begin $from [expr {$begin + $full}] $to)"
     dict set nodes $arc $pin
 
     # Hold the side pins at the states the function needs
     foreach {side state} [dict get $found side] {
         lassign [dict get $description rails $side] power ground
         set level [expr {$state ? [dict get $rails $power] : [dict get $rails $ground]}]
-        set node [string tolower $side]
+        set node $prefix[string tolower $side]
         lappend lines "v$node $node 0 $level"
         dict set nodes $side $node
     }
-    dict set nodes $output [string tolower $output]
-    return [dict create lines [join $lines \n] nodes $nodes input $pin output [string tolower $output] \
-        input_edge $inputEdge]
+    dict set nodes $output $prefix[string tolower $output]
+    return [dict create lines [join [concat $supplies $lines] \n] supplies $supplies drive $lines \
+        nodes $nodes input $pin output $prefix[string tolower $output] input_edge $inputEdge from $from to $to]
+}
+
+# Levels an aggressor ramps between, switching with the victim's edge or against it
+proc ::elcouple::couple::swing {edge direction vdd} {
+    if {$direction ni {same opposite}} {
+        error "couple: direction '$direction' is neither same nor opposite"
+    }
+    if {($direction eq "same") == ($edge eq "rise")} {
+        return [list 0 $vdd]
+    }
+    return [list $vdd 0]
 }
 
 # Deck of a load sweep, at the pin or at the far end of Rv
 proc ::elcouple::couple::loadsweep {context name loads drive args} {
-    set options [dict merge {rv {} stop {}} $args]
+    set options [dict merge {rv {} stop {} extra {}} $args]
     dict with context {}
     set tin [Settle [expr {$input_slew / [dict get $levels span]}] 0]
     set stimulus [sources $cell $corner $arc [dict get $levels edge] \
@@ -183,12 +198,20 @@ proc ::elcouple::couple::loadsweep {context name loads drive args} {
     set window [::elcouple::deck::window [dict create start $tin slew_max $input_slew \
         slew_min $input_slew tau [expr {$resistance * $largest}] tail 0]]
 
+    # Measure further crossings where the waveform itself is wanted
+    set more {}
+    foreach pct [dict get $options extra] {
+        set level [expr {[dict get $levels vdd] * $pct / 100.0}]
+        lappend more "  meas tran p$pct when v($probe)=$level [dict get $levels edge]=1" \
+            "  echo p${pct}_\$&index = \$&p$pct"
+    }
+
     set values [dict create \
         TITLE "$cell $arc to [string toupper $output] [dict get $levels edge], $name" \
         PRELUDE $prelude NETLIST $netlist FIRST [lindex $loads 0] \
         SOURCES [dict get $stimulus lines] \
         INSTANCE [::elcouple::cells::instance $cell $kit [dict get $stimulus nodes]] \
-        NET $net PROBE $probe LOADS [join $loads] \
+        NET $net PROBE $probe LOADS [join $loads] MORE [join $more \n] \
         STEP [dict get $window step] STOP [dict get $window stop] \
         IN [dict get $stimulus input] VIN [dict get $levels vin] \
         VLOW [dict get $levels vlow] VMID [dict get $levels vmid] VHIGH [dict get $levels vhigh] \
@@ -197,6 +220,9 @@ proc ::elcouple::couple::loadsweep {context name loads drive args} {
     set expect {}
     for {set index 0} {$index < [llength $loads]} {incr index} {
         lappend expect tin_$index tlow_$index tmid_$index thigh_$index
+        foreach pct [dict get $options extra] {
+            lappend expect p${pct}_$index
+        }
     }
     return [dict create name $name text $text expect $expect]
 }
@@ -230,21 +256,102 @@ proc ::elcouple::couple::holding {results} {
     return $resistance
 }
 
-# Victim's offset from its rail, coupled from the aggressor through the holding driver
-proc ::elcouple::couple::glitch {ramp resistance cv cx time} {
-    set start [dict get $ramp start]
-    set end [dict get $ramp end]
-    if {$time <= $start} {
-        return 0.0
-    }
+# Victim's offset from its rail, coupled from one aggressor through the holding driver
+#
+# CV is every other capacitance at the victim, so that the time constant sees the whole node.
+# A piecewise-linear wave adds the response of each of its pieces.
+proc ::elcouple::couple::glitch {wave resistance cv cx time} {
     set tau [expr {$resistance * ($cv + $cx)}]
-    set rate [expr {([dict get $ramp to] - [dict get $ramp from]) / ($end - $start)}]
-    set peak [expr {$cx * $rate * $resistance}]
-    if {$time <= $end} {
-        return [expr {$peak * (1.0 - exp(-($time - $start) / $tau))}]
+    set total 0.0
+    foreach ramp [Pieces $wave] {
+        set start [dict get $ramp start]
+        set end [dict get $ramp end]
+        if {$time <= $start} {
+            continue
+        }
+        set rate [expr {([dict get $ramp to] - [dict get $ramp from]) / ($end - $start)}]
+        set peak [expr {$cx * $rate * $resistance}]
+        if {$time <= $end} {
+            set total [expr {$total + $peak * (1.0 - exp(-($time - $start) / $tau))}]
+            continue
+        }
+        set reached [expr {$peak * (1.0 - exp(-($end - $start) / $tau))}]
+        set total [expr {$total + $reached * exp(-($time - $end) / $tau)}]
     }
-    set reached [expr {$peak * (1.0 - exp(-($end - $start) / $tau))}]
-    return [expr {$reached * exp(-($time - $end) / $tau)}]
+    return $total
+}
+
+# Aggressor waves
+#
+# A wave is an ideal ramp (start, end, from, to) or a piecewise-linear waveform, which adds its
+# points as a flat list of time and level beside the same four keys. Its end is where the
+# aggressor is taken to have arrived, and the points may run on past it into the RC tail.
+proc ::elcouple::couple::Pieces {wave} {
+    if {![dict exists $wave points]} {
+        return [list $wave]
+    }
+    set pieces {}
+    foreach {time level} [lrange [dict get $wave points] 0 end-2] {nextTime nextLevel} [lrange [dict get $wave points] 2 end] {
+        if {$nextTime > $time && $nextLevel != $level} {
+            lappend pieces [dict create start $time end $nextTime from $level to $nextLevel]
+        }
+    }
+    return $pieces
+}
+
+# Level of a wave at one time, held flat before its first point and after its last
+proc ::elcouple::couple::level {wave time} {
+    if {![dict exists $wave points]} {
+        return [::elcouple::miller::ramp_value $wave $time]
+    }
+    set points [dict get $wave points]
+    if {$time <= [lindex $points 0]} {
+        return [expr {double([lindex $points 1])}]
+    }
+    foreach {before low} [lrange $points 0 end-2] {after high} [lrange $points 2 end] {
+        if {$time <= $after} {
+            return [expr {$low + ($high - $low) * ($time - $before) / ($after - $before)}]
+        }
+    }
+    return [expr {double([lindex $points end])}]
+}
+
+# Last time at which a wave still moves
+proc ::elcouple::couple::Settled {wave} {
+    if {[dict exists $wave points]} {
+        return [lindex [dict get $wave points] end-1]
+    }
+    return [dict get $wave end]
+}
+
+# Part of a wave that moves after a time, as a wave of its own
+proc ::elcouple::couple::After {wave time} {
+    if {![dict exists $wave points]} {
+        set begin [expr {max([dict get $wave start], $time)}]
+        return [dict create start $begin end [dict get $wave end] \
+            from [::elcouple::miller::ramp_value $wave $begin] to [dict get $wave to]]
+    }
+    set points [list $time [level $wave $time]]
+    foreach {at value} [dict get $wave points] {
+        if {$at > $time} {
+            lappend points $at $value
+        }
+    }
+    return [dict merge $wave [dict create start [expr {max([dict get $wave start], $time)}] points $points]]
+}
+
+# Aggressor of one coupling capacitance and its wave
+proc ::elcouple::couple::aggressor {cx wave} {
+    return [dict create cx $cx wave $wave]
+}
+
+# Sum of the coupling capacitances of some aggressors
+proc ::elcouple::couple::Coupling {aggressors} {
+    set total 0.0
+    foreach aggressor $aggressors {
+        set total [expr {$total + [dict get $aggressor cx]}]
+    }
+    return $total
 }
 
 # Time of the input's threshold crossing, late enough for the earliest ramp
@@ -253,11 +360,15 @@ proc ::elcouple::couple::Settle {full lead} {
 }
 
 # Crossing times of a load sweep, relative to the input
-proc ::elcouple::couple::crossings {results count} {
-    set table [dict create tlow {} tmid {} thigh {}]
+proc ::elcouple::couple::crossings {results count {extra {}}} {
+    set columns [concat {tlow tmid thigh} [lmap pct $extra {string cat p $pct}]]
+    set table {}
+    foreach column $columns {
+        dict set table $column {}
+    }
     for {set index 0} {$index < $count} {incr index} {
         set tin [dict get $results tin_$index]
-        foreach column {tlow tmid thigh} {
+        foreach column $columns {
             dict lappend table $column [expr {[dict get $results ${column}_$index] - $tin}]
         }
     }
@@ -295,16 +406,7 @@ proc ::elcouple::couple::coupled {context name slew direction arrivals} {
     set tin [Settle [expr {$input_slew / [dict get $levels span]}] [expr {max(0.0, $full / 2.0 - $earliest)}]]
     set stimulus [sources $cell $corner $arc $edge [expr {$input_slew / [dict get $levels span]}] $tin]
 
-    # Switch the aggressor with the victim or against it
-    if {($direction eq "same") == ($edge eq "rise")} {
-        set from 0
-        set to $vdd
-    } elseif {$direction in {same opposite}} {
-        set from $vdd
-        set to 0
-    } else {
-        error "couple: direction '$direction' is neither same nor opposite"
-    }
+    lassign [swing $edge $direction $vdd] from to
     set starts [lmap arrival $arrivals {format %.6g [expr {$tin + $arrival - $full / 2.0}]}]
     set latest [expr {[tcl::mathfunc::max {*}$arrivals] + $full / 2.0}]
     set window [::elcouple::deck::window [dict create start $tin \
@@ -344,7 +446,7 @@ proc ::elcouple::couple::coupled {context name slew direction arrivals} {
 # Measured quantities of one coupled point
 proc ::elcouple::couple::point {results index levels} {
     foreach name [list tin_$index vstart_$index firstlow_$index lastlow_$index firstmid_$index \
-            lastmid_$index firsthigh_$index lasthigh_$index quiet_start quiet_tin] {
+            lastmid_$index firsthigh_$index lasthigh_$index] {
         if {![dict exists $results $name]} {
             error "couple: the coupled results have no $name"
         }
@@ -366,18 +468,27 @@ proc ::elcouple::couple::point {results index levels} {
         first_delay [expr {[dict get $results firstmid_$index] - $tin}] \
         deviation [expr {abs([dict get $results vstart_$index] - $rail) / $vdd}] \
         offset [expr {[dict get $results vstart_$index] - $rail}] \
-        crossings $crossings \
-        quiet_start [expr {[dict get $results quiet_start] - [dict get $results quiet_tin]}]]
+        crossings $crossings]
 }
 
 # Class of a point from the decoupled model alone: the start offset, the root count, the
-# recrossing margin and where the aggressor ends in the victim's window
-proc ::elcouple::couple::classify {offset changes margin place} {
+# recrossing margin and where each aggressor ends in the victim's window
+proc ::elcouple::couple::classify {offset changes margin place {guard {}}} {
     variable startGuard
     variable recrossGuard
     variable overlapFrom
     variable overlapTo
-    foreach {name value} [list offset $offset margin $margin place $place] {
+    if {$guard eq {}} {
+        set guard $recrossGuard
+    }
+    if {[catch {llength $place} count] || $count == 0} {
+        error "couple: cannot classify with place '$place'"
+    }
+    set values [list offset $offset margin $margin]
+    foreach each $place {
+        lappend values place $each
+    }
+    foreach {name value} $values {
         if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
             error "couple: cannot classify with $name '$value'"
         }
@@ -391,11 +502,13 @@ proc ::elcouple::couple::classify {offset changes margin place} {
     if {$changes > 1} {
         return several
     }
-    if {$margin < $recrossGuard} {
+    if {$margin < $guard} {
         return recrossing
     }
-    if {$place >= $overlapFrom && $place < $overlapTo} {
-        return overlap
+    foreach each $place {
+        if {$each >= $overlapFrom && $each < $overlapTo} {
+            return overlap
+        }
     }
     return quiet
 }
@@ -424,7 +537,7 @@ proc ::elcouple::couple::measured_class {deviation crossings} {
 # threshold and second slew crossings at this capacitance. The aggressor's change after tth,
 # which no Miller factor sees, is added through the glitch model with the driver holding the
 # far rail. A negative margin means the victim is brought back across its threshold.
-proc ::elcouple::couple::recrossing {table levels cv cx ramp pct capacitance} {
+proc ::elcouple::couple::recrossing {table levels cv aggressors pct capacitance} {
     variable recrossSteps
     if {![dict exists $table final]} {
         error "couple: the F table has no holding resistance at the far rail, so recrossing cannot be judged"
@@ -445,30 +558,46 @@ proc ::elcouple::couple::recrossing {table levels cv cx ramp pct capacitance} {
     set tau [expr {($tsecond - $tth) / log($left / $last)}]
     set threshold [expr {$vdd * $pct / 100.0}]
 
-    # Keep the part of the aggressor ramp that moves after tth
-    set start [dict get $ramp start]
-    set end [dict get $ramp end]
+    # Keep the part of each aggressor that moves after tth
     set resistance [dict get $table final]
-    set settle [expr {$resistance * ($cv + $cx)}]
+    set total [expr {$cv + [Coupling $aggressors]}]
+    set settle [expr {$resistance * $total}]
+    set parts {}
+    set against 0
+    set begin {}
+    set ends {}
+    foreach aggressor $aggressors {
+        set wave [dict get $aggressor wave]
+        set end [Settled $wave]
+        if {$end <= $tth} {
+            continue
+        }
+        set part [After $wave $tth]
+        lappend parts [dict create cx [dict get $aggressor cx] wave $part]
+        lappend ends $end
+        set begin [expr {$begin eq {} ? [dict get $part start] : min($begin, [dict get $part start])}]
 
-    # An aggressor that moves with the victim cannot bring it back
+        # An aggressor that moves with the victim cannot bring it back
+        if {$rising ? [dict get $wave to] < [dict get $wave from] : [dict get $wave to] > [dict get $wave from]} {
+            set against 1
+        }
+    }
+
     set margin [expr {$left}]
-    set against [expr {$rising ? [dict get $ramp to] < [dict get $ramp from] : [dict get $ramp to] > [dict get $ramp from]}]
-    if {$against && $end > $tth} {
-        set begin [expr {max($start, $tth)}]
-        set part [dict create start $begin end $end \
-            from [::elcouple::miller::ramp_value $ramp $begin] to [dict get $ramp to]]
-
-        # Sample the ramp's end, where the glitch peaks, beside the uniform steps
-        set stop [expr {$end + 5.0 * max($settle, $tau)}]
-        set times [list $end]
+    if {$against} {
+        # Sample each aggressor's end, where its glitch peaks, beside the uniform steps
+        set stop [expr {[tcl::mathfunc::max {*}$ends] + 5.0 * max($settle, $tau)}]
+        set times $ends
         for {set step 1} {$step <= $recrossSteps} {incr step} {
             lappend times [expr {$begin + ($stop - $begin) * $step / double($recrossSteps)}]
         }
         foreach time $times {
             set rest [expr {$vdd * $left * exp(-($time - $tth) / $tau)}]
             set victim [expr {$rising ? $vdd - $rest : $rest}]
-            set victim [expr {$victim + [glitch $part $resistance $cv $cx $time]}]
+            foreach part $parts {
+                set cx [dict get $part cx]
+                set victim [expr {$victim + [glitch [dict get $part wave] $resistance [expr {$total - $cx}] $cx $time]}]
+            }
             set distance [expr {($rising ? $victim - $threshold : $threshold - $victim) / $vdd}]
             set margin [expr {min($margin, $distance)}]
         }
@@ -476,30 +605,46 @@ proc ::elcouple::couple::recrossing {table levels cv cx ramp pct capacitance} {
     return $margin
 }
 
-# Terms of the map at one capacitance: the victim's window, beta and the start term
-proc ::elcouple::couple::terms {table levels cv cx ramp pct capacitance} {
+# Terms of the map at one capacitance: the victim's window, each aggressor's beta, the
+# decoupled load and the start term
+proc ::elcouple::couple::terms {table levels cv aggressors pct capacitance} {
     set grid [dict get $table grid]
     set tstart [::elcouple::miller::interp $grid [dict get $table tstart] $capacitance]
     set tth [::elcouple::miller::interp $grid [dict get $table [Column $levels $pct]] $capacitance]
-    set change [::elcouple::miller::delta $ramp $tstart $tth]
     set victim [VictimChange $levels $pct]
+    set total [expr {$cv + [Coupling $aggressors]}]
+    set vdd [dict get $levels vdd]
 
-    # Charge the aggressor moved onto the victim before its start need not come from the driver
-    set offset [glitch $ramp [dict get $table resistance] $cv $cx $tstart]
-    return [dict create tstart $tstart tth $tth beta [expr {$change / $victim}] offset $offset \
-        start_term [expr {($cv + $cx) * $offset / $victim}]]
+    # Sum one term per aggressor, and the charge each moved onto the victim before its start,
+    # which need not come from the driver
+    set betas {}
+    set load $cv
+    set offset 0.0
+    foreach aggressor $aggressors {
+        set wave [dict get $aggressor wave]
+        set cx [dict get $aggressor cx]
+        set change [expr {[level $wave $tth] - [level $wave $tstart]}]
+
+        # A neighbour that carries a glitch can move more than its swing, past the charge bounds
+        set change [expr {max(-$vdd, min($vdd, $change))}]
+        set beta [expr {$change / $victim}]
+        lappend betas $beta
+        set load [expr {$load + (1.0 - $beta) * $cx}]
+        set offset [expr {$offset + [glitch $wave [dict get $table resistance] [expr {$total - $cx}] $cx $tstart]}]
+    }
+    return [dict create tstart $tstart tth $tth betas $betas load $load offset $offset \
+        start_term [expr {$total * $offset / $victim}]]
 }
 
 # Map g of one case over the F table, with the Section 4 start term
-proc ::elcouple::couple::g {table levels cv cx ramp pct capacitance} {
-    set at [terms $table $levels $cv $cx $ramp $pct $capacitance]
-    return [expr {$cv + (1.0 - [dict get $at beta]) * $cx - [dict get $at start_term]}]
+proc ::elcouple::couple::g {table levels cv aggressors pct capacitance} {
+    set at [terms $table $levels $cv $aggressors $pct $capacitance]
+    return [expr {[dict get $at load] - [dict get $at start_term]}]
 }
 
 # Map g of the plain decoupling approximation, without the start term
-proc ::elcouple::couple::g_plain {table levels cv cx ramp pct capacitance} {
-    set at [terms $table $levels $cv $cx $ramp $pct $capacitance]
-    return [expr {$cv + (1.0 - [dict get $at beta]) * $cx}]
+proc ::elcouple::couple::g_plain {table levels cv aggressors pct capacitance} {
+    return [dict get [terms $table $levels $cv $aggressors $pct $capacitance] load]
 }
 
 # Victim's change from its rail to a threshold
@@ -521,10 +666,10 @@ proc ::elcouple::couple::table {grid crossings levels} {
 }
 
 # Bracket of one case at a threshold, checked against the F grid
-proc ::elcouple::couple::Bracket {table levels cv cx pct} {
+proc ::elcouple::couple::Bracket {table levels cv cxs pct} {
     variable floor
     lassign [::elcouple::miller::bounds [::elcouple::miller::swing [dict get $levels edge] $pct]] low high
-    lassign [::elcouple::miller::bracket $cv [list $cx] $low $high $floor] cmin cmax
+    lassign [::elcouple::miller::bracket $cv $cxs $low $high $floor] cmin cmax
     set grid [dict get $table grid]
     # Grid points are written to six digits, so the top may round up to 5e-6 under the bracket
     if {$cmax > [lindex $grid end] * (1 + 5e-6)} {
@@ -534,17 +679,17 @@ proc ::elcouple::couple::Bracket {table levels cv cx pct} {
 }
 
 # Count the roots of f over the F grid inside the bracket
-proc ::elcouple::couple::roots {table levels cv cx ramp pct} {
-    lassign [Bracket $table $levels $cv $cx $pct] cmin cmax
-    set command [list ::elcouple::couple::g $table $levels $cv $cx $ramp $pct]
+proc ::elcouple::couple::roots {table levels cv aggressors pct} {
+    lassign [Bracket $table $levels $cv [lmap aggressor $aggressors {dict get $aggressor cx}] $pct] cmin cmax
+    set command [list ::elcouple::couple::g $table $levels $cv $aggressors $pct]
     set points [::elcouple::miller::spanning roots [dict get $table grid] $cmin $cmax]
     return [dict get [::elcouple::miller::scan $command $points] changes]
 }
 
 # Solve one case at a threshold, with the Section 4 start term unless plain
-proc ::elcouple::couple::solve {table levels cv cx ramp pct {plain 0}} {
-    lassign [Bracket $table $levels $cv $cx $pct] cmin cmax low high
-    set command [list ::elcouple::couple::[expr {$plain ? "g_plain" : "g"}] $table $levels $cv $cx $ramp $pct]
+proc ::elcouple::couple::solve {table levels cv aggressors pct {plain 0}} {
+    lassign [Bracket $table $levels $cv [lmap aggressor $aggressors {dict get $aggressor cx}] $pct] cmin cmax low high
+    set command [list ::elcouple::couple::[expr {$plain ? "g_plain" : "g"}] $table $levels $cv $aggressors $pct]
     set answer [::elcouple::miller::solve $command $cmin $cmax [dict get $table grid]]
     dict set answer cmin $cmin
     dict set answer cmax $cmax
@@ -553,8 +698,8 @@ proc ::elcouple::couple::solve {table levels cv cx ramp pct {plain 0}} {
 
     # Read beta off the map at the root, before any clip to the bracket
     if {![dict get $answer outside]} {
-        set at [terms $table $levels $cv $cx $ramp $pct [dict get $answer ceff]]
-        dict set answer beta [dict get $at beta]
+        set at [terms $table $levels $cv $aggressors $pct [dict get $answer ceff]]
+        dict set answer betas [dict get $at betas]
         dict set answer offset [expr {$plain ? 0.0 : [dict get $at offset]}]
         dict set answer start_term [expr {$plain ? 0.0 : [dict get $at start_term]}]
     }
@@ -637,9 +782,12 @@ proc ::elcouple::couple::sizing {results levels} {
 }
 
 # Run every stage of the coupled studies of some cells at one corner
+#
+# Nets with one aggressor, victims with several and nets driven by cells share the sizing, the
+# F sweeps, one pool of reference runs and one pool of final runs.
 proc ::elcouple::couple::study {kit corner cells {scope ci}} {
     variable edges
-    set contexts {}
+    set single {}
     foreach cell $cells {
         set body [::elcouple::study::of $cell]
         foreach edge $edges {
@@ -647,24 +795,52 @@ proc ::elcouple::couple::study {kit corner cells {scope ci}} {
             dict for {net plan} [::elcouple::study::plan $body $scope] {
                 set context [net_context $base $body $net]
                 dict set context plan $plan
-                dict set contexts $cell,$edge,$net $context
+                dict set context kind single
+                dict set single $cell,$edge,$net $context
             }
         }
     }
+    set victims [::elcouple::aggressors::contexts $kit $corner $cells $scope]
+    set linked [::elcouple::drivers::contexts $kit $corner $cells $scope]
 
-    set contexts [size $contexts]
-    set contexts [sweep $contexts]
-    set sweeps [sweeps $contexts]
-    set measured [measure $contexts $sweeps]
-    set cases [cases $contexts $sweeps $measured]
-    set finals [finals $contexts $cases]
+    # Size and sweep every net, then split the contexts by kind again
+    set contexts [sweep [size [dict merge $single $victims $linked]]]
+    set single [Kind $contexts single]
+    set victims [Kind $contexts aggressors]
+    set linked [Kind $contexts drivers]
+
+    # Run the references of every kind in one pool
+    set sweeps [sweeps $single]
+    set decks [references $single $sweeps]
+    set planned [::elcouple::aggressors::decks $victims]
+    set networks [::elcouple::drivers::decks $linked]
+    set results [::elcouple::run::sessions [concat $decks [dict get $planned decks] [dict get $networks decks]]]
+
+    set cases [cases $single $sweeps [measured $single $sweeps $decks $results]]
+    set multiple [::elcouple::aggressors::cases $victims $planned $results]
+    set solved [::elcouple::drivers::cases $linked $networks $results]
+    set finals [finals $contexts [dict merge $cases $multiple [::elcouple::drivers::loads $solved]]]
 
     set rows {}
     dict for {id case} $cases {
         set key [dict get $case key]
         lappend rows [row [dict get $contexts $key] $case [dict get $finals $key]]
     }
-    return [dict create rows $rows contexts $contexts]
+    set victimRows {}
+    dict for {id case} $multiple {
+        set key [dict get $case key]
+        lappend victimRows [::elcouple::aggressors::row [dict get $contexts $key] $case [dict get $finals $key]]
+    }
+    return [dict create rows $rows aggressor_rows $victimRows \
+        driver_rows [::elcouple::drivers::rows $linked $solved $finals] \
+        driver_cases $solved contexts $contexts]
+}
+
+# Contexts of one kind
+proc ::elcouple::couple::Kind {contexts kind} {
+    return [dict filter $contexts script {key context} {
+        expr {[dict get $context kind] eq $kind}
+    }]
 }
 
 # Cell and edge of a context key
@@ -720,11 +896,13 @@ proc ::elcouple::couple::sweep {contexts} {
     dict for {key context} $contexts {
         set points [grid [dict get $context cv] [dict get $context cx] [dict get $context levels]]
         set group [Stem [Group $key]].F.[format %.6g [dict get $context rv]]
+        set extra [expr {[dict exists $context extra] ? [dict get $context extra] : {}}]
         dict set contexts $key sweep $group
         if {[dict exists $groups $group]} {
             dict set groups $group points [concat [dict get $groups $group points] $points]
+            dict set groups $group extra [lsort -real -unique [concat [dict get $groups $group extra] $extra]]
         } else {
-            dict set groups $group [dict create key $key points $points]
+            dict set groups $group [dict create key $key points $points extra $extra]
         }
     }
     set decks {}
@@ -732,14 +910,16 @@ proc ::elcouple::couple::sweep {contexts} {
         set points [lsort -real -unique [dict get $item points]]
         dict set groups $group points $points
         set context [dict get $contexts [dict get $item key]]
-        lappend decks [loadsweep $context $group $points [dict get $context rdrive] rv [dict get $context rv]]
+        lappend decks [loadsweep $context $group $points [dict get $context rdrive] rv [dict get $context rv] \
+            extra [dict get $item extra]]
     }
     set results [::elcouple::run::sessions $decks]
 
     dict for {key context} $contexts {
         set group [dict get $context sweep]
         set points [dict get $groups $group points]
-        set table [table $points [crossings [dict get $results $group] [llength $points]] [dict get $context levels]]
+        set table [table $points [crossings [dict get $results $group] [llength $points] [dict get $groups $group extra]] \
+            [dict get $context levels]]
         dict set table resistance [expr {[dict get $context rhold] + [dict get $context rv]}]
         if {[dict get $context rfinal] ne {}} {
             dict set table final [expr {[dict get $context rfinal] + [dict get $context rv]}]
@@ -779,16 +959,19 @@ proc ::elcouple::couple::sweeps {contexts} {
     return $sweeps
 }
 
-# Run the coupled sweeps and hold each quiet run to F at Cv + Cx
-proc ::elcouple::couple::measure {contexts sweeps} {
+# Decks of the coupled sweeps
+proc ::elcouple::couple::references {contexts sweeps} {
     set decks {}
     dict for {name sweep} $sweeps {
         set context [dict get $contexts [dict get $sweep key]]
         lappend decks [coupled $context $name [dict get $sweep slew] [dict get $sweep direction] \
             [dict get $sweep arrivals]]
     }
-    set results [::elcouple::run::sessions $decks]
+    return $decks
+}
 
+# Read the coupled sweeps and hold each quiet run to F at Cv + Cx
+proc ::elcouple::couple::measured {contexts sweeps decks results} {
     set measured {}
     foreach deck $decks {
         set name [dict get $deck name]
@@ -803,35 +986,37 @@ proc ::elcouple::couple::measure {contexts sweeps} {
 }
 
 # End of the aggressor ramp in the victim's decoupled window, 0 at ts and 1 at tth
-proc ::elcouple::couple::place_end {table levels ramp pct capacitance} {
+proc ::elcouple::couple::place_end {table levels aggressors pct capacitance} {
     set grid [dict get $table grid]
     set tstart [::elcouple::miller::interp $grid [dict get $table tstart] $capacitance]
     set tth [::elcouple::miller::interp $grid [dict get $table [Column $levels $pct]] $capacitance]
     if {$tth <= $tstart} {
         error "couple: the decoupled window \[$tstart, $tth\] is empty"
     }
-    return [expr {([dict get $ramp end] - $tstart) / ($tth - $tstart)}]
+    return [lmap aggressor $aggressors {
+        expr {([dict get $aggressor wave end] - $tstart) / ($tth - $tstart)}
+    }]
 }
 
 # Solve one case and decide its class from the model, before any coupled value is read
-proc ::elcouple::couple::decide {table levels cv cx ramp pct} {
-    set model [dict create changes [roots $table $levels $cv $cx $ramp $pct]]
+proc ::elcouple::couple::decide {table levels cv aggressors pct} {
+    set model [dict create changes [roots $table $levels $cv $aggressors $pct]]
     foreach {field plain} {solution 0 plain 1} {
-        dict set model $field [solve $table $levels $cv $cx $ramp $pct $plain]
+        dict set model $field [solve $table $levels $cv $aggressors $pct $plain]
     }
 
     # Judge the start and the tail at the root, or at Cmin where f has none
     set solution [dict get $model solution]
     if {[dict get $solution outside]} {
         set at [dict get $solution cmin]
-        set offset [dict get [terms $table $levels $cv $cx $ramp $pct $at] offset]
+        set offset [dict get [terms $table $levels $cv $aggressors $pct $at] offset]
     } else {
         set at [dict get $solution ceff]
         set offset [dict get $solution offset]
     }
     dict set model start_share [expr {$offset / [dict get $levels vdd]}]
-    dict set model margin [recrossing $table $levels $cv $cx $ramp $pct $at]
-    dict set model place [place_end $table $levels $ramp $pct $at]
+    dict set model margin [recrossing $table $levels $cv $aggressors $pct $at]
+    dict set model place [place_end $table $levels $aggressors $pct $at]
     dict set model class [classify [dict get $model start_share] [dict get $model changes] \
         [dict get $model margin] [dict get $model place]]
     return $model
@@ -849,8 +1034,8 @@ proc ::elcouple::couple::cases {contexts sweeps measured} {
         foreach arrival [dict get $sweep arrivals] unit [dict get $sweep units] {
             set ramp [dict create start [expr {$arrival - $half}] end [expr {$arrival + $half}] \
                 from [dict get $run from] to [dict get $run to]]
-            set model [decide [dict get $context table] $levels [dict get $context cv] [dict get $context cx] \
-                $ramp [dict get $levels mid]]
+            set model [decide [dict get $context table] $levels [dict get $context cv] \
+                [list [aggressor [dict get $context cx] $ramp]] [dict get $levels mid]]
             set case [dict merge $sweep $model [dict create ramp $ramp arrival $arrival unit $unit point $index]]
 
             # Read the coupled run only after the class is fixed
@@ -919,7 +1104,6 @@ proc ::elcouple::couple::agreement {solution} {
 proc ::elcouple::couple::row {context case finals} {
     lassign [split [dict get $case key] ,] cell edge
     set table [dict get $context table]
-    set grid [dict get $table grid]
     set cv [dict get $context cv]
     set cx [dict get $context cx]
     set coupled [dict get $case delay]
@@ -935,13 +1119,29 @@ proc ::elcouple::couple::row {context case finals} {
         aggressor_slew_ps [Ps [dict get $case slew]] direction [dict get $case direction] \
         class [dict get $case class] model_offset_pct [format %.3f [expr {100 * [dict get $case start_share]}]] \
         recross_margin_pct [format %.3f [expr {100 * [dict get $case margin]}]] \
-        aggressor_end_window [format %.4f [dict get $case place]] roots [dict get $case changes] \
+        aggressor_end_window [format %.4f [lindex [dict get $case place] 0]] roots [dict get $case changes] \
         measured_class [dict get $case measured_class] \
         start_deviation_pct [format %.3f [expr {100 * [dict get $case deviation]}]] \
         crossings [dict get $case crossings] \
         outside [dict get $solution outside] rv_ohm [dict get $context rv] cv_ff [Ff $cv] cx_ff [Ff $cx] \
         input_slew_ps [Ps [dict get $context input_slew]] \
         coupled_ps [Ps $coupled] coupled_first_ps [Ps [dict get $case first_delay]]]
+
+    fill row $table $cv $cx $case $finals [::elcouple::csv::columns]
+    if {![dict get $solution outside]} {
+        set beta [lindex [dict get $solution betas] 0]
+        dict set row beta [format %.5f $beta]
+        dict set row one_minus_beta [format %.5f [expr {1.0 - $beta}]]
+    }
+    decoupled row $table $case $finals
+    return $row
+}
+
+# Fixed factors, the bound and the plain approximation of a row, with its other columns empty
+proc ::elcouple::couple::fill {rowName table cv cx case finals columns} {
+    upvar 1 $rowName row
+    set grid [dict get $table grid]
+    set coupled [dict get $case delay]
 
     # Conventional fixed factors, simulated at their grid points
     foreach factor {0 1 2} {
@@ -951,7 +1151,7 @@ proc ::elcouple::couple::row {context case finals} {
         dict set row error_${factor}x_pct [Pct [expr {($value - $coupled) / $coupled}]]
     }
 
-    foreach column [::elcouple::csv::columns] {
+    foreach column $columns {
         if {![dict exists $row $column]} {
             dict set row $column {}
         }
@@ -959,6 +1159,9 @@ proc ::elcouple::couple::row {context case finals} {
     dict set row bound_ps [Ps [bound $coupled]]
 
     # Plain decoupling approximation, without the start term
+    if {![dict exists $case plain]} {
+        return
+    }
     set plain [dict get $case plain]
     dict set row plain_outside [dict get $plain outside]
     if {![dict get $plain outside]} {
@@ -967,15 +1170,19 @@ proc ::elcouple::couple::row {context case finals} {
         dict set row plain_decoupled_ps [Ps $simulated]
         dict set row plain_error_pct [Pct [expr {($simulated - $coupled) / $coupled}]]
     }
-    if {[dict get $solution outside]} {
-        return $row
-    }
+}
 
+# Solution, decoupled delay and error of a row whose f has a root
+proc ::elcouple::couple::decoupled {rowName table case finals} {
+    upvar 1 $rowName row
+    set solution [dict get $case solution]
+    if {[dict get $solution outside]} {
+        return
+    }
+    set coupled [dict get $case delay]
     set ceff [dict get $solution ceff]
     set simulated [dict get $finals [format %.6g $ceff]]
-    set interpolated [::elcouple::miller::interp $grid [dict get $table tmid] $ceff]
-    dict set row beta [format %.5f [dict get $solution beta]]
-    dict set row one_minus_beta [format %.5f [expr {1.0 - [dict get $solution beta]}]]
+    set interpolated [::elcouple::miller::interp [dict get $table grid] [dict get $table tmid] $ceff]
     dict set row one_minus_beta_lo [dict get $solution low]
     dict set row one_minus_beta_hi [dict get $solution high]
     dict set row start_term_ff [Ff [dict get $solution start_term]]
@@ -1000,7 +1207,6 @@ proc ::elcouple::couple::row {context case finals} {
     dict set row error_pct [Pct [expr {($simulated - $coupled) / $coupled}]]
     dict set row interpolated_error_pct [Pct [expr {($interpolated - $coupled) / $coupled}]]
     dict set row error_over_bound [format %.4f [expr {abs($simulated - $coupled) / [bound $coupled]}]]
-    return $row
 }
 
 proc ::elcouple::couple::Ps {seconds} {

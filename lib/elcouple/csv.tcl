@@ -38,18 +38,78 @@ namespace eval ::elcouple::csv {
 
     # Reasons a view row gives for values left unwritten
     variable reasons {"" nonzero_start several recrossing overlap "not validated" missed}
+
+    # Columns of a victim with several aggressors, up to three
+    variable aggressors {
+        corner cell arc edge set net layer spacing length_um point aggressor_count
+    }
+    foreach index {1 2 3} {
+        lappend aggressors a${index}_name a${index}_cx_ff a${index}_arrival_tv a${index}_arrival_ps \
+            a${index}_slew_ps a${index}_direction a${index}_one_minus_beta a${index}_end_window
+    }
+    lappend aggressors class model_offset_pct recross_margin_pct roots outside measured_class \
+        start_deviation_pct crossings rv_ohm cv_ff cx_ff input_slew_ps coupled_ps coupled_first_ps \
+        fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct fixed_2x_ps error_2x_pct \
+        one_minus_beta_lo one_minus_beta_hi start_offset_mv start_term_ff ceff_ff cmin_ff cmax_ff \
+        fp_iterations fp_converged nr_iterations relaxed_iterations relaxed_converged slope agreement_pct \
+        decoupled_ps interpolated_ps error_pct interpolated_error_pct bound_ps error_over_bound \
+        plain_outside plain_ceff_ff plain_decoupled_ps plain_error_pct
+
+    # Columns of one net of a study of nets driven by cells and solved together
+    variable drivers {
+        corner study set point net cell arc edge skew_ps neighbours layer spacing length_um
+        class model_offset_pct recross_margin_pct aggressor_end_window roots outside
+        measured_class start_deviation_pct crossings rv_ohm cv_ff cx_ff input_slew_ps
+        coupled_ps coupled_first_ps fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct
+        fixed_2x_ps error_2x_pct one_minus_beta one_minus_beta_lo one_minus_beta_hi
+        start_offset_mv start_term_ff ceff_ff cmin_ff cmax_ff
+        fp_iterations fp_converged nr_iterations solver_agreement_pct
+        decoupled_ps interpolated_ps error_pct interpolated_error_pct bound_ps error_over_bound
+    }
+
+    # Column list, withheld columns, choices and the column that names a gated item, of each kind
+    # of table; nets driven by cells are gated per study, since a study holds two cells
+    variable schemas [dict create \
+        single [dict create columns $columns decoupled $decoupled choices $choices owner cell] \
+        aggressors [dict create columns $aggressors owner cell \
+            decoupled {
+                decoupled_ps interpolated_ps ceff_ff a1_one_minus_beta a2_one_minus_beta
+                a3_one_minus_beta start_term_ff error_pct interpolated_error_pct error_over_bound
+                plain_ceff_ff plain_decoupled_ps plain_error_pct
+            } \
+            choices [dict merge [dict remove $choices direction] {
+                aggressor_count {1 2 3}
+                a1_direction {same opposite}
+                a2_direction {"" same opposite}
+                a3_direction {"" same opposite}
+            }]] \
+        drivers [dict create columns $drivers owner study \
+            decoupled {
+                decoupled_ps interpolated_ps ceff_ff one_minus_beta start_term_ff error_pct
+                interpolated_error_pct error_over_bound
+            } \
+            choices [dict remove $choices direction plain_outside]]]
 }
 
-proc ::elcouple::csv::columns {} {
-    variable columns
-    return $columns
+# Columns of one kind of table
+proc ::elcouple::csv::columns {{kind single}} {
+    return [dict get [Schema $kind] columns]
+}
+
+proc ::elcouple::csv::Schema {kind} {
+    variable schemas
+    if {![dict exists $schemas $kind]} {
+        error "csv: no table kind '$kind', only [join [dict keys $schemas] {, }]"
+    }
+    return [dict get $schemas $kind]
 }
 
 # Check rows and items
 
-proc ::elcouple::csv::Check {where row} {
-    variable columns
-    variable choices
+proc ::elcouple::csv::Check {where row {kind single}} {
+    set schema [Schema $kind]
+    set columns [dict get $schema columns]
+    set choices [dict get $schema choices]
 
     if {[catch {dict size $row}]} {
         error "csv: $where is not a dict"
@@ -74,6 +134,11 @@ proc ::elcouple::csv::Check {where row} {
             error "csv: $where has a line break in $column"
         }
     }
+}
+
+# Gated item of a row: its cell or study, corner and edge
+proc ::elcouple::csv::ItemOf {row kind} {
+    return [join [list [dict get $row [dict get [Schema $kind] owner]] [dict get $row corner] [dict get $row edge]] /]
 }
 
 proc ::elcouple::csv::Item {where item} {
@@ -104,14 +169,14 @@ proc ::elcouple::csv::Save {path lines} {
 }
 
 # Write and read the couple stage record
-proc ::elcouple::csv::write_stage {path rows} {
-    variable columns
+proc ::elcouple::csv::write_stage {path rows {kind single}} {
+    set columns [columns $kind]
 
     set lines [list [::csv::join $columns]]
     set index 0
     foreach row $rows {
         incr index
-        Check "row $index for $path" $row
+        Check "row $index for $path" $row $kind
         set values {}
         foreach column $columns {
             lappend values [dict get $row $column]
@@ -122,21 +187,19 @@ proc ::elcouple::csv::write_stage {path rows} {
     return [llength $rows]
 }
 
-proc ::elcouple::csv::read_stage {path} {
-    variable columns
-    return [Read $path $columns stage]
+proc ::elcouple::csv::read_stage {path {kind single}} {
+    return [Read $path [columns $kind] stage $kind]
 }
 
 # Read the user's CSV back into dicts
-proc ::elcouple::csv::read_view {path} {
-    variable columns
-    return [Read $path [concat $columns unwritten_error_pct unwritten] view]
+proc ::elcouple::csv::read_view {path {kind single}} {
+    return [Read $path [concat [columns $kind] unwritten_error_pct unwritten] view $kind]
 }
 
 # Read a file of the given columns into dicts
-proc ::elcouple::csv::Read {path expected kind} {
+proc ::elcouple::csv::Read {path expected form kind} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "csv: no $kind file $path"
+        error "csv: no $form file $path"
     }
     set channel [open $path r]
     fconfigure $channel -encoding utf-8
@@ -154,7 +217,7 @@ proc ::elcouple::csv::Read {path expected kind} {
 
     set header [::csv::split [string trimright [lindex $lines 0] \r]]
     if {$header ne [lrange $expected 0 end]} {
-        error "csv: $path line 1 is not the $kind header"
+        error "csv: $path line 1 is not the $form header"
     }
     set rows {}
     set number 1
@@ -168,10 +231,10 @@ proc ::elcouple::csv::Read {path expected kind} {
         foreach column $expected value $values {
             dict set row $column $value
         }
-        if {$kind eq "view"} {
+        if {$form eq "view"} {
             Reason "$path line $number" [dict get $row unwritten]
         }
-        Check "$path line $number" [dict remove $row unwritten_error_pct unwritten]
+        Check "$path line $number" [dict remove $row unwritten_error_pct unwritten] $kind
         lappend rows $row
     }
     return $rows
@@ -199,19 +262,19 @@ proc ::elcouple::csv::Reason {where reason} {
 #
 # A quiet validation point that lies outside the model has no error over bound, so it
 # cannot be judged and its item does not pass.
-proc ::elcouple::csv::gate {rows} {
+proc ::elcouple::csv::gate {rows {kind single}} {
     set items [dict create]
     set index 0
     foreach row $rows {
         incr index
         set where [Name $index $row]
-        Check $where $row
+        Check $where $row $kind
         foreach column {cell corner net} {
             if {[dict get $row $column] eq ""} {
                 error "csv: $where has no $column"
             }
         }
-        set item [Item "$where item" [join [list [dict get $row cell] [dict get $row corner] [dict get $row edge]] /]]
+        set item [Item "$where item" [ItemOf $row $kind]]
         set net [dict get $row net]
         if {![dict exists $items $item]} {
             dict set items $item [dict create passed 0 worst {} net {} unjudged 0 nets {}]
@@ -301,9 +364,9 @@ proc ::elcouple::csv::describe {result} {
 # Decoupled values are written for the quiet points of a net that passed the gate in
 # these rows. Every other row keeps its record with those values empty, its error in
 # unwritten_error_pct and the reason in unwritten.
-proc ::elcouple::csv::write_view {path rows leftout} {
-    variable columns
-    variable decoupled
+proc ::elcouple::csv::write_view {path rows leftout {kind single}} {
+    set columns [columns $kind]
+    set decoupled [dict get [Schema $kind] decoupled]
 
     foreach item $leftout {
         Item "left-out item" $item
@@ -311,15 +374,15 @@ proc ::elcouple::csv::write_view {path rows leftout} {
     set index 0
     foreach row $rows {
         incr index
-        Check "row $index for $path" $row
+        Check "row $index for $path" $row $kind
     }
-    set gate [gate $rows]
+    set gate [gate $rows $kind]
 
     set header [concat $columns unwritten_error_pct unwritten]
     set lines [list [::csv::join $header]]
     set written 0
     foreach row $rows {
-        set item "[dict get $row cell]/[dict get $row corner]/[dict get $row edge]"
+        set item [ItemOf $row $kind]
         if {$item in $leftout} {
             continue
         }
@@ -357,7 +420,7 @@ proc ::elcouple::csv::write_view {path rows leftout} {
 }
 
 # Read the left-out items from the pending list
-proc ::elcouple::csv::leftout {pending} {
+proc ::elcouple::csv::leftout {pending {check views}} {
     if {![file isfile $pending] || ![file readable $pending]} {
         error "csv: no pending list $pending"
     }
@@ -375,7 +438,7 @@ proc ::elcouple::csv::leftout {pending} {
         }
         regexp {^(\S+)\s*(.*)$} $line -> key reason
         set parts [split $key :]
-        if {[llength $parts] ni {2 3} || [lindex $parts end-1] ne "views"} {
+        if {[llength $parts] ni {2 3} || [lindex $parts end-1] ne $check} {
             continue
         }
         if {$reason eq ""} {

@@ -264,17 +264,25 @@ proc ::elcouple::miller::newton {command cmin cmax start} {
         # Shrink the bracket around the root
         if {$residual >= 0} {
             set low $capacitance
+            set lowValue $residual
         } else {
             set high $capacitance
+            set highValue $residual
         }
 
-        # Bisect when the Newton step leaves the bracket
+        # Take a bracket end that the step reaches when f there is within the stop, because g
+        # flat at a factor bound puts the root exactly on that end; otherwise bisect when the
+        # step leaves the bracket
         set derivative [expr {[slope $command $capacitance $cmin $cmax] - 1.0}]
         set update {}
         if {$derivative != 0} {
             set update [expr {$capacitance - $residual / $derivative}]
         }
-        if {$update eq {} || $update <= $low || $update >= $high} {
+        if {$update ne {} && $update <= $low && [converged $lowValue $low]} {
+            set update $low
+        } elseif {$update ne {} && $update >= $high && [converged $highValue $high]} {
+            set update $high
+        } elseif {$update eq {} || $update <= $low || $update >= $high} {
             set update [expr {0.5 * ($low + $high)}]
         }
 
@@ -390,4 +398,169 @@ proc ::elcouple::miller::solve {command cmin cmax grid} {
         }
     }
     return $answer
+}
+
+# Solvers of several nets solved together
+#
+# COMMAND takes a list of capacitances, one per net, and returns g of every net at once.
+
+proc ::elcouple::miller::G {where command capacitances} {
+    if {[catch {uplevel #0 [linsert $command end $capacitances]} values]} {
+        error "miller::$where: g failed at C = $capacitances: $values"
+    }
+    if {[llength $values] != [llength $capacitances]} {
+        error "miller::$where: g gave [llength $values] values for [llength $capacitances] nets"
+    }
+    foreach value $values {
+        finite $where "g" $value
+    }
+    return $values
+}
+
+proc ::elcouple::miller::Residuals {where command capacitances} {
+    return [lmap value [G $where $command $capacitances] capacitance $capacitances {
+        expr {$value - $capacitance}
+    }]
+}
+
+proc ::elcouple::miller::AllConverged {residuals capacitances} {
+    foreach residual $residuals capacitance $capacitances {
+        if {![converged $residual $capacitance]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ::elcouple::miller::Box {where cmins cmaxs start} {
+    if {[llength $cmins] != [llength $cmaxs] || [llength $start] != [llength $cmins] || [llength $cmins] == 0} {
+        error "miller::$where: brackets and start must give one value per net"
+    }
+    foreach cmin $cmins cmax $cmaxs value $start {
+        capacitances $where $cmin $cmax
+        finite $where START $value
+    }
+    return [lmap value $start cmin $cmins cmax $cmaxs {clip $value $cmin $cmax}]
+}
+
+proc ::elcouple::miller::Norm {residuals capacitances} {
+    set largest 0.0
+    foreach residual $residuals capacitance $capacitances {
+        set largest [expr {max($largest, abs($residual) / $capacitance)}]
+    }
+    return $largest
+}
+
+# Fixed point that updates every net at once from the last iterate
+proc ::elcouple::miller::fixed_point_all {command cmins cmaxs start} {
+    variable limit
+    set capacitances [Box fixed_point_all $cmins $cmaxs $start]
+    set residuals [Residuals fixed_point_all $command $capacitances]
+    set iterations 0
+    while {![AllConverged $residuals $capacitances]} {
+        if {$iterations == [dict get $limit fixed_point]} {
+            return [result $capacitances 0 $iterations $residuals]
+        }
+        set capacitances [lmap capacitance $capacitances residual $residuals cmin $cmins cmax $cmaxs {
+            clip [expr {$capacitance + $residual}] $cmin $cmax
+        }]
+        set residuals [Residuals fixed_point_all $command $capacitances]
+        incr iterations
+    }
+    return [result $capacitances 1 $iterations $residuals]
+}
+
+# Solve A x = b by Gaussian elimination with partial pivoting
+proc ::elcouple::miller::linear {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $matrix $pivot $column] == 0} {
+            error "miller::linear: the Jacobian is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / double([lindex $matrix $column $column])}]
+            for {set index $column} {$index < $size} {incr index} {
+                lset matrix $row $index [expr {[lindex $matrix $row $index] - $factor * [lindex $matrix $column $index]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
+            set sum [expr {$sum - [lindex $matrix $row $index] * [lindex $solution $index]}]
+        }
+        lset solution $row [expr {$sum / double([lindex $matrix $row $row])}]
+    }
+    return $solution
+}
+
+# Newton-Raphson over every net, with a forward-difference Jacobian
+#
+# A step that does not shrink the largest relative residual is halved, up to ten times, because
+# g is piecewise linear in each net's capacitance and a full step can overshoot a kink.
+proc ::elcouple::miller::newton_all {command cmins cmaxs start} {
+    variable limit
+    variable spacing
+    set capacitances [Box newton_all $cmins $cmaxs $start]
+    set residuals [Residuals newton_all $command $capacitances]
+    set size [llength $capacitances]
+    set iterations 0
+    while {![AllConverged $residuals $capacitances]} {
+        if {$iterations == [dict get $limit newton]} {
+            return [result $capacitances 0 $iterations $residuals]
+        }
+
+        # Difference each net's capacitance toward the inside of its bracket
+        set jacobian {}
+        for {set row 0} {$row < $size} {incr row} {
+            lappend jacobian [lrepeat $size 0.0]
+        }
+        for {set column 0} {$column < $size} {incr column} {
+            set value [lindex $capacitances $column]
+            set step [expr {$spacing * $value}]
+            if {$value + $step > [lindex $cmaxs $column]} {
+                set step [expr {-$step}]
+            }
+            set moved [lreplace $capacitances $column $column [expr {$value + $step}]]
+            set shifted [Residuals newton_all $command $moved]
+            for {set row 0} {$row < $size} {incr row} {
+                lset jacobian $row $column [expr {([lindex $shifted $row] - [lindex $residuals $row]) / $step}]
+            }
+        }
+        set delta [linear $jacobian [lmap residual $residuals {expr {-$residual}}]]
+
+        # Halve a step that does not reduce the residual
+        set before [Norm $residuals $capacitances]
+        set scale 1.0
+        for {set halving 0} {$halving <= 10} {incr halving} {
+            set trial [lmap capacitance $capacitances change $delta cmin $cmins cmax $cmaxs {
+                clip [expr {$capacitance + $scale * $change}] $cmin $cmax
+            }]
+            set trialResiduals [Residuals newton_all $command $trial]
+            if {[Norm $trialResiduals $trial] < $before} {
+                break
+            }
+            set scale [expr {$scale / 2.0}]
+        }
+        set capacitances $trial
+        set residuals $trialResiduals
+        incr iterations
+    }
+    return [result $capacitances 1 $iterations $residuals]
 }

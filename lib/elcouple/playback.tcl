@@ -4,6 +4,7 @@ namespace eval ::elcouple::playback {
     variable classes {quiet nonzero_start several recrossing overlap}
     variable measured {quiet nonzero_start recrossing}
     variable edges {rise fall}
+    variable kinds {single aggressors drivers}
 }
 
 # Read a number of a row, failing on anything else
@@ -135,35 +136,164 @@ proc ::elcouple::playback::judge {points} {
         plain_worst $plainWorst withheld $withheld unjudged $unjudged written_other $writtenOther]
 }
 
+# Read a flag of a record that must be 0 or 1
+proc ::elcouple::playback::Flag {what value} {
+    if {$value ni {0 1}} {
+        error "playback: $what is '$value', not 0 or 1"
+    }
+    return $value
+}
+
+# List the factors 1 - beta of a record, one for each aggressor of the kind, empty where it has none
+#
+# A record of several aggressors keeps them in columns a1 to a3 after its aggressor count, and
+# a net of a driver study keeps them as a list in one column, one for each neighbour.
+proc ::elcouple::playback::Factors {row kind where} {
+    switch -- $kind {
+        single {
+            return [list [dict get $row one_minus_beta]]
+        }
+        aggressors {
+            set count [dict get $row aggressor_count]
+            if {$count ni {1 2 3}} {
+                error "playback: $where gives aggressor_count '$count', not 1, 2 or 3"
+            }
+            set factors {}
+            foreach index {1 2 3} {
+                set value [dict get $row a${index}_one_minus_beta]
+                if {$index <= $count} {
+                    lappend factors $value
+                } elseif {$value ne ""} {
+                    error "playback: $where has 1 - beta of aggressor $index, past its $count aggressors"
+                }
+            }
+            return $factors
+        }
+        drivers {
+            set count [llength [dict get $row neighbours]]
+            set values [dict get $row one_minus_beta]
+            if {[catch {llength $values} length]} {
+                error "playback: $where gives 1 - beta '$values', not a list"
+            }
+            if {$length == 0} {
+                return [lrepeat $count ""]
+            }
+            if {$length != $count} {
+                error "playback: $where gives $length values of 1 - beta for $count neighbours"
+            }
+            return $values
+        }
+    }
+}
+
 # Count multipliers outside their bounds, cases outside the bracket and the largest solver disagreement
-proc ::elcouple::playback::solvers {rows} {
+#
+# Every aggressor's 1 - beta is judged, so a record of two aggressors adds two factors. A net of
+# a driver study carries fp_converged and nr_converged, and its disagreement counts only where
+# both solvers converged. A net where Newton-Raphson did not converge has no root to judge.
+proc ::elcouple::playback::solvers {rows {kind single}} {
+    variable kinds
+    if {$kind ni $kinds} {
+        error "playback: no record kind '$kind', only [join $kinds {, }]"
+    }
     set beyond 0
     set outside 0
+    set judged 0
     set disagreement 0.0
     foreach row $rows {
-        set where "case [dict get $row edge] [dict get $row set] [dict get $row point]"
-        if {[dict get $row outside] ni {0 1}} {
-            error "playback: the outside flag of $where is '[dict get $row outside]', not 0 or 1"
+        set where "case [dict get $row edge] [dict get $row set]"
+        if {[dict exists $row net]} {
+            append where " [dict get $row net]"
         }
-        if {[dict get $row outside]} {
+        append where " [dict get $row point]"
+
+        # Skip the root of a net whose joint solve did not converge
+        if {$kind eq "drivers"} {
+            set fixed [Flag "the fixed-point flag of $where" [dict get $row fp_converged]]
+            set newton [Flag "the Newton-Raphson flag of $where" [dict get $row nr_converged]]
+            if {!$newton} {
+                continue
+            }
+        }
+        if {[Flag "the outside flag of $where" [dict get $row outside]]} {
             incr outside
         }
 
         # Judge 1 - beta as the map gives it at the root, which no bracket has clipped
-        if {[dict get $row one_minus_beta] ne ""} {
-            set multiplier [Number "1 - beta of $where" [dict get $row one_minus_beta]]
-            set low [Number "the lower bound of $where" [dict get $row one_minus_beta_lo]]
-            set high [Number "the upper bound of $where" [dict get $row one_minus_beta_hi]]
-            if {$multiplier < $low || $multiplier > $high} {
-                incr beyond
+        set index 0
+        foreach multiplier [Factors $row $kind $where] {
+            incr index
+            set which ""
+            if {$kind ne "single"} {
+                set which " $index"
             }
-        } elseif {![dict get $row outside]} {
-            error "playback: $where has a root but no 1 - beta"
+            if {$multiplier ne ""} {
+                set multiplier [Number "1 - beta$which of $where" $multiplier]
+                set low [Number "the lower bound of $where" [dict get $row one_minus_beta_lo]]
+                set high [Number "the upper bound of $where" [dict get $row one_minus_beta_hi]]
+                incr judged
+                if {$multiplier < $low || $multiplier > $high} {
+                    incr beyond
+                }
+            } elseif {![dict get $row outside]} {
+                error "playback: $where has a root but no 1 - beta$which"
+            }
         }
-        if {[dict get $row agreement_pct] ne ""} {
-            set agreement [Number "the solver agreement of $where" [dict get $row agreement_pct]]
+
+        # Take the disagreement of a driver study only where both solvers converged
+        if {$kind eq "drivers"} {
+            if {!$fixed} {
+                continue
+            }
+            set column solver_agreement_pct
+        } else {
+            set column agreement_pct
+        }
+        if {[dict get $row $column] ne ""} {
+            set agreement [Number "the solver agreement of $where" [dict get $row $column]]
             set disagreement [expr {max($disagreement, $agreement)}]
         }
     }
-    return [dict create beyond $beyond outside $outside disagreement $disagreement]
+    return [dict create beyond $beyond outside $outside disagreement $disagreement judged $judged]
+}
+
+# Take the middle value of a list of numbers, the mean of the two middle ones for an even count
+proc ::elcouple::playback::Median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Count the cases that each joint solver left unconverged, with the median and largest iteration counts
+#
+# The iteration counts take in every case, so an unconverged one adds its iteration limit.
+proc ::elcouple::playback::convergence {cases} {
+    if {[llength $cases] == 0} {
+        error "playback: no solved case to count"
+    }
+    set figures {}
+    foreach solver {fp nr} {
+        set unconverged 0
+        set counts {}
+        foreach case $cases {
+            set where "case [dict get $case id]"
+            if {![Flag "the $solver convergence flag of $where" [dict get $case ${solver}_converged]]} {
+                incr unconverged
+            }
+            set count [dict get $case ${solver}_iterations]
+            if {![string is integer -strict $count] || $count < 0} {
+                error "playback: the $solver iteration count of $where is '$count', not a count"
+            }
+            lappend counts $count
+        }
+        dict set figures ${solver}_unconverged $unconverged
+        dict set figures ${solver}_median [Median $counts]
+        dict set figures ${solver}_largest [tcl::mathfunc::max {*}$counts]
+    }
+    dict set figures cases [llength $cases]
+    return $figures
 }

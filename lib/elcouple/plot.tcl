@@ -1,7 +1,7 @@
 # Study plots
 
 namespace eval ::elcouple::plot {
-    namespace export study histogram decoupled
+    namespace export study histogram decoupled aggressors iterations
 
     variable terminal {set terminal svg size 900,560 noenhanced font "sans,12" background rgb "white"}
 
@@ -365,6 +365,249 @@ proc ::elcouple::plot::decoupled {dir rows} {
             {1.05 * x with lines dashtype 2 linecolor rgb 'gray40' title '+5%'} \
             {0.95 * x with lines dashtype 2 linecolor rgb 'gray40' title '-5%'}
         lappend script "plot [join $series {, }]" "unset output"
+
+        lappend written [Render $path $data $lines $script]
+    }
+    return $written
+}
+
+# Draw decoupled against coupled delay of the victims of each cell with several aggressors
+#
+# Validation points are drawn filled and development points open, in the class's point type
+# less one, which gnuplot draws as the open form of the same mark.
+proc ::elcouple::plot::aggressors {dir rows} {
+    variable terminal
+    variable marks
+    Folder $dir
+
+    # Collect the points of each cell, class and set
+    set cells [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set cell [Cell cells $index $row _aggressors_decoupled_vs_coupled [dict create points {}]]
+        set set [Field $index $row set]
+        if {$set ni {development validation}} {
+            error "plot: [Name $index $row] gives set '$set', not development or validation"
+        }
+        set class [Field $index $row class]
+        if {![dict exists $marks $class]} {
+            error "plot: [Name $index $row] gives class '$class', not one of [join [dict keys $marks] {, }]"
+        }
+        set coupled [Value $index $row coupled_ps]
+        set value [Value $index $row decoupled_ps 1]
+        if {$value eq ""} {
+            continue
+        }
+        dict set cells $cell points "$class $set" [linsert \
+            [expr {[dict exists $cells $cell points "$class $set"] ? [dict get $cells $cell points "$class $set"] : {}}] \
+            end [list $coupled $value]]
+    }
+    set filled 0
+    dict for {cell group} $cells {
+        incr filled [dict size [dict get $group points]]
+    }
+    if {$filled == 0} {
+        error "plot: no row of several aggressors with a decoupled value to draw in $dir"
+    }
+
+    set written {}
+    dict for {cell group} $cells {
+        if {[dict size [dict get $group points]] == 0} {
+            continue
+        }
+        set path [file join $dir ${cell}_aggressors_decoupled_vs_coupled.svg]
+        set data [file join $dir ${cell}_aggressors_decoupled_vs_coupled.dat]
+        lassign [dict get $group scope] corner arc
+
+        # Write one data block a class and set, and keep both axes to the same range
+        set lines {}
+        set series {}
+        set values {}
+        set count 0
+        foreach set {validation development} {
+            dict for {class mark} $marks {
+                if {![dict exists $group points "$class $set"]} {
+                    continue
+                }
+                set points [dict get $group points "$class $set"]
+                if {[llength $series] > 0} {
+                    lappend lines "" ""
+                }
+                lappend lines "# $class $set" {*}[lmap point $points {join $point " "}]
+                lassign $mark type colour
+                if {$set eq "development"} {
+                    incr type -1
+                }
+                lappend series "'$data' index [llength $series] using 1:2 with points pointtype $type\
+                    pointsize 0.8 linecolor rgb '$colour' title '$class, $set ([llength $points])'"
+                lappend values {*}[concat {*}$points]
+                incr count [llength $points]
+            }
+        }
+        set low [expr {0.95 * [tcl::mathfunc::min {*}$values]}]
+        set high [expr {1.05 * [tcl::mathfunc::max {*}$values]}]
+        if {$high <= $low} {
+            set high [expr {$low + 1.0}]
+        }
+        lappend series {x with lines linewidth 1 linecolor rgb 'black' title 'decoupled = coupled'} \
+            {1.05 * x with lines dashtype 2 linecolor rgb 'gray40' title '+5%'} \
+            {0.95 * x with lines dashtype 2 linecolor rgb 'gray40' title '-5%'}
+        set script [list $terminal "set output '$path'" \
+            "set title \"$cell $arc at $corner, several aggressors, $count points with a decoupled value\"" \
+            {set xlabel "coupled delay (ps)"} {set ylabel "decoupled delay (ps)"} \
+            {set key outside right top} {set grid} {set size ratio -1} \
+            "set xrange \[$low:$high\]" "set yrange \[$low:$high\]" \
+            "plot [join $series {, }]" "unset output"]
+
+        lappend written [Render $path $data $lines $script]
+    }
+    return $written
+}
+
+# Count of iterations of a row
+proc ::elcouple::plot::Count {index row column} {
+    set value [Field $index $row $column]
+    if {![string is integer -strict $value] || $value < 0} {
+        error "plot: [Name $index $row] gives $column '$value', not a count"
+    }
+    return $value
+}
+
+# Iterations and convergence of both solvers on the case of a row of nets solved together
+#
+# The drivers table has no column for the convergence of Newton-Raphson. A case where it did
+# not converge writes no Ceff, so a row without ceff_ff is taken as not converged. A solver
+# that did not converge stops exactly at its limit.
+proc ::elcouple::plot::Solvers {index row} {
+    variable ::elcouple::miller::limit
+    if {[dict exists $row unwritten]} {
+        error "plot: [Name $index $row] is a view row, which drops the Ceff that tells whether Newton-Raphson converged"
+    }
+    set fixed [Count $index $row fp_iterations]
+    set settled [Field $index $row fp_converged]
+    if {$settled ni {0 1}} {
+        error "plot: [Name $index $row] gives fp_converged '$settled', not 0 or 1"
+    }
+    set newton [Count $index $row nr_iterations]
+    set converged [expr {[Value $index $row ceff_ff 1] ne ""}]
+    foreach {solver iterations done column} [list fixed_point $fixed $settled fp_iterations newton $newton $converged nr_iterations] {
+        set most [dict get $limit $solver]
+        if {$iterations > $most || (!$done && $iterations != $most)} {
+            error "plot: [Name $index $row] gives $column $iterations [expr {$done ? "converged" : "not converged"}],\
+                but the solver stops at $most"
+        }
+    }
+    return [list $fixed $settled $newton $converged]
+}
+
+# Draw the iterations of both solvers over the cases of each study of nets driven by cells
+proc ::elcouple::plot::iterations {dir rows} {
+    variable terminal
+    variable ::elcouple::miller::limit
+    Folder $dir
+
+    # Take each case once, from its first net
+    set studies [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set study [Stem $index $row [Field $index $row study]]
+        set corner [Field $index $row corner]
+        set set [Field $index $row set]
+        if {$set ni {development validation}} {
+            error "plot: [Name $index $row] gives set '$set', not development or validation"
+        }
+        set case [list $set [Count $index $row point]]
+        set solvers [Solvers $index $row]
+        if {![dict exists $studies $study]} {
+            dict set studies $study [dict create corner $corner cases {}]
+        }
+        if {[dict get $studies $study corner] ne $corner} {
+            error "plot: [Name $index $row] mixes $corner into drivers_${study}_iterations.svg with\
+                [dict get $studies $study corner]"
+        }
+        if {[dict exists $studies $study cases $case]} {
+            if {[dict get $studies $study cases $case] ne $solvers} {
+                error "plot: [Name $index $row] gives the solvers [join $solvers /], but an earlier net of its\
+                    case gives [join [dict get $studies $study cases $case] /]"
+            }
+            continue
+        }
+        dict set studies $study cases $case $solvers
+    }
+    if {[dict size $studies] == 0} {
+        error "plot: no rows to draw in $dir"
+    }
+
+    set written {}
+    dict for {study group} $studies {
+        set path [file join $dir drivers_${study}_iterations.svg]
+        set data [file join $dir drivers_${study}_iterations.dat]
+
+        # Count the cases at each number of iterations, those that did not converge apart
+        set counts [dict create]
+        foreach name {fixed stalled newton failed} {
+            dict set counts $name {}
+        }
+        dict for {case solvers} [dict get $group cases] {
+            lassign $solvers fixed settled newton converged
+            foreach name [list [expr {$settled ? "fixed" : "stalled"}] [expr {$converged ? "newton" : "failed"}]] \
+                    iterations [list $fixed $newton] {
+                set bins [dict get $counts $name]
+                dict incr bins $iterations
+                dict set counts $name $bins
+            }
+        }
+
+        # Place the fixed point left of each count and Newton-Raphson right of it
+        set fixedLimit [dict get $limit fixed_point]
+        set newtonLimit [dict get $limit newton]
+        set series {}
+        set lines {}
+        set labels {}
+        set highest 0
+        foreach {name shift colour pattern title} [list \
+                fixed -0.2 #1f77b4 "solid 0.6" "fixed point" \
+                stalled -0.2 #d62728 "pattern 4" "fixed point, not converged, at its limit $fixedLimit" \
+                newton 0.2 #ff7f0e "solid 0.6" "Newton-Raphson" \
+                failed 0.2 #7f7f7f "pattern 5" "Newton-Raphson, not converged, at its limit $newtonLimit"] {
+            set bins [dict get $counts $name]
+            if {[dict size $bins] == 0} {
+                continue
+            }
+            if {[llength $series] > 0} {
+                lappend lines "" ""
+            }
+            lappend lines "# $title"
+            set total 0
+            foreach iterations [lsort -integer [dict keys $bins]] {
+                set number [dict get $bins $iterations]
+                lappend lines "[expr {$iterations + $shift}] $number"
+                incr total $number
+                set highest [expr {max($highest, $number)}]
+            }
+            lappend series "'$data' index [llength $series] using 1:2 with boxes fill $pattern border rgb '$colour'\
+                linecolor rgb '$colour' title '$title ($total)'"
+            if {$name in {stalled failed}} {
+                set limitAt [expr {$name eq "stalled" ? $fixedLimit : $newtonLimit}]
+                lappend labels "set label [expr {[llength $labels] + 1}] \"not converged\" at first\
+                    [expr {$limitAt + $shift}], first [dict get $bins $limitAt] center offset 0,0.8 textcolor rgb '$colour'"
+            }
+        }
+        set cases [dict size [dict get $group cases]]
+        set most 0
+        foreach name {fixed stalled newton failed} {
+            foreach iterations [dict keys [dict get $counts $name]] {
+                set most [expr {max($most, $iterations)}]
+            }
+        }
+        set script [list $terminal "set output '$path'" \
+            "set title \"study $study at [dict get $group corner], $cases cases: iterations of both solvers on each case\"" \
+            {set xlabel "iterations"} {set ylabel "cases"} {set key outside right top} {set grid ytics} \
+            {set boxwidth 0.4 absolute} "set xrange \[-1:[expr {$most + 2}]\]" \
+            "set yrange \[0:[expr {$highest + 1}]\]" "set ytics [expr {($highest + 9) / 10}]" {*}$labels \
+            "plot [join $series {, }]" "unset output"]
 
         lappend written [Render $path $data $lines $script]
     }

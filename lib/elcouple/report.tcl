@@ -1,7 +1,7 @@
 # Study reports
 
 namespace eval ::elcouple::report {
-    namespace export cell worst
+    namespace export cell worst aggressors drivers
 
     variable classes {quiet nonzero_start several recrossing overlap}
     variable measured {quiet nonzero_start recrossing}
@@ -511,4 +511,465 @@ proc ::elcouple::report::cell {path rows run} {
         close $channel
     }
     return $path
+}
+
+# Read solver counts
+
+proc ::elcouple::report::Count {index row column} {
+    set value [Field $index $row $column]
+    if {![string is integer -strict $value] || $value < 0} {
+        error "report: [Name $index $row] gives $column '$value', not a count"
+    }
+    return $value
+}
+
+# Take the fixed point's iterations and convergence
+#
+# The fixed point stops short of its limit only when it converges, so a run that did not
+# converge must stand exactly at the limit.
+proc ::elcouple::report::FixedPoint {index row} {
+    set iterations [Count $index $row fp_iterations]
+    set converged [Field $index $row fp_converged]
+    if {$converged ni {0 1}} {
+        error "report: [Name $index $row] gives fp_converged '$converged', not 0 or 1"
+    }
+    set limit [dict get $::elcouple::miller::limit fixed_point]
+    if {$iterations > $limit || (!$converged && $iterations != $limit)} {
+        error "report: [Name $index $row] gives fp_iterations $iterations with fp_converged $converged,\
+            but the fixed point stops at $limit"
+    }
+    return [list $iterations $converged]
+}
+
+# Take the iterations and convergence of Newton-Raphson on the nets of a case solved together
+#
+# The drivers table has no column for the convergence of Newton-Raphson. A case where it did
+# not converge writes no Ceff, so a row without ceff_ff is taken as not converged and must
+# stand at the limit. View rows blank ceff_ff too, so only stage rows can be read here.
+proc ::elcouple::report::Newton {index row} {
+    if {[dict exists $row unwritten]} {
+        error "report: [Name $index $row] is a view row, which drops the Ceff that tells whether Newton-Raphson converged"
+    }
+    set iterations [Count $index $row nr_iterations]
+    set converged [expr {[Number $index $row ceff_ff] ne ""}]
+    set limit [dict get $::elcouple::miller::limit newton]
+    if {$iterations > $limit || (!$converged && $iterations != $limit)} {
+        set ceff [expr {$converged ? "with" : "without"}]
+        error "report: [Name $index $row] gives nr_iterations $iterations $ceff a ceff_ff,\
+            but Newton-Raphson stops at $limit"
+    }
+    return [list $iterations $converged]
+}
+
+# Median and largest of some counts
+proc ::elcouple::report::Spread {counts} {
+    if {[llength $counts] == 0} {
+        return {- -}
+    }
+    set sorted [lsort -integer $counts]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [format %g [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]]
+    }
+    return [list $median [lindex $sorted end]]
+}
+
+# Largest magnitude of a column with its row, or the reason there is none
+proc ::elcouple::report::Worst {items column} {
+    if {[llength $items] == 0} {
+        return [list "no point" -]
+    }
+    set best [Largest $items $column]
+    if {$best eq ""} {
+        return [list "outside model" -]
+    }
+    return [list [lindex $best 0] [lindex $best 2]]
+}
+
+# Hold every row to the first row in SHARED and to the first row of its KEY in OWN
+proc ::elcouple::report::Hold {rows key shared own} {
+    set words {cell corner arc set layer spacing study neighbours}
+    set first [lindex $rows 0]
+    set groups [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set name [Field $index $row $key]
+        if {![dict exists $groups $name]} {
+            dict set groups $name $row
+        }
+        foreach column [concat $shared $own] {
+            set reference [expr {$column in $shared ? $first : [dict get $groups $name]}]
+            if {$column in $words} {
+                set differs [expr {[Field $index $row $column] ne [dict get $reference $column]}]
+            } else {
+                set differs [expr {[Number $index $row $column 1] != [dict get $reference $column]}]
+            }
+            if {$differs} {
+                set owner [expr {$column in $shared ? "row 1" : "the first row of $key $name"}]
+                error "report: [Name $index $row] gives $column '[dict get $row $column]',\
+                    but $owner gives '[dict get $reference $column]'"
+            }
+        }
+    }
+    return $groups
+}
+
+proc ::elcouple::report::Check {path rows run} {
+    foreach key {command date revision} {
+        if {![dict exists $run $key] || [dict get $run $key] eq ""} {
+            error "report: the run for $path gives no $key"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "report: no rows for $path"
+    }
+}
+
+proc ::elcouple::report::Run {run} {
+    return [list "Run" [Table {item value} [list \
+        [list command [dict get $run command]] \
+        [list date [dict get $run date]] \
+        [list revision [dict get $run revision]]]] ""]
+}
+
+# Class shares of some items, or a plain word when there are none
+proc ::elcouple::report::Shares {items none} {
+    variable classes
+    if {[llength $items] == 0} {
+        return [list 0 $none]
+    }
+    set counts [dict create]
+    foreach item $items {
+        lassign $item index row
+        dict incr counts [Field $index $row class]
+    }
+    set line [list [llength $items]]
+    foreach class $classes {
+        lappend line [Share [expr {[dict exists $counts $class] ? [dict get $counts $class] : 0}] [llength $items]]
+    }
+    return $line
+}
+
+proc ::elcouple::report::Write {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    try {
+        puts $channel [join $lines \n]
+    } finally {
+        close $channel
+    }
+    return $path
+}
+
+# Write the report of the victims of one cell that see several aggressors
+proc ::elcouple::report::aggressors {path rows run} {
+    Check $path $rows $run
+    set victims [Hold $rows net {cell corner arc input_slew_ps} \
+        {set layer spacing length_um aggressor_count rv_ohm cv_ff cx_ff}]
+    set first [lindex $rows 0]
+
+    # Check every value the report reads, so a garbled one errors
+    set sets [dict create]
+    set edges [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        foreach column {measured_class outside plain_outside} {
+            Field $index $row $column
+        }
+        Count $index $row point
+        Number $index $row coupled_ps 1
+        Error $index $row
+        Plain $index $row
+        Number $index $row error_over_bound
+        if {![Field $index $row outside]} {
+            FixedPoint $index $row
+            Count $index $row nr_iterations
+        }
+        dict lappend sets "[Field $index $row edge] [Field $index $row set]" [list $index $row]
+        dict lappend edges "[Field $index $row net] [Field $index $row edge]" [list $index $row]
+    }
+    set gate [::elcouple::csv::gate $rows aggressors]
+
+    # List the victims
+    set victimRows {}
+    dict for {net row} $victims {
+        lappend victimRows [list $net [dict get $row set] [dict get $row layer] [dict get $row spacing] \
+            [dict get $row length_um] [dict get $row aggressor_count] [dict get $row rv_ohm] \
+            [dict get $row cv_ff] [dict get $row cx_ff]]
+    }
+
+    # Share the classes and judge the quiet validation points of each edge
+    set classRows {}
+    set quietRows {}
+    foreach edge {rise fall} {
+        foreach set {development validation} {
+            set items [expr {[dict exists $sets "$edge $set"] ? [dict get $sets "$edge $set"] : {}}]
+            lappend classRows [concat [list $edge $set] [Shares $items "no point"]]
+        }
+        set quiet [lmap item [expr {[dict exists $sets "$edge validation"] ? [dict get $sets "$edge validation"] : {}}] {
+            expr {[dict get [lindex $item 1] class] eq "quiet" ? $item : [continue]}
+        }]
+        lassign [Worst $quiet error] worst at
+        set item [join [list [dict get $first cell] [dict get $first corner] $edge] /]
+        if {[llength $quiet] == 0} {
+            set verdict "no quiet validation point"
+        } elseif {![dict exists $gate $item]} {
+            error "report: the gate of several aggressors judges no item $item"
+        } elseif {[dict get $gate $item passed]} {
+            set verdict pass
+        } else {
+            set verdict miss
+        }
+        lappend quietRows [list $edge [llength $quiet] $worst \
+            [expr {$at eq "-" ? "-" : "[dict get $at net] point [dict get $at point]"}] \
+            [lindex [Worst $quiet error_over_bound] 0] $verdict]
+    }
+
+    # Sum up each victim and edge, with the iterations of its solved points
+    set victimErrors {}
+    set solverRows {}
+    dict for {net row} $victims {
+        foreach edge {rise fall} {
+            set items [expr {[dict exists $edges "$net $edge"] ? [dict get $edges "$net $edge"] : {}}]
+            if {[llength $items] == 0} {
+                lappend victimErrors [list $net $edge 0 "no point"]
+                lappend solverRows [list $net $edge "no point"]
+                continue
+            }
+            set quiet {}
+            set fixed {}
+            set newton {}
+            set stalled 0
+            foreach item $items {
+                lassign $item index row
+                if {[dict get $row class] eq "quiet"} {
+                    lappend quiet $item
+                }
+                if {[dict get $row outside]} {
+                    continue
+                }
+                lassign [FixedPoint $index $row] iterations converged
+                lappend fixed $iterations
+                incr stalled [expr {!$converged}]
+                lappend newton [dict get $row nr_iterations]
+            }
+            lassign [Worst $quiet error] worst at
+            lappend victimErrors [list $net $edge [llength $items] [expr {[llength $items] - [llength $fixed]}] \
+                [llength $quiet] $worst [expr {$at eq "-" ? "-" : "point [dict get $at point]"}] \
+                [lindex [Worst $quiet plain] 0]]
+            lappend solverRows [concat [list $net $edge "fixed point" [llength $fixed]] [Spread $fixed] $stalled] \
+                [concat [list $net $edge Newton-Raphson [llength $newton]] [Spread $newton] -]
+        }
+    }
+
+    # Write the report
+    set lines [list "Several aggressors on the victims of [dict get $first cell] at [dict get $first corner]" ""]
+    lappend lines {*}[Run $run]
+    lappend lines "Victims" \
+        "Every victim is driven through arc [dict get $first arc] with an input slew of\
+            [dict get $first input_slew_ps] ps, and each" \
+        "of its aggressors is an ideal ramp." \
+        [Table {victim set layer spacing "length (um)" aggressors "Rv (ohm)" "Cv (fF)" "sum of Cx (fF)"} \
+            $victimRows] ""
+    lappend lines "Classes" [Table {edge set points quiet "nonzero start" several recrossing overlap} $classRows] ""
+    lappend lines "Quiet validation points" \
+        "Errors are (decoupled - coupled) / coupled in percent. The values of an edge are written" \
+        "when every quiet validation point of its cell, corner and edge has an error/bound of at most 1." \
+        [Table {edge "quiet points" "worst (%)" "at victim, point" "worst error/bound" gate} $quietRows] ""
+    lappend lines "Victims by edge" \
+        "The worst errors are taken over the quiet points of each victim, which lie in its own set." \
+        "The plain approximation is solved without the start term." \
+        [Table {victim edge points "outside model" "quiet points" "quiet worst (%)" at "quiet worst, plain (%)"} \
+            $victimErrors] ""
+    lappend lines "Single-net solvers" \
+        "Each solver is counted on every point inside the model. A fixed point that did not converge" \
+        "counts at its limit of [dict get $::elcouple::miller::limit fixed_point]. A single-net Newton-Raphson\
+            that does not converge stops the couple" \
+        "stage, so every solved row holds a converged one." \
+        [Table {victim edge solver "points solved" "median iterations" "largest iterations" "not converged"} \
+            $solverRows]
+    return [Write $path $lines]
+}
+
+# Write the report of the nets driven by cells and solved together, one section a study
+proc ::elcouple::report::drivers {path rows run studies} {
+    Check $path $rows $run
+    set nets [Hold $rows net {corner} {study cell arc layer spacing length_um rv_ohm cv_ff cx_ff input_slew_ps neighbours}]
+    set first [lindex $rows 0]
+
+    # Gather the rows of each study, net and case, and check every value the report reads
+    set groups [dict create]
+    set cases [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set study [Field $index $row study]
+        if {$study ni $studies} {
+            error "report: [Name $index $row] gives study '$study', not one of [join $studies {, }]"
+        }
+        set net [Field $index $row net]
+        set set [Field $index $row set]
+        set case [list $study $set [Count $index $row point]]
+        foreach column {edge class measured_class outside} {
+            Field $index $row $column
+        }
+        Number $index $row coupled_ps 1
+        Number $index $row error_over_bound
+        set solvers [concat [FixedPoint $index $row] [Newton $index $row]]
+        if {[lindex $solvers 3]} {
+            Error $index $row
+            Number $index $row solver_agreement_pct 1
+        }
+
+        # Hold every net of a case to the solvers of its first net
+        if {[dict exists $cases $case]} {
+            lassign [dict get $cases $case] reference solved members
+            if {$solvers ne $solved} {
+                error "report: [Name $index $row] gives the solvers [join $solvers /] (fixed point\
+                    iterations/converged, Newton-Raphson iterations/converged), but row $reference of its case gives\
+                    [join $solved /]"
+            }
+            if {$net in $members} {
+                error "report: [Name $index $row] gives net $net a second time in its case"
+            }
+            dict set cases $case [list $reference $solved [linsert $members end $net]]
+        } else {
+            dict set cases $case [list $index $solvers [list $net]]
+        }
+        dict lappend groups "$study $net $set" [list $index $row]
+    }
+
+    set lines [list "Nets driven by cells at [dict get $first corner]" ""]
+    lappend lines {*}[Run $run]
+    lappend lines "Each study drives its nets from their own cells, couples them to each other and solves" \
+        "every net of a case together. Errors are (decoupled - coupled) / coupled in percent, and each" \
+        "net is judged on its own rows." ""
+    foreach study $studies {
+        lappend lines "Study $study"
+        set members [lsort -dictionary [lmap {net row} $nets {
+            expr {[dict get $row study] eq $study ? $net : [continue]}
+        }]]
+        if {[llength $members] == 0} {
+            lappend lines "  no case of study $study in this run" ""
+            continue
+        }
+
+        # Sum up each net
+        set netRows {}
+        set classRows {}
+        foreach net $members {
+            set cell [dict get $nets $net cell]
+            foreach set {development validation} {
+                set items [expr {[dict exists $groups "$study $net $set"] ? [dict get $groups "$study $net $set"] : {}}]
+                lappend classRows [concat [list $net $set] [Shares $items "no case"]]
+                if {[llength $items] == 0} {
+                    lappend netRows [list $net $cell $set 0 "no case"]
+                    continue
+                }
+                set rise 0
+                set quiet {}
+                set solved {}
+                foreach item $items {
+                    lassign $item index row
+                    incr rise [expr {[dict get $row edge] eq "rise"}]
+                    if {[dict get $row class] eq "quiet"} {
+                        lappend quiet $item
+                        if {[lindex [Newton $index $row] 1]} {
+                            lappend solved $item
+                        }
+                    }
+                }
+                if {[llength $quiet] == 0} {
+                    set worst [list "no quiet point" -]
+                    set bound "no quiet point"
+                } elseif {[llength $solved] == 0} {
+                    set worst [list "Newton-Raphson did not converge" -]
+                    set bound -
+                } else {
+                    set worst [Worst $solved error]
+                    set bound [lindex [Worst $solved error_over_bound] 0]
+                }
+                set at [lindex $worst 1]
+                lappend netRows [list $net $cell $set [llength $items] $rise [expr {[llength $items] - $rise}] \
+                    [llength $quiet] [lindex $worst 0] \
+                    [expr {$at eq "-" ? "-" : "case [dict get $at point]"}] $bound]
+            }
+        }
+
+        # Count the iterations of each case once
+        set solverRows {}
+        set agreementRows {}
+        set unsolved {}
+        foreach set {development validation} {
+            set fixed {}
+            set newton {}
+            set stalled 0
+            set failed 0
+            set both 0
+            set agreeing {}
+            dict for {case record} $cases {
+                lassign $case caseStudy caseSet point
+                if {$caseStudy ne $study || $caseSet ne $set} {
+                    continue
+                }
+                lassign [lindex $record 1] fpIterations fpConverged nrIterations nrConverged
+                lappend fixed $fpIterations
+                lappend newton $nrIterations
+                incr stalled [expr {!$fpConverged}]
+                if {!$nrConverged} {
+                    incr failed
+                    lappend unsolved "$set case $point"
+                }
+                if {!$fpConverged || !$nrConverged} {
+                    continue
+                }
+                incr both
+                foreach net [lindex $record 2] {
+                    foreach item [dict get $groups "$study $net $set"] {
+                        if {[dict get [lindex $item 1] point] == $point} {
+                            lappend agreeing $item
+                        }
+                    }
+                }
+            }
+            if {[llength $fixed] == 0} {
+                lappend solverRows [list $set "no case"]
+                lappend agreementRows [list $set 0 "no case"]
+                continue
+            }
+            lappend solverRows [concat [list $set "fixed point" [llength $fixed]] [Spread $fixed] $stalled] \
+                [concat [list $set Newton-Raphson [llength $newton]] [Spread $newton] $failed]
+            set largest [Largest $agreeing solver_agreement_pct]
+            if {$largest eq ""} {
+                lappend agreementRows [list $set $both "no case where both converged"]
+            } else {
+                set row [lindex $largest 2]
+                lappend agreementRows [list $set $both [lindex $largest 0] \
+                    "case [dict get $row point], net [dict get $row net]"]
+            }
+        }
+
+        lappend lines [Table {net cell set cases rise fall "quiet points" "quiet worst (%)" at \
+            "quiet worst error/bound"} $netRows] "" \
+            [Table {net set points quiet "nonzero start" several recrossing overlap} $classRows] "" \
+            "Each case is counted once. A fixed point that did not converge counts at its limit of\
+                [dict get $::elcouple::miller::limit fixed_point]," \
+            "and Newton-Raphson at its limit of [dict get $::elcouple::miller::limit newton]. The drivers table has no column for the\
+                convergence" \
+            "of Newton-Raphson, so a case whose rows give no Ceff is counted as not converged." \
+            [Table {set solver cases "median iterations" "largest iterations" "not converged"} $solverRows] "" \
+            "The disagreement is |fixed point - Newton-Raphson| / Newton-Raphson of each net's Ceff" \
+            "in percent, taken over the cases where both converged." \
+            [Table {set "cases where both converged" "largest disagreement (%)" at} $agreementRows] ""
+        if {[llength $unsolved] == 0} {
+            lappend lines "Newton-Raphson converged on every case of study $study." ""
+        } else {
+            lappend lines "Newton-Raphson did not converge on [join $unsolved {, }] of study $study." ""
+        }
+    }
+    return [Write $path [lrange $lines 0 end-1]]
 }

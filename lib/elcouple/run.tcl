@@ -7,11 +7,14 @@ namespace eval ::elcouple::run {
 
     variable build ""
     variable jobs ""
+    variable progress auto
     variable ngspiceVersion ""
     variable last {}
     variable active 0
     variable pool
     array set pool {}
+    variable meter
+    array set meter {}
 
     variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -33,16 +36,18 @@ namespace eval ::elcouple::run {
     variable resultPattern {^\s*([^\s=]+)\s*=\s*(\S*)(.*)$}
 }
 
-# Set the build folder and the pool size
+# Set the build folder, the pool size and the progress report
 proc ::elcouple::run::configure {args} {
     variable build
     variable jobs
+    variable progress
 
     if {[llength $args] % 2} {
         error "run: configure takes option and value pairs, got \"$args\""
     }
     set newBuild $build
     set newJobs $jobs
+    set newProgress $progress
     foreach {option value} $args {
         switch -- $option {
             -build {
@@ -57,14 +62,21 @@ proc ::elcouple::run::configure {args} {
                 }
                 set newJobs [expr {int($value)}]
             }
+            -progress {
+                if {$value ni {auto line plain none}} {
+                    error "run: -progress must be auto, line, plain or none, got \"$value\""
+                }
+                set newProgress $value
+            }
             default {
-                error "run: unknown option \"$option\", expected -build or -jobs"
+                error "run: unknown option \"$option\", expected -build, -jobs or -progress"
             }
         }
     }
     set build $newBuild
     set jobs $newJobs
-    return [dict create -build [BuildFolder] -jobs [PoolSize]]
+    set progress $newProgress
+    return [dict create -build [BuildFolder] -jobs [PoolSize] -progress $progress]
 }
 
 proc ::elcouple::run::BuildFolder {} {
@@ -123,6 +135,7 @@ proc ::elcouple::run::sessions {decks} {
     if {$active > 0} {
         error "run: sessions called while another call is running"
     }
+    set start [clock milliseconds]
     set last {}
     set build [BuildFolder]
     set size [PoolSize]
@@ -164,6 +177,8 @@ proc ::elcouple::run::sessions {decks} {
     # Take hits from the cache
     set outcome {}
     set queue {}
+    set hits 0
+    set garbled 0
     foreach deck $decks {
         set name [dict get $deck name]
         set expect [dict get $deck expect]
@@ -173,11 +188,13 @@ proc ::elcouple::run::sessions {decks} {
             if {[catch {ReadCache $cacheFile $expect} values]} {
                 dict set last $name [dict create hit 0 folder ""]
                 dict set outcome $name [dict create failure $values]
+                incr garbled
                 continue
             }
             if {$values ne ""} {
                 dict set last $name [dict create hit 1 folder ""]
                 dict set outcome $name [dict create values $values]
+                incr hits
                 continue
             }
         }
@@ -187,8 +204,14 @@ proc ::elcouple::run::sessions {decks} {
     }
 
     # Run the misses
-    if {[llength $queue] > 0} {
-        set outcome [dict merge $outcome [RunPool $queue $size]]
+    ProgressStart [llength $decks] $start
+    try {
+        ProgressAdd $hits $garbled
+        if {[llength $queue] > 0} {
+            set outcome [dict merge $outcome [RunPool $queue $size]]
+        }
+    } finally {
+        ProgressEnd
     }
 
     # Collect results and failures in deck order
@@ -507,6 +530,100 @@ proc ::elcouple::run::Record {job entry} {
         }
     }
     dict set pool(outcome) [dict get $job name] $entry
+    ProgressAdd 0 1
+}
+
+# Open the progress report of one call
+proc ::elcouple::run::ProgressStart {total start} {
+    variable progress
+    variable meter
+
+    set mode $progress
+    if {$mode eq "auto"} {
+        set mode [expr {[IsTerminal stdout] ? "line" : "plain"}]
+    }
+    if {$total == 0} {
+        set mode none
+    }
+    array unset meter
+    array set meter [list mode $mode total $total done 0 hits 0 start $start tenths 0 timer ""]
+
+    # Redraw the line every second, so that the time moves while long sessions run
+    if {$mode eq "line"} {
+        set meter(timer) [after 1000 [namespace code ProgressTick]]
+    }
+}
+
+# Tell a terminal by its serial options, which no file or pipe has
+proc ::elcouple::run::IsTerminal {channel} {
+    return [expr {![catch {fconfigure $channel -mode}]}]
+}
+
+# Count finished sessions
+proc ::elcouple::run::ProgressAdd {hits others} {
+    variable meter
+
+    incr meter(hits) $hits
+    incr meter(done) [expr {$hits + $others}]
+    switch -- $meter(mode) {
+        line {
+            ProgressWrite "\r[ProgressLine]"
+        }
+        plain {
+            set tenths [expr {$meter(done) * 10 / $meter(total)}]
+            if {$tenths > $meter(tenths)} {
+                set meter(tenths) $tenths
+                ProgressWrite "[ProgressLine]\n"
+            }
+        }
+    }
+}
+
+proc ::elcouple::run::ProgressTick {} {
+    variable meter
+    if {$meter(mode) eq "line"} {
+        ProgressWrite "\r[ProgressLine]"
+    }
+    if {$meter(mode) eq "line"} {
+        set meter(timer) [after 1000 [namespace code ProgressTick]]
+    }
+}
+
+# Close the report with a last line
+proc ::elcouple::run::ProgressEnd {} {
+    variable meter
+
+    after cancel $meter(timer)
+    switch -- $meter(mode) {
+        line {
+            ProgressWrite "\r[ProgressLine]\n"
+        }
+        plain {
+            if {$meter(tenths) < 10} {
+                ProgressWrite "[ProgressLine]\n"
+            }
+        }
+    }
+    set meter(mode) none
+}
+
+proc ::elcouple::run::ProgressLine {} {
+    variable meter
+    set seconds [expr {([clock milliseconds] - $meter(start)) / 1000}]
+    return "run: $meter(done) of $meter(total) sessions, $meter(hits) from the cache, $seconds s"
+}
+
+# Write to stdout, or stop the report when stdout fails
+# A closed terminal or pipe must not fail sessions whose results are still wanted.
+proc ::elcouple::run::ProgressWrite {text} {
+    variable meter
+    if {[catch {
+        puts -nonewline stdout $text
+        flush stdout
+    }]} {
+        after cancel $meter(timer)
+        set meter(mode) none
+    }
 }
 
 proc ::elcouple::run::Failure {job problems} {

@@ -1,0 +1,310 @@
+# Driver-study bench
+
+set home [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $home lib]
+package require elcouple
+
+proc fail {message} {
+    puts stderr "drivers_bench: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this bench from signoff"
+    }
+    return $::env($name)
+}
+
+# Read a number of a written row, failing on anything else
+proc number {what value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        fail "$what is '$value', not a number"
+    }
+    return $value
+}
+
+# Read the port order of a cell from a netlist
+proc ports_in {path cell} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+sky130_fd_sc_hd__$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
+        fail "$path has no .subckt of $cell"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# Name a validation net of a case by study, point and net
+proc case_key {row} {
+    lassign [split [dict get $row net] .] study net
+    return [join [list $study [dict get $row point] $net] ,]
+}
+
+# Index the validation rows of a file by case and net
+proc validation_nets {rows what} {
+    set nets {}
+    foreach row $rows {
+        if {[dict get $row set] ne "validation"} continue
+        if {[llength [split [dict get $row net] .]] != 2} {
+            fail "$what names the net '[dict get $row net]', not STUDY.NET"
+        }
+        set key [case_key $row]
+        if {[dict exists $nets $key]} {
+            fail "$what holds net $key twice"
+        }
+        dict set nets $key $row
+    }
+    return $nets
+}
+
+if {[llength $argv] != 0} {
+    fail "usage: tclsh signoff/drivers_bench.tcl"
+}
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set corner [environment SIGNOFF_CORNER]
+set folder [environment SIGNOFF_DIR]
+set kit sky130A
+set build [file join $home build $corner]
+
+# Play back the written CSV and the couple stage's record
+if {[catch {
+    set written [::elcouple::csv::read_view [file join $build csv drivers.csv] drivers]
+    set stage [::elcouple::csv::read_stage [file join $build couple drivers.csv] drivers]
+    set body [::elcouple::study::drivers_of]
+} message]} {
+    fail "$message; run make datasheet first"
+}
+set writtenByNet [validation_nets $written "the written CSV of the driver studies"]
+set stageByNet [validation_nets $stage "the couple stage's record of the driver studies"]
+if {[dict size $writtenByNet] == 0} {
+    fail "the written CSV of the driver studies holds no validation rows, so nothing can be judged"
+}
+puts "drivers_bench: driver studies at $corner, [llength $written] written rows, [dict size $writtenByNet] validation nets"
+
+# Check each written net and case against the studies
+#
+# A CSV written from another version of the studies would be judged on the wrong wires or
+# inputs, so the written Rv, Cv, the sum of Cx, the driver and each net's edge and skew must be
+# the study's own, to the digits the CSV keeps.
+set chosen {}
+dict for {key row} $writtenByNet {
+    lassign [split $key ,] study point net
+    if {[dict get $row corner] ne $corner} {
+        fail "written net $key belongs to [dict get $row corner]"
+    }
+    if {![dict exists $body studies $study nets $net]} {
+        fail "written net $key lies on '$study.$net', which the driver studies do not have"
+    }
+    set layout [dict get $body studies $study]
+    set wire [dict get $layout nets $net]
+    set cases [dict get $body cases $study validation]
+    if {![string is integer -strict $point] || $point < 0 || $point >= [llength $cases]} {
+        fail "written net $key has point '$point', not one of the [llength $cases] validation cases of $study"
+    }
+    if {[dict get $row cell] ne [dict get $wire cell]} {
+        fail "written net $key is driven by [dict get $row cell], but $study.$net of the study by [dict get $wire cell]"
+    }
+    set rv [number "Rv of written net $key" [dict get $row rv_ohm]]
+    if {abs($rv - [dict get $wire rv]) > 1e-9 * [dict get $wire rv]} {
+        fail "written net $key has Rv $rv ohm, but $study.$net of the study has [dict get $wire rv] ohm"
+    }
+    set value [number "cv_ff of written net $key" [dict get $row cv_ff]]
+    set expected [format %.4f [expr {[dict get $wire cv] * 1e15}]]
+    if {$value != $expected} {
+        fail "written net $key has cv_ff $value, but $study.$net of the study has $expected fF"
+    }
+
+    # Sum the couplings of the net, and name its neighbours in the study's order
+    set coupling 0.0
+    set neighbours {}
+    foreach entry [dict get $layout couplings] {
+        lassign $entry first second cx
+        if {$first eq $net || $second eq $net} {
+            set coupling [expr {$coupling + $cx}]
+            lappend neighbours [expr {$first eq $net ? $second : $first}]
+        }
+    }
+    set value [number "cx_ff of written net $key" [dict get $row cx_ff]]
+    set expected [format %.4f [expr {$coupling * 1e15}]]
+    if {$value != $expected} {
+        fail "written net $key has cx_ff $value, but the couplings of $study.$net sum to $expected fF"
+    }
+    if {[dict get $row neighbours] ne $neighbours} {
+        fail "written net $key names the neighbours '[dict get $row neighbours]', but $study.$net of the study has '$neighbours'"
+    }
+    set drawn [dict get [lindex $cases $point] $net]
+    set skew [number "skew_ps of written net $key" [dict get $row skew_ps]]
+    if {[dict get $row edge] ne [dict get $drawn edge] || $skew != [::elcouple::couple::Ps [dict get $drawn skew]]} {
+        fail "written net $key gives a [dict get $row edge] edge at a skew of $skew ps, which is not validation case $point of $study in the study"
+    }
+    dict set chosen $study $point 1
+}
+
+# Refuse a written case that lacks one of its nets, since the nets are solved together
+dict for {study points} $chosen {
+    foreach point [dict keys $points] {
+        foreach net [dict keys [dict get $body studies $study nets]] {
+            if {![dict exists $writtenByNet $study,$point,$net]} {
+                fail "the written CSV holds validation case $point of $study without net $net"
+            }
+        }
+    }
+}
+
+# Instantiate every driver by the ports of the netlist that signoff supplies
+set cells {}
+dict for {study points} $chosen {
+    dict for {net wire} [dict get $body studies $study nets] {
+        if {[dict get $wire cell] ni $cells} {
+            lappend cells [dict get $wire cell]
+        }
+    }
+}
+foreach cell $cells {
+    if {[ports_in $netlist $cell] ne [::elcouple::kit::ports $kit $cell]} {
+        fail "the ports of $cell in $netlist differ from the kit's, so its instance line would be wrong"
+    }
+}
+
+# Rebuild the nets of the written studies on signoff's models and netlist, each with its written cases
+set prelude ".include \"$header\""
+::elcouple::run::configure -build [file join $folder build] -jobs 2
+if {[catch {
+    set all [::elcouple::drivers::contexts $kit $corner $cells studies $prelude $netlist]
+} message]} {
+    fail $message
+}
+set contexts {}
+dict for {key context} $all {
+    set study [dict get $context study]
+    if {![dict exists $chosen $study]} continue
+    set cases {}
+    foreach point [lsort -integer [dict keys [dict get $chosen $study]]] {
+        lappend cases [dict create set validation case $point \
+            nets [lindex [dict get $body cases $study validation] $point]]
+    }
+    dict set context cases $cases
+    dict set contexts $key $context
+}
+foreach study [dict keys $chosen] {
+    if {[llength [dict keys [dict filter $contexts script {key context} {
+            expr {[dict get $context study] eq $study}}]]] == 0} {
+        fail "no context of study $study can be built, so its written nets cannot be run"
+    }
+}
+puts "drivers_bench: sizing, holding and F sweeps of [join [lsort [dict keys $contexts]] {, }]"
+if {[catch {
+    set contexts [::elcouple::couple::sweep [::elcouple::couple::size $contexts]]
+    set planned [::elcouple::drivers::decks $contexts]
+} message]} {
+    fail $message
+}
+puts "drivers_bench: [llength [dict get $planned decks]] fresh reference decks"
+if {[catch {::elcouple::run::sessions [dict get $planned decks]} results]} {
+    fail $results
+}
+
+# Solve each case afresh and decide each net's class from the bench's own model, then read the runs
+if {[catch {::elcouple::drivers::cases $contexts $planned $results} solved]} {
+    fail $solved
+}
+set judged {}
+set roots {}
+set solves {}
+dict for {id answer} $solved {
+    set study [dict get $answer study]
+    set point [dict get $answer point]
+    set fixed [dict get $answer fp converged]
+    set newton [dict get $answer nr converged]
+    lappend solves [dict create id $id fp_converged $fixed fp_iterations [dict get $answer fp iterations] \
+        nr_converged $newton nr_iterations [dict get $answer nr iterations]]
+    dict for {net model} [dict get $answer nets] {
+        set key $study,$point,$net
+        if {![dict exists $writtenByNet $key]} {
+            fail "fresh net $key has no written row"
+        }
+        if {![dict exists $stageByNet $key]} {
+            fail "the couple stage has no record of net $key"
+        }
+        set row [dict get $writtenByNet $key]
+        set edge [lindex [split [dict get $model key] ,] 1]
+        set class [dict get $model class]
+        if {$class ne [dict get $row class]} {
+            puts "drivers_bench: net $key is $class by the bench's own model but [dict get $row class] in the CSV"
+        }
+        lappend judged [dict create key $key edge $edge net ${study}_$net class $class \
+            written_class [dict get $row class] measured_class [dict get $model measured_class] \
+            coupled [dict get $model delay] written_ps [dict get $row decoupled_ps] \
+            recorded_ps [dict get $stageByNet $key decoupled_ps] plain_ps {}]
+
+        # Keep the bench's own root of the net for the bounds and the solvers
+        set solution [dict get $model solution]
+        set factors {}
+        if {![dict get $solution outside]} {
+            set factors [lmap beta [dict get $solution betas] {expr {1.0 - $beta}}]
+        }
+        lappend roots [dict create edge $edge set validation net $study.$net point $point \
+            outside [dict get $solution outside] neighbours [dict keys [dict get $contexts [dict get $model key] neighbours]] \
+            one_minus_beta $factors one_minus_beta_lo [dict get $solution low] \
+            one_minus_beta_hi [dict get $solution high] fp_converged $fixed nr_converged $newton \
+            solver_agreement_pct [expr {100.0 * [dict get $model agreement]}]]
+    }
+}
+if {[llength $judged] != [dict size $writtenByNet]} {
+    fail "[dict size $writtenByNet] validation nets are written but [llength $judged] were run fresh"
+}
+if {[catch {
+    set verdict [::elcouple::playback::judge $judged]
+    set solvers [::elcouple::playback::solvers $roots drivers]
+    set convergence [::elcouple::playback::convergence $solves]
+} message]} {
+    fail $message
+}
+
+# Print the gated figures, then the reported ones
+puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
+puts "quiet_unjudged_points = [dict get $verdict unjudged]"
+puts "quiet_points = [expr {[dict get $verdict edges rise quiet] + [dict get $verdict edges fall quiet]}]"
+puts "newton_unconverged_cases = [dict get $convergence nr_unconverged]"
+puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
+puts "factors_out_of_bounds = [dict get $solvers beyond]"
+puts "fixed_point_unconverged_cases = [dict get $convergence fp_unconverged]"
+puts "solved_cases = [dict get $convergence cases]"
+puts "fp_iterations_median = [dict get $convergence fp_median]"
+puts "fp_iterations_largest = [dict get $convergence fp_largest]"
+puts "nr_iterations_median = [dict get $convergence nr_median]"
+puts "nr_iterations_largest = [dict get $convergence nr_largest]"
+puts "cases_outside_bracket = [dict get $solvers outside]"
+puts "factors_judged = [dict get $solvers judged]"
+puts "validation_points = [dict get $verdict total]"
+puts "class_mismatches = [dict get $verdict mismatches]"
+puts "measured_class_disagreements = [dict get $verdict disagreements]"
+puts "quiet_withheld_points = [dict get $verdict withheld]"
+puts "written_not_quiet_points = [dict get $verdict written_other]"
+foreach class $::elcouple::playback::classes {
+    set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
+    puts "${class}_share_pct = [format %.2f $share]"
+    if {[dict get $verdict worst $class] ne {}} {
+        puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
+    } elseif {[dict get $verdict counts $class] > 0} {
+        puts "drivers_bench: no $class point has a recorded decoupled delay, so $class has no worst error"
+    }
+}
+foreach edge {rise fall} {
+    set figures [dict get $verdict edges $edge]
+    puts "${edge}_quiet_points = [dict get $figures quiet]"
+    if {[dict get $figures worst] ne {}} {
+        puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+    }
+}
+foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
+    set figures [dict get $verdict nets $net]
+    puts "${net}_quiet_points = [dict get $figures quiet]"
+    if {[dict get $figures quiet] == 0} {
+        puts "drivers_bench: net $net has no quiet point, so it has no quiet figure"
+        continue
+    }
+    puts "${net}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+}
