@@ -3,7 +3,7 @@ Design review
 
 This table lists every failing case that a review of the design or of a release has found, and what now covers it. Use it to see which tests and runs hold each fix, and which parts still wait in ``signoff/pending``.
 
-The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, and a review of the change to net families added N1 to N5. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
+The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, and the work on several aggressors and driven nets added M1 to M3. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,8 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - S3
      - Several nets driven by real cells are solved together, but every coupled reference uses ideal ramp aggressors, so an error on one net can hide in the path total.
      - high
-     - Not built yet (one aggressor per case). The rule is written into the pending row: studies with two or more transistor-level drivers on mutually coupled nets, each net's delay and slew gated at 5% or 2 ps.
-     - ``plan:multi-aggressor``
+     - The driver studies (a pair and a row of four nets, each driven by a built cell) are solved together, and their reference is one transistor-level deck with every driver, wire and coupling. The gate judges the quiet validation points of every net per study, corner and edge, and the bench and the report give each net's worst error on its own. Slews are not gated yet.
+     - drivers-4.1 (the reference deck against a testbench written by hand), the ``drivers_*`` rows of ``signoff/elcouple.toml`` and the ``neighbour_glitch`` fault; the per-net tables of ``reports/drivers.txt``; ``plan:slew-factors``
    * - V1
      - The bench's reference shares the product's deck builder, so a swapped aggressor direction or a delay taken at the first crossing would pass every test and the sign-off.
      - high
@@ -119,11 +119,32 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - medium
      - The start term is part of g for every case, the plain approximation's error is written beside it, and the quiet class stops at a model offset of 3.5% of VDD because the glitch model's holding resistance is measured with the input at rest.
      - couple-3.5 to couple-3.8 and couple-4.1; the plain columns of every report (worst quiet validation error 6.76% plain against 3.31% corrected on lpflow_isobufsrc_8 rising, ``make studies`` on commit 2164413); ``plan:glitch-resistance``
+   * - N3
+     - A ramp through the start and the 50% crossing drops the RC tail of an aggressor net: for lpflow_clkbufkapwr_4 into Rv 700 ohm and 200 fF it reaches the rail at 979 ps while the net is at 1.528 V at 1.0 ns and 1.731 V at 1.5 ns, about +8% of delay for a victim that switches 1.5 transition times later.
+     - high
+     - Each driven net's waveform is kept as its 5, 10, 20, 50, 80, 90 and 95% crossings from its own F sweep, interpolated at its Ceff, with an RC tail past 95%.
+     - drivers-1.1 to drivers-1.6 (the table against hand calculations, off the grid in the last interval), drivers-5.1 (within 20 mV of ngspice at 0.5, 1.0 and 1.5 ns) and drivers-5.2 (the ramp is 0.27 V high at 1.0 ns)
    * - N4
      - Gated studies for five cells, two corners, several aggressors and coupled drivers would take 61 to 71 minutes on two cores if all ran in CI.
      - high
      - Development nets never run in CI. CI runs one validation net per built cell with the first 8 of its 12 arrivals, with F sweeps shared per cell, edge and Rv, and ``make studies`` runs the whole families.
      - the two-core CI time in R10 and the budget below
+
+   * - M1
+     - Newton-Raphson took 18 iterations on five cases of the first release, where g was flat on the factor's lower bound and the root lay exactly on Cmin, because every step that landed on Cmin was replaced by a bisection.
+     - low
+     - A step that reaches a bracket end where f is within the stop takes that end.
+     - miller-13.1; the method notes, section Solvers
+   * - M2
+     - A quiet neighbour driven through its own wire does not hold its rail, so taking it at its decoupled waveform alone put the quiet class of the driver studies 5% to 15% slow on the development cases.
+     - high
+     - Each neighbour's waveform also carries the glitch that its own neighbours' waveforms put on it through its holding resistance and wire (the paper's Section 4 circuit applied to the neighbour).
+     - drivers-2.1 and drivers-2.2 (the glitch against a hand calculation); the ``neighbour_glitch`` fault, caught by ``spec:drivers_delay``
+   * - M3
+     - On a row of four driven nets a neighbour's RC tail can hold the victim near 50% for about 200 ps while the recrossing model keeps a margin of 10% to 14% of VDD, so quiet points missed by -40% and -48% on the development cases.
+     - high
+     - The recrossing guard of the driver studies is 15% of VDD, chosen on the development cases, and the validation cases were drawn again after it was set.
+     - the recrossing shares of ``reports/drivers.txt``; ``plan:class:drivers:recrossing``
 
 CI budget
 ---------

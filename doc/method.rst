@@ -87,6 +87,8 @@ Solvers
 
 The fixed point and Newton-Raphson both start at Cmax and stay on the bracket [Cmin, Cmax]. Both stop when the residual is below 1e-5 C. Where the plain fixed point reaches its 60 iterations, the relaxed update C + (g - C) / (1 - g') is solved beside it, and wherever two solvers converge they must agree within 0.1%. Before solving, f is scanned over the F grid inside the bracket, and a case whose f changes sign more than once goes to its own class.
 
+Newton-Raphson keeps a bracket around the root and bisects when its step would leave it. On the first release's nets (Cv 150 fF, Cx 40 fF) a fast same-direction aggressor lay wholly inside [ts, tth] at every load, so the factor sat on its lower bound, g was flat at Cmin and the root lay exactly on the bracket's lower end. Every Newton step then landed on Cmin, was taken as leaving the bracket, and was replaced by a bisection, so the solve took 18 iterations (five development cases with 40 ps same-direction aggressors, against a median of 1 to 2, in ``bin/elcouple datasheet`` at commit c999c5f). A step that reaches a bracket end where f is already within the stop now takes that end. Replayed through the changed solver, those 600 solves took at most 7 iterations and no root moved by more than 1e-5 of itself. miller-13.1 holds the case.
+
 Classes
 -------
 

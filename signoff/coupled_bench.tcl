@@ -1,39 +1,7 @@
 # Coupled-delay bench
 
-set home [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $home lib]
-package require elcouple
-
-proc fail {message} {
-    puts stderr "coupled_bench: $message"
-    exit 1
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this bench from signoff"
-    }
-    return $::env($name)
-}
-
-# Read a number of a written row, failing on anything else
-proc number {what value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        fail "$what is '$value', not a number"
-    }
-    return $value
-}
-
-# Read the port order of a cell from a netlist
-proc ports_in {path cell} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\.subckt\\s+sky130_fd_sc_hd__$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
-        fail "$path has no .subckt of $cell"
-    }
-    return [regexp -all -inline {\S+} $ports]
-}
+set bench coupled_bench
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 # Name a validation case by edge, net, slew, direction and point
 proc case_key {row} {
@@ -41,50 +9,14 @@ proc case_key {row} {
         [dict get $row direction] [dict get $row point]] ,]
 }
 
-# Index the validation rows of a file by case
-proc validation_cases {rows what} {
-    set cases {}
-    foreach row $rows {
-        if {[dict get $row set] ne "validation"} continue
-        set key [case_key $row]
-        if {[dict exists $cases $key]} {
-            fail "$what holds case $key twice"
-        }
-        dict set cases $key $row
-    }
-    return $cases
-}
-
-set cell [lindex $argv 0]
-if {$cell eq "" || [llength $argv] != 1} {
-    fail "usage: tclsh signoff/coupled_bench.tcl CELL"
-}
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set corner [environment SIGNOFF_CORNER]
-set folder [environment SIGNOFF_DIR]
-set kit sky130A
-set build [file join $home build $corner]
+set cell [cell_argument]
+lassign [signoff_inputs] header netlist corner folder build
 
 # Instantiate by the ports of the netlist that signoff supplies
-if {[ports_in $netlist $cell] ne [::elcouple::kit::ports $kit $cell]} {
-    fail "the ports of $cell in $netlist differ from the kit's, so its instance line would be wrong"
-}
+check_ports $netlist $kit $cell
 
 # Play back the written CSV and the couple stage's record
-if {[catch {
-    set written [::elcouple::csv::read_view [file join $build csv $cell.csv]]
-    set stage [::elcouple::csv::read_stage [file join $build couple $cell.csv]]
-    set study [::elcouple::study::of $cell]
-} message]} {
-    fail "$message; run make datasheet first"
-}
-set writtenByCase [validation_cases $written "the written CSV of $cell"]
-set stageByCase [validation_cases $stage "the couple stage's record of $cell"]
-if {[dict size $writtenByCase] == 0} {
-    fail "the written CSV of $cell holds no validation rows, so nothing can be judged"
-}
-puts "coupled_bench: $cell at $corner, [llength $written] written rows, [dict size $writtenByCase] validation cases"
+lassign [play_back $cell $corner $cell.csv single ::elcouple::study::of] stage study writtenByCase stageByCase
 
 # Check each written net against the study
 #
@@ -100,17 +32,7 @@ dict for {key row} $writtenByCase {
     if {[dict get $wire set] ne "validation"} {
         fail "written case $key is a validation case on $net, a [dict get $wire set] net"
     }
-    set rv [number "Rv of written case $key" [dict get $row rv_ohm]]
-    if {abs($rv - [dict get $wire rv]) > 1e-9 * [dict get $wire rv]} {
-        fail "written case $key has Rv $rv ohm, but net $net of the study has [dict get $wire rv] ohm"
-    }
-    foreach {column name} {cv_ff cv cx_ff cx} {
-        set value [number "$column of written case $key" [dict get $row $column]]
-        set expected [format %.4f [expr {[dict get $wire $name] * 1e15}]]
-        if {$value != $expected} {
-            fail "written case $key has $column $value, but net $net of the study has $expected fF"
-        }
-    }
+    check_wire "written case $key" "net $net" $row $wire {cv_ff cv cx_ff cx}
     if {$net ni $nets} {
         lappend nets $net
     }
@@ -236,34 +158,7 @@ puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]
 puts "factors_out_of_bounds = [dict get $solvers beyond]"
 puts "cases_outside_bracket = [dict get $solvers outside]"
 puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
-puts "validation_points = [dict get $verdict total]"
-puts "class_mismatches = [dict get $verdict mismatches]"
-puts "measured_class_disagreements = [dict get $verdict disagreements]"
-puts "quiet_withheld_points = [dict get $verdict withheld]"
-puts "quiet_unjudged_points = [dict get $verdict unjudged]"
-puts "written_not_quiet_points = [dict get $verdict written_other]"
-foreach class $::elcouple::playback::classes {
-    set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
-    puts "${class}_share_pct = [format %.2f $share]"
-    if {[dict get $verdict worst $class] ne {}} {
-        puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
-    } elseif {[dict get $verdict counts $class] > 0} {
-        puts "coupled_bench: no $class point has a recorded decoupled delay, so $class has no worst error"
-    }
-}
-foreach edge {rise fall} {
-    set figures [dict get $verdict edges $edge]
-    if {[dict get $figures points] == 0} {
-        puts "coupled_bench: no $edge validation row is written, so that edge has no figures"
-        puts "${edge}_quiet_points = 0"
-        continue
-    }
-    puts "${edge}_quiet_points = [dict get $figures quiet]"
-    puts "${edge}_quiet_share_pct = [format %.2f [expr {100.0 * [dict get $figures quiet] / [dict get $figures points]}]]"
-    if {[dict get $figures worst] ne {}} {
-        puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
-    }
-}
+print_verdict $verdict
 foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
     set figures [dict get $verdict nets $net]
     if {[dict get $figures quiet] == 0} {
@@ -272,8 +167,4 @@ foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
     }
     puts "${net}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
 }
-if {[dict get $verdict plain_worst] ne {}} {
-    puts "quiet_plain_worst_error_pct = [format %.3f [dict get $verdict plain_worst]]"
-} else {
-    puts "coupled_bench: no quiet point has a plain decoupled delay, so the plain approximation has no figure"
-}
+print_plain $verdict

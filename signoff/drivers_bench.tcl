@@ -1,39 +1,7 @@
 # Driver-study bench
 
-set home [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $home lib]
-package require elcouple
-
-proc fail {message} {
-    puts stderr "drivers_bench: $message"
-    exit 1
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this bench from signoff"
-    }
-    return $::env($name)
-}
-
-# Read a number of a written row, failing on anything else
-proc number {what value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        fail "$what is '$value', not a number"
-    }
-    return $value
-}
-
-# Read the port order of a cell from a netlist
-proc ports_in {path cell} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\.subckt\\s+sky130_fd_sc_hd__$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
-        fail "$path has no .subckt of $cell"
-    }
-    return [regexp -all -inline {\S+} $ports]
-}
+set bench drivers_bench
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 # Name a validation net of a case by study, point and net
 proc case_key {row} {
@@ -41,32 +9,20 @@ proc case_key {row} {
     return [join [list $study [dict get $row point] $net] ,]
 }
 
-# Index the validation rows of a file by case and net
+# Index the validation rows of a file by case and net, refusing a net not named STUDY.NET
 proc validation_nets {rows what} {
-    set nets {}
     foreach row $rows {
-        if {[dict get $row set] ne "validation"} continue
-        if {[llength [split [dict get $row net] .]] != 2} {
+        if {[dict get $row set] eq "validation" && [llength [split [dict get $row net] .]] != 2} {
             fail "$what names the net '[dict get $row net]', not STUDY.NET"
         }
-        set key [case_key $row]
-        if {[dict exists $nets $key]} {
-            fail "$what holds net $key twice"
-        }
-        dict set nets $key $row
     }
-    return $nets
+    return [validation_rows $rows $what net]
 }
 
 if {[llength $argv] != 0} {
     fail "usage: tclsh signoff/drivers_bench.tcl"
 }
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set corner [environment SIGNOFF_CORNER]
-set folder [environment SIGNOFF_DIR]
-set kit sky130A
-set build [file join $home build $corner]
+lassign [signoff_inputs] header netlist corner folder build
 
 # Play back the written CSV and the couple stage's record
 if {[catch {
@@ -106,15 +62,7 @@ dict for {key row} $writtenByNet {
     if {[dict get $row cell] ne [dict get $wire cell]} {
         fail "written net $key is driven by [dict get $row cell], but $study.$net of the study by [dict get $wire cell]"
     }
-    set rv [number "Rv of written net $key" [dict get $row rv_ohm]]
-    if {abs($rv - [dict get $wire rv]) > 1e-9 * [dict get $wire rv]} {
-        fail "written net $key has Rv $rv ohm, but $study.$net of the study has [dict get $wire rv] ohm"
-    }
-    set value [number "cv_ff of written net $key" [dict get $row cv_ff]]
-    set expected [format %.4f [expr {[dict get $wire cv] * 1e15}]]
-    if {$value != $expected} {
-        fail "written net $key has cv_ff $value, but $study.$net of the study has $expected fF"
-    }
+    check_wire "written net $key" $study.$net $row $wire {cv_ff cv}
 
     # Sum the couplings of the net, and name its neighbours in the study's order
     set coupling 0.0
@@ -163,9 +111,7 @@ dict for {study points} $chosen {
     }
 }
 foreach cell $cells {
-    if {[ports_in $netlist $cell] ne [::elcouple::kit::ports $kit $cell]} {
-        fail "the ports of $cell in $netlist differ from the kit's, so its instance line would be wrong"
-    }
+    check_ports $netlist $kit $cell
 }
 
 # Rebuild the nets of the written studies on signoff's models and netlist, each with its written cases
@@ -194,17 +140,7 @@ foreach study [dict keys $chosen] {
         fail "no context of study $study can be built, so its written nets cannot be run"
     }
 }
-puts "drivers_bench: sizing, holding and F sweeps of [join [lsort [dict keys $contexts]] {, }]"
-if {[catch {
-    set contexts [::elcouple::couple::sweep [::elcouple::couple::size $contexts]]
-    set planned [::elcouple::drivers::decks $contexts]
-} message]} {
-    fail $message
-}
-puts "drivers_bench: [llength [dict get $planned decks]] fresh reference decks"
-if {[catch {::elcouple::run::sessions [dict get $planned decks]} results]} {
-    fail $results
-}
+lassign [run_references $contexts drivers] contexts planned results
 
 # Solve each case afresh and decide each net's class from the bench's own model, then read the runs
 if {[catch {::elcouple::drivers::cases $contexts $planned $results} solved]} {
@@ -283,15 +219,7 @@ puts "class_mismatches = [dict get $verdict mismatches]"
 puts "measured_class_disagreements = [dict get $verdict disagreements]"
 puts "quiet_withheld_points = [dict get $verdict withheld]"
 puts "written_not_quiet_points = [dict get $verdict written_other]"
-foreach class $::elcouple::playback::classes {
-    set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
-    puts "${class}_share_pct = [format %.2f $share]"
-    if {[dict get $verdict worst $class] ne {}} {
-        puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
-    } elseif {[dict get $verdict counts $class] > 0} {
-        puts "drivers_bench: no $class point has a recorded decoupled delay, so $class has no worst error"
-    }
-}
+print_classes $verdict
 foreach edge {rise fall} {
     set figures [dict get $verdict edges $edge]
     puts "${edge}_quiet_points = [dict get $figures quiet]"
@@ -299,12 +227,4 @@ foreach edge {rise fall} {
         puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
     }
 }
-foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
-    set figures [dict get $verdict nets $net]
-    puts "${net}_quiet_points = [dict get $figures quiet]"
-    if {[dict get $figures quiet] == 0} {
-        puts "drivers_bench: net $net has no quiet point, so it has no quiet figure"
-        continue
-    }
-    puts "${net}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
-}
+print_nets $verdict net

@@ -158,6 +158,12 @@ proc steep {capacitances} {
     list [expr {200e-15 - 1.5 * $first}] 30e-15
 }
 
+# Map whose first net lies above its bracket: g1 = 250 fF, g2 = 40 fF + C1 / 4
+proc beyond {capacitances} {
+    lassign $capacitances first second
+    list 250e-15 [expr {40e-15 + 0.25 * $first}]
+}
+
 proc wrong_count {capacitances} {
     list 1e-15
 }
@@ -181,6 +187,14 @@ test drivers-3.2 {the plain iteration of a slope past -1 stops unconverged at it
     list [dict get $fp converged] [dict get $fp iterations] [dict get $nr converged] \
         [near [lindex [dict get $nr root] 0] 80e-15 1e-6]
 } -result {0 60 1 1}
+
+test drivers-3.6 {a net whose g lies past Cmax rests there while the other converges, in both solvers} -body {
+    # With C1 held at 200 fF, C2 = 40 fF + 50 fF
+    set fp [::elcouple::miller::fixed_point_all beyond {1e-15 1e-15} {200e-15 200e-15} {100e-15 100e-15}]
+    set nr [::elcouple::miller::newton_all beyond {1e-15 1e-15} {200e-15 200e-15} {100e-15 100e-15}]
+    list [dict get $fp converged] [near [lindex [dict get $fp root] 0] 200e-15] [near [lindex [dict get $fp root] 1] 90e-15 1e-4] \
+        [dict get $nr converged] [near [lindex [dict get $nr root] 0] 200e-15] [near [lindex [dict get $nr root] 1] 90e-15 1e-6]
+} -result {1 1 1 1 1 1}
 
 test drivers-3.3 {the largest relative residual is picked in both orders} -body {
     list [::elcouple::miller::Norm {1e-15 3e-15} {1e-13 1e-13}] [::elcouple::miller::Norm {3e-15 1e-15} {1e-13 1e-13}] \

@@ -441,7 +441,7 @@ puts "miller: bracket ends"
 
 test miller-9.1 {solve reports a case with f(Cmin) < 0 as outside} -body {
     ::elcouple::miller::solve [list linear [fF 0.5] -0.5] $cmin $cmax $grid
-} -result {outside 1 changes {} fp {} nr {} slope {} relaxed {} agreement {} agreement_relaxed {} ceff {}}
+} -result {outside 1 side low changes {} fp {} nr {} slope {} relaxed {} agreement {} agreement_relaxed {} ceff {}}
 
 test miller-9.2 {solve just past the lower limit: root just below Cmin is outside} -body {
     dict get [::elcouple::miller::solve [list linear [expr {$cmin * (1 - 1e-9)}] -0.5] $cmin $cmax $grid] outside
@@ -455,6 +455,15 @@ test miller-9.3 {solve at the lower limit: root at Cmin is solved} -body {
 test miller-9.4 {solve with f(Cmax) > 0 fails and names the bound} -body {
     ::elcouple::miller::solve [list linear [fF 151] -0.5] $cmin $cmax $grid
 } -returnCodes error -match glob -result {*f(Cmax) = * is positive*charge bounds rule out*}
+
+test miller-9.11 {a caller that allows it gets f(Cmax) just past the stop as outside above Cmax} -body {
+    set answer [::elcouple::miller::solve [list linear [expr {$cmax * (1 + 0.7e-5)}] -0.5] $cmin $cmax $grid outside]
+    list [dict get $answer outside] [dict get $answer side] [dict get $answer ceff]
+} -result {1 high {}}
+
+test miller-9.12 {a case above Cmax that is neither an error nor outside is refused} -body {
+    ::elcouple::miller::solve [list linear [fF 151] -0.5] $cmin $cmax $grid above
+} -returnCodes error -result {miller::solve: a case above Cmax is either an error or outside, not 'above'}
 
 test miller-9.8 {solve takes f(Cmax) a rounding error above zero as a root at Cmax} -body {
     set answer [::elcouple::miller::solve [list linear [expr {$cmax * (1 + 1e-15)}] -0.5] $cmin $cmax $grid]

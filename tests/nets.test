@@ -703,7 +703,7 @@ test nets-9.5 {driver cases give n1 no skew, the other nets whole-ps skews in [-
         }
     }
     list $wrong [lsort [dict keys $edges]] $counts [expr {$family eq $again}]
-} -result {{} {fall rise} {pair development 16 pair validation 16 row4 development 12 row4 validation 12} 1}
+} -result {{} {fall rise} {pair development 48 pair validation 16 row4 development 24 row4 validation 12} 1}
 
 # Committed aggressor and driver studies
 puts "nets: committed aggressor and driver studies against the generator"

@@ -444,7 +444,7 @@ proc benchOn {name rows} {
         elcouple-playback-[pid] $name]
     file delete -force $tree
     file mkdir [file join $tree signoff] [file join $tree run]
-    file copy [file join $root signoff coupled_bench.tcl] [file join $tree signoff]
+    file copy [file join $root signoff coupled_bench.tcl] [file join $root signoff bench.tcl] [file join $tree signoff]
     file link -symbolic [file join $tree lib] [file join $root lib]
     ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv lpflow_isobufsrc_8.csv] $rows {}
     ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple lpflow_isobufsrc_8.csv] $rows
@@ -536,7 +536,7 @@ proc scratchBench {bench name files arguments} {
         elcouple-playback-[pid] $name]
     file delete -force $tree
     file mkdir [file join $tree signoff] [file join $tree run]
-    file copy [file join $root signoff $bench.tcl] [file join $tree signoff]
+    file copy [file join $root signoff $bench.tcl] [file join $root signoff bench.tcl] [file join $tree signoff]
     file link -symbolic [file join $tree lib] [file join $root lib]
     foreach {file rows kind} $files {
         ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv $file] $rows {} $kind

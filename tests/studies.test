@@ -472,7 +472,7 @@ test studies-7.2 {the shipped driver studies load with their counts and CI cases
         [dict keys $ci] [llength [dict get $ci pair]] [lsort -unique [lmap entry [dict get $ci pair] {dict get $entry set}]] \
         [llength [dict get $all pair]] [llength [dict get $all row4]] $zero \
         [lmap study {pair row4} {llength [dict get [::elcouple::study::driver_plan $body development] $study]}]
-} -result {{pair row4} {16 12} {16 12} pair 16 validation 32 24 1 {16 12}}
+} -result {{pair row4} {48 24} {16 12} pair 16 validation 64 36 1 {48 24}}
 
 file delete -force $scratch
 cleanupTests

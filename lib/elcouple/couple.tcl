@@ -687,10 +687,10 @@ proc ::elcouple::couple::roots {table levels cv aggressors pct} {
 }
 
 # Solve one case at a threshold, with the Section 4 start term unless plain
-proc ::elcouple::couple::solve {table levels cv aggressors pct {plain 0}} {
+proc ::elcouple::couple::solve {table levels cv aggressors pct {plain 0} {above error}} {
     lassign [Bracket $table $levels $cv [lmap aggressor $aggressors {dict get $aggressor cx}] $pct] cmin cmax low high
     set command [list ::elcouple::couple::[expr {$plain ? "g_plain" : "g"}] $table $levels $cv $aggressors $pct]
-    set answer [::elcouple::miller::solve $command $cmin $cmax [dict get $table grid]]
+    set answer [::elcouple::miller::solve $command $cmin $cmax [dict get $table grid] $above]
     dict set answer cmin $cmin
     dict set answer cmax $cmax
     dict set answer low $low
@@ -999,16 +999,16 @@ proc ::elcouple::couple::place_end {table levels aggressors pct capacitance} {
 }
 
 # Solve one case and decide its class from the model, before any coupled value is read
-proc ::elcouple::couple::decide {table levels cv aggressors pct} {
+proc ::elcouple::couple::decide {table levels cv aggressors pct {above error}} {
     set model [dict create changes [roots $table $levels $cv $aggressors $pct]]
     foreach {field plain} {solution 0 plain 1} {
-        dict set model $field [solve $table $levels $cv $aggressors $pct $plain]
+        dict set model $field [solve $table $levels $cv $aggressors $pct $plain $above]
     }
 
-    # Judge the start and the tail at the root, or at Cmin where f has none
+    # Judge the start and the tail at the root, or at the bracket end that f lies beyond
     set solution [dict get $model solution]
     if {[dict get $solution outside]} {
-        set at [dict get $solution cmin]
+        set at [dict get $solution [expr {[dict get $solution side] eq "high" ? "cmax" : "cmin"}]]
         set offset [dict get [terms $table $levels $cv $aggressors $pct $at] offset]
     } else {
         set at [dict get $solution ceff]

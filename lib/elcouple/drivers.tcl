@@ -17,6 +17,10 @@ namespace eval ::elcouple::drivers {
     # guard, because a driven neighbour's RC tail can stall the victim near its threshold
     # where the model keeps a margin of 10% to 14% of VDD
     variable recrossGuard 0.15
+
+    # Factor of one neighbour, in a victim's window, above which the victim leans on that
+    # neighbour's waveform, chosen on the development cases
+    variable leaning 0.1
 }
 
 # Contexts of the nets of every planned study whose driver cells are all run, keyed cell,edge,study.net
@@ -145,7 +149,9 @@ proc ::elcouple::drivers::wave {context capacitance shift} {
 # A neighbour is driven through its own wire, so it does not hold its level while the victim
 # and its other neighbours move. Each neighbour's waveform therefore carries the glitch that
 # their decoupled waveforms put on it through the resistance that holds it before its own edge.
-# One resistance keeps g continuous in every capacitance, which Newton-Raphson needs.
+# Only their change before the neighbour starts is taken, because from its start the neighbour's
+# own decoupled waveform, at a Ceff that already holds their pull, takes over. One resistance
+# keeps g continuous in every capacitance, which Newton-Raphson needs.
 proc ::elcouple::drivers::aggressors {members net capacitances} {
     set victim [dict get $members $net]
     set context [dict get $victim context]
@@ -158,14 +164,31 @@ proc ::elcouple::drivers::aggressors {members net capacitances} {
         set sources {}
         dict for {source coupling} [dict get $member context neighbours] {
             set driver [dict get $members $source]
-            lappend sources [::elcouple::couple::aggressor $coupling [wave [dict get $driver context] \
-                [dict get $capacitances $source] [expr {[dict get $driver skew] - [dict get $victim skew]}]]]
+            set moving [wave [dict get $driver context] [dict get $capacitances $source] \
+                [expr {[dict get $driver skew] - [dict get $victim skew]}]]
+            lappend sources [::elcouple::couple::aggressor $coupling [Until $moving [dict get $base start]]]
         }
         set total [expr {[dict get $member context cv] + [dict get $member context cx]}]
         lappend list [::elcouple::couple::aggressor $cx \
             [Loaded $base $sources [dict get $member context table resistance] $total]]
     }
     return $list
+}
+
+# Part of a waveform up to a time, held at its level there after
+proc ::elcouple::drivers::Until {wave time} {
+    set points {}
+    foreach {at level} [dict get $wave points] {
+        if {$at < $time} {
+            lappend points $at $level
+        }
+    }
+    if {[llength $points] == 0} {
+        return [dict merge $wave [dict create points [list $time [::elcouple::couple::level $wave $time]] \
+            end $time]]
+    }
+    lappend points $time [::elcouple::couple::level $wave $time]
+    return [dict merge $wave [dict create points $points end [expr {min([dict get $wave end], $time)}]]]
 }
 
 # Waveform of a net with the glitch that its neighbours' waveforms put on it, sampled
@@ -229,6 +252,7 @@ proc ::elcouple::drivers::members {contexts study nets} {
 # Solve every net of a case together with both solvers, then decide each net's class
 proc ::elcouple::drivers::solve {contexts study nets} {
     variable recrossGuard
+    variable leaning
     set members [members $contexts $study $nets]
     set cmins {}
     set cmaxs {}
@@ -260,12 +284,33 @@ proc ::elcouple::drivers::solve {contexts study nets} {
         set levels [dict get $context levels]
         set list [aggressors $members $net $solution]
         set model [::elcouple::couple::decide [dict get $context table] $levels [dict get $context cv] \
-            $list [dict get $levels mid]]
+            $list [dict get $levels mid] outside]
         dict set model class [::elcouple::couple::classify [dict get $model start_share] [dict get $model changes] \
             [dict get $model margin] [dict get $model place] $recrossGuard]
         set agreement [expr {abs($fpRoot - $nrRoot) / $nrRoot}]
         dict set nets $net [dict merge $model [dict create key [Key $context] skew [dict get $member skew] \
             ceff $nrRoot fp_ceff $fpRoot agreement $agreement]]
+    }
+
+    # Take a net whose factor leans on a neighbour that starts its own edge off its rail before
+    # the net's threshold into that class too, because the neighbour's waveform from its table
+    # starts at the rail
+    set starts [dict map {net model} $nets {dict get $model start_share}]
+    dict for {net model} $nets {
+        if {[dict get $model class] eq "nonzero_start" || [dict get $model solution outside]} {
+            continue
+        }
+        set context [dict get $members $net context]
+        set tth [::elcouple::miller::interp [dict get $context table grid] [dict get $context table tmid] \
+            [dict get $solution $net]]
+        foreach other [dict keys [dict get $context neighbours]] beta [dict get $model solution betas] \
+                aggressor [aggressors $members $net $solution] {
+            if {abs($beta) >= $leaning && [dict get $aggressor wave start] < $tth
+                    && abs([dict get $starts $other]) > $::elcouple::couple::startGuard} {
+                dict set nets $net class nonzero_start
+                dict set nets $net leaning $other
+            }
+        }
     }
     return [dict create nets $nets fp $fp nr $nr]
 }

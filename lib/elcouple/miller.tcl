@@ -353,21 +353,31 @@ proc ::elcouple::miller::spanning {where grid cmin cmax} {
 
 # Full solve
 
-proc ::elcouple::miller::solve {command cmin cmax grid} {
+proc ::elcouple::miller::solve {command cmin cmax grid {above error}} {
     capacitances solve $cmin $cmax
-    set answer [dict create outside 0 changes {} fp {} nr {} slope {} \
+    if {$above ni {error outside}} {
+        error "miller::solve: a case above Cmax is either an error or outside, not '$above'"
+    }
+    set answer [dict create outside 0 side {} changes {} fp {} nr {} slope {} \
         relaxed {} agreement {} agreement_relaxed {} ceff {}]
 
     # Report a case below the bracket without solving it
     set lowValue [f solve $command $cmin]
     if {$lowValue < 0} {
         dict set answer outside 1
+        dict set answer side low
         return $answer
     }
     set highValue [f solve $command $cmax]
     # Take a residual within the stop at Cmax as a root there, because a factor exactly at its
     # upper bound leaves f(Cmax) a rounding error above zero
+    # A caller whose start term can lift g past Cmax takes such a case as outside the model
     if {$highValue > 0 && ![converged $highValue $cmax]} {
+        if {$above eq "outside"} {
+            dict set answer outside 1
+            dict set answer side high
+            return $answer
+        }
         error "miller::solve: f(Cmax) = $highValue is positive at Cmax $cmax, which the charge bounds rule out, so g gave a factor above its upper bound"
     }
 
@@ -402,7 +412,9 @@ proc ::elcouple::miller::solve {command cmin cmax grid} {
 
 # Solvers of several nets solved together
 #
-# COMMAND takes a list of capacitances, one per net, and returns g of every net at once.
+# COMMAND takes a list of capacitances, one per net, and returns g of every net at once. Both
+# solvers look for C = g(C) with g held to each net's bracket, so a net whose start term lifts g
+# past Cmax, or whose factor takes it below Cmin, rests at that end while the others converge.
 
 proc ::elcouple::miller::G {where command capacitances} {
     if {[catch {uplevel #0 [linsert $command end $capacitances]} values]} {
@@ -417,9 +429,10 @@ proc ::elcouple::miller::G {where command capacitances} {
     return $values
 }
 
-proc ::elcouple::miller::Residuals {where command capacitances} {
-    return [lmap value [G $where $command $capacitances] capacitance $capacitances {
-        expr {$value - $capacitance}
+# Residuals of the map held to the brackets, so that a net whose g lies beyond an end rests there
+proc ::elcouple::miller::Residuals {where command capacitances cmins cmaxs} {
+    return [lmap value [G $where $command $capacitances] capacitance $capacitances cmin $cmins cmax $cmaxs {
+        expr {[clip $value $cmin $cmax] - $capacitance}
     }]
 }
 
@@ -455,7 +468,7 @@ proc ::elcouple::miller::Norm {residuals capacitances} {
 proc ::elcouple::miller::fixed_point_all {command cmins cmaxs start} {
     variable limit
     set capacitances [Box fixed_point_all $cmins $cmaxs $start]
-    set residuals [Residuals fixed_point_all $command $capacitances]
+    set residuals [Residuals fixed_point_all $command $capacitances $cmins $cmaxs]
     set iterations 0
     while {![AllConverged $residuals $capacitances]} {
         if {$iterations == [dict get $limit fixed_point]} {
@@ -464,7 +477,7 @@ proc ::elcouple::miller::fixed_point_all {command cmins cmaxs start} {
         set capacitances [lmap capacitance $capacitances residual $residuals cmin $cmins cmax $cmaxs {
             clip [expr {$capacitance + $residual}] $cmin $cmax
         }]
-        set residuals [Residuals fixed_point_all $command $capacitances]
+        set residuals [Residuals fixed_point_all $command $capacitances $cmins $cmaxs]
         incr iterations
     }
     return [result $capacitances 1 $iterations $residuals]
@@ -518,7 +531,7 @@ proc ::elcouple::miller::newton_all {command cmins cmaxs start} {
     variable limit
     variable spacing
     set capacitances [Box newton_all $cmins $cmaxs $start]
-    set residuals [Residuals newton_all $command $capacitances]
+    set residuals [Residuals newton_all $command $capacitances $cmins $cmaxs]
     set size [llength $capacitances]
     set iterations 0
     while {![AllConverged $residuals $capacitances]} {
@@ -538,25 +551,32 @@ proc ::elcouple::miller::newton_all {command cmins cmaxs start} {
                 set step [expr {-$step}]
             }
             set moved [lreplace $capacitances $column $column [expr {$value + $step}]]
-            set shifted [Residuals newton_all $command $moved]
+            set shifted [Residuals newton_all $command $moved $cmins $cmaxs]
             for {set row 0} {$row < $size} {incr row} {
                 lset jacobian $row $column [expr {([lindex $shifted $row] - [lindex $residuals $row]) / $step}]
             }
         }
         set delta [linear $jacobian [lmap residual $residuals {expr {-$residual}}]]
 
-        # Halve a step that does not reduce the residual
+        # Halve a step that does not reduce the residual, and take the plain update where
+        # ten halvings do not, because a kink of g can leave the step no descent
         set before [Norm $residuals $capacitances]
         set scale 1.0
+        set reduced 0
         for {set halving 0} {$halving <= 10} {incr halving} {
             set trial [lmap capacitance $capacitances change $delta cmin $cmins cmax $cmaxs {
                 clip [expr {$capacitance + $scale * $change}] $cmin $cmax
             }]
-            set trialResiduals [Residuals newton_all $command $trial]
+            set trialResiduals [Residuals newton_all $command $trial $cmins $cmaxs]
             if {[Norm $trialResiduals $trial] < $before} {
+                set reduced 1
                 break
             }
             set scale [expr {$scale / 2.0}]
+        }
+        if {!$reduced} {
+            set trial [lmap capacitance $capacitances residual $residuals {expr {$capacitance + $residual}}]
+            set trialResiduals [Residuals newton_all $command $trial $cmins $cmaxs]
         }
         set capacitances $trial
         set residuals $trialResiduals

@@ -285,110 +285,28 @@ proc ::elcouple::plot::histogram {dir rows} {
     return $written
 }
 
-# Draw decoupled against coupled delay over the validation points of each cell
-proc ::elcouple::plot::decoupled {dir rows} {
-    variable terminal
-    variable marks
-    Folder $dir
-
-    # Collect the points of each cell and class
-    set cells [dict create]
-    set index 0
-    foreach row $rows {
-        incr index
-        set cell [Cell cells $index $row _decoupled_vs_coupled \
-            [dict create points [dict map {class mark} $marks {list}]]]
-        set set [Field $index $row set]
-        if {$set ni {development validation}} {
-            error "plot: [Name $index $row] gives set '$set', not development or validation"
-        }
-        if {$set ne "validation"} {
-            continue
-        }
-        set class [Field $index $row class]
-        if {![dict exists $marks $class]} {
-            error "plot: [Name $index $row] gives class '$class', not one of [join [dict keys $marks] {, }]"
-        }
-        set value [Value $index $row decoupled_ps 1]
-        if {$value eq ""} {
-            continue
-        }
-        set point [list [Value $index $row coupled_ps] $value]
-        dict set cells $cell points $class [linsert [dict get $cells $cell points $class] end $point]
+# Set of a row, which must be development or validation
+proc ::elcouple::plot::Set {index row} {
+    set set [Field $index $row set]
+    if {$set ni {development validation}} {
+        error "plot: [Name $index $row] gives set '$set', not development or validation"
     }
-    if {[dict size $cells] == 0} {
-        error "plot: no rows to draw in $dir"
-    }
-
-    set written {}
-    dict for {cell group} $cells {
-        set path [file join $dir ${cell}_decoupled_vs_coupled.svg]
-        set data [file join $dir ${cell}_decoupled_vs_coupled.dat]
-        lassign [dict get $group scope] corner arc
-
-        # Write one data block a class, and keep both axes to the same range
-        set lines {}
-        set series {}
-        set values {}
-        set count 0
-        dict for {class points} [dict get $group points] {
-            if {[llength $points] == 0} {
-                continue
-            }
-            if {[llength $series] > 0} {
-                lappend lines "" ""
-            }
-            lappend lines "# $class" {*}[lmap point $points {join $point " "}]
-            lassign [dict get $marks $class] type colour
-            lappend series "'$data' index [llength $series] using 1:2 with points pointtype $type\
-                pointsize 0.8 linecolor rgb '$colour' title '$class ([llength $points])'"
-            lappend values {*}[concat {*}$points]
-            incr count [llength $points]
-        }
-        set script [list $terminal "set output '$path'" \
-            "set title \"$cell $arc at $corner, $count validation points with a decoupled value\"" \
-            {set xlabel "coupled delay (ps)"} {set ylabel "decoupled delay (ps)"} \
-            {set key outside right top} {set grid} {set size ratio -1}]
-        if {$count > 0} {
-            set low [expr {0.95 * [tcl::mathfunc::min {*}$values]}]
-            set high [expr {1.05 * [tcl::mathfunc::max {*}$values]}]
-            if {$high <= $low} {
-                set high [expr {$low + 1.0}]
-            }
-        } else {
-            set low 0.0
-            set high 1.0
-            lappend script {set label 1 "no validation point with a decoupled value" at graph 0.02, 0.95}
-        }
-        lappend script "set xrange \[$low:$high\]" "set yrange \[$low:$high\]"
-        lappend series {x with lines linewidth 1 linecolor rgb 'black' title 'decoupled = coupled'} \
-            {1.05 * x with lines dashtype 2 linecolor rgb 'gray40' title '+5%'} \
-            {0.95 * x with lines dashtype 2 linecolor rgb 'gray40' title '-5%'}
-        lappend script "plot [join $series {, }]" "unset output"
-
-        lappend written [Render $path $data $lines $script]
-    }
-    return $written
+    return $set
 }
 
-# Draw decoupled against coupled delay of the victims of each cell with several aggressors
+# Collect the points with a decoupled value of each cell, by class and set, from the rows of SETS
 #
-# Validation points are drawn filled and development points open, in the class's point type
-# less one, which gnuplot draws as the open form of the same mark.
-proc ::elcouple::plot::aggressors {dir rows} {
-    variable terminal
+# A row of another set is checked for its set alone. SUFFIX ends the name of each cell's plot.
+proc ::elcouple::plot::Points {rows suffix sets} {
     variable marks
-    Folder $dir
-
-    # Collect the points of each cell, class and set
     set cells [dict create]
     set index 0
     foreach row $rows {
         incr index
-        set cell [Cell cells $index $row _aggressors_decoupled_vs_coupled [dict create points {}]]
-        set set [Field $index $row set]
-        if {$set ni {development validation}} {
-            error "plot: [Name $index $row] gives set '$set', not development or validation"
+        set cell [Cell cells $index $row $suffix [dict create points {}]]
+        set set [Set $index $row]
+        if {$set ni $sets} {
+            continue
         }
         set class [Field $index $row class]
         if {![dict exists $marks $class]} {
@@ -403,6 +321,92 @@ proc ::elcouple::plot::aggressors {dir rows} {
             [expr {[dict exists $cells $cell points "$class $set"] ? [dict get $cells $cell points "$class $set"] : {}}] \
             end [list $coupled $value]]
     }
+    return $cells
+}
+
+# Draw decoupled against coupled delay of one cell, one series a class and set, on axes of the same range
+#
+# Development points are drawn open, in the class's point type less one, which gnuplot draws as
+# the open form of the same mark. A plot of one set names its series by class alone, and a plot
+# without a point says so. ABOUT follows the cell, arc and corner in the title, with %d for the
+# count of points.
+proc ::elcouple::plot::Scatter {dir cell group suffix sets about} {
+    variable terminal
+    variable marks
+    set path [file join $dir $cell$suffix.svg]
+    set data [file join $dir $cell$suffix.dat]
+    lassign [dict get $group scope] corner arc
+
+    # Write one data block a series, and keep both axes to the same range
+    set lines {}
+    set series {}
+    set values {}
+    set count 0
+    foreach set $sets {
+        dict for {class mark} $marks {
+            if {![dict exists $group points "$class $set"]} {
+                continue
+            }
+            set points [dict get $group points "$class $set"]
+            lassign $mark type colour
+            if {$set eq "development"} {
+                incr type -1
+            }
+            set name [expr {[llength $sets] > 1 ? "$class $set" : $class}]
+            set title [expr {[llength $sets] > 1 ? "$class, $set" : $class}]
+            if {[llength $series] > 0} {
+                lappend lines "" ""
+            }
+            lappend lines "# $name" {*}[lmap point $points {join $point " "}]
+            lappend series "'$data' index [llength $series] using 1:2 with points pointtype $type\
+                pointsize 0.8 linecolor rgb '$colour' title '$title ([llength $points])'"
+            lappend values {*}[concat {*}$points]
+            incr count [llength $points]
+        }
+    }
+    set script [list $terminal "set output '$path'" "set title \"$cell $arc at $corner, [format $about $count]\"" \
+        {set xlabel "coupled delay (ps)"} {set ylabel "decoupled delay (ps)"} \
+        {set key outside right top} {set grid} {set size ratio -1}]
+    if {$count > 0} {
+        set low [expr {0.95 * [tcl::mathfunc::min {*}$values]}]
+        set high [expr {1.05 * [tcl::mathfunc::max {*}$values]}]
+        if {$high <= $low} {
+            set high [expr {$low + 1.0}]
+        }
+    } else {
+        set low 0.0
+        set high 1.0
+        lappend script {set label 1 "no validation point with a decoupled value" at graph 0.02, 0.95}
+    }
+    lappend script "set xrange \[$low:$high\]" "set yrange \[$low:$high\]"
+    lappend series {x with lines linewidth 1 linecolor rgb 'black' title 'decoupled = coupled'} \
+        {1.05 * x with lines dashtype 2 linecolor rgb 'gray40' title '+5%'} \
+        {0.95 * x with lines dashtype 2 linecolor rgb 'gray40' title '-5%'}
+    lappend script "plot [join $series {, }]" "unset output"
+    return [Render $path $data $lines $script]
+}
+
+# Draw decoupled against coupled delay over the validation points of each cell
+proc ::elcouple::plot::decoupled {dir rows} {
+    Folder $dir
+    set cells [Points $rows _decoupled_vs_coupled validation]
+    if {[dict size $cells] == 0} {
+        error "plot: no rows to draw in $dir"
+    }
+
+    set written {}
+    dict for {cell group} $cells {
+        lappend written [Scatter $dir $cell $group _decoupled_vs_coupled validation \
+            "%d validation points with a decoupled value"]
+    }
+    return $written
+}
+
+# Draw decoupled against coupled delay of the victims of each cell with several aggressors
+proc ::elcouple::plot::aggressors {dir rows} {
+    Folder $dir
+    set sets {validation development}
+    set cells [Points $rows _aggressors_decoupled_vs_coupled $sets]
     set filled 0
     dict for {cell group} $cells {
         incr filled [dict size [dict get $group points]]
@@ -411,94 +415,16 @@ proc ::elcouple::plot::aggressors {dir rows} {
         error "plot: no row of several aggressors with a decoupled value to draw in $dir"
     }
 
+    # Draw no plot of a cell without a point
     set written {}
     dict for {cell group} $cells {
         if {[dict size [dict get $group points]] == 0} {
             continue
         }
-        set path [file join $dir ${cell}_aggressors_decoupled_vs_coupled.svg]
-        set data [file join $dir ${cell}_aggressors_decoupled_vs_coupled.dat]
-        lassign [dict get $group scope] corner arc
-
-        # Write one data block a class and set, and keep both axes to the same range
-        set lines {}
-        set series {}
-        set values {}
-        set count 0
-        foreach set {validation development} {
-            dict for {class mark} $marks {
-                if {![dict exists $group points "$class $set"]} {
-                    continue
-                }
-                set points [dict get $group points "$class $set"]
-                if {[llength $series] > 0} {
-                    lappend lines "" ""
-                }
-                lappend lines "# $class $set" {*}[lmap point $points {join $point " "}]
-                lassign $mark type colour
-                if {$set eq "development"} {
-                    incr type -1
-                }
-                lappend series "'$data' index [llength $series] using 1:2 with points pointtype $type\
-                    pointsize 0.8 linecolor rgb '$colour' title '$class, $set ([llength $points])'"
-                lappend values {*}[concat {*}$points]
-                incr count [llength $points]
-            }
-        }
-        set low [expr {0.95 * [tcl::mathfunc::min {*}$values]}]
-        set high [expr {1.05 * [tcl::mathfunc::max {*}$values]}]
-        if {$high <= $low} {
-            set high [expr {$low + 1.0}]
-        }
-        lappend series {x with lines linewidth 1 linecolor rgb 'black' title 'decoupled = coupled'} \
-            {1.05 * x with lines dashtype 2 linecolor rgb 'gray40' title '+5%'} \
-            {0.95 * x with lines dashtype 2 linecolor rgb 'gray40' title '-5%'}
-        set script [list $terminal "set output '$path'" \
-            "set title \"$cell $arc at $corner, several aggressors, $count points with a decoupled value\"" \
-            {set xlabel "coupled delay (ps)"} {set ylabel "decoupled delay (ps)"} \
-            {set key outside right top} {set grid} {set size ratio -1} \
-            "set xrange \[$low:$high\]" "set yrange \[$low:$high\]" \
-            "plot [join $series {, }]" "unset output"]
-
-        lappend written [Render $path $data $lines $script]
+        lappend written [Scatter $dir $cell $group _aggressors_decoupled_vs_coupled $sets \
+            "several aggressors, %d points with a decoupled value"]
     }
     return $written
-}
-
-# Count of iterations of a row
-proc ::elcouple::plot::Count {index row column} {
-    set value [Field $index $row $column]
-    if {![string is integer -strict $value] || $value < 0} {
-        error "plot: [Name $index $row] gives $column '$value', not a count"
-    }
-    return $value
-}
-
-# Iterations and convergence of both solvers on the case of a row of nets solved together
-#
-# The drivers table has no column for the convergence of Newton-Raphson. A case where it did
-# not converge writes no Ceff, so a row without ceff_ff is taken as not converged. A solver
-# that did not converge stops exactly at its limit.
-proc ::elcouple::plot::Solvers {index row} {
-    variable ::elcouple::miller::limit
-    if {[dict exists $row unwritten]} {
-        error "plot: [Name $index $row] is a view row, which drops the Ceff that tells whether Newton-Raphson converged"
-    }
-    set fixed [Count $index $row fp_iterations]
-    set settled [Field $index $row fp_converged]
-    if {$settled ni {0 1}} {
-        error "plot: [Name $index $row] gives fp_converged '$settled', not 0 or 1"
-    }
-    set newton [Count $index $row nr_iterations]
-    set converged [expr {[Value $index $row ceff_ff 1] ne ""}]
-    foreach {solver iterations done column} [list fixed_point $fixed $settled fp_iterations newton $newton $converged nr_iterations] {
-        set most [dict get $limit $solver]
-        if {$iterations > $most || (!$done && $iterations != $most)} {
-            error "plot: [Name $index $row] gives $column $iterations [expr {$done ? "converged" : "not converged"}],\
-                but the solver stops at $most"
-        }
-    }
-    return [list $fixed $settled $newton $converged]
 }
 
 # Draw the iterations of both solvers over the cases of each study of nets driven by cells
@@ -514,12 +440,8 @@ proc ::elcouple::plot::iterations {dir rows} {
         incr index
         set study [Stem $index $row [Field $index $row study]]
         set corner [Field $index $row corner]
-        set set [Field $index $row set]
-        if {$set ni {development validation}} {
-            error "plot: [Name $index $row] gives set '$set', not development or validation"
-        }
-        set case [list $set [Count $index $row point]]
-        set solvers [Solvers $index $row]
+        set case [list [Set $index $row] [::elcouple::report::Count $index $row point plot]]
+        set solvers [::elcouple::report::Solvers $index $row plot]
         if {![dict exists $studies $study]} {
             dict set studies $study [dict create corner $corner cases {}]
         }

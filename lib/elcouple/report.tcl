@@ -27,6 +27,9 @@ namespace eval ::elcouple::report {
 }
 
 # Read row values
+#
+# The plots read their counts and solver columns through these readers too, so each takes the
+# MODULE that its errors name.
 
 proc ::elcouple::report::Name {index row} {
     set parts {}
@@ -36,29 +39,29 @@ proc ::elcouple::report::Name {index row} {
     return "row $index ([join $parts { }])"
 }
 
-proc ::elcouple::report::Field {index row column} {
+proc ::elcouple::report::Field {index row column {module report}} {
     variable choices
     if {![dict exists $row $column] || [dict get $row $column] eq ""} {
-        error "report: [Name $index $row] has no $column"
+        error "$module: [Name $index $row] has no $column"
     }
     set value [dict get $row $column]
     if {[dict exists $choices $column] && $value ni [dict get $choices $column]} {
-        error "report: [Name $index $row] gives $column '$value', not one of [join [dict get $choices $column] {, }]"
+        error "$module: [Name $index $row] gives $column '$value', not one of [join [dict get $choices $column] {, }]"
     }
     return $value
 }
 
 # An empty value is returned as it is, unless the column is required
-proc ::elcouple::report::Number {index row column {required 0}} {
+proc ::elcouple::report::Number {index row column {required 0} {module report}} {
     if {![dict exists $row $column]} {
-        error "report: [Name $index $row] has no $column"
+        error "$module: [Name $index $row] has no $column"
     }
     set value [dict get $row $column]
     if {$value eq "" && !$required} {
         return ""
     }
     if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "report: [Name $index $row] gives $column '$value', not a number"
+        error "$module: [Name $index $row] gives $column '$value', not a number"
     }
     return $value
 }
@@ -307,42 +310,19 @@ proc ::elcouple::report::cell {path rows run} {
     variable classes
     variable measured
 
-    foreach key {command date revision} {
-        if {![dict exists $run $key] || [dict get $run $key] eq ""} {
-            error "report: the run for $path gives no $key"
-        }
-    }
-    if {[llength $rows] == 0} {
-        error "report: no rows for $path"
-    }
+    Check $path $rows $run
 
     # Hold every row to the first one's cell, corner, arc and input slew, and to its net's first row
-    set shared {cell corner arc input_slew_ps}
-    set wire {set layer spacing length_um rv_ohm cv_ff cx_ff coupling_ratio}
+    set nets [Hold $rows net {cell corner arc input_slew_ps} \
+        {set layer spacing length_um rv_ohm cv_ff cx_ff coupling_ratio}]
     set first [lindex $rows 0]
+
+    # Group the rows by edge and set
     set index 0
     set groups [dict create]
     set sets [dict create]
-    set nets [dict create]
     foreach row $rows {
         incr index
-        set net [Field $index $row net]
-        if {![dict exists $nets $net]} {
-            dict set nets $net $row
-        }
-        foreach column [concat $shared $wire] {
-            set reference [expr {$column in $shared ? $first : [dict get $nets $net]}]
-            if {$column in {cell corner arc set layer spacing}} {
-                set differs [expr {[Field $index $row $column] ne [dict get $reference $column]}]
-            } else {
-                set differs [expr {[Number $index $row $column 1] != [dict get $reference $column]}]
-            }
-            if {$differs} {
-                set owner [expr {$column in $shared ? "row 1" : "the first row of net $net"}]
-                error "report: [Name $index $row] gives $column '[dict get $row $column]',\
-                    but $owner gives '[dict get $reference $column]'"
-            }
-        }
         set edge [Field $index $row edge]
         set set [Field $index $row set]
         dict lappend groups "$edge $set" [list $index $row]
@@ -452,11 +432,7 @@ proc ::elcouple::report::cell {path rows run} {
     }
 
     # Write the report
-    set lines [list "Coupled delays of [dict get $first cell] at [dict get $first corner]" ""]
-    lappend lines "Run" [Table {item value} [list \
-        [list command [dict get $run command]] \
-        [list date [dict get $run date]] \
-        [list revision [dict get $run revision]]]] ""
+    set lines [list "Coupled delays of [dict get $first cell] at [dict get $first corner]" "" {*}[Run $run]]
     lappend lines "Nets" \
         "Every net is driven through arc [dict get $first arc] with an input slew of\
             [dict get $first input_slew_ps] ps." \
@@ -502,23 +478,15 @@ proc ::elcouple::report::cell {path rows run} {
     lappend lines "Solvers" [Table {edge set "outside model" "1 - beta out of bounds" \
         "largest agreement (%)" "fixed point not converged" "largest |slope| there"} $solverRows] ""
     lappend lines "Fixed factors" [Table {edge set "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $fixedRows]
-
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    try {
-        puts $channel [join $lines \n]
-    } finally {
-        close $channel
-    }
-    return $path
+    return [Write $path $lines]
 }
 
 # Read solver counts
 
-proc ::elcouple::report::Count {index row column} {
-    set value [Field $index $row $column]
+proc ::elcouple::report::Count {index row column {module report}} {
+    set value [Field $index $row $column $module]
     if {![string is integer -strict $value] || $value < 0} {
-        error "report: [Name $index $row] gives $column '$value', not a count"
+        error "$module: [Name $index $row] gives $column '$value', not a count"
     }
     return $value
 }
@@ -527,15 +495,15 @@ proc ::elcouple::report::Count {index row column} {
 #
 # The fixed point stops short of its limit only when it converges, so a run that did not
 # converge must stand exactly at the limit.
-proc ::elcouple::report::FixedPoint {index row} {
-    set iterations [Count $index $row fp_iterations]
-    set converged [Field $index $row fp_converged]
+proc ::elcouple::report::FixedPoint {index row {module report}} {
+    set iterations [Count $index $row fp_iterations $module]
+    set converged [Field $index $row fp_converged $module]
     if {$converged ni {0 1}} {
-        error "report: [Name $index $row] gives fp_converged '$converged', not 0 or 1"
+        error "$module: [Name $index $row] gives fp_converged '$converged', not 0 or 1"
     }
     set limit [dict get $::elcouple::miller::limit fixed_point]
     if {$iterations > $limit || (!$converged && $iterations != $limit)} {
-        error "report: [Name $index $row] gives fp_iterations $iterations with fp_converged $converged,\
+        error "$module: [Name $index $row] gives fp_iterations $iterations with fp_converged $converged,\
             but the fixed point stops at $limit"
     }
     return [list $iterations $converged]
@@ -546,19 +514,24 @@ proc ::elcouple::report::FixedPoint {index row} {
 # The drivers table has no column for the convergence of Newton-Raphson. A case where it did
 # not converge writes no Ceff, so a row without ceff_ff is taken as not converged and must
 # stand at the limit. View rows blank ceff_ff too, so only stage rows can be read here.
-proc ::elcouple::report::Newton {index row} {
+proc ::elcouple::report::Newton {index row {module report}} {
     if {[dict exists $row unwritten]} {
-        error "report: [Name $index $row] is a view row, which drops the Ceff that tells whether Newton-Raphson converged"
+        error "$module: [Name $index $row] is a view row, which drops the Ceff that tells whether Newton-Raphson converged"
     }
-    set iterations [Count $index $row nr_iterations]
-    set converged [expr {[Number $index $row ceff_ff] ne ""}]
+    set iterations [Count $index $row nr_iterations $module]
+    set converged [expr {[Number $index $row ceff_ff 0 $module] ne ""}]
     set limit [dict get $::elcouple::miller::limit newton]
     if {$iterations > $limit || (!$converged && $iterations != $limit)} {
         set ceff [expr {$converged ? "with" : "without"}]
-        error "report: [Name $index $row] gives nr_iterations $iterations $ceff a ceff_ff,\
+        error "$module: [Name $index $row] gives nr_iterations $iterations $ceff a ceff_ff,\
             but Newton-Raphson stops at $limit"
     }
     return [list $iterations $converged]
+}
+
+# Take the iterations and convergence of both solvers on the case of a row of nets solved together
+proc ::elcouple::report::Solvers {index row {module report}} {
+    return [concat [FixedPoint $index $row $module] [Newton $index $row $module]]
 }
 
 # Median and largest of some counts
@@ -819,7 +792,7 @@ proc ::elcouple::report::drivers {path rows run studies} {
         }
         Number $index $row coupled_ps 1
         Number $index $row error_over_bound
-        set solvers [concat [FixedPoint $index $row] [Newton $index $row]]
+        set solvers [Solvers $index $row]
         if {[lindex $solvers 3]} {
             Error $index $row
             Number $index $row solver_agreement_pct 1

@@ -1,0 +1,188 @@
+# Sign-off bench helpers
+
+set home [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $home lib]
+package require elcouple
+
+set kit sky130A
+
+proc fail {message} {
+    puts stderr "$::bench: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this bench from signoff"
+    }
+    return $::env($name)
+}
+
+# Take the one cell that a bench of a single cell is given
+proc cell_argument {} {
+    set cell [lindex $::argv 0]
+    if {$cell eq "" || [llength $::argv] != 1} {
+        fail "usage: tclsh signoff/$::bench.tcl CELL"
+    }
+    return $cell
+}
+
+# Read the header, netlist, corner and folder that signoff gives, then name the corner's build folder
+proc signoff_inputs {} {
+    set inputs [lmap name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_DIR} {environment $name}]
+    return [linsert $inputs end [file join $::home build [lindex $inputs 2]]]
+}
+
+# Read a number of a written row, failing on anything else
+proc number {what value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        fail "$what is '$value', not a number"
+    }
+    return $value
+}
+
+# Refuse a netlist whose port order of a cell is not the kit's
+proc check_ports {path kit cell} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+sky130_fd_sc_hd__$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
+        fail "$path has no .subckt of $cell"
+    }
+    if {[regexp -all -inline {\S+} $ports] ne [::elcouple::kit::ports $kit $cell]} {
+        fail "the ports of $cell in $path differ from the kit's, so its instance line would be wrong"
+    }
+}
+
+# Index the validation rows of a file by the bench's case_key
+proc validation_rows {rows what item} {
+    set indexed {}
+    foreach row $rows {
+        if {[dict get $row set] ne "validation"} continue
+        set key [case_key $row]
+        if {[dict exists $indexed $key]} {
+            fail "$what holds $item $key twice"
+        }
+        dict set indexed $key $row
+    }
+    return $indexed
+}
+
+# Play back the written CSV and the couple stage's record of a cell with its study
+#
+# The validation rows of both are indexed by case, and a written CSV without one is refused.
+# READER is the command that reads the study of the cell.
+proc play_back {cell corner file kind reader} {
+    global build
+    if {[catch {
+        set written [::elcouple::csv::read_view [file join $build csv $file] $kind]
+        set stage [::elcouple::csv::read_stage [file join $build couple $file] $kind]
+        set study [{*}$reader $cell]
+    } message]} {
+        fail "$message; run make datasheet first"
+    }
+    set writtenByCase [validation_rows $written "the written CSV of $cell" case]
+    set stageByCase [validation_rows $stage "the couple stage's record of $cell" case]
+    if {[dict size $writtenByCase] == 0} {
+        fail "the written CSV of $cell holds no validation rows, so nothing can be judged"
+    }
+    puts "$::bench: $cell at $corner, [llength $written] written rows, [dict size $writtenByCase] validation cases"
+    return [list $stage $study $writtenByCase $stageByCase]
+}
+
+# Hold the written Rv and capacitances of a row to its wire in the study, to the digits the CSV keeps
+#
+# COLUMNS pairs each capacitance column of the row with its key in the wire.
+proc check_wire {what owner row wire columns} {
+    set rv [number "Rv of $what" [dict get $row rv_ohm]]
+    if {abs($rv - [dict get $wire rv]) > 1e-9 * [dict get $wire rv]} {
+        fail "$what has Rv $rv ohm, but $owner of the study has [dict get $wire rv] ohm"
+    }
+    foreach {column name} $columns {
+        set value [number "$column of $what" [dict get $row $column]]
+        set expected [format %.4f [expr {[dict get $wire $name] * 1e15}]]
+        if {$value != $expected} {
+            fail "$what has $column $value, but $owner of the study has $expected fF"
+        }
+    }
+}
+
+# Size and sweep the contexts, then run the reference decks that NAMESPACE plans on them
+proc run_references {contexts namespace} {
+    puts "$::bench: sizing, holding and F sweeps of [join [lsort [dict keys $contexts]] {, }]"
+    if {[catch {
+        set contexts [::elcouple::couple::sweep [::elcouple::couple::size $contexts]]
+        set planned [::elcouple::${namespace}::decks $contexts]
+    } message]} {
+        fail $message
+    }
+    puts "$::bench: [llength [dict get $planned decks]] fresh reference decks"
+    if {[catch {::elcouple::run::sessions [dict get $planned decks]} results]} {
+        fail $results
+    }
+    return [list $contexts $planned $results]
+}
+
+# Print the counts of the validation points, then the figures of each class and edge
+proc print_verdict {verdict} {
+    puts "validation_points = [dict get $verdict total]"
+    puts "class_mismatches = [dict get $verdict mismatches]"
+    puts "measured_class_disagreements = [dict get $verdict disagreements]"
+    puts "quiet_withheld_points = [dict get $verdict withheld]"
+    puts "quiet_unjudged_points = [dict get $verdict unjudged]"
+    puts "written_not_quiet_points = [dict get $verdict written_other]"
+    print_classes $verdict
+    print_edges $verdict
+}
+
+# Print the share and worst error of each class
+proc print_classes {verdict} {
+    foreach class $::elcouple::playback::classes {
+        set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
+        puts "${class}_share_pct = [format %.2f $share]"
+        if {[dict get $verdict worst $class] ne {}} {
+            puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
+        } elseif {[dict get $verdict counts $class] > 0} {
+            puts "$::bench: no $class point has a recorded decoupled delay, so $class has no worst error"
+        }
+    }
+}
+
+# Print the quiet points, share and worst error of each edge
+proc print_edges {verdict} {
+    foreach edge {rise fall} {
+        set figures [dict get $verdict edges $edge]
+        if {[dict get $figures points] == 0} {
+            puts "$::bench: no $edge validation row is written, so that edge has no figures"
+            puts "${edge}_quiet_points = 0"
+            continue
+        }
+        puts "${edge}_quiet_points = [dict get $figures quiet]"
+        puts "${edge}_quiet_share_pct = [format %.2f [expr {100.0 * [dict get $figures quiet] / [dict get $figures points]}]]"
+        if {[dict get $figures worst] ne {}} {
+            puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+        }
+    }
+}
+
+# Print the quiet points and worst error of each net, which NOUN names in a message
+proc print_nets {verdict noun} {
+    foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
+        set figures [dict get $verdict nets $net]
+        puts "${net}_quiet_points = [dict get $figures quiet]"
+        if {[dict get $figures quiet] == 0} {
+            puts "$::bench: $noun $net has no quiet point, so it has no quiet figure"
+            continue
+        }
+        puts "${net}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+    }
+}
+
+# Print the worst error of the plain approximation over the quiet points
+proc print_plain {verdict} {
+    if {[dict get $verdict plain_worst] ne {}} {
+        puts "quiet_plain_worst_error_pct = [format %.3f [dict get $verdict plain_worst]]"
+    } else {
+        puts "$::bench: no quiet point has a plain decoupled delay, so the plain approximation has no figure"
+    }
+}
