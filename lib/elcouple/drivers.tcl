@@ -18,6 +18,9 @@ namespace eval ::elcouple::drivers {
     # where the model keeps a margin of 10% to 14% of VDD
     variable recrossGuard 0.15
 
+    # Most iterations of Newton-Raphson on a case, over its two starts
+    variable newtonLimit [expr {2 * [dict get $::elcouple::miller::limit newton]}]
+
     # Factor of one neighbour, in a victim's window, above which the victim leans on that
     # neighbour's waveform, chosen on the development cases
     variable leaning 0.1
@@ -267,10 +270,16 @@ proc ::elcouple::drivers::solve {contexts study nets} {
         lappend quiet [expr {[dict get $context cv] + [dict get $context cx]}]
     }
 
-    # Start both solvers from every net's grounded load Cv + Cx
+    # Start both solvers from every net's grounded load Cv + Cx, and Newton-Raphson once more
+    # from Cmax where it does not converge, counting the iterations of both starts
     set command [list ::elcouple::drivers::g $members]
     set fp [::elcouple::miller::fixed_point_all $command $cmins $cmaxs $quiet]
     set nr [::elcouple::miller::newton_all $command $cmins $cmaxs $quiet]
+    if {![dict get $nr converged]} {
+        set again [::elcouple::miller::newton_all $command $cmins $cmaxs $cmaxs]
+        dict set again iterations [expr {[dict get $nr iterations] + [dict get $again iterations]}]
+        set nr $again
+    }
 
     # Decide each net with its neighbours held at the Newton-Raphson solution
     set solution [dict create]

@@ -484,7 +484,7 @@ proc ::elcouple::plot::iterations {dir rows} {
 
         # Place the fixed point left of each count and Newton-Raphson right of it
         set fixedLimit [dict get $limit fixed_point]
-        set newtonLimit [dict get $limit newton]
+        set newtonLimit $::elcouple::drivers::newtonLimit
         set series {}
         set lines {}
         set labels {}

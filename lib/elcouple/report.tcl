@@ -520,7 +520,7 @@ proc ::elcouple::report::Newton {index row {module report}} {
     }
     set iterations [Count $index $row nr_iterations $module]
     set converged [expr {[Number $index $row ceff_ff 0 $module] ne ""}]
-    set limit [dict get $::elcouple::miller::limit newton]
+    set limit $::elcouple::drivers::newtonLimit
     if {$iterations > $limit || (!$converged && $iterations != $limit)} {
         set ceff [expr {$converged ? "with" : "without"}]
         error "$module: [Name $index $row] gives nr_iterations $iterations $ceff a ceff_ff,\
@@ -931,7 +931,7 @@ proc ::elcouple::report::drivers {path rows run studies} {
             [Table {net set points quiet "nonzero start" several recrossing overlap} $classRows] "" \
             "Each case is counted once. A fixed point that did not converge counts at its limit of\
                 [dict get $::elcouple::miller::limit fixed_point]," \
-            "and Newton-Raphson at its limit of [dict get $::elcouple::miller::limit newton]. The drivers table has no column for the\
+            "and Newton-Raphson at its limit of $::elcouple::drivers::newtonLimit over its two starts. The drivers table has no column for the\
                 convergence" \
             "of Newton-Raphson, so a case whose rows give no Ceff is counted as not converged." \
             [Table {set solver cases "median iterations" "largest iterations" "not converged"} $solverRows] "" \
