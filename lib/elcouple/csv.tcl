@@ -62,7 +62,7 @@ namespace eval ::elcouple::csv {
         measured_class start_deviation_pct crossings rv_ohm cv_ff cx_ff input_slew_ps
         coupled_ps coupled_first_ps fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct
         fixed_2x_ps error_2x_pct one_minus_beta one_minus_beta_lo one_minus_beta_hi
-        start_offset_mv start_term_ff ceff_ff cmin_ff cmax_ff
+        start_offset_mv start_term_ff ceff_ff fp_ceff_ff cmin_ff cmax_ff
         fp_iterations fp_converged nr_iterations solver_agreement_pct
         decoupled_ps interpolated_ps error_pct interpolated_error_pct bound_ps error_over_bound
     }

@@ -18,6 +18,9 @@ namespace eval ::elcouple::drivers {
     # where the model keeps a margin of 10% to 14% of VDD
     variable recrossGuard 0.15
 
+    # Agreement of the two solvers' Ceff that the single-net solvers are held to
+    variable solverAgreement 0.001
+
     # Most iterations of Newton-Raphson on a case, over its two starts
     variable newtonLimit [expr {2 * [dict get $::elcouple::miller::limit newton]}]
 
@@ -547,6 +550,9 @@ proc ::elcouple::drivers::row {context answer model finals} {
     set simulated [dict get $finals [format %.6g $ceff]]
     set interpolated [::elcouple::miller::interp [dict get $table grid] [dict get $table tmid] $ceff]
     dict set row ceff_ff [$Ff $ceff]
+    if {[dict get $answer fp converged]} {
+        dict set row fp_ceff_ff [$Ff [dict get $model fp_ceff]]
+    }
     if {![dict get $solution outside]} {
         dict set row one_minus_beta [lmap beta [dict get $solution betas] {format %.5f [expr {1.0 - $beta}]}]
         dict set row one_minus_beta_lo [dict get $solution low]

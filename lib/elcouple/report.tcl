@@ -938,6 +938,20 @@ proc ::elcouple::report::drivers {path rows run studies} {
             "The disagreement is |fixed point - Newton-Raphson| / Newton-Raphson of each net's Ceff" \
             "in percent, taken over the cases where both converged." \
             [Table {set "cases where both converged" "largest disagreement (%)" at} $agreementRows] ""
+
+        # Name every net whose solvers both converged but disagree, with both results
+        set apart {}
+        foreach row $rows {
+            if {[dict get $row study] ne $study || [dict get $row fp_converged] ne "1"} continue
+            set agreement [dict get $row solver_agreement_pct]
+            if {$agreement ne "" && $agreement > 100 * $::elcouple::drivers::solverAgreement} {
+                lappend apart "[dict get $row set] case [dict get $row point], net [dict get $row net]:\
+                    fixed point [dict get $row fp_ceff_ff] fF, Newton-Raphson [dict get $row ceff_ff] fF"
+            }
+        }
+        if {[llength $apart]} {
+            lappend lines "Both solvers converged but reached different roots on:" {*}[lmap item $apart {string cat "  " $item}] ""
+        }
         if {[llength $unsolved] == 0} {
             lappend lines "Newton-Raphson converged on every case of study $study." ""
         } else {

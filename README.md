@@ -1,6 +1,6 @@
 # elcouple-datasheet
 
-elcouple-datasheet gives you reference timing data for sky130_fd_sc_hd lpflow cells that drive long nets coupled to other nets. For each cell it simulates, in ngspice, the victim driving a family of met2 and met3 nets built from the kit's own wire data (each a lumped Rv to a far node, with Cv to ground and Cx to one switching neighbour), finds the effective capacitance and Miller factor that make a decoupled net reproduce the coupled delay, and checks that decoupled delay against direct coupled runs. The method is the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer). Every number comes from the project's own ngspice runs on the kit's transistor netlists.
+elcouple-datasheet gives you reference timing data for sky130_fd_sc_hd lpflow cells that drive long nets coupled to other nets. For each cell it simulates, in ngspice, the victim driving a family of met2 and met3 nets built from the kit's own wire data (each a lumped Rv to a far node, with Cv to ground and Cx to one switching neighbour), finds the effective capacitance and Miller factor that make a decoupled net reproduce the coupled delay, and checks that decoupled delay against direct coupled runs. The same method covers a victim with two or three switching neighbours, and nets driven by the cells themselves and coupled to each other, which are solved together with one Ceff per net. The method is the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer). Every number comes from the project's own ngspice runs on the kit's transistor netlists.
 
 ## Quick start
 
@@ -9,10 +9,10 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 | command | what it does |
 |---|---|
 | `make datasheet` | runs the CI net of each default cell at tt_025C_1v80 (one validation net, its first 8 arrivals) and writes every view |
-| `make check` | runs every unit test, the datasheet, the model-load benchmark and `signoff run signoff/elcouple.toml`, then prints `signoff/pending` |
-| `make studies` | runs every development and validation net of both families into `build/studies/` and copies the reports to `samples/studies/`; it is not part of CI |
+| `make check` | runs every unit test, the datasheet, the model-load and ngspice-cost benchmarks and `signoff run signoff/elcouple.toml`, then prints `signoff/pending` and each stage's time |
+| `make studies` | runs every development and validation net, victim and driver study into `build/studies/` and copies the reports to `samples/studies/`; it is not part of CI |
 
-`make datasheet JOBS=2` limits the ngspice sessions that run at once (the default is the core count). `bin/elcouple datasheet --cells lpflow_isobufsrc_8 --corner tt_025C_1v80` selects cells and the corner directly, and `--scope studies` runs the whole families.
+`make datasheet JOBS=2` limits the ngspice sessions that run at once (the default is the core count). While sessions run, the pool prints how many of them are done, how many came from the cache and the time since the call began, on one line that it redraws on a terminal and as a few plain lines in a log. `bin/elcouple datasheet --cells lpflow_isobufsrc_8 --corner tt_025C_1v80` selects cells and the corner directly, and `--scope studies` runs the whole families.
 
 ## Outputs
 
@@ -21,7 +21,11 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 | `build/tt_025C_1v80/csv/CELL.csv` | every case with its net, the class from the model beside the class its coupled run would give (`measured_class`), the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts, g', the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error; the column `unwritten` says why a row carries no decoupled value |
 | `build/tt_025C_1v80/plots/*.svg` | decoupled against coupled delay over every validation point, coloured by class, and error histograms, drawn by gnuplot; a run with development points also draws delay against aggressor arrival for each net |
 | `build/tt_025C_1v80/reports/CELL.txt` | the nets, the share of each class, how often the model's class differs from the coupled run's, the worst error of each class and of each validation net, the validity of the method by net region, and the solver figures, with the command, date and revision of the run |
-| `build/tt_025C_1v80/couple/` | the couple stage's own record of every case, which the views and the bench read |
+| `build/tt_025C_1v80/csv/CELL.aggressors.csv` | every case of a victim with several aggressors: each aggressor's Cx, arrival, slew, direction and `1 - beta`, with the same class, solver and delay columns |
+| `build/tt_025C_1v80/csv/drivers.csv` | one row per net of each case of a driver study: its cell, edge and input skew, its neighbours, class, Ceff and the factor of each neighbour, both solvers' iteration counts for the case, and the decoupled, coupled and fixed-factor delays |
+| `build/tt_025C_1v80/reports/CELL.aggressors.txt`, `reports/drivers.txt` | the victims or studies, class shares, the worst quiet error of each victim or of each net on its own, and both solvers' iteration counts |
+| `build/tt_025C_1v80/plots/CELL_aggressors_decoupled_vs_coupled.svg`, `plots/drivers_STUDY_iterations.svg` | decoupled against coupled delay of the victims with several aggressors, and the iteration counts of the fixed point and Newton-Raphson side by side for each driver study |
+| `build/tt_025C_1v80/couple/` | the couple stage's own record of every case, which the views and the benches read |
 
 Times are in ps and capacitances in fF in the CSV. Delays run from the input's 50% crossing to the far node's 50% crossing, and the coupled delay is taken at the last crossing. Error is (decoupled - coupled) / coupled.
 
@@ -40,7 +44,9 @@ A decoupled delay is written only for a quiet-class point of a validation net wh
 | `cases_outside_bracket` | cases whose f has no root in [Cmin, Cmax], 0 |
 | `solver_disagreement_pct` | largest disagreement between converged solvers, at most 0.1% |
 
-Three planted faults (`tests/faults/`) must each turn one of these rows into a failure; the aggressor-sign fault is planted on both cells. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+The benches of several aggressors (`signoff/aggressors_bench.tcl`, one per cell) and of the driver studies (`signoff/drivers_bench.tcl`) do the same for their own tables: they check every written victim or net against its study, rebuild the reference decks on the models and netlist that `signoff` supplies, decide classes from their own model and judge every written value. Their `[[spec]]` rows hold the same figures, every aggressor's `1 - beta` against its own bounds, each driver study's quiet points (at least 1) and the cases where Newton-Raphson did not converge (0). The driver bench prints each net's worst quiet error on its own, and both solvers' iteration counts.
+
+Five planted faults (`tests/faults/`) must each turn one of these rows into a failure: a flipped aggressor sign (on both cells), the delay factor taken at a slew threshold, a start term four times too large, only the first of several aggressors counted, and a driven neighbour taken without the glitch its neighbours put on it. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Net families
 
@@ -83,7 +89,7 @@ where V0 is the glitch model's offset at ts. The last term is the CSV's `start_t
 
 ## Classes and limits
 
-Two cells (lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), the A to X arc, one input slew (100 ps), one aggressor per case and the tt_025C_1v80 corner are built. Slew factors, Liberty, Verilog, SDF, the other three cells and the ss and ff corners are not built yet, and each stands in `signoff/pending`.
+Two cells (lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), the A to X arc, one input slew (100 ps), one to three ideal-ramp aggressors per victim, studies of two and four nets driven by those cells, and the tt_025C_1v80 corner are built. Slew factors, Liberty, Verilog, SDF, the other three cells and the ss and ff corners are not built yet, and each stands in `signoff/pending`.
 
 Each point's class comes from its inputs and the decoupled model alone, before any coupled result is read. The coupled run's own start offset and crossing count are recorded beside it and choose nothing. The rules are tried in this order:
 
@@ -102,11 +108,11 @@ The start limit is 3.5% of VDD and not 5% because the glitch model's holding res
 | path | holds |
 |---|---|
 | `bin/elcouple` | command line |
-| `lib/elcouple/` | the Tcl package: kit, corners, cells, deck, run, miller, study, couple, csv, plot, report, playback |
+| `lib/elcouple/` | the Tcl package: kit, corners, cells, deck, run, miller, study, couple, aggressors, drivers, csv, plot, report, playback |
 | `templates/` | SPICE deck templates |
-| `studies/` | `nets.tcl`, which builds the net families from the kit's wire data, and the study and points files it writes |
-| `signoff/` | `elcouple.toml`, `pending` and the bench command |
+| `studies/` | `nets.tcl`, which builds the net families, the aggressor studies and the driver studies from the kit's wire data, and the files it writes |
+| `signoff/` | `elcouple.toml`, `pending` and the bench commands |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
-| `benchmarks/` | the model-load benchmark |
+| `benchmarks/` | the model-load benchmark, and the benchmark of the method's cost against bare ngspice with its last report |
 | `doc/` | the design review table and the method notes |
 | `samples/` | short reports of named runs, with `samples/studies/` from `make studies` |
