@@ -9,16 +9,6 @@ set section tt
 set repeats 3
 set work [file join [file normalize /tmp] elcouple-model-load-[pid]]
 
-proc median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # Time one ngspice batch run in its own folder
 proc run_deck {folder models} {
     file mkdir $folder
@@ -83,8 +73,8 @@ if {[dict get $currents library] ne [dict get $currents resolved]} {
     error "the two decks give different drain currents: $currents"
 }
 
-set library_median [median [dict get $times library]]
-set resolved_median [median [dict get $times resolved]]
+set library_median [::elcouple::playback::Median [dict get $times library]]
+set resolved_median [::elcouple::playback::Median [dict get $times resolved]]
 puts [format "median %-14s %6.2f s" ".lib $section" $library_median]
 puts [format "median %-14s %6.2f s" "resolved $section" $resolved_median]
 puts [format "ratio = %.1f" [expr {$library_median / $resolved_median}]]

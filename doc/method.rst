@@ -1,7 +1,7 @@
 Method notes
 ============
 
-The couple stage gives you, for each cell, net, edge and aggressor, the effective capacitance Ceff at which the cell driving its net with the coupling capacitor grounded reproduces the delay of the coupled net. It follows the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer), with the start correction of its Section 4. These notes describe the nets, the decks, the solve, the classes and the reference runs that judge them, and they end with the figures of two named runs.
+The couple stage gives you, for each cell, net, edge and aggressor, the effective capacitance Ceff at which the cell driving its net with the coupling capacitor grounded reproduces the delay of the coupled net. It follows the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer), with the start correction of its Section 4. These notes describe the nets, the decks, the solve, the classes and the reference runs that judge them, with the figures of named runs, and then the same for victims with several aggressors and for nets driven by cells and solved together.
 
 Nets and points
 ---------------
@@ -161,7 +161,7 @@ The validation draw of the first release (seeds 8101 and 4102, slews of 80 and 3
 Results
 -------
 
-The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. ``samples/studies/`` holds its reports.
+The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. A later run at commit 2c2f767 gave the same figures, and ``samples/studies/`` holds its reports.
 
 .. list-table:: Validation points over the four validation nets of each cell
    :header-rows: 1
@@ -429,3 +429,213 @@ The CI run, ``make check`` on a clean clone of commit 69b16f6 pinned to two core
      - lpflow_clkbufkapwr_4
      - worst error over bound
      - 8.86
+
+Several aggressors on one victim
+--------------------------------
+
+A victim of the aggressor studies (``studies/CELL.aggressors``) has switching neighbours on both sides at its own spacing (``left`` and ``right``), and on three-aggressor victims also a wire across it on the other routing layer (``above`` for a met2 victim, ``below`` for a met3 victim). Every neighbour switches, so Cv is the ground term of the kit's table alone and each side neighbour carries the table's coupling times the length. The wire across couples through the ground that its layer adds to the victim: the ground of the kit's table with that layer present (``Metal 3 UNDER 4`` for met2, ``Metal 4 OVER 3`` for met3) less the ground over the substrate, times the length. nets-7.2 and nets-7.3 check one met2 and one met3 victim against this calculation. With no quiet neighbour, Cx / (Cv + sum of Cx) lies between 0.93 and 0.96, and the reach of a victim is the length at which Cv + 3 times the sum of its Cx meets the cell's clip.
+
+Each cell has four development victims at fixed lengths (e1 met2 minimum spacing and e2 met3 minimum spacing with two aggressors, e3 met2 minimum and e4 met3 double spacing with three) and four validation victims drawn with the cell's validation seed (w1 and w2 with two aggressors on met2 and met3, w3 and w4 with three), each with 24 cases. A case draws, for each aggressor on its own, an arrival of -1.5 to 1.5 victim transition times, a slew of 40 to 500 ps and a direction, so the cases hold aggressors that add and aggressors that cancel. CI runs the two-aggressor validation victim with the largest Rv times the sum of Cx, at its first 12 cases.
+
+The map sums one term per aggressor and one glitch per aggressor, each with the sign of its own direction:
+
+    g(C) = Cv + sum over i of (1 - beta_i) Cx_i - (Cv + sum of Cx) V0 / dVv
+
+where V0 is the sum of the glitch model's offsets at ts, each through the holding resistance plus Rv against the whole node. The bracket comes from the sum of Cx, and each 1 - beta_i is held to its own charge bounds. The classes are the one-aggressor rules applied to the sum: the start guard reads the summed offset, the recrossing margin adds the change after tth of every aggressor that still moves once one moves against the victim, and a point is in the overlap class when any aggressor ends in the overlap part of the window. The reference deck (``templates/aggressors.sp``) runs a quiet run and then up to 12 cases of one victim and edge, each setting every aggressor's ramp at once. aggressors-4.1 checks it against a testbench written by hand at one case (two aggressors on lpflow_clkbufkapwr_4 rising, one with and one against the victim), where the two agree within 0.5 ps.
+
+No setting was chosen for several aggressors: the one-aggressor rules and guards apply unchanged. The first 12 validation cases of each CI victim were run once in development of the stage, before the development cases, and nothing was changed after.
+
+Nets driven by cells
+--------------------
+
+The driver studies (``studies/drivers.study``) place nets side by side on met2 at minimum spacing, each driven by one of the built cells through its own wire. The study ``pair`` holds two nets of 840 um (lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), and ``row4`` four nets of 560 um driven by the two cells in turn. A net on the outside of a study has a quiet grounded neighbour, whose coupling counts in Cv, and each pair of adjacent nets is coupled by the kit's coupling times the length. A case draws each net's output edge and its input skew (0 for n1, -600 to 600 ps for the others).
+
+Each net has one Ceff. The aggressor that net i sees from net j is net j's own decoupled waveform: its F sweep also measures the 5, 10, 20, 50, 80, 90 and 95% crossings, which are interpolated at Ceff of net j and shifted by the skew. Before its 5% crossing the waveform runs back to its rail along the line through its first two crossings, and past its 95% crossing it follows an RC tail through its last two. A ramp through the start and the 50% crossing would reach the rail far too early. drivers-5.1 and drivers-5.2 hold this against ngspice for lpflow_clkbufkapwr_4 driving Rv 700 ohm into 200 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - after the input's 50% crossing
+     - simulated
+     - crossing table
+     - ramp through the start and 50%
+   * - 0.5 ns
+     - 0.880 V
+     - 0.878 V
+     - 0.880 V
+   * - 1.0 ns
+     - 1.528 V
+     - 1.513 V
+     - 1.800 V (at the rail from 978.5 ps)
+   * - 1.5 ns
+     - 1.731 V
+     - 1.729 V
+     - 1.800 V
+
+A neighbour is driven through its own wire, so it does not hold its level while the victim moves. Until the neighbour starts its own edge, its waveform therefore also carries the glitch that its own neighbours' decoupled waveforms (the victim's among them) put on it, through its driver's holding resistance before its edge plus its Rv, against its Cv plus the sum of its Cx. That is the circuit of the paper's Section 4, applied to the neighbour. Only their change before the neighbour's start is taken, because from then on the neighbour's own waveform, at a Ceff that already holds their pull, takes over. A neighbour's change over the victim's window is held to one swing, as the charge bounds assume.
+
+The map of every net is evaluated at once, with each net's g held to its bracket, so a net whose start term lifts g past Cmax rests there while the others converge, and is reported outside the model. The fixed point updates every net from the last iterate. Newton-Raphson solves all nets together with a Jacobian of forward differences (0.5% of each Ceff, toward the inside of its bracket), and halves a step that does not reduce the largest relative residual, up to ten times. Where ten halvings do not help, because a kink of the piecewise-linear g leaves the step no descent, it takes the plain update for that iteration. Both start from every net's Cv plus the sum of its Cx and stop when every residual is below 1e-5 of its Ceff. The fixed point stops unconverged after 60 iterations. Newton-Raphson, where it does not converge in 20, starts once more from every net's Cmax, and the iterations of both starts are counted, so its limit is 40.
+
+Each net is then decided from the model with its neighbours held at the Newton-Raphson solution: the summed start offset, the roots of its own f, the recrossing margin and where each neighbour reaches 95% in its window. A net also joins the non-zero start class when its factor from one neighbour is 0.1 or more in size and that neighbour starts its own edge before the net's threshold crossing with a model offset above 3.5% of VDD, because a neighbour's waveform from its table starts at the rail. The decoupled delay of each net is simulated once more at its Ceff.
+
+The reference deck (``templates/drivers.sp``) holds every driver cell, every wire and every coupling, and sets every input at once for up to four cases. drivers-4.1 checks it against a testbench written by hand at one case of the pair, where both nets agree within 0.5 ps (262.70 against 262.67 ps, and 688.30 against 688.26 ps). The gate is held per study, corner and edge over the quiet validation points of every net, and each net's worst error is reported on its own.
+
+The settings were chosen on the development cases (seed 7331), first 16 of the pair and 12 of the row:
+
+* With each neighbour taken at its own decoupled waveform alone, the quiet class missed by +5% to +15%, because a quiet neighbour behind 750 ohm does not hold its rail. On one pair case, net n1 fell at 262.8 ps with n2 still at rest, while the decoupled delay at Cv + Cx was 284.7 ps. The glitch on each neighbour brought the median quiet error to 0.4%.
+* Newton-Raphson started at Cmax stalled on two row4 cases, at a point where no step along its direction reduced the largest residual. Started at Cv plus the sum of Cx, it converged on every development case.
+* Two quiet points of row4 recrossed in the coupled run (-40% and -48%), where a neighbour's RC tail held the victim near 50% for about 200 ps while the model kept a margin of 13.7% and 10.1% of VDD. The recrossing guard of these studies is therefore 15% of VDD. The worst quiet error over the development cases was then -4.5%.
+
+The validation cases first drawn (seed 7341) had been run at CI scope before these settings were chosen, so they were drawn again with seed 7343. That draw judged commit 29aa6e6 at CI scope and failed: on three pair cases both nets switched within 60 ps of each other in one direction, the glitch added to a neighbour that was already switching counted the victim's pull twice, and the quiet class missed by up to -19.6%. No development case had held such a pair. The development cases were then drawn to 48 for the pair and 24 for the row (the same seed), and on them:
+
+* the glitch on a neighbour was cut at the neighbour's own start, which brought the nets switching together to within 1% on the development cases;
+* g was held to each net's bracket, after eight cases ended with Newton-Raphson unconverged, most with one net pinned at Cmax; the plain update was taken where halving found no descent; and Newton-Raphson starts again from Cmax where it does not converge, which it needed on one pair case (23 iterations over both starts), after which it converged on every development case;
+* a net leaning on a neighbour that starts off its rail was put in the non-zero start class, after two quiet points of row4 missed by +7.4% and +6.2% where such a neighbour (20.6% and 7.8% of VDD off its rail) moved in their window.
+
+The worst quiet error over those development cases was then -0.92% on the pair and -2.89% on the row. The validation cases were drawn a third time, with seed 7345, and the study file records all three draws.
+
+The simple iteration does not converge on every case of such strongly coupled nets, as the paper reports for its two- and four-net studies. Such a case is reported with both results, and only Newton-Raphson's Ceff is written.
+
+Results of several aggressors and driven nets
+---------------------------------------------
+
+The figures below come from ``make studies`` on a clone of commit 2c2f767 (2026-12-21). ``samples/studies/`` holds its reports (``CELL.aggressors`` and ``drivers``).
+
+Several aggressors, over the four validation victims of each cell (96 cases of each edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - edge
+     - quiet points
+     - worst quiet error
+     - error over bound
+     - worst, plain
+     - non-zero start
+     - recrossing
+     - overlap
+   * - lpflow_isobufsrc_8
+     - rise
+     - 11
+     - 6.45% (w2)
+     - 1.29, a miss
+     - 9.38%
+     - 28
+     - 48
+     - 9
+   * - lpflow_isobufsrc_8
+     - fall
+     - 3
+     - 0.34%
+     - 0.07
+     - 1.22%
+     - 67
+     - 26
+     - 0
+   * - lpflow_clkbufkapwr_4
+     - rise
+     - 7
+     - 0.37%
+     - 0.07
+     - 1.58%
+     - 60
+     - 26
+     - 3
+   * - lpflow_clkbufkapwr_4
+     - fall
+     - 4
+     - 0.14%
+     - 0.03
+     - 1.11%
+     - 69
+     - 21
+     - 2
+
+No case had several roots. With every neighbour switching, most points fall in the non-zero start class. The miss on lpflow_isobufsrc_8 rising lies on victim w2, a short met3 net (Rv 69 ohm), where two same-direction aggressors before the start leave the glitch model at 1.8% to 2.9% of VDD while the coupled runs start 2.8% to 6.3% off the rail (the four quiet points above 0.6 of the bound). It is the weakness of the holding resistance that ``plan:glitch-resistance`` names, summed over two aggressors. That cell and edge is left out of the written views and listed in ``signoff/pending``. The CI victim w1 of that cell passes. Over all 768 cases no 1 - beta lay outside its bounds and no case lay outside the bracket, the converged solvers agreed within 0.0035%, and Newton-Raphson took at most 6 iterations.
+
+Nets driven by cells, over the validation cases (16 of the pair, 12 of the row; each net reported on its own):
+
+.. list-table::
+   :header-rows: 1
+
+   * - study
+     - net
+     - driver
+     - quiet points
+     - worst quiet error
+     - error over bound
+   * - pair
+     - n1
+     - lpflow_isobufsrc_8
+     - 5
+     - -0.63%
+     - 0.13
+   * - pair
+     - n2
+     - lpflow_clkbufkapwr_4
+     - 5
+     - -0.91%
+     - 0.18
+   * - row4
+     - n1
+     - lpflow_isobufsrc_8
+     - 6
+     - -5.24% (rise)
+     - 1.05, a miss
+   * - row4
+     - n2
+     - lpflow_clkbufkapwr_4
+     - 4
+     - -3.77%
+     - 0.75
+   * - row4
+     - n3
+     - lpflow_isobufsrc_8
+     - 3
+     - -2.26%
+     - 0.45
+   * - row4
+     - n4
+     - lpflow_clkbufkapwr_4
+     - 5
+     - -4.52%
+     - 0.90
+
+The rising edge of the row misses its bound on one net, so the row's rising items are left out and listed. Of the 32 net cases of the pair, 10 are quiet, 19 start off their rail and 3 recross; of the 48 of the row, 18, 23 and 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - study
+     - set
+     - cases
+     - fixed point: median, largest
+     - fixed point not converged
+     - Newton-Raphson: median, largest
+   * - pair
+     - validation
+     - 16
+     - 8, 60
+     - 2
+     - 3, 23
+   * - pair
+     - development
+     - 48
+     - 8, 60
+     - 6
+     - 3, 23
+   * - row4
+     - validation
+     - 12
+     - 10.5, 60
+     - 3
+     - 4, 25
+   * - row4
+     - development
+     - 24
+     - 14, 60
+     - 8
+     - 4, 14
+
+Newton-Raphson converged on every case. A count above 20 is a case that needed its second start from Cmax. Where both converged they agreed within 0.0023%, except on development case 7 of the pair, where they reached different roots (10.0% and 34.4% apart on its two nets), which the report names with both Ceff. The run draws the counts of both solvers side by side for each study in ``build/studies/tt_025C_1v80/plots/drivers_STUDY_iterations.svg``.

@@ -83,11 +83,34 @@ proc play_back {cell corner file kind reader} {
     }
     set writtenByCase [validation_rows $written "the written CSV of $cell" case]
     set stageByCase [validation_rows $stage "the couple stage's record of $cell" case]
+    set writtenByCase [with_left_out $writtenByCase $stageByCase $kind "$cell at $corner"]
     if {[dict size $writtenByCase] == 0} {
         fail "the written CSV of $cell holds no validation rows, so nothing can be judged"
     }
     puts "$::bench: $cell at $corner, [llength $written] written rows, [dict size $writtenByCase] validation cases"
     return [list $stage $study $writtenByCase $stageByCase]
+}
+
+# Add the recorded cases of an item that the views left out, with no written value
+#
+# A cell, corner and edge that missed in a fuller run is left out of the written CSV, but its
+# CI cases are still judged on the values that the couple stage recorded.
+proc with_left_out {writtenByCase stageByCase kind what} {
+    set added 0
+    dict for {key row} $stageByCase {
+        if {[dict exists $writtenByCase $key]} continue
+        foreach column [dict get [::elcouple::csv::Schema $kind] decoupled] {
+            dict set row $column {}
+        }
+        dict set row unwritten_error_pct {}
+        dict set row unwritten "left out"
+        dict set writtenByCase $key $row
+        incr added
+    }
+    if {$added} {
+        puts "$::bench: $added validation cases of $what are left out of the written CSV and judged on their recorded values"
+    }
+    return $writtenByCase
 }
 
 # Hold the written Rv and capacitances of a row to its wire in the study, to the digits the CSV keeps

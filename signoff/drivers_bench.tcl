@@ -34,6 +34,7 @@ if {[catch {
 }
 set writtenByNet [validation_nets $written "the written CSV of the driver studies"]
 set stageByNet [validation_nets $stage "the couple stage's record of the driver studies"]
+set writtenByNet [with_left_out $writtenByNet $stageByNet drivers "the driver studies at $corner"]
 if {[dict size $writtenByNet] == 0} {
     fail "the written CSV of the driver studies holds no validation rows, so nothing can be judged"
 }

@@ -552,6 +552,26 @@ proc victimBenchOn {name rows} {
     scratchBench aggressors_bench $name [list lpflow_isobufsrc_8.aggressors.csv $rows aggressors] lpflow_isobufsrc_8
 }
 
+test playback-4.13 {cases of a left-out edge are judged on their recorded values} -body {
+    global root
+    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid] leftout]
+    file delete -force $tree
+    file mkdir [file join $tree signoff] [file join $tree run]
+    file copy [file join $root signoff aggressors_bench.tcl] [file join $root signoff bench.tcl] [file join $tree signoff]
+    file link -symbolic [file join $tree lib] [file join $root lib]
+    set rows [list [victimBenchRow {}] [victimBenchRow {edge fall}]]
+    set file lpflow_isobufsrc_8.aggressors.csv
+    ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv $file] $rows \
+        {lpflow_isobufsrc_8/tt_025C_1v80/rise} aggressors
+    ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple $file] $rows aggressors
+    catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
+        SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff aggressors_bench.tcl] lpflow_isobufsrc_8 2>@1} message
+    set lines [split $message \n]
+    list [llength [lsearch -all -exact $lines "aggressors_bench: 1 validation cases of lpflow_isobufsrc_8 at tt_025C_1v80 are left out of the written CSV and judged on their recorded values"]] \
+        [llength [lsearch -all -exact $lines "aggressors_bench: lpflow_isobufsrc_8 at tt_025C_1v80, 1 written rows, 2 validation cases"]]
+} -result {1 1}
+
 test playback-4.3 {a written case on a victim that the study lacks fails} -body {
     victimBenchOn victim [list [victimBenchRow {net w9}]]
 } -match glob -result {1 {*lies on victim 'w9', which the aggressor study of lpflow_isobufsrc_8 does not have}}

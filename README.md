@@ -68,7 +68,7 @@ Each cell has seven development nets at fixed lengths (met2 minimum spacing 250,
 
 ## Accuracy
 
-The table gives the validation points of `make studies` on a clone of commit 2164413 (2026-12-20), over all four validation nets of each cell. Every class rule was chosen on the development nets before this validation draw was run. The bound of each point is the larger of 5% of its coupled delay and 2 ps. The plain column solves the same points without the start term of the paper's Section 4, and is reported only. The last column counts the quiet points where the quiet-aggressor load Cv + Cx misses the bound, which are the points that test the coupling. `samples/studies/` holds the run's reports, and `doc/method.rst` the validity table by net region.
+The table gives the validation points of `make studies` on a clone of commit 2164413 (2026-12-20), over all four validation nets of each cell. Every class rule was chosen on the development nets before this validation draw was run. The bound of each point is the larger of 5% of its coupled delay and 2 ps. The plain column solves the same points without the start term of the paper's Section 4, and is reported only. The last column counts the quiet points where the quiet-aggressor load Cv + Cx misses the bound, which are the points that test the coupling. `doc/method.rst` gives the validity table by net region.
 
 | cell | edge | quiet points | worst error | worst error, plain | worst error over bound | quiet points that test the coupling |
 |---|---|---|---|---|---|---|
@@ -78,6 +78,23 @@ The table gives the validation points of `make studies` on a clone of commit 216
 | lpflow_clkbufkapwr_4 | fall | 41 of 192 | 0.46% | 2.82% | 0.09 | 20 |
 
 The quiet class holds where the aggressor ends well before the victim's window or overlaps its threshold crossing late in the window. Where an aggressor ends inside the window on these nets, the decoupled delay misses by up to 10% on the validation nets, and a late opposite aggressor can turn the victim back by up to -46%; those points stand in their own classes (below), with their worst errors in `signoff/pending`.
+
+### Several aggressors and driven nets
+
+`make studies` on a clone of commit 2c2f767 (2026-12-21) judged the victims with two and three switching neighbours and the studies of two and four nets driven by the cells. It gave the same one-aggressor figures as above, and `samples/studies/` holds its reports. `doc/method.rst` gives their design, how their settings were chosen and the full tables.
+
+| table | cell or net | edge | quiet validation points | worst quiet error | error over bound |
+|---|---|---|---|---|---|
+| several aggressors | lpflow_isobufsrc_8 | rise | 11 | 6.45% | 1.29, left out and listed |
+| several aggressors | lpflow_isobufsrc_8 | fall | 3 | 0.34% | 0.07 |
+| several aggressors | lpflow_clkbufkapwr_4 | rise | 7 | 0.37% | 0.07 |
+| several aggressors | lpflow_clkbufkapwr_4 | fall | 4 | 0.14% | 0.03 |
+| pair | n1 (lpflow_isobufsrc_8) | both | 5 | -0.63% | 0.13 |
+| pair | n2 (lpflow_clkbufkapwr_4) | both | 5 | -0.91% | 0.18 |
+| row of four | n1 to n4 | rise | 10 | -5.24% (n1) | 1.05, left out and listed |
+| row of four | n1 to n4 | fall | 8 | 1.49% (n3) | 0.30 |
+
+A driven net sees each neighbour as that neighbour's own decoupled waveform, kept as its 5% to 95% crossings from its F sweep at its Ceff, with the glitch that the victim and its other neighbours put on it before it starts. Every net of a case is solved at once by the fixed point and by Newton-Raphson with a finite-difference Jacobian. Newton-Raphson converged on every case of the run, in at most 25 iterations over its two starts (median 3 to 4), while the fixed point stopped at its limit of 60 on 19 of 100 cases.
 
 ## How a case is solved
 
