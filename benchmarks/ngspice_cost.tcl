@@ -76,6 +76,23 @@ proc seconds {milliseconds} {
     return [format %.1f [expr {$milliseconds / 1000.0}]]
 }
 
+# Run a command under bash with its output in a log, and return the CPU time of its children in ms
+#
+# The CPU time is printed beside the wall time, because it does not move with the load that
+# other work puts on the machine between the two runs.
+proc timed {log args} {
+    set script {"$@" < /dev/null > "$LOG" 2>&1; status=$?; times; exit $status}
+    set failed [catch {exec env LOG=$log bash -c $script _ {*}$args} output]
+    if {$failed} {
+        return -code error $output
+    }
+    set lines [split [string trim $output] \n]
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        error "bench: bash times printed '$output', not two lines of user and system time"
+    }
+    return [expr {round(1000 * (60 * $um + $us + 60 * $sm + $ss))}]
+}
+
 # Check the tools
 foreach tool {taskset ngspice tclsh} {
     if {[auto_execok $tool] eq ""} {
@@ -119,7 +136,8 @@ try {
         --cells $cell --build $fresh]
     puts "bench: run A, bin/elcouple couple -j 1 --cells $cell on core $core"
     set start [clock milliseconds]
-    set failed [catch {exec {*}$elcoupleCommand < /dev/null >& [file join $scratch elcouple.log]} message]
+    set failed [catch {timed [file join $scratch elcouple.log] {*}$elcoupleCommand} cpuA]
+    set message $cpuA
     set wallA [expr {[clock milliseconds] - $start}]
     if {$failed} {
         puts stderr [read_file [file join $scratch elcouple.log]]
@@ -156,10 +174,14 @@ try {
         set savedInit $env(SPICE_USERINIT_DIR)
     }
     set start [clock milliseconds]
+    set cpuB 0
     foreach {name folder bareFolder} $jobs {
         cd $bareFolder
         set env(SPICE_USERINIT_DIR) $bareFolder
-        set failed [catch {exec taskset -c $core ngspice -b deck.sp < /dev/null >& ngspice.log} message]
+        set failed [catch {timed ngspice.log taskset -c $core ngspice -b deck.sp} message]
+        if {!$failed} {
+            incr cpuB $message
+        }
         cd $here
         if {$failed} {
             error "bench: ngspice failed on $name in $bareFolder: $message"
@@ -192,12 +214,19 @@ try {
 if {$wallB <= 0} {
     error "bench: run B took no measurable time"
 }
+if {$cpuB <= 0} {
+    error "bench: run B used no measurable CPU time"
+}
 set ratio [expr {double($wallA) / $wallB}]
+set cpuRatio [expr {double($cpuA) / $cpuB}]
 set overhead [format %.1f [expr {($ratio - 1.0) * 100.0}]]
 set met [expr {$ratio <= $target ? "met" : "not met"}]
 puts [format "decks            %d" [llength $folders]]
 puts [format "wall A elcouple  %s s" [seconds $wallA]]
 puts [format "wall B ngspice   %s s" [seconds $wallB]]
+puts [format "cpu A elcouple   %s s" [seconds $cpuA]]
+puts [format "cpu B ngspice    %s s" [seconds $cpuB]]
+puts [format "cpu ratio A/B    %.3f" $cpuRatio]
 puts [format "ratio A/B        %.3f" $ratio]
 puts [format "overhead         %s%%" $overhead]
 puts "target ratio at most $target: $met"
@@ -214,7 +243,8 @@ if {$report ne ""} {
         "one run. The target is a ratio of at most $target, which the benchmark prints and" \
         "does not fail on. Note that the two runs follow each other on a shared machine, so" \
         "a change of its load between them shows in the ratio, and a ratio below 1 can only" \
-        "come from such a change." \
+        "come from such a change. The CPU time of each run's processes, which such a change" \
+        "moves far less, is given beside it." \
         "" \
         "Run" \
         "  item      value" \
@@ -231,6 +261,9 @@ if {$report ne ""} {
         [format "  %-22s  %s" "wall time A, elcouple" "[seconds $wallA] s"] \
         [format "  %-22s  %s" "wall time B, ngspice" "[seconds $wallB] s"] \
         [format "  %-22s  %s" "ratio A/B" "[format %.3f $ratio]"] \
+        [format "  %-22s  %s" "CPU time A, elcouple" "[seconds $cpuA] s"] \
+        [format "  %-22s  %s" "CPU time B, ngspice" "[seconds $cpuB] s"] \
+        [format "  %-22s  %s" "CPU ratio A/B" "[format %.3f $cpuRatio]"] \
         [format "  %-22s  %s" "overhead" "$overhead%"] \
         [format "  %-22s  %s" "target, ratio <= $target" "$met"] \
     ]

@@ -3,7 +3,7 @@ Design review
 
 This table lists every failing case that a review of the design or of a release has found, and what now covers it. Use it to see which tests and runs hold each fix, and which parts still wait in ``signoff/pending``.
 
-The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, and the work on several aggressors and driven nets added M1 to M3. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
+The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, and the work on several aggressors and driven nets added M1 to M4. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - Refinement in CI, a bench at every corner and the fault copies would take CI past 60 minutes on 2 cores.
      - high
      - Only the tt corner is built, and CI runs one validation net per cell (N4). The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
-     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 69b16f6 (2026-12-20) took 5 min 5 s on two cores: unit tests 20 s, datasheet 63 s, benchmark 16 s, signoff 205 s (its own benches 56 s, the four fault entries 149 s)
+     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 6fe9712 (2026-12-21) took 15 min 16 s on two cores: unit tests 40 s, datasheet 135 s, benchmarks 320 s, signoff 421 s (its five benches 128 s, the six fault entries 292 s)
    * - S1
      - Cells characterised from plain netlists may put the ss corner beyond the 25% median against the kit, and a late move to extracted netlists would redo every table.
      - high
@@ -138,18 +138,23 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - M2
      - A quiet neighbour driven through its own wire does not hold its rail, so taking it at its decoupled waveform alone put the quiet class of the driver studies 5% to 15% slow on the development cases.
      - high
-     - Each neighbour's waveform also carries the glitch that its own neighbours' waveforms put on it through its holding resistance and wire (the paper's Section 4 circuit applied to the neighbour).
-     - drivers-2.1 and drivers-2.2 (the glitch against a hand calculation); the ``neighbour_glitch`` fault, caught by ``spec:drivers_delay``
+     - Until it starts its own edge, each neighbour's waveform also carries the glitch that its own neighbours' waveforms put on it through its holding resistance and wire (the paper's Section 4 circuit applied to the neighbour).
+     - drivers-2.1 to drivers-2.3 (the glitch against a hand calculation, and its cut at the neighbour's start); the ``neighbour_glitch`` fault, caught by ``spec:drivers_delay``
    * - M3
      - On a row of four driven nets a neighbour's RC tail can hold the victim near 50% for about 200 ps while the recrossing model keeps a margin of 10% to 14% of VDD, so quiet points missed by -40% and -48% on the development cases.
      - high
      - The recrossing guard of the driver studies is 15% of VDD, chosen on the development cases, and the validation cases were drawn again after it was set.
      - the recrossing shares of ``reports/drivers.txt``; ``plan:class:drivers:recrossing``
+   * - M4
+     - Two driven nets that switch within 60 ps of each other in one direction: the glitch added to a neighbour that was already switching counted the victim's pull twice, and the quiet class missed by up to -19.6% on the second validation draw of the driver studies, at CI scope on commit 29aa6e6. No development case held such a pair.
+     - high
+     - The glitch on a neighbour stops at the neighbour's own start. The development cases were drawn to 48 for the pair and 24 for the row, on which the solvers were also held to their brackets and restarted from Cmax, and a net that leans on a neighbour starting off its rail joined the non-zero start class. The validation cases were drawn a third time.
+     - drivers-2.3, drivers-3.6; the study file's record of the three draws; ``make studies`` on commit 2c2f767, where the pair's quiet validation points lie within -0.91%
 
 CI budget
 ---------
 
-The two-core run of R10 sets the measured lines. Each line not built yet is estimated from that run: 63 s for the 128 points of the datasheet stage gives about 0.5 s a point on two cores, the benches took about 30 s a cell, and each fault copy about 40 s. The Liberty line is the architecture's estimate of 16 to 26 CPU-minutes, halved for two cores.
+The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 6fe9712 (2026-12-21), which passed (757 unit tests and SIGNOFF PASS) in 15 min 16 s on two cores. The datasheet stage now holds the one-aggressor CI nets, one two-aggressor victim of each cell (12 cases) and the two-driver study (16 cases). Each line not built yet is estimated from that run: the datasheet's 135 s gives about 0.5 s a point on two cores as before, and each fault copy about 50 s.
 
 .. list-table::
    :header-rows: 1
@@ -158,34 +163,25 @@ The two-core run of R10 sets the measured lines. Each line not built yet is esti
      - points
      - two-core time
    * - unit tests
-     - few
-     - 20 s, measured
-   * - one-aggressor validation at tt, two cells, one net each, 8 arrivals
-     - 128
-     - 63 s, measured
-   * - benchmark
-     - few
-     - 16 s, measured
-   * - ``signoff run``: benches of two cells, and four fault entries
-     - its own
-     - 205 s, measured
-   * - the three other cells at tt, one net each, with their benches
+     - few, and four ngspice checks of the new decks
+     - 40 s, measured
+   * - datasheet at tt: one-aggressor nets (128 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases)
      - 192
-     - about 3 min
+     - 135 s, measured
+   * - benchmarks: model load, and the ngspice cost on one core
+     - its own
+     - 320 s, measured
+   * - ``signoff run``: five benches, and six fault entries
+     - its own
+     - 421 s, measured (benches 128 s, faults 292 s)
+   * - the three other cells at tt, one net and one victim each, with their benches
+     - about 300
+     - about 5 min
    * - the ss corner for five cells, with its benches
      - 320
      - about 5 min
-   * - one two-aggressor net per cell at tt
-     - about 1,300
-     - about 11 min
-   * - one two-driver study at tt, 8 skews
-     - about 400 deck-equivalents
-     - about 3.5 min
-   * - two more planted faults
-     - their own
-     - about 1.5 min
    * - Liberty characterisation of five cells at tt and ss, and the level shifter at lowlv
      - about 2,100
      - 8 to 13 min
 
-That comes to about 37 to 42 minutes on two cores, within the 60 minutes that CI allows.
+That comes to about 33 to 38 minutes on two cores, within the 60 minutes that CI allows. The ngspice cost benchmark runs the couple stage of one cell twice on one core, so it is the largest single line after the faults.

@@ -144,6 +144,16 @@ test drivers-2.2 {the glitch leaves the neighbour's own end, where the overlap c
     list [dict get $wave end] [expr {[::elcouple::couple::level $wave 2e-10] < 0}]
 } -result {5e-10 1}
 
+test drivers-2.3 {a source wave cut at a neighbour's start keeps its change before and holds its level after} -body {
+    set wave [dict create start 1e-10 end 3e-10 from 0.0 to 1.8 points {1e-10 0.0 2e-10 0.9 3e-10 1.8}]
+    set cut [::elcouple::drivers::Until $wave 1.5e-10]
+    set early [::elcouple::drivers::Until $wave 0.5e-10]
+    lassign [dict get $cut points] first firstLevel last lastLevel
+    list [llength [dict get $cut points]] [near $last 1.5e-10] [near $lastLevel 0.45] \
+        [near [::elcouple::couple::level $cut 2.5e-10] 0.45] [near [dict get $cut end] 1.5e-10] \
+        [llength [dict get $early points]] [::elcouple::couple::Pieces $early]
+} -result {4 1 1 1 1 2 {}}
+
 puts "drivers: solvers of several nets"
 
 # Linear map of two nets: g1 = 50 fF + C2 / 2, g2 = 40 fF + C1 / 4, root at 80 fF and 60 fF
