@@ -96,6 +96,10 @@ The quiet class holds where the aggressor ends well before the victim's window o
 
 A driven net sees each neighbour as that neighbour's own decoupled waveform, kept as its 5% to 95% crossings from its F sweep at its Ceff, with the glitch that the victim and its other neighbours put on it before it starts. Every net of a case is solved at once by the fixed point and by Newton-Raphson with a finite-difference Jacobian. Newton-Raphson converged on every case of the run, in at most 25 iterations over its two starts (median 3 to 4), while the fixed point stopped at its limit of 60 on 19 of 100 cases.
 
+### Cost of the method
+
+`benchmarks/ngspice_cost.tcl` runs the couple stage of lpflow_isobufsrc_8 once through `bin/elcouple` on one core with an empty build folder, and runs the same decks once as bare `ngspice -b` calls on the same core. It prints both wall times, the CPU time of each run's processes and their ratios, against a target of 1.05. `make check` runs it after the model-load benchmark, and `benchmarks/ngspice_cost.txt` keeps the report of its last run with `--report`, which names that run. On commit 2820c8d it gave 1.348. The stage's own work is 2.5 s to 3.3 s of a run of about two minutes (the same stage on a full cache), while ngspice's own CPU time for one deck varied by up to 27% between repeated runs on the machine, so `signoff/pending` holds the target as not met until a benchmark resolves it.
+
 ## How a case is solved
 
 The victim's start ts is extrapolated from the 20% and 80% crossings of the decoupled waveform as a straight ramp, and dVa, the aggressor's change over [ts, t50], is exact for a ramp. The Miller factor is beta = dVa / dVv, where dVv is the victim's change from its rail to the 50% threshold, and the decoupled net replaces Cx by (1 - beta) Cx. Charge that the aggressor couples onto the victim before ts, while the driver still holds its rail, is taken from the glitch model of the paper's Section 4 (a first-order circuit of the driver's holding resistance, measured in ngspice, plus Rv, against Cv + Cx). That charge is not asked of the driver, so each case solves
