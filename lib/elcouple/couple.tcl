@@ -998,8 +998,9 @@ proc ::elcouple::couple::place_end {table levels aggressors pct capacitance} {
     }]
 }
 
-# Solve one case and decide its class from the model, before any coupled value is read
-proc ::elcouple::couple::decide {table levels cv aggressors pct {above error}} {
+# Solve one case and decide its class from the model, before any coupled value is read, with
+# the recrossing guard given or the single-net one
+proc ::elcouple::couple::decide {table levels cv aggressors pct {above error} {guard {}}} {
     set model [dict create changes [roots $table $levels $cv $aggressors $pct]]
     foreach {field plain} {solution 0 plain 1} {
         dict set model $field [solve $table $levels $cv $aggressors $pct $plain $above]
@@ -1018,7 +1019,7 @@ proc ::elcouple::couple::decide {table levels cv aggressors pct {above error}} {
     dict set model margin [recrossing $table $levels $cv $aggressors $pct $at]
     dict set model place [place_end $table $levels $aggressors $pct $at]
     dict set model class [classify [dict get $model start_share] [dict get $model changes] \
-        [dict get $model margin] [dict get $model place]]
+        [dict get $model margin] [dict get $model place] $guard]
     return $model
 }
 

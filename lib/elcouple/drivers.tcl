@@ -290,15 +290,14 @@ proc ::elcouple::drivers::solve {contexts study nets} {
         dict set solution $net $capacitance
     }
     set nets {}
+    set seen {}
     foreach net [dict keys $members] fpRoot [dict get $fp root] nrRoot [dict get $nr root] {
         set member [dict get $members $net]
         set context [dict get $member context]
         set levels [dict get $context levels]
-        set list [aggressors $members $net $solution]
+        dict set seen $net [aggressors $members $net $solution]
         set model [::elcouple::couple::decide [dict get $context table] $levels [dict get $context cv] \
-            $list [dict get $levels mid] outside]
-        dict set model class [::elcouple::couple::classify [dict get $model start_share] [dict get $model changes] \
-            [dict get $model margin] [dict get $model place] $recrossGuard]
+            [dict get $seen $net] [dict get $levels mid] outside $recrossGuard]
         set agreement [expr {abs($fpRoot - $nrRoot) / $nrRoot}]
         dict set nets $net [dict merge $model [dict create key [Key $context] skew [dict get $member skew] \
             ceff $nrRoot fp_ceff $fpRoot agreement $agreement]]
@@ -316,7 +315,7 @@ proc ::elcouple::drivers::solve {contexts study nets} {
         set tth [::elcouple::miller::interp [dict get $context table grid] [dict get $context table tmid] \
             [dict get $solution $net]]
         foreach other [dict keys [dict get $context neighbours]] beta [dict get $model solution betas] \
-                aggressor [aggressors $members $net $solution] {
+                aggressor [dict get $seen $net] {
             if {abs($beta) >= $leaning && [dict get $aggressor wave start] < $tth
                     && abs([dict get $starts $other]) > $::elcouple::couple::startGuard} {
                 dict set nets $net class nonzero_start
