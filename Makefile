@@ -14,11 +14,20 @@ BUILD := build
 
 ELCOUPLE_OPTIONS = -j $(JOBS) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells "$(CELLS)")
 
+# The level shifter runs at its own corner, with LOWLVPWR below VPWR, unless CORNER or CELLS choose
+LOWLV_CORNER = tt_025C_1v80_lowlv_1v20
+LEVEL_SHIFTER = lpflow_lsbuf_lh_isowell_4
+LOWLV_OPTIONS = -j $(JOBS) --corner $(LOWLV_CORNER) --cells $(LEVEL_SHIFTER)
+LOWLV_RUN = $(if $(CORNER)$(CELLS),,yes)
+
+SIGNOFF_CONFIGS = signoff/elcouple.toml signoff/elcouple_lowlv.toml
+
 # Stage commands, shared by the targets and by check
 DEPS_SCRIPT = \
-	echo "deps: checking ngspice, signoff and $(PDK_ROOT)/sky130A"; \
+	echo "deps: checking ngspice, signoff, magic and $(PDK_ROOT)/sky130A"; \
 	absent=""; \
 	command -v ngspice >/dev/null 2>&1 || absent="$$absent ngspice"; \
+	command -v magic >/dev/null 2>&1 || absent="$$absent magic"; \
 	command -v signoff >/dev/null 2>&1 || absent="$$absent signoff"; \
 	[ -d "$(PDK_ROOT)/sky130A" ] || absent="$$absent $(PDK_ROOT)/sky130A"; \
 	if [ -n "$$absent" ]; then \
@@ -45,20 +54,37 @@ TEST_SCRIPT = \
 	mkdir -p $(BUILD); \
 	tclsh tests/all.tcl $(TEST_OPTIONS) 2>&1 | tee $(BUILD)/tests.log
 
+# Count both runs, since a stage in check runs without -e
 DATASHEET_SCRIPT = \
+	status=0; \
 	echo 'datasheet: bin/elcouple datasheet $(ELCOUPLE_OPTIONS)'; \
-	bin/elcouple datasheet $(ELCOUPLE_OPTIONS)
+	bin/elcouple datasheet $(ELCOUPLE_OPTIONS) || status=1; \
+	if [ -n "$(LOWLV_RUN)" ]; then \
+		echo 'datasheet: bin/elcouple datasheet $(LOWLV_OPTIONS)'; \
+		bin/elcouple datasheet $(LOWLV_OPTIONS) || status=1; \
+	fi; \
+	exit $$status
 
 STUDIES_CORNER = $(or $(CORNER),tt_025C_1v80)
 
 STUDIES_SCRIPT = \
+	status=0; \
 	echo 'studies: bin/elcouple datasheet $(ELCOUPLE_OPTIONS) --scope studies --build $(BUILD)/studies'; \
-	bin/elcouple datasheet $(ELCOUPLE_OPTIONS) --scope studies --build $(BUILD)/studies; \
+	bin/elcouple datasheet $(ELCOUPLE_OPTIONS) --scope studies --build $(BUILD)/studies || status=1; \
+	corners="$(STUDIES_CORNER)"; \
+	if [ -n "$(LOWLV_RUN)" ]; then \
+		echo 'studies: bin/elcouple datasheet $(LOWLV_OPTIONS) --scope studies --build $(BUILD)/studies'; \
+		bin/elcouple datasheet $(LOWLV_OPTIONS) --scope studies --build $(BUILD)/studies || status=1; \
+		corners="$$corners $(LOWLV_CORNER)"; \
+	fi; \
 	mkdir -p samples/studies; \
-	for report in $(BUILD)/studies/$(STUDIES_CORNER)/reports/*.txt; do \
-		cp "$$report" samples/studies/$$(basename "$$report" .txt)_$(STUDIES_CORNER).txt; \
+	for corner in $$corners; do \
+		for report in $(BUILD)/studies/$$corner/reports/*.txt; do \
+			cp "$$report" samples/studies/$$(basename "$$report" .txt)_$$corner.txt; \
+		done; \
 	done; \
-	echo "studies: reports copied to samples/studies"
+	echo "studies: reports copied to samples/studies"; \
+	exit $$status
 
 BENCH_SCRIPT = \
 	echo "bench: model load"; \
@@ -66,9 +92,14 @@ BENCH_SCRIPT = \
 	echo "bench: ngspice cost"; \
 	tclsh benchmarks/ngspice_cost.tcl
 
+# Run every configuration, and fail when any of them fails
 SIGNOFF_SCRIPT = \
-	echo "signoff: signoff run signoff/elcouple.toml"; \
-	signoff run signoff/elcouple.toml
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Run one stage in a subshell, time it and note a failure
 stage = \
@@ -77,7 +108,7 @@ stage = \
 	( $($(2)) ) || failed="$$failed $(1)"; \
 	echo "stage $(1): $$SECONDS s"
 
-.PHONY: datasheet deps test couple studies bench signoff check clean
+.PHONY: datasheet deps test couple studies netlists bench signoff check clean
 
 datasheet: deps
 	@$(DATASHEET_SCRIPT)
@@ -94,6 +125,11 @@ couple: deps
 # Run every development and validation net of the families, outside CI
 studies: deps
 	@$(STUDIES_SCRIPT)
+
+# Extract the level shifter from the kit's GDS, outside CI
+netlists:
+	@echo "netlists: tclsh netlists/extract.tcl"
+	@tclsh netlists/extract.tcl
 
 bench:
 	@$(BENCH_SCRIPT)

@@ -30,7 +30,43 @@ proc cell_argument {} {
 # Read the header, netlist, corner and folder that signoff gives, then name the corner's build folder
 proc signoff_inputs {} {
     set inputs [lmap name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_DIR} {environment $name}]
+    check_corner [lindex $inputs 2]
     return [linsert $inputs end [file join $::home build [lindex $inputs 2]]]
+}
+
+# Hold the conditions that signoff simulates to the corner table, which sets the deck's rails
+#
+# A corner without a LOWLVPWR parameter holds that rail at VDD.
+proc check_corner {corner} {
+    if {[catch {::elcouple::corners::get $corner} row]} {
+        fail $row
+    }
+    set lowlv [expr {[info exists ::env(SIGNOFF_LOWLVPWR)] ? $::env(SIGNOFF_LOWLVPWR) : [environment SIGNOFF_VDD]}]
+    foreach {name value column} [list process [environment SIGNOFF_PROCESS] process \
+            VDD [environment SIGNOFF_VDD] vdd temperature [environment SIGNOFF_TEMP] temp LOWLVPWR $lowlv lowlvpwr] {
+        set wanted [dict get $row $column]
+        if {$column eq "process" ? $value ne $wanted : [number "signoff's $name" $value] != $wanted} {
+            fail "signoff simulates corner $corner at $name $value, but the corner table gives $wanted"
+        }
+    }
+}
+
+# Text of a netlist with the files it includes, as signoff may name the cell's own netlist by an include
+proc netlist_text {path {depth 0}} {
+    if {$depth > 4} {
+        fail "$path includes files more than four levels deep"
+    }
+    if {![file isfile $path]} {
+        fail "netlist $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach {line name} [regexp -all -inline -nocase -line {^\s*\.include\s+"?([^"\s]+)"?\s*$} $text] {
+        set included [file join [file dirname $path] $name]
+        append text \n [netlist_text $included [expr {$depth + 1}]]
+    }
+    return $text
 }
 
 # Read a number of a written row, failing on anything else
@@ -41,16 +77,14 @@ proc number {what value} {
     return $value
 }
 
-# Refuse a netlist whose port order of a cell is not the kit's
+# Refuse a netlist whose port order of a cell is not that of the netlist the product simulates
 proc check_ports {path kit cell} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [netlist_text $path]
     if {![regexp -nocase -line "^\\.subckt\\s+sky130_fd_sc_hd__$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
         fail "$path has no .subckt of $cell"
     }
-    if {[regexp -all -inline {\S+} $ports] ne [::elcouple::kit::ports $kit $cell]} {
-        fail "the ports of $cell in $path differ from the kit's, so its instance line would be wrong"
+    if {[regexp -all -inline {\S+} $ports] ne [::elcouple::cells::ports $cell $kit]} {
+        fail "the ports of $cell in $path differ from those of [::elcouple::cells::netlist $cell $kit], so its instance line would be wrong"
     }
 }
 

@@ -64,6 +64,12 @@ test aggressors-1.4 {a neighbour's glitch that moves it more than its swing is h
 
 puts "aggressors: classes"
 
+test aggressors-1.5 {a cell without an aggressor study runs no victim and says why} -body {
+    set contexts [::elcouple::aggressors::contexts sky130A tt_025C_1v80 {lpflow_inputiso1p_1 lpflow_isobufsrc_8} ci]
+    lsort -unique [lmap key [dict keys $contexts] {lindex [split $key ,] 0}]
+} -output {elcouple: lpflow_inputiso1p_1 has no aggressor study (no aggressor study is drawn for this cell yet), so no victim with several aggressors is run
+} -result lpflow_isobufsrc_8
+
 test aggressors-2.1 {each aggressor's end is placed in the window, and any inside the overlap part names the class} -body {
     set list [list [aggressor 40e-15 {start 0 end 4e-11 from 0 to 1.8}] [aggressor 30e-15 {start 0 end 3e-10 from 0 to 1.8}]]
     set places [::elcouple::couple::place_end [flat_table] $rise $list 50.0 120e-15]

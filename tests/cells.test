@@ -231,4 +231,49 @@ test cells-5.4 {rails of an unknown corner error naming it} -body {
     ::elcouple::cells::rails_of lpflow_isobufsrc_8 tt_025C_1v70
 } -returnCodes error -match glob -result {*tt_025C_1v70*}
 
+# Swing of a signal pin
+test cells-5.5 {the level shifter's input swings to LOWLVPWR, its output and the other cells' inputs to VPWR or KAPWR} -body {
+    list [::elcouple::cells::swing lpflow_lsbuf_lh_isowell_4 A tt_025C_1v80_lowlv_1v20] \
+        [::elcouple::cells::swing lpflow_lsbuf_lh_isowell_4 X tt_025C_1v80_lowlv_1v20] \
+        [::elcouple::cells::swing lpflow_isobufsrckapwr_16 A ss_100C_1v60] \
+        [::elcouple::cells::swing lpflow_isobufsrckapwr_16 SLEEP ff_n40C_1v95]
+} -result {{0 1.20} {0 1.80} {0 1.60} {0 1.95}}
+
+test cells-5.6 {the swing of a pin the cell lacks errors naming it} -body {
+    ::elcouple::cells::swing lpflow_clkbufkapwr_4 SLEEP tt_025C_1v80
+} -returnCodes error -match glob -result {*lpflow_clkbufkapwr_4 has no signal pin SLEEP*}
+
+# Netlist each cell is simulated from
+test cells-6.1 {the level shifter is simulated from the committed extraction, the others from the kit} -body {
+    lmap name [::elcouple::cells::names] {
+        set path [::elcouple::cells::netlist $name sky130A]
+        expr {$path eq [::elcouple::kit::netlist sky130A] ? "kit" : [file tail $path]}
+    }
+} -result {kit kit kit lpflow_lsbuf_lh_isowell_4.spice kit}
+
+test cells-6.2 {the extraction has the kit's ports in the kit's order, read from its own file} -body {
+    expr {[::elcouple::cells::ports lpflow_lsbuf_lh_isowell_4 sky130A]
+        eq [::elcouple::kit::ports sky130A lpflow_lsbuf_lh_isowell_4]}
+} -result 1
+
+test cells-6.3 {a missing extraction or an unknown netlist kind errors naming the cell} -setup {
+    set saved $::elcouple::cells::cells
+    set home $::elcouple::home
+} -body {
+    set ::elcouple::home [file join [file normalize /tmp] elcouple-cells-[pid]-absent]
+    lappend result [catch {::elcouple::cells::netlist lpflow_lsbuf_lh_isowell_4 sky130A} message] $message
+    set ::elcouple::home $home
+    dict set ::elcouple::cells::cells lpflow_clkbufkapwr_4 netlist layout
+    lappend result [catch {::elcouple::cells::netlist lpflow_clkbufkapwr_4 sky130A} message] $message
+} -cleanup {
+    set ::elcouple::cells::cells $saved
+    set ::elcouple::home $home
+    unset -nocomplain result
+} -match glob -result {1 {the extracted netlist */netlists/lpflow_lsbuf_lh_isowell_4.spice of lpflow_lsbuf_lh_isowell_4 is missing*} 1 {cell lpflow_clkbufkapwr_4 names netlist 'layout', neither kit nor magic}}
+
+test cells-6.4 {an instance of the level shifter takes its port order from the extraction} -body {
+    ::elcouple::cells::instance lpflow_lsbuf_lh_isowell_4 sky130A \
+        {A a LOWLVPWR l VGND 0 VNB 0 VPB p VPWR p X x}
+} -result {xdut a l 0 0 p p x sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4}
+
 cleanupTests

@@ -166,14 +166,14 @@ test classes-2.4 {every F grid reaches the bracket top of each threshold once wr
 puts "classes: studies"
 
 # Write a study of one development and one validation net beside the committed points file
-proc write_study {name nets {ci {net v1 arrivals 8}} {limit 1e-12} {slews 80e-12}} {
+proc write_study {name nets {ci {net v1 arrivals 8}} {limit 1e-12} {slews 80e-12} {aggressors {none {no aggressor study}}}} {
     set folder [::tcltest::temporaryDirectory]
     file copy -force [file join $::elcouple::home studies lpflow_isobufsrc_8.points.csv] [file join $folder probe.points.csv]
     set path [file join $folder $name.study]
     set channel [open $path w]
     puts $channel "cell lpflow_isobufsrc_8\narc A\ninput_slew 100e-12\nclip {corner ss_100C_1v60 limit $limit edge rise}"
     puts $channel "wires {}\nnets {$nets}\ndevelopment {slews {40e-12}}\nvalidation {slews {$slews} seed 1 judged {}}"
-    puts $channel "ci {$ci}\npoints probe.points.csv"
+    puts $channel "ci {$ci}\npoints probe.points.csv\naggressors [list $aggressors]"
     close $channel
     return $path
 }
@@ -244,11 +244,30 @@ test classes-3.11 {a key given twice fails} -body {
     ::elcouple::study::load $path
 } -returnCodes error -match glob -result {*gives a key more than once}
 
+test classes-3.12 {the aggressor study is a file or a reason, and anything else fails} -body {
+    set nets "$development $validation"
+    set result {}
+    foreach aggressors {{file other.aggressors} {none {not drawn}} {} {none {}} {file} {file a.aggressors none b} {link a.aggressors}} {
+        lappend result [catch {::elcouple::study::load [write_study several $nets {net v1 arrivals 8} 1e-12 80e-12 $aggressors]} message]
+    }
+    lappend result [string match "study: * gives aggressors 'link a.aggressors', neither 'file NAME' nor 'none REASON'" $message]
+} -result {0 0 1 1 1 1 1 1}
+
+test classes-3.13 {the committed cells with an aggressor study are the two that have one} -body {
+    lmap cell [::elcouple::cells::names] {
+        list [::elcouple::study::has_aggressors $cell reason] $reason
+    }
+} -result {{0 {no aggressor study is drawn for this cell yet}} {1 {}} {1 {}} {0 {no aggressor study is drawn for this cell yet}} {0 {no aggressor study is drawn for this cell yet}}}
+
+test classes-3.14 {asking for the aggressor study of a cell without one fails with its reason} -body {
+    ::elcouple::study::aggressors_of lpflow_inputiso1p_1
+} -returnCodes error -result {study: lpflow_inputiso1p_1 has no aggressor study: no aggressor study is drawn for this cell yet}
+
 test classes-3.8 {an unknown scope fails} -body {
     ::elcouple::study::plan [::elcouple::study::of lpflow_isobufsrc_8] nightly
 } -returnCodes error -match glob -result {study: scope 'nightly'*}
 
-foreach name {same tight loose devci many layer nocx twice slews keys} {
+foreach name {same tight loose devci many layer nocx twice slews keys several} {
     file delete [file join [::tcltest::temporaryDirectory] $name.study]
 }
 file delete [file join [::tcltest::temporaryDirectory] probe.points.csv]

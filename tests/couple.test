@@ -18,6 +18,24 @@ proc one {cx wave} {
     list [::elcouple::couple::aggressor $cx $wave]
 }
 
+# Input threshold on the input pin's own swing
+puts "couple: levels"
+
+test couple-0.1 {the input threshold is half the input's swing, and the output's levels are shares of VDD} -body {
+    set lowlv [::elcouple::couple::levels $header 1.8 rise {0 1.2}]
+    list [dict get $lowlv vin] [dict get $lowlv vmid] [dict get $lowlv vlow] [dict get $lowlv vhigh] \
+        [dict get $rise vin] [dict get [::elcouple::couple::levels $header 1.8 fall {0.2 1.2}] vin]
+} -result {0.6 0.9 0.36 1.44 0.9 0.7}
+
+test couple-0.2 {a cell's context takes the input threshold from the rail of its arc's pin} -body {
+    set study {arc A input_slew 100e-12}
+    lmap {cell corner} {lpflow_lsbuf_lh_isowell_4 tt_025C_1v80_lowlv_1v20 lpflow_isobufsrckapwr_16 tt_025C_1v80
+            lpflow_inputiso1p_1 ss_100C_1v60} {
+        set context [::elcouple::couple::context sky130A $corner $cell $study fall {* models} netlist.spice]
+        list [dict get $context levels vin] [dict get $context levels vmid]
+    }
+} -result {{0.6 0.9} {0.9 0.9} {0.8 0.8}}
+
 # Classification from the model
 puts "couple: classify"
 

@@ -246,6 +246,15 @@ test drivers-4.1 {the product's deck of two driven nets gives the hand testbench
     file delete -force $build
 } -result {1 1}
 
+test drivers-4.2 {drivers simulated from different netlists fail, since their deck includes one} -body {
+    set one [hand_context lpflow_isobufsrc_8 fall pair n1 750 94.8553e-15 {n2 87.7691e-15}]
+    set two [hand_context lpflow_clkbufkapwr_4 rise pair n2 750 94.8553e-15 {n1 87.7691e-15}]
+    dict set two netlist extracted.spice
+    set contexts [dict create lpflow_isobufsrc_8,fall,pair.n1 $one lpflow_clkbufkapwr_4,rise,pair.n2 $two]
+    set case [dict create set validation case 0 nets [dict create n1 {edge fall skew 0.0} n2 {edge rise skew 250e-12}]]
+    ::elcouple::drivers::deck $contexts pair product [list $case]
+} -returnCodes error -match glob -result {drivers: study pair mixes the netlists *, but its deck includes only one}
+
 puts "drivers: decoupled waveform against a simulated one"
 
 # F sweep with the waveform's crossings of the 0.8 mm net of 700 ohm, 110 fF and 90 fF

@@ -278,12 +278,31 @@ test nets-4.4 {development nets keep their fixed shapes} -body {
 
 test nets-4.5 {a development net just past the clip fails, one at the clip passes} -body {
     # d4 (met2, double, 1100 um) asks for the largest Cv + 3 Cx of the development nets
-    set needs [lmap {name shape} $::nets::development {load_of [::nets::net $wires {*}$shape]}]
+    set needs [lmap {name shape} [dict get $::nets::development long] {load_of [::nets::net $wires {*}$shape]}]
     set need [load_of [::nets::net $wires met2 double 1100]]
     list [expr {$need == [tcl::mathfunc::max {*}$needs]}] \
         [catch {::nets::family $wires [expr {$need * (1 + 1e-9)}] 6211}] \
         [catch {::nets::family $wires [expr {$need * (1 - 1e-6)}] 6211} message] $message
 } -match glob -result {1 0 1 {nets: development net d4 (met2 double 1100 um) is longer than 1099 um*}}
+
+test nets-4.5.1 {the largest net of the short and wide sets fails just past the clip and passes at it} -body {
+    set result {}
+    foreach kind {short wide} {
+        set need 0
+        dict for {name shape} [dict get $::nets::development $kind] {
+            set load [load_of [::nets::net $wires {*}$shape]]
+            if {$load > $need} {
+                set need $load
+                set largest $name
+            }
+        }
+        lappend result $kind $largest \
+            [catch {::nets::family $wires [expr {$need * (1 + 1e-9)}] 6211 $kind}] \
+            [catch {::nets::family $wires [expr {$need * (1 - 1e-6)}] 6211 $kind} message] \
+            [string match "nets: development net $largest (*) is longer than *" $message]
+    }
+    set result
+} -result {short d6 0 1 1 wide d3 0 1 1}
 
 test nets-4.6 {validation slews are whole ps in 60 to 400 ps, distinct and off the development slews} -body {
     set wrong {}
@@ -351,18 +370,29 @@ test nets-5.4 {a family without validation nets has no CI net} -body {
 # Committed study and points files
 puts "nets: committed studies against the generator"
 
-foreach {cell seed} {lpflow_isobufsrc_8 7211 lpflow_clkbufkapwr_4 7223} {
+dict for {cell plan} $::nets::cells {
+    set seed [dict get $plan seed]
+    set kind [dict get $plan development]
+    set judged [expr {[dict exists $plan judged] ? [dict get $plan judged] : {}}]
+    set replaced [expr {[dict exists $plan replaced] ? [dict get $plan replaced] : {}}]
+    if {[dict exists $::nets::aggressorSeeds $cell]} {
+        set aggressors [list file $cell.aggressors]
+    } else {
+        set aggressors {none {no aggressor study is drawn for this cell yet}}
+    }
+
     test nets-6.1.$cell "the $cell study is a key and value list with the study keys" -body {
         set study [parse_study [file join $root studies $cell.study]]
         list [dict keys $study] [dict get $study cell] [dict get $study validation seed] \
-            [dict get $study validation judged] [dict get $study clip corner] [dict get $study points]
-    } -result [list {cell arc input_slew clip wires nets development validation ci points} \
-        $cell $seed 2164413 ss_100C_1v60 $cell.points.csv]
+            [dict get $study validation judged] [dict get $study clip corner] [dict get $study points] \
+            [dict get $study aggressors]
+    } -result [list {cell arc input_slew clip wires nets development validation ci points aggressors} \
+        $cell $seed $judged ss_100C_1v60 $cell.points.csv $aggressors]
 
     test nets-6.2.$cell "the $cell study is what the generator draws from the kit at its written limit" -body {
         set path [file join $root studies $cell.study]
         set study [parse_study $path]
-        set family [::nets::family $wires [dict get $study clip limit] $seed]
+        set family [::nets::family $wires [dict get $study clip limit] $seed $kind]
         set wrong {}
 
         # Compare the wires and the longest nets
@@ -405,8 +435,7 @@ foreach {cell seed} {lpflow_isobufsrc_8 7211 lpflow_clkbufkapwr_4 7223} {
             lappend wrong "ci [dict get $study ci]"
         }
         set clip [dict create limit [dict get $study clip limit] edge [dict get $study clip edge]]
-        set replaced [dict get {lpflow_isobufsrc_8 6211 lpflow_clkbufkapwr_4 6223} $cell]
-        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced 2164413]} {
+        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced $judged $aggressors]} {
             lappend wrong "text"
         }
         set wrong
@@ -414,7 +443,7 @@ foreach {cell seed} {lpflow_isobufsrc_8 7211 lpflow_clkbufkapwr_4 7223} {
 
     test nets-6.3.$cell "the $cell points file is what the generator draws" -body {
         set study [parse_study [file join $root studies $cell.study]]
-        set family [::nets::family $wires [dict get $study clip limit] $seed]
+        set family [::nets::family $wires [dict get $study clip limit] $seed $kind]
         expr {[read_text [file join $root studies $cell.points.csv]] eq [::nets::pointsText $family]}
     } -result 1
 }

@@ -438,7 +438,7 @@ proc benchRow {changes} {
 #
 # The header does not exist, so that a bench that wrongly passes its input checks fails at
 # its first ngspice run instead of simulating.
-proc benchOn {name rows} {
+proc benchOn {name rows {environment {}}} {
     global root
     set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         elcouple-playback-[pid] $name]
@@ -448,9 +448,11 @@ proc benchOn {name rows} {
     file link -symbolic [file join $tree lib] [file join $root lib]
     ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv lpflow_isobufsrc_8.csv] $rows {}
     ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple lpflow_isobufsrc_8.csv] $rows
-    set code [catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
-        SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
-        SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff coupled_bench.tcl] \
+    set settings [dict merge [dict create SIGNOFF_HEADER [file join $tree absent.spice] \
+        SIGNOFF_NETLIST [::elcouple::kit::netlist sky130A] SIGNOFF_CORNER tt_025C_1v80 \
+        SIGNOFF_PROCESS tt SIGNOFF_VDD 1.8 SIGNOFF_TEMP 25 SIGNOFF_DIR [file join $tree run]] $environment]
+    set words [lmap {key value} $settings {string cat $key = $value}]
+    set code [catch {exec env {*}$words tclsh [file join $tree signoff coupled_bench.tcl] \
         lpflow_isobufsrc_8 2>@1} message]
     return [list $code [lindex [lsearch -all -inline [split $message \n] coupled_bench:*] end]]
 }
@@ -468,6 +470,57 @@ test playback-3.4 {a written Cx that is not the study's fails} -body {
 test playback-3.5 {a case written twice fails} -body {
     benchOn twice [list [benchRow {}] [benchRow {}]]
 } -match glob -result {1 {*the written CSV of lpflow_isobufsrc_8 holds case rise,*,77.000,same,0 twice}}
+
+# Conditions that signoff simulates against the corner table
+test playback-3.5.1 {a VDD, temperature or process other than the corner table's fails} -body {
+    list [benchOn vdd [list [benchRow {}]] {SIGNOFF_VDD 1.79}] \
+        [benchOn temperature [list [benchRow {}]] {SIGNOFF_TEMP 26}] \
+        [benchOn process [list [benchRow {}]] {SIGNOFF_PROCESS ss}]
+} -result {{1 {coupled_bench: signoff simulates corner tt_025C_1v80 at VDD 1.79, but the corner table gives 1.80}} {1 {coupled_bench: signoff simulates corner tt_025C_1v80 at temperature 26, but the corner table gives 25}} {1 {coupled_bench: signoff simulates corner tt_025C_1v80 at process ss, but the corner table gives tt}}}
+
+test playback-3.5.2 {a LOWLVPWR parameter other than the corner table's fails, and its absence means VDD} -body {
+    list [benchOn lowlv [list [benchRow {}]] {SIGNOFF_LOWLVPWR 1.2}] \
+        [benchOn lowlvcorner [list [benchRow {}]] {SIGNOFF_CORNER tt_025C_1v80_lowlv_1v20}]
+} -result {{1 {coupled_bench: signoff simulates corner tt_025C_1v80 at LOWLVPWR 1.2, but the corner table gives 1.80}} {1 {coupled_bench: signoff simulates corner tt_025C_1v80_lowlv_1v20 at LOWLVPWR 1.8, but the corner table gives 1.20}}}
+
+test playback-3.5.3 {a garbled VDD or an unknown corner fails} -body {
+    list [benchOn garbled [list [benchRow {}]] {SIGNOFF_VDD 1.8V}] \
+        [lindex [benchOn unknown [list [benchRow {}]] {SIGNOFF_CORNER tt_025C_1v70}] 0]
+} -result {{1 {coupled_bench: signoff's VDD is '1.8V', not a number}} 1}
+
+test playback-3.5.4 {matching conditions pass the corner check and reach the written rows} -body {
+    benchOn matching [list [benchRow {net v9}]] {SIGNOFF_CORNER tt_025C_1v80}
+} -match glob -result {1 {*lies on net 'v9', which the study of lpflow_isobufsrc_8 does not have}}
+
+# Ports of a cell that signoff names through an include
+test playback-3.5.5 {a netlist that includes the cell's own file passes the port check} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid] include]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder cell.spice] w]
+    puts $channel "* one cell\n.subckt sky130_fd_sc_hd__lpflow_isobufsrc_8 [::elcouple::cells::ports lpflow_isobufsrc_8 sky130A]\n.ends"
+    close $channel
+    set channel [open [file join $folder cells.spice] w]
+    puts -nonewline $channel "* The cells of bench x\n.include \"[file join $folder cell.spice]\""
+    close $channel
+} -body {
+    benchOn included [list [benchRow {net v9}]] [list SIGNOFF_NETLIST [file join $folder cells.spice]]
+} -match glob -result {1 {*lies on net 'v9', which the study of lpflow_isobufsrc_8 does not have}}
+
+test playback-3.5.6 {an include of a missing file, or ports in another order, fail the port check} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid] badinclude]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder missing.spice] w]
+    puts $channel ".include \"[file join $folder absent.spice]\""
+    close $channel
+    set channel [open [file join $folder swapped.spice] w]
+    puts $channel ".subckt sky130_fd_sc_hd__lpflow_isobufsrc_8 [lreverse [::elcouple::cells::ports lpflow_isobufsrc_8 sky130A]]\n.ends"
+    close $channel
+} -body {
+    list [benchOn missing [list [benchRow {}]] [list SIGNOFF_NETLIST [file join $folder missing.spice]]] \
+        [benchOn swapped [list [benchRow {}]] [list SIGNOFF_NETLIST [file join $folder swapped.spice]]]
+} -match glob -result {{1 {coupled_bench: netlist */absent.spice is missing}} {1 {coupled_bench: the ports of lpflow_isobufsrc_8 in */swapped.spice differ from those of */sky130_fd_sc_hd.spice, so its instance line would be wrong}}}
 
 test playback-3.6 {a garbled written arrival fails} -body {
     benchOn arrival [list [benchRow {arrival_ps 3o0}]]
@@ -544,6 +597,7 @@ proc scratchBench {bench name files arguments} {
     }
     set code [catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
         SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 \
         SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff $bench.tcl] {*}$arguments 2>@1} message]
     return [list $code [lindex [lsearch -all -inline [split $message \n] $bench:*] end]]
 }
@@ -566,6 +620,7 @@ test playback-4.13 {cases of a left-out edge are judged on their recorded values
     ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple $file] $rows aggressors
     catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
         SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 \
         SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff aggressors_bench.tcl] lpflow_isobufsrc_8 2>@1} message
     set lines [split $message \n]
     list [llength [lsearch -all -exact $lines "aggressors_bench: 1 validation cases of lpflow_isobufsrc_8 at tt_025C_1v80 are left out of the written CSV and judged on their recorded values"]] \

@@ -2,10 +2,10 @@
 
 namespace eval ::testrunner {
     variable gates {
-        elcouple:spec:*delay*
-        elcouple:spec:*bounds*
-        elcouple:spec:*solvers*
-        elcouple:reference*
+        elcouple*:spec:*delay*
+        elcouple*:spec:*bounds*
+        elcouple*:spec:*solvers*
+        elcouple*:reference*
         elcouple*:arcs*
     }
 }

@@ -200,9 +200,11 @@ test runner-4.1 {a row on each gate is found} -body {
         "elcouple:spec:solvers_agree  misses"
         "elcouple:reference  misses"
         "elcouple_lowlv:arcs:median  misses"
+        "elcouple_lowlv:spec:lsbuf_lh_isowell_4_delay  misses"
+        "elcouple_lowlv:spec:lsbuf_lh_isowell_4_bounds  misses"
     } \n]\n]
     lmap row [::testrunner::gate_rows $path] {lindex $row 1}
-} -result {elcouple:spec:*delay* elcouple:spec:*bounds* elcouple:spec:*solvers* elcouple:reference* elcouple*:arcs*}
+} -result {elcouple*:spec:*delay* elcouple*:spec:*bounds* elcouple*:spec:*solvers* elcouple*:reference* elcouple*:arcs* elcouple*:spec:*delay* elcouple*:spec:*bounds*}
 
 test runner-4.2 {rows one step from a gate are left alone} -body {
     set path [pendingFile [join {

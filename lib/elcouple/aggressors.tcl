@@ -12,6 +12,10 @@ namespace eval ::elcouple::aggressors {
 proc ::elcouple::aggressors::contexts {kit corner cells scope {prelude {}} {netlist {}}} {
     set contexts {}
     foreach cell $cells {
+        if {![::elcouple::study::has_aggressors $cell reason]} {
+            puts "elcouple: $cell has no aggressor study ($reason), so no victim with several aggressors is run"
+            continue
+        }
         set body [::elcouple::study::aggressors_of $cell]
         set single [::elcouple::study::of $cell]
         dict for {victim plan} [::elcouple::study::aggressor_plan $body $scope] {

@@ -72,7 +72,7 @@ namespace eval ::elcouple::cells {
             }
             always_on 0
             netlist magic
-            netlist_reason {The kit's SPICE netlist places the sources of the output pull-down and input nfets on an internal net (a_424_82#) that is not connected to VGND, so the cell is simulated from a Magic extraction of the kit's GDS (devices only, no parasitics).}
+            netlist_reason {The kit's SPICE netlist places the sources of the output pull-down and input nfets on an internal net (a_424_82#) that is not connected to VGND, and in ngspice at tt its output stays at 0.43 V with A low and 0.90 V with A high, so the cell is simulated from netlists/lpflow_lsbuf_lh_isowell_4.spice, a Magic extraction of the kit's GDS (devices only, no parasitics) written by netlists/extract.tcl.}
         }
         lpflow_isobufsrckapwr_16 {
             inputs {A SLEEP}
@@ -136,13 +136,38 @@ proc ::elcouple::cells::value {name states} {
     return [expr $formula]
 }
 
+# Netlist that a cell is simulated from: the kit's, or the project's extraction
+proc ::elcouple::cells::netlist {name kit} {
+    set description [get $name]
+    switch -- [dict get $description netlist] {
+        kit {
+            return [::elcouple::kit::netlist $kit]
+        }
+        magic {
+            set path [file join $::elcouple::home netlists $name.spice]
+            if {![file isfile $path]} {
+                error "the extracted netlist $path of $name is missing (make netlists writes it)"
+            }
+            return $path
+        }
+        default {
+            error "cell $name names netlist '[dict get $description netlist]', neither kit nor magic"
+        }
+    }
+}
+
+# Ports of a cell in the order of the netlist it is simulated from
+proc ::elcouple::cells::ports {name kit} {
+    return [::elcouple::kit::ports $kit [dict get [get $name] full] [netlist $name $kit]]
+}
+
 proc ::elcouple::cells::instance {name kit nodes {instance xdut}} {
     set description [get $name]
     set full [dict get $description full]
     if {![regexp -nocase {^x\S*$} $instance]} {
         error "instance name '$instance' of $name must be one word starting with x"
     }
-    set ports [::elcouple::kit::ports $kit $full]
+    set ports [ports $name $kit]
 
     # Refuse nodes for absent ports
     foreach port [dict keys $nodes] {
@@ -179,4 +204,15 @@ proc ::elcouple::cells::rails_of {name corner} {
         }
     }
     return $rails
+}
+
+# Levels a signal pin swings between at a corner, from its own rails
+proc ::elcouple::cells::swing {name pin corner} {
+    set description [get $name]
+    if {![dict exists $description rails $pin]} {
+        error "cell $name has no signal pin $pin"
+    }
+    set rails [rails_of $name $corner]
+    lassign [dict get $description rails $pin] power ground
+    return [list [dict get $rails $ground] [dict get $rails $power]]
 }

@@ -48,7 +48,14 @@ namespace eval ::elcouple::couple {
 }
 
 # Levels and shares of one output edge
-proc ::elcouple::couple::levels {header vdd edge} {
+#
+# The input threshold is a share of the input pin's own swing, given as its low and high
+# levels, which differs from the output's on a level shifter.
+proc ::elcouple::couple::levels {header vdd edge {swing {}}} {
+    if {$swing eq {}} {
+        set swing [list 0.0 $vdd]
+    }
+    lassign $swing bottom top
     set lower [dict get $header slew_lower_threshold_pct_$edge]
     set upper [dict get $header slew_upper_threshold_pct_$edge]
     set mid [dict get $header output_threshold_pct_$edge]
@@ -56,7 +63,7 @@ proc ::elcouple::couple::levels {header vdd edge} {
     set levels [dict create edge $edge vdd $vdd \
         lower $lower upper $upper mid $mid \
         vlow [expr {$vdd * $lower / 100.0}] vmid [expr {$vdd * $mid / 100.0}] \
-        vhigh [expr {$vdd * $upper / 100.0}] vin [expr {$vdd * $input / 100.0}] \
+        vhigh [expr {$vdd * $upper / 100.0}] vin [expr {$bottom + ($top - $bottom) * $input / 100.0}] \
         span [expr {($upper - $lower) / 100.0}] \
         derate [dict get $header slew_derate_from_library]]
 
@@ -730,11 +737,12 @@ proc ::elcouple::couple::context {kit corner cell study edge {prelude {}} {netli
         set prelude [prelude $kit $corner]
     }
     if {$netlist eq {}} {
-        set netlist [::elcouple::kit::netlist $kit]
+        set netlist [::elcouple::cells::netlist $cell $kit]
     }
+    set swing [::elcouple::cells::swing $cell [dict get $study arc] $corner]
     set context [dict create kit $kit corner $corner cell $cell arc [dict get $study arc] \
         input_slew [dict get $study input_slew] prelude $prelude netlist $netlist \
-        levels [levels $header [dict get $table vdd] $edge] rdrive {}]
+        levels [levels $header [dict get $table vdd] $edge $swing] rdrive {}]
     foreach key {rv cv cx} {
         if {[dict exists $study $key]} {
             dict set context $key [dict get $study $key]

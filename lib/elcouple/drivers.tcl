@@ -339,6 +339,12 @@ proc ::elcouple::drivers::deck {contexts study name cases} {
     set kit [dict get $context kit]
     set corner [dict get $context corner]
 
+    # Refuse drivers simulated from different netlists, since the deck includes one
+    set netlists [lsort -unique [lmap {net member} $members {dict get $member context netlist}]]
+    if {[llength $netlists] > 1} {
+        error "drivers: study $study mixes the netlists [join $netlists {, }], but its deck includes only one"
+    }
+
     # Place every input late enough for the earliest skew
     set earliest 0.0
     set latest 0.0

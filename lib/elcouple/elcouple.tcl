@@ -8,6 +8,6 @@ namespace eval ::elcouple {
 }
 
 # Load the modules in dependency order
-foreach module {corners kit cells deck run miller study couple aggressors drivers csv plot report playback} {
+foreach module {corners kit cells deck run miller study couple checks aggressors drivers csv plot report playback} {
     source [file join [file dirname [info script]] $module.tcl]
 }

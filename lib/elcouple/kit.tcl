@@ -164,9 +164,11 @@ proc ::elcouple::kit::FullName {cell} {
     return ${library}__$cell
 }
 
-proc ::elcouple::kit::ports {kit cell} {
+proc ::elcouple::kit::ports {kit cell {path {}}} {
     set full [FullName $cell]
-    set path [netlist $kit]
+    if {$path eq {}} {
+        set path [netlist $kit]
+    }
     set lines [Lines $path]
 
     # Find exactly one definition

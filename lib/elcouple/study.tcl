@@ -1,7 +1,7 @@
 # Net studies
 
 namespace eval ::elcouple::study {
-    variable keys {cell arc input_slew clip wires nets development validation ci points}
+    variable keys {cell arc input_slew clip wires nets development validation ci points aggressors}
     variable netKeys {set layer spacing length rv cv cx}
     variable layers {met2 met3}
     variable spacings {min double}
@@ -140,6 +140,13 @@ proc ::elcouple::study::load {path} {
         error "study: $path names no validation net for CI"
     }
     dict set body points [file join [file dirname $path] [dict get $body points]]
+
+    # Name the aggressor study, or say why the cell has none
+    set several [dict get $body aggressors]
+    if {[catch {dict size $several}] || [dict size $several] != 1
+            || [lindex $several 0] ni {file none} || [string trim [lindex $several 1]] eq ""} {
+        error "study: $path gives aggressors '$several', neither 'file NAME' nor 'none REASON'"
+    }
     dict set body arrivals [points [dict get $body points]]
     set count [llength [dict get $body arrivals validation]]
     if {[catch {dict get $ci arrivals} first] || ![string is integer -strict $first] || $first < 1 || $first > $count} {
@@ -576,9 +583,23 @@ proc ::elcouple::study::Members {entries set} {
     return $names
 }
 
+# Tell whether a cell has an aggressor study, and give the reason when it has none
+proc ::elcouple::study::has_aggressors {cell {reasonName {}}} {
+    set several [dict get [of $cell] aggressors]
+    if {$reasonName ne {}} {
+        upvar 1 $reasonName reason
+        set reason [expr {[dict exists $several none] ? [dict get $several none] : {}}]
+    }
+    return [dict exists $several file]
+}
+
 # Find the aggressor study of a cell
 proc ::elcouple::study::aggressors_of {cell} {
-    set body [aggressors [file join $::elcouple::home studies $cell.aggressors]]
+    set several [dict get [of $cell] aggressors]
+    if {![dict exists $several file]} {
+        error "study: $cell has no aggressor study: [dict get $several none]"
+    }
+    set body [aggressors [file join $::elcouple::home studies [dict get $several file]]]
     if {[dict get $body cell] ne $cell} {
         error "study: [dict get $body file] is the aggressor study of [dict get $body cell], not of $cell"
     }
