@@ -3,7 +3,7 @@ Design review
 
 This table lists every failing case that a review of the design or of a release has found, and what now covers it. Use it to see which tests and runs hold each fix, and which parts still wait in ``signoff/pending``.
 
-The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, and the work on several aggressors and driven nets added M1 to M4. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
+The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, the work on several aggressors and driven nets added M1 to M4, and the work on the three later cells added L1 to L4. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
 
 .. list-table::
    :header-rows: 1
@@ -47,13 +47,13 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - R7
      - The level-shifter corner has no shipped header, and the tt header says LOWLVPWR is 1.8 V.
      - high
-     - The corner table owns the rail voltages and names the base header of each corner. The level shifter itself is not built yet.
-     - kit-1.2 and cells-3.x (LOWLVPWR 1.2 V at the lowlv corner); ``plan:cell:lpflow_lsbuf_lh_isowell_4``
+     - The corner table owns the rail voltages and names the base header of each corner. The level shifter runs at tt_025C_1v80_lowlv_1v20 in its own configuration, ``signoff/elcouple_lowlv.toml``, which passes 1.2 V through the corner's ``params`` and the cell's ``bias`` and ``levels`` and carries ``unlike_kit``. Every bench holds the conditions that ``signoff`` simulates to the corner table.
+     - kit-1.2, cells-5.1 and cells-5.5 (LOWLVPWR 1.2 V at the lowlv corner), couple-0.1 and couple-0.2 (input threshold at 50% of LOWLVPWR), shifter.test (the deck drives LOWLVPWR at 1.2 V from its own source), playback-3.5.1 to playback-3.5.4 (conditions against the corner table)
    * - R8
      - With LOWLVPWR and VPWR swapped the level shifter's 80% threshold is never crossed, so the fault is caught only by a crash.
      - medium
-     - Not built yet. A level-shifter bench prints X's high level, and a spec row on it catches the fault by value.
-     - ``plan:fault:level-shifter-rails``
+     - ``signoff/shifter_bench.tcl`` builds the level shifter's decks through the product's deck generator and prints X's high and low levels and the 50% delay of each edge, reading X only at 50% of VPWR, and a spec row holds X's high level to at least 1.78 V. The check runs at the lowlv corner alone until the Liberty states the voltage ranges.
+     - shifter.test (levels and delays against a hand-written testbench, and the patched rails giving X at 1.2 V); the ``level_shifter_rails`` fault, caught by ``spec:lsbuf_lh_isowell_4_x_high``; ``plan:level-shifter``
    * - R9
      - A transient stop and step sized for tt make the ss grid's measurements fail, and a fine step over the longest ss window makes every point slow.
      - medium
@@ -72,8 +72,8 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - S2
      - Values could be written for cells that CI never validates, so a miss on an unvalidated cell would stay green.
      - medium
-     - A cell is written only with its own net study, and every cell with a study has a bench in ``signoff/elcouple.toml`` that plays its written CSV back against fresh coupled runs, so CI validates every cell it writes. The rule is written into the pending rows of the three cells not built yet.
-     - the benches of ``signoff/elcouple.toml``; ``plan:cell:*`` rows
+     - A cell is written only with its own net study, and every cell with a study has a bench in ``signoff/elcouple.toml`` or ``signoff/elcouple_lowlv.toml`` that plays its written CSV back against fresh coupled runs, so CI validates every cell it writes. The three later cells got their benches and spec rows before any of their values was written.
+     - the benches of both configurations
    * - S3
      - Several nets driven by real cells are solved together, but every coupled reference uses ideal ramp aggressors, so an error on one net can hide in the path total.
      - high
@@ -150,6 +150,27 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - high
      - The glitch on a neighbour stops at the neighbour's own start. The development cases were drawn to 48 for the pair and 24 for the row, on which the solvers were also held to their brackets and restarted from Cmax, and a net that leans on a neighbour starting off its rail joined the non-zero start class. The validation cases were drawn a third time.
      - drivers-2.3, drivers-3.6; the study file's record of the three draws; ``make studies`` on commit 2c2f767, where the pair's quiet validation points lie within -0.91%
+
+   * - L1
+     - The level shifter's input threshold taken as 50% of VPWR (0.9 V) would time its delay from a point its 1.2 V input reaches late in the ramp.
+     - high
+     - The input threshold is a share of the input pin's own swing, read from the rails of the arc's pin at the corner, and the output thresholds stay shares of VPWR.
+     - couple-0.1 and couple-0.2; the deck text in shifter.test
+   * - L2
+     - With a ``netlist`` key, ``signoff`` supplies the cell as an ``.include`` of the project's file, and the benches' port check searched only the named file, so the level shifter's bench could not start.
+     - medium
+     - The port check reads the named netlist with the files it includes, and compares the ports with those of the netlist that the product simulates for that cell.
+     - playback-3.5.5 and playback-3.5.6
+   * - L3
+     - The benches took their rails from the project's corner table and never compared them with the conditions that ``signoff`` simulates, so a LOWLVPWR of the configuration that differed from the table would pass unseen.
+     - medium
+     - Every bench fails when ``signoff``'s process, VDD, temperature or LOWLVPWR differs from the corner table, and a corner without a LOWLVPWR parameter is held to LOWLVPWR at VDD.
+     - playback-3.5.1 to playback-3.5.4
+   * - L4
+     - The drive-1 lpflow_inputiso1p_1 reaches its 1.5 ns slew near 0.1 pF at ss_100C_1v60, so the fixed development lengths of the first two cells (up to 1100 um) do not fit its family, and no two-aggressor victim of 200 um or more fits at minimum spacing.
+     - medium
+     - Each cell names its own development set (short, long or wide) that fits its reach, and the drive-1 cell's range (200 um to 316 um) is stated in the README and the pending list. It has no aggressor study.
+     - nets-4.5 and nets-4.5.1 (each set's largest net just past and at its clip), nets-6.1 to nets-6.3 for every cell; ``plan:families:drive-1-range`` and ``plan:aggressors:lpflow_inputiso1p_1``
 
 CI budget
 ---------

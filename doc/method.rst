@@ -430,6 +430,84 @@ The CI run, ``make check`` on a clean clone of commit 69b16f6 pinned to two core
      - worst error over bound
      - 8.86
 
+The three later cells
+---------------------
+
+lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16 and lpflow_lsbuf_lh_isowell_4 run through the same families, classes, gate and bench, with the class rules above left as they were. Each isolation cell holds SLEEP at 0 V, which passes A, and every rail has its own source in the deck. lpflow_isobufsrckapwr_16 takes its output stage from KAPWR and its A stage from VPWR. The level shifter is simulated from a Magic extraction of the kit's GDS, because the kit's SPICE netlist leaves its output between the rails, and it runs at tt_025C_1v80_lowlv_1v20 with LOWLVPWR at 1.2 V, its input threshold at 50% of LOWLVPWR and its output thresholds at shares of VPWR (the README, section Level shifter).
+
+The sizing rule sets very different families. lpflow_inputiso1p_1 reaches its 1.5 ns slew at 104.0 fF at ss_100C_1v60, so its nets run from 200 um to at most 316 um and its development nets are short ones of 205 um to 300 um. lpflow_isobufsrckapwr_16 stays below the slew at the largest sizing load (1.2 pF), so its nets run to 2 mm and its development nets span 300 um to 1900 um. The level shifter clips at 415.3 fF, as lpflow_clkbufkapwr_4 does, and takes the same development nets as the first two cells. Each validation draw was made after the rules were fixed, with seeds 7231, 7241 and 7251.
+
+The development nets of the three cells were run first, to check that the rules carry over. Their worst quiet errors were 0.63 and 0.06 of the bound (lpflow_inputiso1p_1, rise and fall), 0.76 and 0.61 (lpflow_isobufsrckapwr_16) and 0.51 and 0.09 (the level shifter), so nothing was changed. The validation nets were then run once on the working tree that became commit 8645a1c, and ``make studies`` on a clone of that commit ran them again with the same figures. That second run made the table below and the reports in ``samples/studies/``:
+
+.. list-table:: Validation points of the three later cells, shares of each class
+   :header-rows: 1
+
+   * - cell
+     - edge
+     - quiet
+     - non-zero start
+     - several
+     - recrossing
+     - overlap
+     - quiet worst error
+     - over bound
+   * - lpflow_inputiso1p_1
+     - rise
+     - 55.7%
+     - 15.1%
+     - 2.1%
+     - 7.3%
+     - 19.8%
+     - -3.17%
+     - 0.63
+   * - lpflow_inputiso1p_1
+     - fall
+     - 53.6%
+     - 33.3%
+     - 0%
+     - 10.4%
+     - 2.6%
+     - 0.28%
+     - 0.06
+   * - lpflow_isobufsrckapwr_16
+     - rise
+     - 37.5%
+     - 37.5%
+     - 0%
+     - 25.0%
+     - 0%
+     - 0.97%
+     - 0.19
+   * - lpflow_isobufsrckapwr_16
+     - fall
+     - 35.9%
+     - 38.0%
+     - 0%
+     - 26.0%
+     - 0%
+     - 1.16%
+     - 0.23
+   * - lpflow_lsbuf_lh_isowell_4
+     - rise
+     - 50.0%
+     - 16.7%
+     - 2.6%
+     - 19.8%
+     - 10.9%
+     - 1.27%
+     - 0.25
+   * - lpflow_lsbuf_lh_isowell_4
+     - fall
+     - 35.9%
+     - 40.6%
+     - 0.5%
+     - 18.2%
+     - 4.7%
+     - -2.83%
+     - 0.57
+
+Each edge has 192 validation points. Every validation net of the three cells passed, so each cell's CI net is written. On lpflow_isobufsrckapwr_16 the quiet-aggressor load Cv + Cx misses the bound at only 5 of 72 and 5 of 69 quiet points, against 14 to 32 on the other two cells, so the gate of the drive-16 cell judges little coupling on these nets. The worst errors of the classes that are not gated stand in ``signoff/pending``, and ``samples/studies/`` holds the three reports.
+
 Several aggressors on one victim
 --------------------------------
 

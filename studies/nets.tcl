@@ -35,9 +35,9 @@ namespace eval ::nets {
     variable cells {
         lpflow_isobufsrc_8 {seed 7211 replaced 6211 judged 2164413 development long}
         lpflow_clkbufkapwr_4 {seed 7223 replaced 6223 judged 2164413 development long}
-        lpflow_inputiso1p_1 {seed 7231 development short}
-        lpflow_isobufsrckapwr_16 {seed 7241 development wide}
-        lpflow_lsbuf_lh_isowell_4 {seed 7251 development long}
+        lpflow_inputiso1p_1 {seed 7231 judged 8645a1c development short}
+        lpflow_isobufsrckapwr_16 {seed 7241 judged 8645a1c development wide}
+        lpflow_lsbuf_lh_isowell_4 {seed 7251 judged 8645a1c development long}
     }
 
     # The drive-1 cell reaches its 1.5 ns slew near 0.1 pF, so its nets stay near the shortest,

@@ -1,6 +1,6 @@
 # elcouple-datasheet
 
-elcouple-datasheet gives you reference timing data for sky130_fd_sc_hd lpflow cells that drive long nets coupled to other nets. For each cell it simulates, in ngspice, the victim driving a family of met2 and met3 nets built from the kit's own wire data (each a lumped Rv to a far node, with Cv to ground and Cx to one switching neighbour), finds the effective capacitance and Miller factor that make a decoupled net reproduce the coupled delay, and checks that decoupled delay against direct coupled runs. The same method covers a victim with two or three switching neighbours, and nets driven by the cells themselves and coupled to each other, which are solved together with one Ceff per net. The method is the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer). Every number comes from the project's own ngspice runs on the kit's transistor netlists.
+elcouple-datasheet gives you reference timing data for five sky130_fd_sc_hd lpflow cells (lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_isobufsrckapwr_16 and the level shifter lpflow_lsbuf_lh_isowell_4) that drive long nets coupled to other nets. For each cell it simulates, in ngspice, the victim driving a family of met2 and met3 nets built from the kit's own wire data (each a lumped Rv to a far node, with Cv to ground and Cx to one switching neighbour), finds the effective capacitance and Miller factor that make a decoupled net reproduce the coupled delay, and checks that decoupled delay against direct coupled runs. The same method covers a victim with two or three switching neighbours, and nets driven by the cells themselves and coupled to each other, which are solved together with one Ceff per net. The method is the decoupling approximation of "Miller Factor for Gate-Level Coupling Delay Calculation" (Chen, Kirkpatrick and Keutzer). Every number comes from the project's own ngspice runs on the kit's transistor netlists, except for the level shifter, which is simulated from a netlist extracted from the kit's layout (see Level shifter).
 
 ## Quick start
 
@@ -8,11 +8,13 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 
 | command | what it does |
 |---|---|
-| `make datasheet` | runs the CI net of each default cell at tt_025C_1v80 (one validation net, its first 8 arrivals) and writes every view |
-| `make check` | runs every unit test, the datasheet, the model-load and ngspice-cost benchmarks and `signoff run signoff/elcouple.toml`, then prints `signoff/pending` and each stage's time |
+| `make datasheet` | runs the CI net of each cell (one validation net, its first 8 arrivals) and writes every view, for four cells at tt_025C_1v80 and for the level shifter at tt_025C_1v80_lowlv_1v20 |
+| `make check` | runs every unit test, the datasheet, the model-load and ngspice-cost benchmarks and `signoff run` on `signoff/elcouple.toml` and `signoff/elcouple_lowlv.toml`, then prints `signoff/pending` and each stage's time; it fails when either configuration fails |
 | `make studies` | runs every development and validation net, victim and driver study into `build/studies/` and copies the reports to `samples/studies/`; it is not part of CI |
 
-`make datasheet JOBS=2` limits the ngspice sessions that run at once (the default is the core count). While sessions run, the pool prints how many of them are done, how many came from the cache and the time since the call began, on one line that it redraws on a terminal and as a few plain lines in a log. `bin/elcouple datasheet --cells lpflow_isobufsrc_8 --corner tt_025C_1v80` selects cells and the corner directly, and `--scope studies` runs the whole families.
+`make netlists` extracts the level shifter from the kit's GDS again (Magic on the PATH); its output is committed, so neither the datasheet nor CI runs it.
+
+`make datasheet JOBS=2` limits the ngspice sessions that run at once (the default is the core count). While sessions run, the pool prints how many of them are done, how many came from the cache and the time since the call began, on one line that it redraws on a terminal and as a few plain lines in a log. `bin/elcouple datasheet --cells lpflow_isobufsrc_8 --corner tt_025C_1v80` selects cells and the corner directly, and `--scope studies` runs the whole families. With `CELLS` or `CORNER` given, `make datasheet` runs that one selection only.
 
 ## Outputs
 
@@ -27,13 +29,13 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 | `build/tt_025C_1v80/plots/CELL_aggressors_decoupled_vs_coupled.svg`, `plots/drivers_STUDY_iterations.svg` | decoupled against coupled delay of the victims with several aggressors, and the iteration counts of the fixed point and Newton-Raphson side by side for each driver study |
 | `build/tt_025C_1v80/couple/` | the couple stage's own record of every case, which the views and the benches read |
 
-Times are in ps and capacitances in fF in the CSV. Delays run from the input's 50% crossing to the far node's 50% crossing, and the coupled delay is taken at the last crossing. Error is (decoupled - coupled) / coupled.
+The level shifter's files lie under `build/tt_025C_1v80_lowlv_1v20/` in the same layout. Times are in ps and capacitances in fF in the CSV. Delays run from the input's 50% crossing to the far node's 50% crossing, and the coupled delay is taken at the last crossing. Error is (decoupled - coupled) / coupled.
 
 A decoupled delay is written only for a quiet-class point of a validation net whose cell, corner and edge passed the gate in the same run. A miss withholds the values of that cell, corner and edge, prints a line `elcouple: MISS ...` naming it, and fails the sign-off bench until the item is listed in `signoff/pending` as left out.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml`, and only a last line of `SIGNOFF PASS` is signed off. Its benches (`signoff/coupled_bench.tcl`) size the nets and sweep F again on the netlist and models that `signoff` supplies, decide each point's class from that model alone, run fresh coupled decks at the written validation arrivals, and judge the quiet class. The figures below are held by `[[spec]]` rows, and the bench also prints the share and worst error of each class, of each edge and of each validation net, the plain approximation's worst error, and how often the fresh coupled run's own class differs from the model's.
+`signoff` is a tool that the project needs. `make check` ends with `signoff run signoff/elcouple.toml` (four cells at tt_025C_1v80) and `signoff run signoff/elcouple_lowlv.toml` (the level shifter at tt_025C_1v80_lowlv_1v20), and only a last line of `SIGNOFF PASS` from each is signed off. Its benches (`signoff/coupled_bench.tcl`) size the nets and sweep F again on the netlist and models that `signoff` supplies, decide each point's class from that model alone, run fresh coupled decks at the written validation arrivals, and judge the quiet class. The figures below are held by `[[spec]]` rows, and the bench also prints the share and worst error of each class, of each edge and of each validation net, the plain approximation's worst error, and how often the fresh coupled run's own class differs from the model's.
 
 | figure | limit |
 |---|---|
@@ -46,7 +48,27 @@ A decoupled delay is written only for a quiet-class point of a validation net wh
 
 The benches of several aggressors (`signoff/aggressors_bench.tcl`, one per cell) and of the driver studies (`signoff/drivers_bench.tcl`) do the same for their own tables: they check every written victim or net against its study, rebuild the reference decks on the models and netlist that `signoff` supplies, decide classes from their own model and judge every written value. Their `[[spec]]` rows hold the same figures, every aggressor's `1 - beta` against its own bounds, each driver study's quiet points (at least 1) and the cases where Newton-Raphson did not converge (0). The driver bench prints each net's worst quiet error on its own, and both solvers' iteration counts.
 
-Five planted faults (`tests/faults/`) must each turn one of these rows into a failure: a flipped aggressor sign (on both cells), the delay factor taken at a slew threshold, a start term four times too large, only the first of several aggressors counted, and a driven neighbour taken without the glitch its neighbours put on it. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+Six planted faults (`tests/faults/`) must each turn one of these rows into a failure: a flipped aggressor sign (on lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), the delay factor taken at a slew threshold, a start term four times too large, only the first of several aggressors counted, a driven neighbour taken without the glitch its neighbours put on it, and LOWLVPWR and VPWR swapped in the level shifter's decks (caught by X's high level, below). What is not met or not built yet stands in `signoff/pending`, which CI prints.
+
+## Cells and supplies
+
+Each cell is studied on its A to X arc, with its other input held at the level that passes A. Every rail is driven by its own source, named after the rail in the deck (`vvpwr`, `vkapwr`, `vlowlvpwr`), so a deck shows which supply feeds which stage.
+
+| cell | function | side input | rails of the deck |
+|---|---|---|---|
+| lpflow_inputiso1p_1 | X = A \| SLEEP | SLEEP at 0 V | VPWR |
+| lpflow_isobufsrc_8 | X = A & !SLEEP | SLEEP at 0 V | VPWR |
+| lpflow_clkbufkapwr_4 | X = A | none | KAPWR for A and X, VPWR |
+| lpflow_isobufsrckapwr_16 | X = A & !SLEEP | SLEEP at 0 V | KAPWR for the output stage, VPWR for the A stage |
+| lpflow_lsbuf_lh_isowell_4 | X = A | none | LOWLVPWR for the A stage, VPWR for the output stage |
+
+### Level shifter
+
+The kit's SPICE netlist of lpflow_lsbuf_lh_isowell_4 does not switch in ngspice. It places the sources of the output pull-down and input nfets on an internal net (`a_424_82#`) that never reaches VGND, and at tt its output stays at 0.43 V with A low and 0.90 V with A high. The cell is therefore simulated from `netlists/lpflow_lsbuf_lh_isowell_4.spice`, which `netlists/extract.tcl` extracts with Magic from the kit's GDS (`extract all`, `ext2spice lvs`, devices only, no parasitics) and which is committed with that script. The extraction has the kit's ports in the kit's order and the kit's 22 devices with the same models, W and L. The one difference is that Magic joins the cell's two VGND rails, which both carry the VGND label, so those sources reach VGND. `tests/netlist.test` holds the ports and the device counts, checks that the extraction switches to within 20 mV of both rails and that the kit's netlist still does not, and reruns the script to compare its output with the committed file. `signoff/elcouple_lowlv.toml` names the same netlist for the cell (its `netlist` key), so the sign-off benches simulate the netlist that the datasheet uses.
+
+The level shifter runs at tt_025C_1v80_lowlv_1v20: tt models at 25 C, VPWR 1.8 V and LOWLVPWR 1.2 V. The kit ships no tables at that corner, so its measurement definitions come from the tt_025C_1v80 header, its rails from the project's corner table, and its configuration carries `unlike_kit`. The input ramps between 0 V and LOWLVPWR, the input threshold is 50% of LOWLVPWR (0.6 V), and the output thresholds are shares of VPWR (0.36, 0.9 and 1.44 V). Every bench checks that `signoff` simulates the corner at the corner table's VDD, temperature, process and LOWLVPWR.
+
+A second bench, `signoff/shifter_bench.tcl`, builds the cell's decks through the same generator, drives X into 10 fF and prints X's high and low levels and the 50% delay of each edge. Its `[[spec]]` rows hold X's high level to at least 1.78 V and its low level to at most 20 mV. With LOWLVPWR and VPWR swapped in the decks (the `level_shifter_rails` fault) X rises only to 1.2 V, which that row catches by value. `tests/shifter.test` gave 1.800 V and 0 V, and delays of 229.9 ps rising and 434.6 ps falling, within 0.5 ps of a hand-written testbench.
 
 ## Net families
 
@@ -61,10 +83,23 @@ So Cx / (Cv + Cx) lies between 0.465 and 0.481 on every net. Each family is clip
 
 | cell | clip (fF, rising output) | met2 min | met2 double | met3 min | met3 double |
 |---|---|---|---|---|---|
+| lpflow_inputiso1p_1 | 104.0 | 243 um | 314 um | 230 um | 316 um |
 | lpflow_isobufsrc_8 | 396.2 | 929 um | 1198 um | 879 um | 1206 um |
 | lpflow_clkbufkapwr_4 | 415.3 | 973 um | 1255 um | 921 um | 1264 um |
+| lpflow_isobufsrckapwr_16 | 1200 (largest load swept) | 2000 um | 2000 um | 2000 um | 2000 um |
+| lpflow_lsbuf_lh_isowell_4 | 415.3 | 974 um | 1255 um | 921 um | 1264 um |
 
-Each cell has seven development nets at fixed lengths (met2 minimum spacing 250, 500 and 850 um, met2 double 1100 um, met3 minimum 400 and 800 um, met3 double 650 um) with aggressor slews of 40, 150 and 500 ps at 17 arrivals, and four validation nets, one on each layer and spacing, drawn with a fixed seed from 200 um to the longest net and none equal to a development net, with two aggressor slews drawn from 60 to 400 ps and 12 drawn arrivals. CI runs the validation net with the largest Rv Cx of each cell at its first 8 arrivals.
+The drive-1 lpflow_inputiso1p_1 is clipped hard: its nets run from 200 um to at most 316 um, with Rv of 31 ohm to 280 ohm, so its reference data says nothing about longer nets from that cell. The drive-16 lpflow_isobufsrckapwr_16 stays below a 1.5 ns slew up to the largest load of the sizing sweep (1.2 pF), so its nets reach the 2 mm longest net on every layer and spacing. The level shifter is sized at ss_100C_1v60 as well, where the corner table holds LOWLVPWR at VDD, although its studies run at tt_025C_1v80_lowlv_1v20.
+
+Each cell has seven development nets at fixed lengths with aggressor slews of 40, 150 and 500 ps at 17 arrivals, and four validation nets, one on each layer and spacing, drawn with a fixed seed from 200 um to the longest net and none equal to a development net, with two aggressor slews drawn from 60 to 400 ps and 12 drawn arrivals. The development lengths depend on the cell's reach:
+
+| set | cells | met2 min (um) | met2 double (um) | met3 min (um) | met3 double (um) |
+|---|---|---|---|---|---|
+| long | lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_lsbuf_lh_isowell_4 | 250, 500, 850 | 1100 | 400, 800 | 650 |
+| wide | lpflow_isobufsrckapwr_16 | 300, 900, 1500 | 1900 | 600, 1300 | 1800 |
+| short | lpflow_inputiso1p_1 | 205, 225, 240 | 300 | 210, 228 | 280 |
+
+CI runs the validation net with the largest Rv Cx of each cell at its first 8 arrivals.
 
 ## Accuracy
 
@@ -76,6 +111,19 @@ The table gives the validation points of `make studies` on a clone of commit 216
 | lpflow_isobufsrc_8 | fall | 13 of 192 | 0.47% | 1.92% | 0.09 | 11 |
 | lpflow_clkbufkapwr_4 | rise | 63 of 192 | -2.51% | 5.45% | 0.50 | 29 |
 | lpflow_clkbufkapwr_4 | fall | 41 of 192 | 0.46% | 2.82% | 0.09 | 20 |
+
+The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `samples/studies/` holds the reports.
+
+| cell | edge | quiet points | worst error | worst error, plain | worst error over bound | quiet points that test the coupling |
+|---|---|---|---|---|---|---|
+| lpflow_inputiso1p_1 | rise | 107 of 192 | -3.17% | 4.64% | 0.63 | 17 |
+| lpflow_inputiso1p_1 | fall | 103 of 192 | 0.28% | 0.28% | 0.06 | 19 |
+| lpflow_isobufsrckapwr_16 | rise | 72 of 192 | 0.97% | 1.58% | 0.19 | 5 |
+| lpflow_isobufsrckapwr_16 | fall | 69 of 192 | 1.16% | 1.93% | 0.23 | 5 |
+| lpflow_lsbuf_lh_isowell_4 | rise | 96 of 192 | 1.27% | 2.39% | 0.25 | 32 |
+| lpflow_lsbuf_lh_isowell_4 | fall | 69 of 192 | -2.83% | -2.83% | 0.57 | 14 |
+
+On the drive-16 cell few quiet points test the coupling, because on its validation nets the quiet-aggressor load already lands within the bound at most points, and `signoff/pending` says so.
 
 The quiet class holds where the aggressor ends well before the victim's window or overlaps its threshold crossing late in the window. Where an aggressor ends inside the window on these nets, the decoupled delay misses by up to 10% on the validation nets, and a late opposite aggressor can turn the victim back by up to -46%; those points stand in their own classes (below), with their worst errors in `signoff/pending`.
 
@@ -110,7 +158,7 @@ where V0 is the glitch model's offset at ts. The last term is the CSV's `start_t
 
 ## Classes and limits
 
-Two cells (lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4), the A to X arc, one input slew (100 ps), one to three ideal-ramp aggressors per victim, studies of two and four nets driven by those cells, and the tt_025C_1v80 corner are built. Slew factors, Liberty, Verilog, SDF, the other three cells and the ss and ff corners are not built yet, and each stands in `signoff/pending`.
+Five cells, the A to X arc, one input slew (100 ps) and one ideal-ramp aggressor per victim are built, at tt_025C_1v80 and, for the level shifter, at tt_025C_1v80_lowlv_1v20. Victims with two and three aggressors and the studies of two and four nets driven by cells are built for lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4. Slew factors, Liberty, Verilog, SDF, the ss and ff corners, and several aggressors and driven nets for the three later cells are not built yet, and each stands in `signoff/pending`.
 
 Each point's class comes from its inputs and the decoupled model alone, before any coupled result is read. The coupled run's own start offset and crossing count are recorded beside it and choose nothing. The rules are tried in this order:
 
@@ -129,10 +177,11 @@ The start limit is 3.5% of VDD and not 5% because the glitch model's holding res
 | path | holds |
 |---|---|
 | `bin/elcouple` | command line |
-| `lib/elcouple/` | the Tcl package: kit, corners, cells, deck, run, miller, study, couple, aggressors, drivers, csv, plot, report, playback |
+| `lib/elcouple/` | the Tcl package: kit, corners, cells, deck, run, miller, study, couple, checks, aggressors, drivers, csv, plot, report, playback |
+| `netlists/` | the level shifter's netlist extracted from the kit's GDS, and `extract.tcl`, which writes it |
 | `templates/` | SPICE deck templates |
 | `studies/` | `nets.tcl`, which builds the net families, the aggressor studies and the driver studies from the kit's wire data, and the files it writes |
-| `signoff/` | `elcouple.toml`, `pending` and the bench commands |
+| `signoff/` | `elcouple.toml`, `elcouple_lowlv.toml`, `pending` and the bench commands |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
 | `benchmarks/` | the model-load benchmark, and the benchmark of the method's cost against bare ngspice with its last report |
 | `doc/` | the design review table and the method notes |
