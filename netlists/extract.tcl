@@ -167,26 +167,8 @@ try {
     }
     close $channel
 
-    # Join continuation lines
-    set channel [open $raw r]
-    set statements {}
-    set number 0
-    foreach line [split [read $channel] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $statements]} {
-                error "line $number of Magic's netlist continues nothing: $line"
-            }
-            lset statements end "[lindex $statements end] [string range $line 1 end]"
-            continue
-        }
-        lappend statements [list $number $line]
-    }
-    close $channel
+    # Join continuation lines with the kit reader's own statement reader
+    set statements [::elcouple::kit::Statements $raw]
 
     # Take the one subcircuit apart
     # Every line must be read, so a capacitor, resistor or diode that Magic might write
@@ -195,8 +177,7 @@ try {
     set subckt {}
     set devices {}
     set ended 0
-    foreach statement $statements {
-        lassign $statement number line
+    foreach {number line} $statements {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] .subckt]} {
             if {$subckt ne ""} {
