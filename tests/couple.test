@@ -36,6 +36,29 @@ test couple-0.2 {a cell's context takes the input threshold from the rail of its
     }
 } -result {{0.6 0.9} {0.9 0.9} {0.8 0.8}}
 
+# Supplies and side pins of each cell's A arc
+puts "couple: sources"
+
+test couple-0.3 {each rail has its own named source, and the side pin holds the level that passes A} -body {
+    set result {}
+    foreach {cell corner} {lpflow_inputiso1p_1 tt_025C_1v80 lpflow_isobufsrckapwr_16 tt_025C_1v80
+            lpflow_lsbuf_lh_isowell_4 tt_025C_1v80_lowlv_1v20} {
+        set stimulus [::elcouple::couple::sources $cell $corner A rise 1.5e-10 5e-10]
+        lappend result $cell [dict get $stimulus supplies] [lrange [dict get $stimulus drive] 1 end] \
+            [dict get $stimulus from] [dict get $stimulus to]
+    }
+    set result
+} -result {lpflow_inputiso1p_1 {{vvgnd vgnd 0 0} {vvnb vnb 0 0} {vvpb vpb 0 1.80} {vvpwr vpwr 0 1.80}} {{vsleep sleep 0 0}} 0 1.80 lpflow_isobufsrckapwr_16 {{vkapwr kapwr 0 1.80} {vvgnd vgnd 0 0} {vvnb vnb 0 0} {vvpb vpb 0 1.80} {vvpwr vpwr 0 1.80}} {{vsleep sleep 0 0}} 0 1.80 lpflow_lsbuf_lh_isowell_4 {{vlowlvpwr lowlvpwr 0 1.20} {vvgnd vgnd 0 0} {vvnb vnb 0 0} {vvpb vpb 0 1.80} {vvpwr vpwr 0 1.80}} {} 0 1.20}
+
+test couple-0.4 {the side state of every A arc lets X follow A} -body {
+    lmap cell [::elcouple::cells::names] {
+        set arc [lsearch -inline -index 1 [dict get [::elcouple::cells::get $cell] arcs] A]
+        set side [dict get $arc side]
+        list $cell [::elcouple::cells::value $cell [dict merge $side {A 0}]] \
+            [::elcouple::cells::value $cell [dict merge $side {A 1}]]
+    }
+} -result {{lpflow_inputiso1p_1 0 1} {lpflow_isobufsrc_8 0 1} {lpflow_clkbufkapwr_4 0 1} {lpflow_lsbuf_lh_isowell_4 0 1} {lpflow_isobufsrckapwr_16 0 1}}
+
 # Classification from the model
 puts "couple: classify"
 
