@@ -62,8 +62,8 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - R10
      - Refinement in CI, a bench at every corner and the fault copies would take CI past 60 minutes on 2 cores.
      - high
-     - Only the tt corner is built, and CI runs one validation net per cell (N4). The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
-     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 6fe9712 (2026-12-21) took 15 min 16 s on two cores: unit tests 40 s, datasheet 135 s, benchmarks 320 s, signoff 421 s (its five benches 128 s, the six fault entries 292 s)
+     - Only the tt corner is built, with the level shifter at tt_025C_1v80_lowlv_1v20, and CI runs one validation net per cell (N4). The fault copies reuse the datasheet's cached sweeps wherever a fault leaves a deck unchanged. The bench runs its own sizing, F and coupled decks on the netlist that ``signoff`` supplies, so they cost their own time. ``make check`` prints each stage's time.
+     - ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 519b449 (2026-12-21) took 27 min 50 s on two cores: unit tests 60 s, datasheet 344 s, benchmarks 372 s, signoff 893 s (both configurations, with nine benches and nine fault entries)
    * - S1
      - Cells characterised from plain netlists may put the ss corner beyond the 25% median against the kit, and a late move to extracted netlists would redo every table.
      - high
@@ -175,7 +175,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 6fe9712 (2026-12-21), which passed (757 unit tests and SIGNOFF PASS) in 15 min 16 s on two cores. The datasheet stage now holds the one-aggressor CI nets, one two-aggressor victim of each cell (12 cases) and the two-driver study (16 cases). Each line not built yet is estimated from that run: the datasheet's 135 s gives about 0.5 s a point on two cores as before, and each fault copy about 50 s.
+The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 519b449 (2026-12-21), which passed (829 unit tests, and SIGNOFF PASS from both configurations) in 27 min 50 s on two cores. The datasheet stage now holds the one-aggressor CI nets of all five cells, one two-aggressor victim of each of the first two cells (12 cases) and the two-driver study (16 cases). Each line not built yet is estimated from that run: the datasheet's 344 s for about 450 points gives about 0.75 s a point on two cores, and each fault copy about 60 s.
 
 .. list-table::
    :header-rows: 1
@@ -184,25 +184,25 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - points
      - two-core time
    * - unit tests
-     - few, and four ngspice checks of the new decks
-     - 40 s, measured
-   * - datasheet at tt: one-aggressor nets (128 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases)
-     - 192
-     - 135 s, measured
+     - few, and ngspice checks of the decks, the extraction and the level-shifter bench
+     - 60 s, measured
+   * - datasheet: one-aggressor nets of five cells (320 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases) at tt, and the level shifter at tt_025C_1v80_lowlv_1v20
+     - 384
+     - 344 s, measured
    * - benchmarks: model load, and the ngspice cost on one core
      - its own
-     - 320 s, measured
-   * - ``signoff run``: five benches, and six fault entries
+     - 372 s, measured
+   * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and seven fault entries
      - its own
-     - 421 s, measured (benches 128 s, faults 292 s)
-   * - the three other cells at tt, one net and one victim each, with their benches
-     - about 300
-     - about 5 min
+     - 675 s, measured (benches 233 s, faults 442 s)
+   * - ``signoff run`` of ``signoff/elcouple_lowlv.toml``: the level shifter's coupled and level benches, and two fault entries
+     - its own
+     - 215 s, measured (benches 69 s, faults 146 s)
    * - the ss corner for five cells, with its benches
-     - 320
-     - about 5 min
+     - about 400
+     - about 10 min
    * - Liberty characterisation of five cells at tt and ss, and the level shifter at lowlv
      - about 2,100
-     - 8 to 13 min
+     - 10 to 16 min
 
-That comes to about 33 to 38 minutes on two cores, within the 60 minutes that CI allows. The ngspice cost benchmark runs the couple stage of one cell twice on one core, so it is the largest single line after the faults.
+That comes to about 48 to 54 minutes on two cores, close to the 60 minutes that CI allows. Moving the benchmarks out of CI (6 min) and reusing the datasheet's sweeps in the fault copies are the next savings.
