@@ -34,10 +34,11 @@ DEPS_SCRIPT = \
 		echo "deps: missing from this machine:$$absent (these come with the machine image and are not installed here)" >&2; \
 		exit 1; \
 	fi; \
-	echo "deps: checking tclsh, tcllib and gnuplot"; \
+	echo "deps: checking tclsh, tcllib, its C accelerators and gnuplot"; \
 	missing=""; \
 	command -v tclsh >/dev/null 2>&1 || missing="$$missing tcl"; \
-	echo "package require csv; package require sha256; package require cmdline" | tclsh >/dev/null 2>&1 || missing="$$missing tcllib"; \
+	echo "package require csv; package require sha256; package require cmdline" | tclsh /dev/stdin >/dev/null 2>&1 || missing="$$missing tcllib"; \
+	echo "package require tcllibc" | tclsh /dev/stdin >/dev/null 2>&1 || missing="$$missing tcllib-critcl"; \
 	command -v gnuplot >/dev/null 2>&1 || missing="$$missing gnuplot-nox"; \
 	if [ -n "$$missing" ]; then \
 		if [ "$$(id -u)" -ne 0 ]; then \
@@ -54,7 +55,7 @@ TEST_SCRIPT = \
 	mkdir -p $(BUILD); \
 	tclsh tests/all.tcl $(TEST_OPTIONS) 2>&1 | tee $(BUILD)/tests.log
 
-# Count both runs, since a stage in check runs without -e
+# Run both selections, and fail when either fails
 DATASHEET_SCRIPT = \
 	status=0; \
 	echo 'datasheet: bin/elcouple datasheet $(ELCOUPLE_OPTIONS)'; \
@@ -88,27 +89,37 @@ STUDIES_SCRIPT = \
 
 BENCH_SCRIPT = \
 	echo "bench: model load"; \
-	tclsh benchmarks/model_load.tcl; \
+	tclsh benchmarks/model_load.tcl --report benchmarks/model_load.txt; \
 	echo "bench: ngspice cost"; \
-	tclsh benchmarks/ngspice_cost.tcl
+	tclsh benchmarks/ngspice_cost.tcl --report benchmarks/ngspice_cost.txt
 
-# Run every configuration, and fail when any of them fails
+# Run every configuration with its whole output in build/signoff-NAME.log, and fail when any of them fails
 SIGNOFF_SCRIPT = \
 	status=0; \
+	mkdir -p $(BUILD); \
 	for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff: signoff run $$config"; \
-		signoff run $$config || status=1; \
+		log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+		rm -f $$log; \
+		echo "signoff: signoff run $$config, output in $$log"; \
+		signoff run $$config 2>&1 | tee $$log || status=1; \
+		if [ ! -f $$log ]; then \
+			echo "signoff: $$log was not written" >&2; \
+			status=1; \
+		fi; \
 	done; \
 	exit $$status
 
-# Run one stage in a subshell, time it and note a failure
+# Run one stage as a make of its own, time it and note a failure
+#
+# The stage must not run in a subshell under ||, because bash turns -e off there
+# and only the stage's last command would count.
 stage = \
 	SECONDS=0; \
 	echo "== stage $(1)"; \
-	( $($(2)) ) || failed="$$failed $(1)"; \
+	$(MAKE) --no-print-directory check-stage STAGE_SCRIPT=$(2) || failed="$$failed $(1)"; \
 	echo "stage $(1): $$SECONDS s"
 
-.PHONY: datasheet deps test couple studies netlists bench signoff check clean
+.PHONY: datasheet deps test couple studies netlists bench signoff check check-stage clean
 
 datasheet: deps
 	@$(DATASHEET_SCRIPT)
@@ -131,6 +142,7 @@ netlists:
 	@echo "netlists: tclsh netlists/extract.tcl"
 	@tclsh netlists/extract.tcl
 
+# Run the benchmarks and write their reports, outside CI
 bench:
 	@$(BENCH_SCRIPT)
 
@@ -145,7 +157,6 @@ check:
 	rm -f $(BUILD)/tests.log; \
 	$(call stage,test,TEST_SCRIPT); \
 	$(call stage,datasheet,DATASHEET_SCRIPT); \
-	$(call stage,bench,BENCH_SCRIPT); \
 	$(call stage,signoff,SIGNOFF_SCRIPT); \
 	echo; \
 	echo "== signoff/pending"; \
@@ -156,6 +167,9 @@ check:
 		exit 1; \
 	fi; \
 	echo "check: every stage passed"
+
+check-stage:
+	@$(if $(and $(filter %_SCRIPT,$(STAGE_SCRIPT)),$(value $(STAGE_SCRIPT))),$($(STAGE_SCRIPT)),echo "check-stage: STAGE_SCRIPT must name a stage script" >&2; exit 1)
 
 clean:
 	@echo "clean: removing $(BUILD)"

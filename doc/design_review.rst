@@ -3,7 +3,7 @@ Design review
 
 This table lists every failing case that a review of the design or of a release has found, and what now covers it. Use it to see which tests and runs hold each fix, and which parts still wait in ``signoff/pending``.
 
-The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, the work on several aggressors and driven nets added M1 to M4, and the work on the three later cells added L1 to L4. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
+The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, the work on several aggressors and driven nets added M1 to M4, and the work on the three later cells added L1 to L4. A review of commit e9ef669 read the benches, CI and records, ran the method on new nets and drew single-line faults at random, which added T1 to T16. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +78,11 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - Several nets driven by real cells are solved together, but every coupled reference uses ideal ramp aggressors, so an error on one net can hide in the path total.
      - high
      - The driver studies (a pair and a row of four nets, each driven by a built cell) are solved together, and their reference is one transistor-level deck with every driver, wire and coupling. The gate judges the quiet validation points of every net per study, corner and edge, and the bench and the report give each net's worst error on its own. Slews are not gated yet.
-     - drivers-4.1 (the reference deck against a testbench written by hand), the ``drivers_*`` rows of ``signoff/elcouple.toml`` and the ``neighbour_glitch`` fault; the per-net tables of ``reports/drivers.txt``; ``plan:slew-factors``
+     - drivers-4.1 (the reference deck against a hand-written testbench), the ``drivers_*`` rows of ``signoff/elcouple.toml`` and the ``neighbour_glitch`` fault; the per-net tables of ``reports/drivers.txt``; ``plan:slew-factors``
    * - V1
      - The bench's reference shares the product's deck builder, so a swapped aggressor direction or a delay taken at the first crossing would pass every test and the sign-off.
      - high
-     - A coupled testbench for lpflow_clkbufkapwr_4 was written by hand (four cases at one arrival on Rv 700 ohm, Cv 110 fF, Cx 90 fF, both opposite cases recrossing 50%), and the product's deck builder and measurement must match it within 0.5 ps. The bench now sizes the nets, sweeps F and counts roots from its own model on the netlist that ``signoff`` supplies, and no longer reads the root count from the CSV.
+     - A hand-written coupled testbench for lpflow_clkbufkapwr_4 (four cases at one arrival on Rv 700 ohm, Cv 110 fF, Cx 90 fF, both opposite cases recrossing 50%) was added, and the product's deck builder and measurement must match it within 0.5 ps. The bench now sizes the nets, sweeps F and counts roots from its own model on the netlist that ``signoff`` supplies, and no longer reads the root count from the CSV.
      - testbench-2.1 to testbench-4.2 (hand deck against ``couple::coupled`` and ``couple::point``, a swapped direction, a first-crossing delay), testbench-5.1 to testbench-5.4 (aggressor levels for rise and fall, same and opposite), testbench-6.1 to testbench-6.7 (first and last crossings that differ, garbled and missing crossings)
    * - V2
      - The bounds count read a factor that the bracket had already clipped, so it could not fail.
@@ -171,6 +171,86 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - medium
      - Each cell names its own development set (short, long or wide) that fits its reach, and the drive-1 cell's range (200 um to 316 um) is stated in the README and the pending list. It has no aggressor study.
      - nets-4.5 and nets-4.5.1 (each set's largest net just past and at its clip), nets-6.1 to nets-6.3 for every cell; ``plan:families:drive-1-range`` and ``plan:aggressors:lpflow_inputiso1p_1``
+   * - T1
+     - ``couple::terms`` clipped each aggressor's change to VDD before beta was formed, which is exactly the charge bounds, so ``factors_out_of_bounds`` could not fail: a neighbour that moved 3.6 V inside the window still gave 1 - beta = -1.
+     - high
+     - No factor is clipped. A driven neighbour whose own glitch moves it more than VDD inside the window breaks the assumption of the bounds, so the model gives such a net the class ``overswing`` and its factors are printed apart as ``overswing_factors``. No driven net of any driver study reached it (largest move 0.995 of VDD, development and validation of both studies on the working tree of this change), so no row lists it.
+     - gates-1.1 to gates-1.3 (a ramp of twice the swing gives beta 4 and a count of 1, against 0 with the old clip), gates-2.1 to gates-2.5, aggressors-1.4
+   * - T2
+     - The pending filter of CI refused a list of patterns, so rows such as ``elcouple:spec`` or ``elcouple:spec:drivers_newton`` passed it, signoff printed SIGNOFF OPEN, which exits 0, and CI was green.
+     - high
+     - A row under a configuration's name (``*`` read as signoff reads it) may only leave a cell or corner out of the Liberty in signoff's form or give a reason that starts with ``tool:``. CI reads the last line of each configuration's log and fails unless it is SIGNOFF PASS, or SIGNOFF OPEN with only such rows.
+     - runner-4.1 to runner-4.16, runner-6.1 to runner-6.12, runner-7.1 to runner-7.6 (a copy of the old ``.ci/run`` exits 0 on the three keys and on a missing log)
+   * - T3
+     - Each stage of ``make check`` ran in ``( ... ) || failed=...``, which turns ``-e`` off, so only a stage's last command counted.
+     - high
+     - Each stage runs as a make of its own under ``-eu -o pipefail``, so every command counts, and ``check`` still goes on to the signoff verdict and the pending list.
+     - make-2.2 (``false`` as the first command of the datasheet stage of a copy of the Makefile makes ``make check`` fail; the old Makefile exited 0), make-2.3 to make-2.7
+   * - T4
+     - The benches filled any case missing from the written CSV from the couple stage's record, listed or not, and printed the count of quiet values withheld without holding it, so a views bug that blanked or dropped a passing edge's values passed.
+     - high
+     - A case missing from the written CSV is added only for an item that ``signoff/pending`` lists as left out, by name, and any other missing case fails the bench. Quiet values withheld from an unlisted item are counted in ``quiet_withheld_points``, which a ``*_withheld`` row of every bench holds to 0.
+     - gates-3.3 (blanked values of an edge are counted), playback-4.14 to playback-4.17; fault ``blank_written_values`` (caught by ``isobufsrc_8_withheld``)
+   * - T5
+     - The benches checked each written net's wire against its study, but not the slews, arrival units and count of the cases that the study plans at CI scope.
+     - medium
+     - Every bench holds the written cases and the stage's record to the study's CI plan before it simulates: each planned case once, with its slew, direction, arrival unit (or aggressor count, or edge and skew), and no other case.
+     - gates-4.1 to gates-4.6 (a dropped case, a changed slew, an extra case, a changed arrival or direction), playback-4.18
+   * - T6
+     - The benches decided each point's class with the product's own model, and every quiet-points row asked for one point an edge, so a fault that moved bad quiet points into another class passed.
+     - high
+     - ``tclsh studies/nets.tcl classes build`` writes the class of every CI validation case from the couple stage's record of a ``make datasheet`` run into a list that each study file names (``studies/*.classes.csv``). Every bench counts the cases whose class, from its own model or as written, differs from the list, and a ``*_classes`` row holds the count to 0.
+     - gates-5.1 to gates-5.6, stage-1.4; fault ``overlap_widened`` (caught by ``isobufsrc_8_classes``)
+   * - T7
+     - The driver bench had no row on its cases outside the bracket, and its quiet points were summed over studies and edges, so a pair run whose falling edge had no quiet net passed. The README said the plain approximation was solved on every case.
+     - medium
+     - ``drivers_bounds_bracket`` holds the cases outside the bracket to 0, and ``drivers_pair_rise_points`` and ``drivers_pair_fall_points`` hold each edge of the CI study to at least one quiet net. The README now says that driven nets are solved with the start term only.
+     - the rows of ``signoff/elcouple.toml``; the bench prints ``STUDY_EDGE_quiet_points`` for every study it runs
+   * - T8
+     - ``bin/elcouple`` printed MISS and exited 0 at every scope, so a new miss in ``make studies`` on a net of an item already left out passed everything.
+     - high
+     - At the studies scope every net that misses in a set other than development must stand in ``signoff/pending`` as ``plan:miss:KIND:OWNER/CORNER/EDGE/NET`` with a reason, or the command exits non-zero after writing every view; a listed net that no longer misses fails too. The CI scope still leaves the verdict to the bench.
+     - elcouple-1.1 to elcouple-3.1; ``plan:miss:aggressors:lpflow_isobufsrc_8/tt_025C_1v80/rise/w2``, ``plan:miss:drivers:row4/tt_025C_1v80/rise/row4.n1``
+   * - T9
+     - A left-out item's CI cases still held the gated worst, so leaving out could not clear a miss at CI scope.
+     - medium
+     - The CI cases of an item listed as left out leave the gated worst and are printed as ``left_out_quiet_worst_error_pct``; a ``[[spec]]`` row holds that figure to the error that the pending row quotes. Quiet points per edge count them.
+     - gates-3.1, gates-3.2, gates-6.1 (every left-out item with CI cases has a row holding its quoted error); ``aggressors_isobufsrc_8_left_out_error``
+   * - T10
+     - The ngspice cost benchmark took 4.4 minutes of CI and gated nothing, and whole-run pairs could not resolve 5%.
+     - medium
+     - The benchmarks run in ``make bench``, outside ``make check``. The cost benchmark reads the stage's own CPU and that of its ngspice children from one run, and tcllib-critcl is installed for the cache keys.
+     - make-2.8 (check runs no benchmark), make-3.1, make-3.2; ``benchmarks/ngspice_cost.txt`` (split 1.040, target 1.05) and ``benchmarks/model_load.txt``
+   * - T11
+     - The driver studies' validation draws of seeds 7341 and 7343 and the net families' draws of seeds 6211 and 6223 were replaced and no longer ran, and their misses stood on no list.
+     - medium
+     - Each replaced draw stays in its study file as a named set (draw6211, draw6223, draw7341, draw7343), rebuilt from its seed by ``studies/nets.tcl`` (draw6211, draw6223 and draw7343 match their committed history line for line; draw7341 was never committed). Only ``make studies`` runs them, the gate does not judge them, and the reports list each of their nets beside the current draws. Their misses stand in ``signoff/pending`` as ``plan:miss`` rows.
+     - nets-11.1 to nets-11.3, studies-8.1 to studies-8.7 and studies-11.1 to studies-11.4; ``plan:miss:drivers:row4/tt_025C_1v80/rise/row4.n4`` and ``plan:miss:drivers:row4/tt_025C_1v80/fall/row4.n1``
+   * - T12
+     - No test held the drivers' leaning rule, their recrossing guard of 0.15, Newton-Raphson's restart from Cmax and its combined limit, the plain update after ten halvings, the stage's stop on Cv + 3 Cx past the sizing load, or ``csv::leftout`` on an unknown cell or corner.
+     - medium
+     - Each limit is tested at it and just past it, in both orders where a neighbour is picked. ``csv::leftout`` now refuses an owner that is no cell (or, for the driver views, no driver study) and a corner that is not in the corner table, naming the line.
+     - limits-1.1 to limits-1.6, limits-2.1, limits-2.2, limits-3.1 to limits-3.4, limits-4.1, limits-4.2, limits-6.1, limits-6.2, stage-1.6, limits-7.3 to limits-7.7 (``lpflow_isobufsrc8/tt_025C_1v80/rise`` fails)
+   * - T13
+     - The plain approximation's Ceff, the real cell's holding resistance with the rail each model reads, and the ss sizing clips had no second calculation.
+     - medium
+     - The plain and corrected Ceff of one lpflow_isobufsrc_8 case are worked out from a committed F table (221.633 fF and 239.637 fF, 8.1% apart). A hand-written testbench forces 4 uA into X (175.2 ohm low and 1042.1 ohm high, against the product's 175.7 and 1048.8 ohm). Both ss clips are simulated again at ss_100C_1v60 and give 1499.99 ps from 20% to 80%.
+     - handcalc-1.1 to handcalc-1.6 (a start term in the plain map, or the two swapped, fails), handcalc-2.1 to handcalc-2.7 and stage-1.8 (each table's resistance and far rail), handcalc-3.1 to handcalc-3.5 (twice the load or the other edge misses by 20% to 99%)
+   * - T14
+     - Records were untrue: the study files said their draws had judged no commit, the pending list quoted class errors that no committed report held and CPU times without a run, ``plan:histogram-slews`` said iteration plots were not built, no record showed the changed faults caught, and ``first_aggressor_only.patch`` said the later aggressors held their level.
+     - low
+     - The study files name the commit their draws first judged. The reports of several aggressors and of the driver studies give the worst error of each class, and the pending rows quote the committed ``make studies`` reports. The cost row is gone, since ``make bench`` now meets its target in one run. The iteration plots are named as built. The fault patches were rewritten for the unclipped factor and say what they change. The CI run's fault verdicts are kept in ``samples/signoff/faults.txt``.
+     - ``samples/studies/``, ``samples/signoff/faults.txt``, gates-7.1 (every patch says it is a deliberate test bug, applies to the tree and has a fault entry)
+   * - T15
+     - Two single-line faults of the review's random draw survived: dropping ``set sources {}`` before each neighbour of a driven net (the row of four only), and dropping ``continue`` in ``csv::leftout``.
+     - medium
+     - A three-net row checks each neighbour waveform of its middle net against the one built for that neighbour alone, and pending lists with a blank first line and a ``#`` comment without a space are read.
+     - limits-5.1 (0.520 V against 0.208 V with the line dropped), limits-7.1, limits-7.2
+   * - T16
+     - No unit test reached ``couple::study`` or ``aggressors::row``, and the datasheet exited 0 after writing an empty table of several aggressors.
+     - medium
+     - A small study of one short net, one victim with two aggressors and a two-net driver study runs the stage at CI scope in the unit tests. ``bin/elcouple`` exits non-zero, naming the table, when a table that its scope plans has no rows. The small study found a driven net (duo.n1) that the model calls quiet at 2.30 of the bound, which stays in as a listed miss.
+     - stage-1.1 to stage-1.8, stage-2.1, stage-2.2, elcouple-4.1, elcouple-4.2; ``tests:stage-1.7``
 
 CI budget
 ---------

@@ -100,6 +100,9 @@ A delay calculator that uses the method has no coupled run to consult, so each p
    * - class
      - rule, from the model
      - treatment
+   * - overswing
+     - a driven neighbour (a net of a driver study) moves by more than VDD between ts and tth at the root, which the charge bounds of 1 - beta exclude; ideal-ramp aggressors never reach it
+     - not written; its factors are counted apart from the bound count
    * - non-zero initial voltage
      - the Section 4 glitch offset at the decoupled start, at the root, exceeds 3.5% of VDD
      - not written; listed with its worst validation error
@@ -123,7 +126,7 @@ The coupled run's own class (a start more than 5% of VDD off the rail at ts0, or
 The sign-off bench
 ------------------
 
-``signoff/coupled_bench.tcl`` judges what was written. It runs on the models and netlist that ``signoff`` supplies, so none of its decks come from the datasheet's cache. For every net in the written CSV it sizes both edges, measures the holding resistance at both rails and sweeps F again, decides each point's class from that model alone, and runs fresh coupled decks at the written validation arrivals. A quiet point is judged on its written value, or on the couple stage's recorded value where the views withheld it, and every written value is held to its bound whatever class the bench gives it, so a miss shows as a value and a planted fault is caught by value. Its deck builder and crossing measurement are the product's, so they are checked against a coupled testbench written by hand (``tests/cases/coupled/``) for lpflow_clkbufkapwr_4 on Rv 700 ohm, Cv 110 fF and Cx 90 fF: four cases at one arrival, in which both opposite cases recross 50%. The product's last-crossing delays match the hand deck within 0.5 ps (testbench-2.1 to testbench-4.2).
+``signoff/coupled_bench.tcl`` judges what was written. It runs on the models and netlist that ``signoff`` supplies, so none of its decks come from the datasheet's cache. For every net in the written CSV it sizes both edges, measures the holding resistance at both rails and sweeps F again, decides each point's class from that model alone, and runs fresh coupled decks at the written validation arrivals. Before it simulates, it holds the written cases and the couple stage's record to the study's CI plan, and afterwards it counts every case whose class, from its own model or as written, differs from the study's committed class list. A quiet point is judged on its written value, or on the couple stage's recorded value where the views withheld it, and such withheld points are counted and held to 0 unless ``signoff/pending`` lists their cell, corner and edge as left out, in which case they are judged apart and printed as their own figure. Every written value is held to its bound whatever class the bench gives it, so a miss shows as a value and a planted fault is caught by value. Its deck builder and crossing measurement are the product's, so they are checked against a hand-written coupled testbench (``tests/cases/coupled/``) for lpflow_clkbufkapwr_4 on Rv 700 ohm, Cv 110 fF and Cx 90 fF: four cases at one arrival, in which both opposite cases recross 50%. The product's last-crossing delays match the hand-written deck within 0.5 ps (testbench-2.1 to testbench-4.2).
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +522,7 @@ The map sums one term per aggressor and one glitch per aggressor, each with the 
 
     g(C) = Cv + sum over i of (1 - beta_i) Cx_i - (Cv + sum of Cx) V0 / dVv
 
-where V0 is the sum of the glitch model's offsets at ts, each through the holding resistance plus Rv against the whole node. The bracket comes from the sum of Cx, and each 1 - beta_i is held to its own charge bounds. The classes are the one-aggressor rules applied to the sum: the start guard reads the summed offset, the recrossing margin adds the change after tth of every aggressor that still moves once one moves against the victim, and a point is in the overlap class when any aggressor ends in the overlap part of the window. The reference deck (``templates/aggressors.sp``) runs a quiet run and then up to 12 cases of one victim and edge, each setting every aggressor's ramp at once. aggressors-4.1 checks it against a testbench written by hand at one case (two aggressors on lpflow_clkbufkapwr_4 rising, one with and one against the victim), where the two agree within 0.5 ps.
+where V0 is the sum of the glitch model's offsets at ts, each through the holding resistance plus Rv against the whole node. The bracket comes from the sum of Cx, and each 1 - beta_i is held to its own charge bounds. The classes are the one-aggressor rules applied to the sum: the start guard reads the summed offset, the recrossing margin adds the change after tth of every aggressor that still moves once one moves against the victim, and a point is in the overlap class when any aggressor ends in the overlap part of the window. The reference deck (``templates/aggressors.sp``) runs a quiet run and then up to 12 cases of one victim and edge, each setting every aggressor's ramp at once. aggressors-4.1 checks it against a hand-written testbench at one case (two aggressors on lpflow_clkbufkapwr_4 rising, one with and one against the victim), where the two agree within 0.5 ps.
 
 No setting was chosen for several aggressors: the one-aggressor rules and guards apply unchanged. The first 12 validation cases of each CI victim were run once in development of the stage, before the development cases, and nothing was changed after.
 
@@ -550,13 +553,13 @@ Each net has one Ceff. The aggressor that net i sees from net j is net j's own d
      - 1.729 V
      - 1.800 V
 
-A neighbour is driven through its own wire, so it does not hold its level while the victim moves. Until the neighbour starts its own edge, its waveform therefore also carries the glitch that its own neighbours' decoupled waveforms (the victim's among them) put on it, through its driver's holding resistance before its edge plus its Rv, against its Cv plus the sum of its Cx. That is the circuit of the paper's Section 4, applied to the neighbour. Only their change before the neighbour's start is taken, because from then on the neighbour's own waveform, at a Ceff that already holds their pull, takes over. A neighbour's change over the victim's window is held to one swing, as the charge bounds assume.
+A neighbour is driven through its own wire, so it does not hold its level while the victim moves. Until the neighbour starts its own edge, its waveform therefore also carries the glitch that its own neighbours' decoupled waveforms (the victim's among them) put on it, through its driver's holding resistance before its edge plus its Rv, against its Cv plus the sum of its Cx. That is the circuit of the paper's Section 4, applied to the neighbour. Only their change before the neighbour's start is taken, because from then on the neighbour's own waveform, at a Ceff that already holds their pull, takes over. A neighbour's change over the victim's window is never clipped. Where it exceeds one swing, the charge bounds do not hold, and the net takes the overswing class. On every case of both driver studies, development and validation, the largest change was 0.995 of VDD (working tree of this change, base de60c39).
 
 The map of every net is evaluated at once, with each net's g held to its bracket, so a net whose start term lifts g past Cmax rests there while the others converge, and is reported outside the model. The fixed point updates every net from the last iterate. Newton-Raphson solves all nets together with a Jacobian of forward differences (0.5% of each Ceff, toward the inside of its bracket), and halves a step that does not reduce the largest relative residual, up to ten times. Where ten halvings do not help, because a kink of the piecewise-linear g leaves the step no descent, it takes the plain update for that iteration. Both start from every net's Cv plus the sum of its Cx and stop when every residual is below 1e-5 of its Ceff. The fixed point stops unconverged after 60 iterations. Newton-Raphson, where it does not converge in 20, starts once more from every net's Cmax, and the iterations of both starts are counted, so its limit is 40.
 
 Each net is then decided from the model with its neighbours held at the Newton-Raphson solution: the summed start offset, the roots of its own f, the recrossing margin and where each neighbour reaches 95% in its window. A net also joins the non-zero start class when its factor from one neighbour is 0.1 or more in size and that neighbour starts its own edge before the net's threshold crossing with a model offset above 3.5% of VDD, because a neighbour's waveform from its table starts at the rail. The decoupled delay of each net is simulated once more at its Ceff.
 
-The reference deck (``templates/drivers.sp``) holds every driver cell, every wire and every coupling, and sets every input at once for up to four cases. drivers-4.1 checks it against a testbench written by hand at one case of the pair, where both nets agree within 0.5 ps (262.70 against 262.67 ps, and 688.30 against 688.26 ps). The gate is held per study, corner and edge over the quiet validation points of every net, and each net's worst error is reported on its own.
+The reference deck (``templates/drivers.sp``) holds every driver cell, every wire and every coupling, and sets every input at once for up to four cases. drivers-4.1 checks it against a hand-written testbench at one case of the pair, where both nets agree within 0.5 ps (262.70 against 262.67 ps, and 688.30 against 688.26 ps). The gate is held per study, corner and edge over the quiet validation points of every net, and each net's worst error is reported on its own.
 
 The settings were chosen on the development cases (seed 7331), first 16 of the pair and 12 of the row:
 

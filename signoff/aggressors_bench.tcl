@@ -15,8 +15,9 @@ lassign [signoff_inputs] header netlist corner folder build
 check_ports $netlist $kit $cell
 
 # Play back the written CSV and the couple stage's record
-lassign [play_back $cell $corner $cell.aggressors.csv aggressors ::elcouple::study::aggressors_of] \
+lassign [play_back $cell $corner $cell.aggressors.csv aggressors ::elcouple::study::aggressors_of aggressor_views] \
     stage study writtenByCase stageByCase
+
 
 # Check each written victim and case against the study
 #
@@ -77,6 +78,20 @@ dict for {key row} $writtenByCase {
     dict lappend points $cell,$edge,$victim $point
 }
 
+# Hold the cases to the study's CI plan: both edges of the CI victim, its first cases
+set planned {}
+dict for {victim plan} [::elcouple::study::aggressor_plan $study ci] {
+    foreach edge $::elcouple::couple::edges {
+        set point 0
+        foreach case [dict get $plan cases] {
+            dict set planned $edge,$victim,$point [dict create edge $edge net $victim \
+                aggressor_count [dict size $case]]
+            incr point
+        }
+    }
+}
+check_plan $cell $writtenByCase $stageByCase $planned
+
 # Rebuild the written victims on signoff's models and netlist, each with its written cases
 set prelude ".include \"$header\""
 ::elcouple::run::configure -build [file join $folder build] -jobs 2
@@ -106,6 +121,7 @@ if {[catch {::elcouple::aggressors::cases $contexts $planned $results} cases]} {
     fail $cases
 }
 set judged {}
+set classes {}
 dict for {id case} $cases {
     lassign [split [dict get $case key] ,] caseCell edge victim
     set point [lindex [dict get $orders [dict get $case key]] [dict get $case point]]
@@ -125,7 +141,8 @@ dict for {id case} $cases {
         written_class [dict get $row class] measured_class [dict get $case measured_class] \
         coupled [dict get $case delay] written_ps [dict get $row decoupled_ps] \
         recorded_ps [dict get $stageByCase $key decoupled_ps] \
-        plain_ps [dict get $stageByCase $key plain_decoupled_ps]]
+        plain_ps [dict get $stageByCase $key plain_decoupled_ps] left_out [dict get $row left_out]]
+    dict set classes $key [list $class [dict get $row class]]
 }
 if {[llength $judged] != [dict size $writtenByCase]} {
     fail "[dict size $writtenByCase] validation cases are written but [llength $judged] were run fresh"
@@ -139,7 +156,9 @@ if {[catch {::elcouple::playback::solvers $stage aggressors} solvers]} {
 
 # Print the gated figures, then the reported ones
 puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
+check_classes $cell $corner $study $classes
 puts "factors_out_of_bounds = [dict get $solvers beyond]"
+puts "overswing_factors = [dict get $solvers overswing]"
 puts "cases_outside_bracket = [dict get $solvers outside]"
 puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
 puts "factors_judged = [dict get $solvers judged]"

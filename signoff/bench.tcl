@@ -105,8 +105,9 @@ proc validation_rows {rows what item} {
 # Play back the written CSV and the couple stage's record of a cell with its study
 #
 # The validation rows of both are indexed by case, and a written CSV without one is refused.
-# READER is the command that reads the study of the cell.
-proc play_back {cell corner file kind reader} {
+# READER is the command that reads the study of the cell, and CHECK the check name of its
+# left-out rows in signoff/pending.
+proc play_back {cell corner file kind reader check} {
     global build
     if {[catch {
         set written [::elcouple::csv::read_view [file join $build csv $file] $kind]
@@ -117,7 +118,7 @@ proc play_back {cell corner file kind reader} {
     }
     set writtenByCase [validation_rows $written "the written CSV of $cell" case]
     set stageByCase [validation_rows $stage "the couple stage's record of $cell" case]
-    set writtenByCase [with_left_out $writtenByCase $stageByCase $kind "$cell at $corner"]
+    set writtenByCase [with_left_out $writtenByCase $stageByCase $kind "$cell at $corner" $check]
     if {[dict size $writtenByCase] == 0} {
         fail "the written CSV of $cell holds no validation rows, so nothing can be judged"
     }
@@ -125,26 +126,73 @@ proc play_back {cell corner file kind reader} {
     return [list $stage $study $writtenByCase $stageByCase]
 }
 
-# Add the recorded cases of an item that the views left out, with no written value
+# Add the recorded cases of the items that signoff/pending lists as left out, with no written value
 #
-# A cell, corner and edge that missed in a fuller run is left out of the written CSV, but its
-# CI cases are still judged on the values that the couple stage recorded.
-proc with_left_out {writtenByCase stageByCase kind what} {
+# A cell, corner and edge that missed in a fuller run is left out of the written CSV and listed
+# by name, and its CI cases are judged apart on the values that the couple stage recorded. A
+# case that the written CSV lacks for any other reason is refused.
+proc with_left_out {writtenByCase stageByCase kind what check} {
+    if {[catch {::elcouple::csv::leftout [file join $::home signoff pending] $check} listed]} {
+        fail $listed
+    }
+    dict for {key row} $writtenByCase {
+        set item [::elcouple::csv::ItemOf $row $kind]
+        if {$item in $listed} {
+            fail "the written CSV of $what holds case $key of $item, which signoff/pending lists as left out"
+        }
+        dict set writtenByCase $key left_out 0
+    }
     set added 0
     dict for {key row} $stageByCase {
         if {[dict exists $writtenByCase $key]} continue
+        set item [::elcouple::csv::ItemOf $row $kind]
+        if {$item ni $listed} {
+            fail "the written CSV of $what lacks case $key of $item, which signoff/pending does not list as left out"
+        }
         foreach column [dict get [::elcouple::csv::Schema $kind] decoupled] {
             dict set row $column {}
         }
         dict set row unwritten_error_pct {}
         dict set row unwritten "left out"
+        dict set row left_out 1
         dict set writtenByCase $key $row
         incr added
     }
     if {$added} {
-        puts "$::bench: $added validation cases of $what are left out of the written CSV and judged on their recorded values"
+        puts "$::bench: $added validation cases of $what belong to items listed as left out and are judged apart on their recorded values"
     }
     return $writtenByCase
+}
+
+# Hold the written cases and the stage's record to the study's CI plan
+proc check_plan {what writtenByCase stageByCase planned} {
+    if {[catch {
+        ::elcouple::playback::planned "the written CSV of $what" $writtenByCase $planned
+        ::elcouple::playback::planned "the couple stage's record of $what" $stageByCase $planned
+    } message]} {
+        fail $message
+    }
+    puts "$::bench: the [dict size $planned] validation cases of $what are those of the study's CI plan"
+}
+
+# Count the cases whose class, from the bench's own model or as written, differs from the class list
+#
+# CASES maps each case key to a pair of the bench's class and the written one.
+proc check_classes {what corner body cases} {
+    if {[catch {
+        set listed [::elcouple::study::classes $body]
+        set own [::elcouple::playback::listed_classes $what $corner [dict map {key pair} $cases {lindex $pair 0}] $listed]
+        set written [::elcouple::playback::listed_classes $what $corner [dict map {key pair} $cases {lindex $pair 1}] $listed]
+    } message]} {
+        fail $message
+    }
+    foreach {source differ} [list "the bench's own model" $own "the written CSV" $written] {
+        foreach entry $differ {
+            lassign $entry key class wanted
+            puts "$::bench: case $key is $class by $source but $wanted in the class list of the study"
+        }
+    }
+    puts "listed_class_mismatches = [expr {[llength $own] + [llength $written]}]"
 }
 
 # Hold the written Rv and capacitances of a row to its wire in the study, to the digits the CSV keeps
@@ -188,8 +236,18 @@ proc print_verdict {verdict} {
     puts "quiet_withheld_points = [dict get $verdict withheld]"
     puts "quiet_unjudged_points = [dict get $verdict unjudged]"
     puts "written_not_quiet_points = [dict get $verdict written_other]"
+    print_left_out $verdict
     print_classes $verdict
     print_edges $verdict
+}
+
+# Print the figures of the quiet points of items listed as left out, which gate nothing here
+proc print_left_out {verdict} {
+    puts "left_out_quiet_points = [dict get $verdict left_out]"
+    if {[dict get $verdict left_out] > 0} {
+        puts "left_out_quiet_worst_error_pct = [format %.3f [dict get $verdict left_out_worst]]"
+        puts "left_out_quiet_error_over_bound = [format %.4f [dict get $verdict left_out_over_bound]]"
+    }
 }
 
 # Print the share and worst error of each class

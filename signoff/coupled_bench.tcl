@@ -16,7 +16,7 @@ lassign [signoff_inputs] header netlist corner folder build
 check_ports $netlist $kit $cell
 
 # Play back the written CSV and the couple stage's record
-lassign [play_back $cell $corner $cell.csv single ::elcouple::study::of] stage study writtenByCase stageByCase
+lassign [play_back $cell $corner $cell.csv single ::elcouple::study::of views] stage study writtenByCase stageByCase
 
 # Check each written net against the study
 #
@@ -54,6 +54,24 @@ dict for {key row} $writtenByCase {
     }
     dict set sweeps $name points $point $arrival
 }
+
+# Hold the cases to the study's CI plan: both edges of the CI net, each slew and direction, the first arrivals
+set planned {}
+lassign [::elcouple::study::plan $study ci] ciNet ciPlan
+foreach edge $::elcouple::couple::edges {
+    foreach slew [dict get $ciPlan slews] {
+        foreach direction $::elcouple::couple::directions {
+            set point 0
+            foreach unit [dict get $ciPlan arrivals] {
+                set slewPs [::elcouple::couple::Ps $slew]
+                dict set planned [join [list $edge $ciNet $slewPs $direction $point] ,] [dict create \
+                    edge $edge net $ciNet aggressor_slew_ps $slewPs direction $direction arrival_tv $unit]
+                incr point
+            }
+        }
+    }
+}
+check_plan $cell $writtenByCase $stageByCase $planned
 
 # Size the nets and sweep F again on signoff's models and netlist, on both edges of every net
 set prelude ".include \"$header\""
@@ -102,6 +120,7 @@ if {[catch {::elcouple::run::sessions $decks} results]} {
 
 # Decide each fresh point's class from the bench's own F table, then read its coupled run
 set points {}
+set classes {}
 dict for {name sweep} $sweeps {
     set context [dict get $contexts $cell,[dict get $sweep edge],[dict get $sweep net]]
     set levels [dict get $context levels]
@@ -135,7 +154,8 @@ dict for {name sweep} $sweeps {
             class $class written_class [dict get $row class] measured_class $measuredClass \
             coupled [dict get $measured delay] written_ps [dict get $row decoupled_ps] \
             recorded_ps [dict get $stageByCase $key decoupled_ps] \
-            plain_ps [dict get $stageByCase $key plain_decoupled_ps]]
+            plain_ps [dict get $stageByCase $key plain_decoupled_ps] left_out [dict get $row left_out]]
+        dict set classes $key [list $class [dict get $row class]]
     }
 
     # Hold the quiet run of each deck to the F sweep at Cv + Cx
@@ -155,7 +175,9 @@ if {[catch {::elcouple::playback::solvers $stage} solvers]} {
 
 # Print the gated figures, then the reported ones
 puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
+check_classes $cell $corner $study $classes
 puts "factors_out_of_bounds = [dict get $solvers beyond]"
+puts "overswing_factors = [dict get $solvers overswing]"
 puts "cases_outside_bracket = [dict get $solvers outside]"
 puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
 print_verdict $verdict

@@ -34,11 +34,12 @@ if {[catch {
 }
 set writtenByNet [validation_nets $written "the written CSV of the driver studies"]
 set stageByNet [validation_nets $stage "the couple stage's record of the driver studies"]
-set writtenByNet [with_left_out $writtenByNet $stageByNet drivers "the driver studies at $corner"]
+set writtenByNet [with_left_out $writtenByNet $stageByNet drivers "the driver studies at $corner" driver_views]
 if {[dict size $writtenByNet] == 0} {
     fail "the written CSV of the driver studies holds no validation rows, so nothing can be judged"
 }
 puts "drivers_bench: driver studies at $corner, [llength $written] written rows, [dict size $writtenByNet] validation nets"
+
 
 # Check each written net and case against the studies
 #
@@ -102,6 +103,18 @@ dict for {study points} $chosen {
     }
 }
 
+# Hold the nets to the CI plan: every net of the CI study's first validation cases, with each one's edge and skew
+set planned {}
+dict for {study cases} [::elcouple::study::driver_plan $body ci] {
+    foreach case $cases {
+        dict for {net drawn} [dict get $case nets] {
+            dict set planned $study,[dict get $case case],$net [dict create study $study net $study.$net \
+                edge [dict get $drawn edge] skew_ps [::elcouple::couple::Ps [dict get $drawn skew]]]
+        }
+    }
+}
+check_plan "the driver studies" $writtenByNet $stageByNet $planned
+
 # Instantiate every driver by the ports of the netlist that signoff supplies
 set cells {}
 dict for {study points} $chosen {
@@ -150,6 +163,8 @@ if {[catch {::elcouple::drivers::cases $contexts $planned $results} solved]} {
 set judged {}
 set roots {}
 set solves {}
+set classes {}
+set studyEdges {}
 dict for {id answer} $solved {
     set study [dict get $answer study]
     set point [dict get $answer point]
@@ -174,7 +189,12 @@ dict for {id answer} $solved {
         lappend judged [dict create key $key edge $edge net ${study}_$net class $class \
             written_class [dict get $row class] measured_class [dict get $model measured_class] \
             coupled [dict get $model delay] written_ps [dict get $row decoupled_ps] \
-            recorded_ps [dict get $stageByNet $key decoupled_ps] plain_ps {}]
+            recorded_ps [dict get $stageByNet $key decoupled_ps] plain_ps {} left_out [dict get $row left_out]]
+        dict set classes $key [list $class [dict get $row class]]
+        dict set studyEdges $study,$edge [expr {[dict exists $studyEdges $study,$edge] ? [dict get $studyEdges $study,$edge] : 0}]
+        if {$class eq "quiet"} {
+            dict incr studyEdges $study,$edge
+        }
 
         # Keep the bench's own root of the net for the bounds and the solvers
         set solution [dict get $model solution]
@@ -182,7 +202,7 @@ dict for {id answer} $solved {
         if {![dict get $solution outside]} {
             set factors [lmap beta [dict get $solution betas] {expr {1.0 - $beta}}]
         }
-        lappend roots [dict create edge $edge set validation net $study.$net point $point \
+        lappend roots [dict create edge $edge set validation net $study.$net point $point class $class \
             outside [dict get $solution outside] neighbours [dict keys [dict get $contexts [dict get $model key] neighbours]] \
             one_minus_beta $factors one_minus_beta_lo [dict get $solution low] \
             one_minus_beta_hi [dict get $solution high] fp_converged $fixed nr_converged $newton \
@@ -204,9 +224,18 @@ if {[catch {
 puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
 puts "quiet_unjudged_points = [dict get $verdict unjudged]"
 puts "quiet_points = [expr {[dict get $verdict edges rise quiet] + [dict get $verdict edges fall quiet]}]"
+foreach study [lsort [dict keys $chosen]] {
+    foreach edge $::elcouple::playback::edges {
+        set count [expr {[dict exists $studyEdges $study,$edge] ? [dict get $studyEdges $study,$edge] : 0}]
+        puts "${study}_${edge}_quiet_points = $count"
+    }
+}
+check_classes "the driver studies" $corner $body $classes
+puts "quiet_withheld_points = [dict get $verdict withheld]"
 puts "newton_unconverged_cases = [dict get $convergence nr_unconverged]"
 puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
 puts "factors_out_of_bounds = [dict get $solvers beyond]"
+puts "overswing_factors = [dict get $solvers overswing]"
 puts "fixed_point_unconverged_cases = [dict get $convergence fp_unconverged]"
 puts "solved_cases = [dict get $convergence cases]"
 puts "fp_iterations_median = [dict get $convergence fp_median]"
@@ -218,8 +247,8 @@ puts "factors_judged = [dict get $solvers judged]"
 puts "validation_points = [dict get $verdict total]"
 puts "class_mismatches = [dict get $verdict mismatches]"
 puts "measured_class_disagreements = [dict get $verdict disagreements]"
-puts "quiet_withheld_points = [dict get $verdict withheld]"
 puts "written_not_quiet_points = [dict get $verdict written_other]"
+print_left_out $verdict
 print_classes $verdict
 foreach edge {rise fall} {
     set figures [dict get $verdict edges $edge]

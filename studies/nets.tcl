@@ -40,6 +40,13 @@ namespace eval ::nets {
         lpflow_lsbuf_lh_isowell_4 {seed 7251 judged 8645a1c development long}
     }
 
+    # Validation draws that judged a commit and were replaced, each kept as a set of its own
+    # Commit e6f3c2a drew four validation nets on any layer and spacing, so these draws spread that way.
+    variable oldDraws {
+        lpflow_isobufsrc_8 {draw6211 {seed 6211 judged e6f3c2a spread any}}
+        lpflow_clkbufkapwr_4 {draw6223 {seed 6223 judged e6f3c2a spread any}}
+    }
+
     # The drive-1 cell reaches its 1.5 ns slew near 0.1 pF, so its nets stay near the shortest,
     # and the drive-16 cell stays below it up to the longest net, which its own set spans
     variable development {
@@ -72,6 +79,7 @@ namespace eval ::nets {
         }
     }
     variable developmentSlews {40 150 500}
+    variable anyNets 4
 
     # Net lengths in um
     variable shortest 200
@@ -115,10 +123,14 @@ namespace eval ::nets {
     }
     variable driverWire {met2 min}
     variable driverShare 0.9
-    variable driverSeeds {development 7331 validation 7345 replaced {7341 7343}}
+    variable driverSeeds {development 7331 validation 7345}
     variable driverCases {
         development {pair 48 row4 24}
         validation {pair 16 row4 12}
+    }
+    variable driverDraws {
+        draw7341 {seed 7341 judged {} cases {pair 16 row4 12}}
+        draw7343 {seed 7343 judged 29aa6e6 cases {pair 16 row4 12}}
     }
     variable skewRange 600
     variable ciDriver {study pair cases 16}
@@ -494,11 +506,15 @@ proc ::nets::grid {} {
 }
 
 # Draw a cell's family: nets first, then slews, then arrivals
-proc ::nets::family {wires limit seed {kind long}} {
+#
+# SPREAD each draws one validation net on each layer and spacing, and any draws four nets
+# whose layers and spacings are drawn too.
+proc ::nets::family {wires limit seed {kind long} {spread each}} {
     variable layers
     variable spacings
     variable development
     variable developmentSlews
+    variable anyNets
     variable shortest
     variable slewRange
     variable validationSlews
@@ -528,29 +544,51 @@ proc ::nets::family {wires limit seed {kind long}} {
             [net $wires $layer $spacing $length]]
     }
 
-    expr {srand($seed)}
-
-    # Draw one validation net on each layer and spacing, redrawing any repeat
-    set taken [dict values $planned]
-    set index 0
-    foreach layer [dict keys $layers] {
-        foreach spacing [dict keys $spacings] {
-            incr index
-            set tries 0
-            while 1 {
-                if {[incr tries] > $drawLimit} {
-                    error "nets: no new validation net after $drawLimit draws"
-                }
-                set reachable [dict get $lengths $layer $spacing]
-                set length [expr {$shortest + int(rand() * ($reachable - $shortest + 1))}]
-                if {[list $layer $spacing $length] ni $taken} {
-                    break
+    # List the layer and spacing of each validation net, or leave them to the draw
+    set shapes {}
+    switch -- $spread {
+        each {
+            foreach layer [dict keys $layers] {
+                foreach spacing [dict keys $spacings] {
+                    lappend shapes [list $layer $spacing]
                 }
             }
-            lappend taken [list $layer $spacing $length]
-            dict set nets v$index [dict merge [dict create set validation layer $layer spacing $spacing length $length] \
-                [net $wires $layer $spacing $length]]
         }
+        any {
+            set shapes [lrepeat $anyNets {}]
+        }
+        default {
+            error "nets: spread '$spread' is not each or any"
+        }
+    }
+
+    expr {srand($seed)}
+
+    # Draw the validation nets, redrawing any repeat
+    set taken [dict values $planned]
+    set index 0
+    foreach shape $shapes {
+        incr index
+        set tries 0
+        while 1 {
+            if {[incr tries] > $drawLimit} {
+                error "nets: no new validation net after $drawLimit draws"
+            }
+            if {$shape eq {}} {
+                set layer [lindex [dict keys $layers] [expr {int(rand() * [dict size $layers])}]]
+                set spacing [lindex [dict keys $spacings] [expr {int(rand() * [dict size $spacings])}]]
+            } else {
+                lassign $shape layer spacing
+            }
+            set reachable [dict get $lengths $layer $spacing]
+            set length [expr {$shortest + int(rand() * ($reachable - $shortest + 1))}]
+            if {[list $layer $spacing $length] ni $taken} {
+                break
+            }
+        }
+        lappend taken [list $layer $spacing $length]
+        dict set nets v$index [dict merge [dict create set validation layer $layer spacing $spacing length $length] \
+            [net $wires $layer $spacing $length]]
     }
 
     # Draw the validation slews in whole ps
@@ -595,8 +633,42 @@ proc ::nets::Digits {value} {
     return [format %.6g $value]
 }
 
+# Draw a replaced validation draw again as a set of its own, its nets named r FIRST onwards
+proc ::nets::oldDraw {wires limit name plan {kind long} {first 1}} {
+    set spread [dict get $plan spread]
+    set family [family $wires $limit [dict get $plan seed] $kind $spread]
+    set nets {}
+    set index $first
+    dict for {key net} [dict get $family nets] {
+        if {[dict get $net set] ne "validation"} {
+            continue
+        }
+        dict set net set $name
+        dict set nets r$index $net
+        incr index
+    }
+    return [dict create name $name seed [dict get $plan seed] judged [dict get $plan judged] spread $spread \
+        nets $nets slews [dict get $family slews] arrivals [dict get $family arrivals]]
+}
+
+# Old draws of a cell in the order the study lists them
+proc ::nets::oldDraws {wires limit cell {kind long}} {
+    variable oldDraws
+    set draws {}
+    if {![dict exists $oldDraws $cell]} {
+        return $draws
+    }
+    set first 1
+    dict for {name plan} [dict get $oldDraws $cell] {
+        set draw [oldDraw $wires $limit $name $plan $kind $first]
+        incr first [dict size [dict get $draw nets]]
+        lappend draws $draw
+    }
+    return $draws
+}
+
 # Text of a study file
-proc ::nets::studyText {cell wires clip family replaced judged aggressors} {
+proc ::nets::studyText {cell wires clip family replaced judged aggressors {draws {}}} {
     variable arc
     variable inputSlew
     variable corner
@@ -620,7 +692,16 @@ proc ::nets::studyText {cell wires clip family replaced judged aggressors} {
             "# class rules had been chosen on the development nets of lpflow_isobufsrc_8 and lpflow_clkbufkapwr_4."
     }
     lappend lines \
-        [expr {$judged eq {} ? "# It has judged no commit yet." : "# It first judged commit $judged (make studies)."}] \
+        [expr {$judged eq {} ? "# It has judged no commit yet." : "# It first judged commit $judged (make studies)."}]
+    foreach draw $draws {
+        set names [dict keys [dict get $draw nets]]
+        lappend lines \
+            "# The seed [dict get $draw seed] draw stays in as the set [dict get $draw name], nets [lindex $names 0] to\
+                [lindex $names end], drawn on any layer and" \
+            "# spacing as commit [dict get $draw judged] drew them. It is no longer unseen, so it judges nothing," \
+            "# but make studies runs and reports it."
+    }
+    lappend lines \
         "cell $cell" \
         "arc $arc" \
         "input_slew $inputSlew" \
@@ -639,8 +720,12 @@ proc ::nets::studyText {cell wires clip family replaced judged aggressors} {
     }
     lappend lines "\}"
 
+    set nets [dict get $family nets]
+    foreach draw $draws {
+        set nets [dict merge $nets [dict get $draw nets]]
+    }
     lappend lines "nets \{"
-    dict for {name net} [dict get $family nets] {
+    dict for {name net} $nets {
         set fields {}
         foreach key {set layer spacing length} {
             lappend fields $key [dict get $net $key]
@@ -656,25 +741,37 @@ proc ::nets::studyText {cell wires clip family replaced judged aggressors} {
     set validationText [lmap slew [dict get $family slews] {Digits [expr {$slew * 1e-12}]}]
     lappend lines \
         "development {slews [list $developmentText]}" \
-        "validation {slews [list $validationText] seed $seed judged [list $judged]}" \
+        "validation {slews [list $validationText] seed $seed judged [list $judged]}"
+    foreach draw $draws {
+        set slews [lmap slew [dict get $draw slews] {Digits [expr {$slew * 1e-12}]}]
+        lappend lines "[dict get $draw name] {slews [list $slews] seed [dict get $draw seed] judged [list [dict get $draw judged]]}"
+    }
+    lappend lines \
         "ci {net [dict get $family ci] arrivals $ciArrivals}" \
         "points $cell.points.csv" \
+        "classes $cell.classes.csv" \
         "aggressors [list $aggressors]"
     return "[join $lines \n]\n"
 }
 
 # Text of a points file
-proc ::nets::pointsText {family} {
+proc ::nets::pointsText {family {draws {}}} {
     set lines {set,point,arrival}
     set index 0
     foreach arrival [dict get $family grid] {
         lappend lines "development,$index,[format %.4f $arrival]"
         incr index
     }
-    set index 0
-    foreach arrival [dict get $family arrivals] {
-        lappend lines "validation,$index,[format %.4f $arrival]"
-        incr index
+    set sets [list validation [dict get $family arrivals]]
+    foreach draw $draws {
+        lappend sets [dict get $draw name] [dict get $draw arrivals]
+    }
+    foreach {set arrivals} $sets {
+        set index 0
+        foreach arrival $arrivals {
+            lappend lines "$set,$index,[format %.4f $arrival]"
+            incr index
+        }
     }
     return "[join $lines \n]\n"
 }
@@ -871,7 +968,7 @@ proc ::nets::aggressorText {cell wires clip family} {
         "# Generated by studies/nets.tcl from the kit's sky130A.tech and rules.openrcx.sky130A.nom.calibre," \
         "# and rewritten by rerunning it." \
         "# The validation victims and their cases are drawn with seed [dict get $seeds validation], and the" \
-        "# development cases with seed [dict get $seeds development]. These draws have judged no commit yet." \
+        "# development cases with seed [dict get $seeds development]. These draws first judged commit 2c2f767 (make studies)." \
         "# Across capacitances are the ground of the table with the other layer present (Metal 3 UNDER 4" \
         "# for met2, Metal 4 OVER 3 for met3) less the ground of the OVER 0 table." \
         "cell $cell" \
@@ -915,7 +1012,8 @@ proc ::nets::aggressorText {cell wires clip family} {
         "development {seed [dict get $seeds development] cases $victimCases}" \
         "validation {seed [dict get $seeds validation] cases $victimCases}" \
         "ci {victim [dict get $family ci] cases $ciCases}" \
-        "cases $cell.aggressors.csv"
+        "cases $cell.aggressors.csv" \
+        "classes $cell.aggressors.classes.csv"
     return "[join $lines \n]\n"
 }
 
@@ -1007,6 +1105,7 @@ proc ::nets::driverFamily {wires clips} {
     variable driverShare
     variable driverSeeds
     variable driverCases
+    variable driverDraws
     lassign $driverWire layer spacing
 
     # Place each row at a round length below its shortest reach
@@ -1021,11 +1120,19 @@ proc ::nets::driverFamily {wires clips} {
             [row $wires $layer $spacing $length $cells]]
     }
 
-    # Draw each set with its own seed
-    set cases {}
+    # Draw each set with its own seed, the replaced draws last
+    set sets {}
     foreach set {development validation} {
-        expr {srand([dict get $driverSeeds $set])}
-        dict for {study count} [dict get $driverCases $set] {
+        dict set sets $set [list [dict get $driverSeeds $set] [dict get $driverCases $set]]
+    }
+    dict for {set draw} $driverDraws {
+        dict set sets $set [list [dict get $draw seed] [dict get $draw cases]]
+    }
+    set cases {}
+    dict for {set plan} $sets {
+        lassign $plan seed counts
+        expr {srand($seed)}
+        dict for {study count} $counts {
             set names [dict keys [dict get $studies $study nets]]
             set drawn {}
             for {set index 0} {$index < $count} {incr index} {
@@ -1042,20 +1149,24 @@ proc ::nets::driverText {clips family} {
     variable corner
     variable driverSeeds
     variable driverCases
+    variable driverDraws
     variable ciDriver
 
+    lassign [lmap {set draw} $driverDraws {dict get $draw seed}] first second
     set lines [list \
         "# Coupled driver studies" \
         "# Generated by studies/nets.tcl from the kit's sky130A.tech and rules.openrcx.sky130A.nom.calibre," \
         "# and rewritten by rerunning it." \
         "# The development cases are drawn with seed [dict get $driverSeeds development] and the validation cases with" \
-        "# seed [dict get $driverSeeds validation]. The validation draw replaced two earlier ones. The seed [lindex [dict get $driverSeeds replaced] 0] draw" \
+        "# seed [dict get $driverSeeds validation]. The validation draw replaced two earlier ones. The seed $first draw" \
         "# was run at CI scope before the glitch on driven neighbours and the recrossing guard of these" \
-        "# studies were chosen. The seed [lindex [dict get $driverSeeds replaced] 1] draw judged commit 29aa6e6 and found nets switching" \
+        "# studies were chosen. The seed $second draw judged commit 29aa6e6 and found nets switching" \
         "# together in one direction that the development cases did not hold (-20%). The development cases" \
         "# were then tripled for the pair and doubled for the row, and on them the glitch on a neighbour" \
         "# was cut at its own start, the solvers held g to the brackets, and a net leaning on a neighbour" \
-        "# that starts off its rail joined the non-zero start class. These draws have judged no commit yet."]
+        "# that starts off its rail joined the non-zero start class. The current draws first judged commit 2c2f767 (make studies)." \
+        "# The two replaced draws stay in as the sets [join [dict keys $driverDraws] { and }]. They are no longer unseen," \
+        "# so they judge nothing, but make studies runs and reports them."]
 
     set clipText {}
     dict for {cell clip} $clips {
@@ -1082,7 +1193,10 @@ proc ::nets::driverText {clips family} {
     foreach set {development validation} {
         lappend lines "$set {seed [dict get $driverSeeds $set] cases [list [dict get $driverCases $set]]}"
     }
-    lappend lines "ci [list $ciDriver]" "cases drivers.csv"
+    dict for {set draw} $driverDraws {
+        lappend lines "$set {seed [dict get $draw seed] cases [list [dict get $draw cases]] judged [list [dict get $draw judged]]}"
+    }
+    lappend lines "ci [list $ciDriver]" "cases drivers.csv" "classes drivers.classes.csv"
     return "[join $lines \n]\n"
 }
 
@@ -1133,10 +1247,351 @@ proc ::nets::limits {cells} {
     return $limits
 }
 
+# Corner folders of a build that hold a couple stage record
+proc ::nets::RecordFolders {build} {
+    if {![file isdirectory $build]} {
+        error "nets: no build folder $build"
+    }
+    set corners {}
+    foreach folder [lsort [glob -nocomplain -type d -directory $build *]] {
+        if {![file isdirectory [file join $folder couple]]} {
+            continue
+        }
+        set corner [file tail $folder]
+        if {[catch {::elcouple::corners::get $corner}]} {
+            error "nets: $folder holds a couple stage record, but $corner is no known corner"
+        }
+        dict set corners $corner [file join $folder couple]
+    }
+    if {[dict size $corners] == 0} {
+        error "nets: $build holds no CORNER/couple folder of a make datasheet run"
+    }
+    return $corners
+}
+
+# Revision of the run, from the run record of every report it wrote
+proc ::nets::RunRevision {build corners} {
+    set revisions {}
+    foreach corner [dict keys $corners] {
+        set reports [lsort [glob -nocomplain -type f -directory [file join $build $corner reports] *.txt]]
+        if {[llength $reports] == 0} {
+            error "nets: $build/$corner/reports holds no report, whose run record gives the revision of the run"
+        }
+        foreach report $reports {
+            set channel [open $report]
+            set text [read $channel]
+            close $channel
+            if {![regexp -line {^\s*revision\s+(\S+)\s*$} $text -> revision]} {
+                error "nets: $report gives no revision in its run record"
+            }
+            if {$revision ni $revisions} {
+                lappend revisions $revision
+            }
+        }
+    }
+    if {[llength $revisions] != 1} {
+        error "nets: the reports in $build give the revisions [join $revisions {, }], not those of one tree"
+    }
+    return [lindex $revisions 0]
+}
+
+# Record files of one corner: each cell's, each cell's with several aggressors, and the driven nets'
+proc ::nets::RecordFiles {folder} {
+    set files [dict create cells {} aggressors {} drivers {}]
+    foreach path [lsort [glob -nocomplain -type f -directory $folder *.csv]] {
+        set name [file tail $path]
+        if {$name eq "drivers.csv"} {
+            dict set files drivers $path
+        } elseif {[string match *.aggressors.csv $name]} {
+            dict set files aggressors [string range $name 0 end-15] $path
+        } else {
+            dict set files cells [file rootname $name] $path
+        }
+    }
+    if {[dict get $files drivers] eq ""} {
+        error "nets: $folder has no drivers.csv, which every run writes"
+    }
+    return $files
+}
+
+# Match the validation rows of one record against the planned cases
+#
+# PLANNED maps each case's key, its columns normalised, to a command that names how a row's
+# own inputs differ from the case, or gives nothing. The rows come back in planned order, each
+# with its key columns as the record writes them.
+proc ::nets::MatchRecord {path rows kind corner owner planned columns} {
+    set found {}
+    set index 1
+    foreach row $rows {
+        incr index
+        set where "$path line $index"
+        if {[dict get $row corner] ne $corner || ($kind ne "drivers" && [dict get $row cell] ne $owner)} {
+            error "nets: $where is a row of [dict get $row cell] at [dict get $row corner], not of $owner at $corner"
+        }
+        if {[dict get $row set] ne "validation"} {
+            error "nets: $where holds a [dict get $row set] case, outside the CI plan"
+        }
+        set written [lmap column $columns {dict get $row $column}]
+        set key [lmap column $columns value $written {
+            if {$column eq "aggressor_slew_ps" && [string is double -strict $value]} {
+                format %.3f $value
+            } else {
+                set value
+            }
+        }]
+        if {![dict exists $planned $key]} {
+            error "nets: $where holds the case [join $written ,], outside the CI plan of $owner"
+        }
+        if {[dict exists $found $key]} {
+            error "nets: $where holds the case [join $written ,] a second time"
+        }
+        set mismatch [{*}[dict get $planned $key] $row]
+        if {$mismatch ne ""} {
+            error "nets: $where holds the case [join $written ,] with $mismatch, outside the CI plan of $owner"
+        }
+        dict set found $key [concat [list $corner] $written [list [dict get $row class]]]
+    }
+
+    set missing [lmap key [dict keys $planned] {expr {[dict exists $found $key] ? [continue] : [join $key ,]}}]
+    if {[llength $missing]} {
+        error "nets: $path lacks [llength $missing] of the planned CI cases of $owner, first [lindex $missing 0]"
+    }
+    return [lmap key [dict keys $planned] {dict get $found $key}]
+}
+
+# How a row's arrival differs from the planned one, in transition times
+proc ::nets::ArrivalMismatch {arrival row} {
+    set value [dict get $row arrival_tv]
+    if {![string is double -strict $value] || abs($value - $arrival) > 1e-9} {
+        return "arrival_tv $value, not $arrival"
+    }
+    return ""
+}
+
+# How a row's aggressors differ from those of the planned case
+proc ::nets::AggressorMismatch {case row} {
+    set index 0
+    dict for {name draw} $case {
+        incr index
+        set arrival [dict get $row a${index}_arrival_tv]
+        if {[dict get $row a${index}_name] ne $name || [dict get $row a${index}_direction] ne [dict get $draw direction]
+                || ![string is double -strict $arrival] || abs($arrival - [dict get $draw arrival]) > 1e-9} {
+            return "aggressor $index [dict get $row a${index}_name] [dict get $row a${index}_direction] at $arrival,\
+                not $name [dict get $draw direction] at [dict get $draw arrival]"
+        }
+    }
+    if {[dict get $row aggressor_count] ne $index} {
+        return "[dict get $row aggressor_count] aggressors, not $index"
+    }
+    return ""
+}
+
+# How a driven net's row differs from its planned edge and skew in ps
+proc ::nets::DriverMismatch {edge skew row} {
+    set value [dict get $row skew_ps]
+    if {[dict get $row edge] ne $edge || ![string is double -strict $value] || abs($value - $skew) > 5e-4} {
+        return "edge [dict get $row edge] and skew $value ps, not $edge and $skew ps"
+    }
+    return ""
+}
+
+# Class rows of one net study's CI cases at every corner that ran the cell
+proc ::nets::SingleClasses {cell body records} {
+    set rows {}
+    dict for {corner record} $records {
+        if {![dict exists $record cells $cell]} {
+            continue
+        }
+        set planned {}
+        dict for {net entry} [::elcouple::study::plan $body ci] {
+            foreach edge $::elcouple::couple::edges {
+                foreach slew [dict get $entry slews] {
+                    foreach direction $::elcouple::couple::directions {
+                        set point 0
+                        foreach arrival [dict get $entry arrivals] {
+                            dict set planned [list $edge $net [format %.3f [expr {$slew * 1e12}]] $direction $point] \
+                                [list ::nets::ArrivalMismatch $arrival]
+                            incr point
+                        }
+                    }
+                }
+            }
+        }
+        set path [dict get $record cells $cell]
+        lappend rows {*}[MatchRecord $path [::elcouple::csv::read_stage $path] single $corner $cell $planned \
+            {edge net aggressor_slew_ps direction point}]
+    }
+    return $rows
+}
+
+# Class rows of one aggressor study's CI cases at every corner that ran the cell
+proc ::nets::AggressorClasses {cell body records} {
+    set rows {}
+    dict for {corner record} $records {
+        if {![dict exists $record cells $cell]} {
+            continue
+        }
+        if {![dict exists $record aggressors $cell]} {
+            error "nets: the $corner record of $cell has no $cell.aggressors.csv"
+        }
+        set planned {}
+        dict for {victim entry} [::elcouple::study::aggressor_plan $body ci] {
+            foreach edge $::elcouple::couple::edges {
+                set point 0
+                foreach case [dict get $entry cases] {
+                    dict set planned [list $edge $victim $point] [list ::nets::AggressorMismatch $case]
+                    incr point
+                }
+            }
+        }
+        set path [dict get $record aggressors $cell]
+        lappend rows {*}[MatchRecord $path [::elcouple::csv::read_stage $path aggressors] aggressors $corner $cell \
+            $planned {edge net point}]
+    }
+    return $rows
+}
+
+# Class rows of the driver studies' CI cases at every corner that ran all their cells
+proc ::nets::DriverClasses {body records} {
+    set rows {}
+    dict for {corner record} $records {
+        set planned {}
+        dict for {study cases} [::elcouple::study::driver_plan $body ci] {
+            set cells [lmap {net wire} [dict get $body studies $study nets] {dict get $wire cell}]
+            if {[llength [lmap cell $cells {expr {[dict exists $record cells $cell] ? [continue] : $cell}}]]} {
+                continue
+            }
+            foreach case $cases {
+                dict for {net draw} [dict get $case nets] {
+                    set skew [format %.3f [expr {[dict get $draw skew] * 1e12}]]
+                    dict set planned [list $study [dict get $case case] $study.$net] \
+                        [list ::nets::DriverMismatch [dict get $draw edge] $skew]
+                }
+            }
+        }
+        set path [dict get $record drivers]
+        set stage [::elcouple::csv::read_stage $path drivers]
+        foreach row $stage {
+            lassign [split [dict get $row net] .] study net
+            if {[dict get $row study] ne $study} {
+                error "nets: $path gives the net [dict get $row net] for study [dict get $row study]"
+            }
+        }
+        foreach row [MatchRecord $path $stage drivers $corner drivers $planned {study point net}] {
+            lassign $row corner study point net class
+            lappend rows [list $corner $study $point [lindex [split $net .] 1] $class]
+        }
+    }
+    return $rows
+}
+
+# Text of a class list
+proc ::nets::classText {kind owner revision rows} {
+    set headers {
+        single corner,edge,net,aggressor_slew_ps,direction,point,class
+        aggressors corner,edge,net,point,class
+        drivers corner,study,point,net,class
+    }
+    set what [dict get {single "net study" aggressors "aggressor study" drivers "driver studies"} $kind]
+    set lines [list \
+        "# Classes of the CI validation cases of the $what of $owner" \
+        "# Generated by studies/nets.tcl from the couple stage's record of a CI-scope run (make datasheet)" \
+        "# of revision $revision, and rewritten by running make datasheet and then" \
+        "# tclsh studies/nets.tcl classes build, in the commit that changes the model." \
+        [dict get $headers $kind]]
+    foreach row $rows {
+        lappend lines [join $row ,]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Class lists of every study in FOLDER from the records in BUILD, as pairs of path and text
+#
+# Nothing is written here, so that a record that fails leaves every list as it was.
+proc ::nets::classLists {build folder} {
+    set corners [RecordFolders $build]
+    set revision [RunRevision $build $corners]
+    set records {}
+    dict for {corner couple} $corners {
+        dict set records $corner [RecordFiles $couple]
+    }
+
+    # Refuse a record of a cell without a study, or of several aggressors without their cell
+    set cells [lmap path [lsort [glob -nocomplain -type f -directory $folder *.study]] {
+        expr {[file tail $path] eq "drivers.study" ? [continue] : [file rootname [file tail $path]]}
+    }]
+    dict for {corner record} $records {
+        foreach cell [dict keys [dict get $record cells]] {
+            if {$cell ni $cells} {
+                error "nets: [dict get $record cells $cell] is the record of $cell, which has no study in $folder"
+            }
+        }
+        foreach cell [dict keys [dict get $record aggressors]] {
+            if {![dict exists $record cells $cell]} {
+                error "nets: [dict get $record aggressors $cell] has no record of $cell beside it"
+            }
+        }
+    }
+
+    set lists {}
+    foreach cell $cells {
+        set body [::elcouple::study::load [file join $folder $cell.study]]
+        set rows [SingleClasses $cell $body $records]
+        if {[llength $rows] == 0} {
+            error "nets: no corner folder of $build holds a record of $cell"
+        }
+        lappend lists [dict get $body classes] [classText single $cell $revision $rows]
+
+        set several [dict get $body aggressors]
+        if {![dict exists $several file]} {
+            dict for {corner record} $records {
+                if {[dict exists $record aggressors $cell]} {
+                    error "nets: [dict get $record aggressors $cell] is a record of several aggressors of $cell, which has no aggressor study"
+                }
+            }
+            continue
+        }
+        set victims [::elcouple::study::aggressors [file join $folder [dict get $several file]]]
+        set rows [AggressorClasses $cell $victims $records]
+        lappend lists [dict get $victims classes] [classText aggressors $cell $revision $rows]
+    }
+
+    set body [::elcouple::study::drivers [file join $folder drivers.study]]
+    set rows [DriverClasses $body $records]
+    if {[llength $rows] == 0} {
+        error "nets: no corner folder of $build ran every cell of the CI driver study [dict get $body ci study]"
+    }
+    lappend lists [dict get $body classes] [classText drivers [join [dict keys [dict get $body studies]] { and }] \
+        $revision $rows]
+    return $lists
+}
+
 proc ::nets::Write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# Write the class list of every study from the records of a make datasheet run in BUILD
+proc ::nets::classesMain {arguments} {
+    variable here
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh studies/nets.tcl classes BUILD"
+        return 2
+    }
+    set build [file normalize [lindex $arguments 0]]
+    lappend ::auto_path [file join [file dirname $here] lib]
+    package require elcouple
+    puts "nets: classes of the CI validation cases from the records in $build"
+    if {[catch {classLists $build $here} lists]} {
+        puts stderr $lists
+        return 1
+    }
+    foreach {path text} $lists {
+        Write $path $text
+        puts "nets: wrote $path, [expr {[llength [split $text \n]] - 6}] cases"
+    }
+    return 0
 }
 
 proc ::nets::main {arguments} {
@@ -1147,13 +1602,16 @@ proc ::nets::main {arguments} {
     variable driverStudies
     package require cmdline
     fconfigure stdout -buffering line
+    if {[lindex $arguments 0] eq "classes"} {
+        return [classesMain [lrange $arguments 1 end]]
+    }
 
     # Parse the options
     set home [file dirname $here]
     set options [list \
         {j.arg 2 "most ngspice sessions at once"} \
         [list build.arg [file join $home build nets] "build folder of the sizing runs"]]
-    set usage "tclsh studies/nets.tcl ?options?\n\noptions:"
+    set usage "tclsh studies/nets.tcl ?options?\n       tclsh studies/nets.tcl classes BUILD\n\noptions:"
     if {[catch {::cmdline::getoptions arguments $options $usage} settings]} {
         puts stderr $settings
         return 2
@@ -1197,10 +1655,14 @@ proc ::nets::main {arguments} {
         }
         set replaced [expr {[dict exists $plan replaced] ? [dict get $plan replaced] : {}}]
         set judged [expr {[dict exists $plan judged] ? [dict get $plan judged] : {}}]
+        set draws [oldDraws $wires [dict get $clip limit] $cell [dict get $plan development]]
         set study [file join $here $cell.study]
-        Write $study [studyText $cell $wires $clip $family $replaced $judged $aggressors]
-        Write [file join $here $cell.points.csv] [pointsText $family]
+        Write $study [studyText $cell $wires $clip $family $replaced $judged $aggressors $draws]
+        Write [file join $here $cell.points.csv] [pointsText $family $draws]
         puts "nets: wrote $study and $cell.points.csv, seed [dict get $plan seed], CI net [dict get $family ci]"
+        foreach draw $draws {
+            puts "nets: $cell keeps the seed [dict get $draw seed] draw as [dict get $draw name], nets [join [dict keys [dict get $draw nets]] {, }]"
+        }
     }
 
     # Draw and write each cell's aggressor study

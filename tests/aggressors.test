@@ -56,11 +56,11 @@ test aggressors-1.3 {early charges add with the sign of each aggressor's directi
         [near [dict get $adding start_term] [expr {100e-15 * 2 * $one / 0.9}]]
 } -result {1 1 1}
 
-test aggressors-1.4 {a neighbour's glitch that moves it more than its swing is held to the charge bounds} -body {
+test aggressors-1.4 {a neighbour's glitch that moves it more than its swing keeps its whole factor and gives its move} -body {
     set wave [dict create start 1e-10 end 3e-10 from 1.8 to 0.0 points {1e-10 2.2 3e-10 -0.4}]
     set terms [::elcouple::couple::terms [flat_table] $rise 20e-15 [list [aggressor 40e-15 $wave]] 50.0 120e-15]
-    near [lindex [dict get $terms betas] 0] -2.0
-} -result 1
+    list [near [lindex [dict get $terms betas] 0] [expr {-2.6 / 0.9}]] [near [dict get $terms swing] [expr {2.6 / 1.8}]]
+} -result {1 1}
 
 puts "aggressors: classes"
 

@@ -165,15 +165,20 @@ test classes-2.4 {every F grid reaches the bracket top of each threshold once wr
 # Study files and scopes
 puts "classes: studies"
 
-# Write a study of one development and one validation net beside the committed points file
+# Write a study of one development and one validation net beside the committed development and validation points
 proc write_study {name nets {ci {net v1 arrivals 8}} {limit 1e-12} {slews 80e-12} {aggressors {none {no aggressor study}}}} {
     set folder [::tcltest::temporaryDirectory]
-    file copy -force [file join $::elcouple::home studies lpflow_isobufsrc_8.points.csv] [file join $folder probe.points.csv]
+    set channel [open [file join $::elcouple::home studies lpflow_isobufsrc_8.points.csv]]
+    set points [lsearch -all -inline -regexp [split [read $channel] \n] {^(set|development|validation),}]
+    close $channel
+    set channel [open [file join $folder probe.points.csv] w]
+    puts $channel [join $points \n]
+    close $channel
     set path [file join $folder $name.study]
     set channel [open $path w]
     puts $channel "cell lpflow_isobufsrc_8\narc A\ninput_slew 100e-12\nclip {corner ss_100C_1v60 limit $limit edge rise}"
     puts $channel "wires {}\nnets {$nets}\ndevelopment {slews {40e-12}}\nvalidation {slews {$slews} seed 1 judged {}}"
-    puts $channel "ci {$ci}\npoints probe.points.csv\naggressors [list $aggressors]"
+    puts $channel "ci {$ci}\npoints probe.points.csv\nclasses probe.classes.csv\naggressors [list $aggressors]"
     close $channel
     return $path
 }
@@ -199,7 +204,7 @@ test classes-3.2 {the ci scope runs one validation net with its first 8 arrivals
     list [dict size $ci] [llength [dict get [lindex $ci 1] arrivals]] \
         [expr {[dict get [lindex $ci 1] arrivals] eq [lrange [dict get $study arrivals validation] 0 7]}] \
         [dict size $all] [dict size [::elcouple::study::plan $study development]]
-} -result {1 8 1 11 7}
+} -result {1 8 1 15 7}
 
 test classes-3.3 {a validation net equal to a development net fails} -body {
     set path [write_study same "$development v1 {set validation layer met2 spacing min length 500 rv 446 cv 56e-15 cx 52e-15}"]

@@ -349,7 +349,7 @@ test extremes-5.3 {every worst of the accuracy table keeps its sign and is picke
     set result
 } -cleanup {
     file delete -force [scratchRoot]
-} -result {{-2.000 {d1 point 1, 40 ps opposite} -3.000 -6.000 4.000 7.500 -2.500 0.9000} {-2.000 {d1 point 1, 40 ps opposite} -3.000 -6.000 4.000 7.500 -2.500 0.9000}}
+} -result {{-2.000 {d1 point 1, 40 ps opposite} -3.000 -6.000 4.000 7.500 -2.500 - 0.9000} {-2.000 {d1 point 1, 40 ps opposite} -3.000 -6.000 4.000 7.500 -2.500 - 0.9000}}
 
 test extremes-5.4 {the worst error and error over bound of each validation net are picked in both orders} -body {
     # Net v1: error -2.000 beats 1.000 and error/bound 0.9000 beats 0.4000, from different points

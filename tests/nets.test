@@ -380,19 +380,25 @@ dict for {cell plan} $::nets::cells {
     } else {
         set aggressors {none {no aggressor study is drawn for this cell yet}}
     }
+    set draws [expr {[dict exists $::nets::oldDraws $cell] ? [dict keys [dict get $::nets::oldDraws $cell]] : {}}]
 
     test nets-6.1.$cell "the $cell study is a key and value list with the study keys" -body {
         set study [parse_study [file join $root studies $cell.study]]
         list [dict keys $study] [dict get $study cell] [dict get $study validation seed] \
             [dict get $study validation judged] [dict get $study clip corner] [dict get $study points] \
-            [dict get $study aggressors]
-    } -result [list {cell arc input_slew clip wires nets development validation ci points aggressors} \
-        $cell $seed $judged ss_100C_1v60 $cell.points.csv $aggressors]
+            [dict get $study classes] [dict get $study aggressors]
+    } -result [list [concat {cell arc input_slew clip wires nets development validation} $draws \
+        {ci points classes aggressors}] $cell $seed $judged ss_100C_1v60 $cell.points.csv $cell.classes.csv $aggressors]
 
     test nets-6.2.$cell "the $cell study is what the generator draws from the kit at its written limit" -body {
         set path [file join $root studies $cell.study]
         set study [parse_study $path]
         set family [::nets::family $wires [dict get $study clip limit] $seed $kind]
+        set drawn [::nets::oldDraws $wires [dict get $study clip limit] $cell $kind]
+        set nets [dict get $family nets]
+        foreach draw $drawn {
+            set nets [dict merge $nets [dict get $draw nets]]
+        }
         set wrong {}
 
         # Compare the wires and the longest nets
@@ -410,10 +416,10 @@ dict for {cell plan} $::nets::cells {
         }
 
         # Compare every net, each figure as the generator writes it
-        if {[dict keys [dict get $study nets]] ne [dict keys [dict get $family nets]]} {
+        if {[dict keys [dict get $study nets]] ne [dict keys $nets]} {
             lappend wrong "nets [dict keys [dict get $study nets]]"
         }
-        dict for {name net} [dict get $family nets] {
+        dict for {name net} $nets {
             foreach key {set layer spacing length} {
                 if {[dict get $study nets $name $key] ne [dict get $net $key]} {
                     lappend wrong "$name $key"
@@ -434,8 +440,15 @@ dict for {cell plan} $::nets::cells {
         if {[dict get $study ci] ne [list net [dict get $family ci] arrivals 8]} {
             lappend wrong "ci [dict get $study ci]"
         }
+        foreach draw $drawn {
+            set slews [lmap slew [dict get $draw slews] {::nets::Digits [expr {$slew * 1e-12}]}]
+            set entry [list slews $slews seed [dict get $draw seed] judged [dict get $draw judged]]
+            if {[dict get $study [dict get $draw name]] ne $entry} {
+                lappend wrong "[dict get $draw name] [dict get $study [dict get $draw name]], computed $entry"
+            }
+        }
         set clip [dict create limit [dict get $study clip limit] edge [dict get $study clip edge]]
-        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced $judged $aggressors]} {
+        if {[read_text $path] ne [::nets::studyText $cell $wires $clip $family $replaced $judged $aggressors $drawn]} {
             lappend wrong "text"
         }
         set wrong
@@ -444,7 +457,8 @@ dict for {cell plan} $::nets::cells {
     test nets-6.3.$cell "the $cell points file is what the generator draws" -body {
         set study [parse_study [file join $root studies $cell.study]]
         set family [::nets::family $wires [dict get $study clip limit] $seed $kind]
-        expr {[read_text [file join $root studies $cell.points.csv]] eq [::nets::pointsText $family]}
+        set drawn [::nets::oldDraws $wires [dict get $study clip limit] $cell $kind]
+        expr {[read_text [file join $root studies $cell.points.csv]] eq [::nets::pointsText $family $drawn]}
     } -result 1
 }
 
@@ -732,7 +746,79 @@ test nets-9.5 {driver cases give n1 no skew, the other nets whole-ps skews in [-
         }
     }
     list $wrong [lsort [dict keys $edges]] $counts [expr {$family eq $again}]
-} -result {{} {fall rise} {pair development 48 pair validation 16 row4 development 24 row4 validation 12} 1}
+} -result {{} {fall rise} {pair development 48 pair validation 16 pair draw7341 16 pair draw7343 16 row4 development 24 row4 validation 12 row4 draw7341 12 row4 draw7343 12} 1}
+
+# Replaced draws against the files of the commits they judged
+puts "nets: replaced draws against their commits"
+
+test nets-11.1 {the spread any draws four nets on layers and spacings drawn too, and another spread fails} -body {
+    set family [::nets::family $wires 3.96202e-13 6211 long any]
+    set each [::nets::family $wires 3.96202e-13 6211 long each]
+    set shapes {}
+    dict for {name net} [dict get $family nets] {
+        if {[dict get $net set] eq "validation"} {
+            lappend shapes [list $name [dict get $net layer] [dict get $net spacing] [dict get $net length]]
+        }
+    }
+    list $shapes [expr {[dict get $family nets] eq [dict get $each nets]}] \
+        [catch {::nets::family $wires 3.96202e-13 6211 long both} message] $message
+} -result {{{v1 met3 min 659} {v2 met2 double 393} {v3 met2 min 475} {v4 met3 min 285}} 0 1 {nets: spread 'both' is not each or any}}
+
+# Nets, slews and arrivals of the validation draws of commit e6f3c2a, as its study and points files give them
+set judgedDraws {
+    lpflow_isobufsrc_8 {
+        draw draw6211
+        nets {
+            r1 {layer met3 spacing min length 659 rv 103.243 cv 7.89429e-14 cx 7.26554e-14}
+            r2 {layer met2 spacing double length 393 rv 350.893 cv 3.5517e-14 cx 3.14815e-14}
+            r3 {layer met2 spacing min length 475 rv 424.107 cv 5.36384e-14 cx 4.96313e-14}
+            r4 {layer met3 spacing min length 285 rv 44.65 cv 3.41407e-14 cx 3.14215e-14}
+        }
+        slews {308 77}
+        arrivals {1.4037 0.0265 -0.3162 -1.0286 0.1359 -1.0982 0.1277 -0.0280 0.8160 -1.2157 -1.4639 -1.2134}
+    }
+    lpflow_clkbufkapwr_4 {
+        draw draw6223
+        nets {
+            r1 {layer met3 spacing min length 329 rv 51.5433 cv 3.94116e-14 cx 3.62726e-14}
+            r2 {layer met2 spacing double length 1001 rv 893.75 cv 9.04645e-14 cx 8.01857e-14}
+            r3 {layer met3 spacing min length 628 rv 98.3867 cv 7.52294e-14 cx 6.92376e-14}
+            r4 {layer met3 spacing min length 270 rv 42.3 cv 3.23438e-14 cx 2.97678e-14}
+        }
+        slews {108 295}
+        arrivals {-0.5271 1.2174 1.3777 -1.4543 0.8598 -0.8951 -1.1811 0.5897 -1.2667 -0.6075 -0.4869 0.7920}
+    }
+}
+
+dict for {cell judged} $judgedDraws {
+    test nets-11.2.$cell "the $cell replaced draw gives back the nets, slews and arrivals that judged commit e6f3c2a" -body {
+        set draws [::nets::oldDraws $wires [dict get $limits $cell] $cell long]
+        set draw [lindex $draws 0]
+        set nets {}
+        dict for {name net} [dict get $draw nets] {
+            set fields [list layer [dict get $net layer] spacing [dict get $net spacing] length [dict get $net length]]
+            foreach key {rv cv cx} {
+                lappend fields $key [::nets::Digits [dict get $net $key]]
+            }
+            lappend nets $name $fields
+        }
+        list [llength $draws] [dict get $draw name] [dict get $draw judged] \
+            [lsort -unique [lmap {name net} [dict get $draw nets] {dict get $net set}]] \
+            [expr {$nets eq [list {*}[dict get $judged nets]]}] [dict get $draw slews] [dict get $draw arrivals]
+    } -result [list 1 [dict get $judged draw] e6f3c2a [dict get $judged draw] 1 [dict get $judged slews] [dict get $judged arrivals]]
+}
+
+test nets-11.3 {the replaced driver draw of seed 7343 gives back the validation cases of commit 29aa6e6, and 7341 others} -body {
+    package require sha256
+    set family [::nets::driverFamily $wires {lpflow_isobufsrc_8 {limit 3.96202e-13} lpflow_clkbufkapwr_4 {limit 4.15296e-13}}]
+    set lines [split [::nets::driverCasesText $family] \n]
+    set judged [lsearch -all -inline $lines *,draw7343,*]
+    set first [lsearch -all -inline $lines *,draw7341,*]
+
+    # The digest is that of the validation lines of studies/drivers.csv at commit 29aa6e6, set renamed
+    list [llength $judged] [lrange $judged 0 2] [::sha2::sha256 -hex "[join $judged \n]\n"] \
+        [llength $first] [expr {[string map {draw7341 draw7343} $first] eq $judged}]
+} -result {80 {pair,draw7343,0,n1,fall,0 pair,draw7343,0,n2,rise,442 pair,draw7343,1,n1,rise,0} ca9e0e00258069de2c56e4e13e5302e242f238da91d0bef63d07a1b7c01f4af5 80 0}
 
 # Committed aggressor and driver studies
 puts "nets: committed aggressor and driver studies against the generator"
@@ -746,7 +832,7 @@ foreach cell {lpflow_isobufsrc_8 lpflow_clkbufkapwr_4} {
         list [dict keys $study] [dict get $study development] [dict get $study validation] \
             [expr {[read_text [file join $root studies $cell.aggressors]] eq [::nets::aggressorText $cell $stacked $clip $family]}] \
             [expr {[read_text [file join $root studies $cell.aggressors.csv]] eq [::nets::aggressorCasesText $family]}]
-    } -result [list {cell clip wires victims development validation ci cases} \
+    } -result [list {cell clip wires victims development validation ci cases classes} \
         [list seed [dict get $::nets::aggressorSeeds $cell development] cases 24] \
         [list seed [dict get $::nets::aggressorSeeds $cell validation] cases 24] 1 1]
 }
@@ -762,7 +848,7 @@ test nets-10.2 {the driver studies and cases are what the generator draws at the
     list [dict keys $study] [dict get $study studies pair length] [dict get $study studies row4 length] \
         [expr {[read_text [file join $root studies drivers.study]] eq [::nets::driverText $clips $family]}] \
         [expr {[read_text [file join $root studies drivers.csv]] eq [::nets::driverCasesText $family]}]
-} -result {{clip studies development validation ci cases} 840 560 1 1}
+} -result {{clip studies development validation draw7341 draw7343 ci cases classes} 840 560 1 1}
 
 file delete -force $scratch
 cleanupTests

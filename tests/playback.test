@@ -55,7 +55,7 @@ test playback-1.5 {the other four classes report the recorded error and gate not
     list [near [dict get $verdict over_bound] 0.1 1e-6] [near [dict get $verdict worst nonzero_start] 15.0 1e-6] \
         [near [dict get $verdict worst several] -5.0 1e-6] [near [dict get $verdict worst recrossing] 6.0 1e-6] \
         [near [dict get $verdict worst overlap] -8.0 1e-6] [dict get $verdict counts] [dict get $verdict total]
-} -result {1 1 1 1 1 {quiet 1 nonzero_start 1 several 1 recrossing 1 overlap 1} 5}
+} -result {1 1 1 1 1 {quiet 1 nonzero_start 1 several 1 recrossing 1 overlap 1 overswing 0} 5}
 
 test playback-1.6 {a class that differs from the CSV is counted} -body {
     dict get [::elcouple::playback::judge [list [point a quiet 200e-12 201] \
@@ -434,6 +434,16 @@ proc benchRow {changes} {
     return [dict merge $row $changes]
 }
 
+# Write the pending list of a scratch project with the given rows
+proc writePending {tree rows} {
+    set channel [open [file join $tree signoff pending] w]
+    puts $channel "# Open items of a scratch project"
+    foreach row $rows {
+        puts $channel $row
+    }
+    close $channel
+}
+
 # Run the bench in a scratch project that holds the given written rows
 #
 # The header does not exist, so that a bench that wrongly passes its input checks fails at
@@ -446,6 +456,7 @@ proc benchOn {name rows {environment {}}} {
     file mkdir [file join $tree signoff] [file join $tree run]
     file copy [file join $root signoff coupled_bench.tcl] [file join $root signoff bench.tcl] [file join $tree signoff]
     file link -symbolic [file join $tree lib] [file join $root lib]
+    writePending $tree {}
     ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv lpflow_isobufsrc_8.csv] $rows {}
     ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple lpflow_isobufsrc_8.csv] $rows
     set settings [dict merge [dict create SIGNOFF_HEADER [file join $tree absent.spice] \
@@ -583,7 +594,7 @@ proc victimBenchRow {changes} {
 #
 # The header does not exist, so that a bench that wrongly passes its input checks fails at
 # its first ngspice run instead of simulating.
-proc scratchBench {bench name files arguments} {
+proc scratchBench {bench name files arguments {pending {}}} {
     global root
     set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         elcouple-playback-[pid] $name]
@@ -591,6 +602,7 @@ proc scratchBench {bench name files arguments} {
     file mkdir [file join $tree signoff] [file join $tree run]
     file copy [file join $root signoff $bench.tcl] [file join $root signoff bench.tcl] [file join $tree signoff]
     file link -symbolic [file join $tree lib] [file join $root lib]
+    writePending $tree $pending
     foreach {file rows kind} $files {
         ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv $file] $rows {} $kind
         ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple $file] $rows $kind
@@ -606,13 +618,14 @@ proc victimBenchOn {name rows} {
     scratchBench aggressors_bench $name [list lpflow_isobufsrc_8.aggressors.csv $rows aggressors] lpflow_isobufsrc_8
 }
 
-test playback-4.13 {cases of a left-out edge are judged on their recorded values} -body {
+test playback-4.13 {cases of an edge listed as left out are judged apart on their recorded values} -body {
     global root
     set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid] leftout]
     file delete -force $tree
     file mkdir [file join $tree signoff] [file join $tree run]
     file copy [file join $root signoff aggressors_bench.tcl] [file join $root signoff bench.tcl] [file join $tree signoff]
     file link -symbolic [file join $tree lib] [file join $root lib]
+    writePending $tree {{plan:aggressor_views:lpflow_isobufsrc_8/tt_025C_1v80/rise  left out in this scratch project}}
     set rows [list [victimBenchRow {}] [victimBenchRow {edge fall}]]
     set file lpflow_isobufsrc_8.aggressors.csv
     ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv $file] $rows \
@@ -623,9 +636,57 @@ test playback-4.13 {cases of a left-out edge are judged on their recorded values
         SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 \
         SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff aggressors_bench.tcl] lpflow_isobufsrc_8 2>@1} message
     set lines [split $message \n]
-    list [llength [lsearch -all -exact $lines "aggressors_bench: 1 validation cases of lpflow_isobufsrc_8 at tt_025C_1v80 are left out of the written CSV and judged on their recorded values"]] \
+    list [llength [lsearch -all -exact $lines "aggressors_bench: 1 validation cases of lpflow_isobufsrc_8 at tt_025C_1v80 belong to items listed as left out and are judged apart on their recorded values"]] \
         [llength [lsearch -all -exact $lines "aggressors_bench: lpflow_isobufsrc_8 at tt_025C_1v80, 1 written rows, 2 validation cases"]]
 } -result {1 1}
+
+# Run the several-aggressor bench on a written CSV that leaves out the items given, with a pending list
+proc leftOutBench {name leftOut pendingRows} {
+    global root
+    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid] $name]
+    file delete -force $tree
+    file mkdir [file join $tree signoff] [file join $tree run]
+    file copy [file join $root signoff aggressors_bench.tcl] [file join $root signoff bench.tcl] [file join $tree signoff]
+    file link -symbolic [file join $tree lib] [file join $root lib]
+    writePending $tree $pendingRows
+    set rows [list [victimBenchRow {}] [victimBenchRow {edge fall}]]
+    set file lpflow_isobufsrc_8.aggressors.csv
+    ::elcouple::csv::write_view [file join $tree build tt_025C_1v80 csv $file] $rows $leftOut aggressors
+    ::elcouple::csv::write_stage [file join $tree build tt_025C_1v80 couple $file] $rows aggressors
+    set code [catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
+        SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 \
+        SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff aggressors_bench.tcl] lpflow_isobufsrc_8 2>@1} message]
+    return [list $code [lindex [lsearch -all -inline [split $message \n] aggressors_bench:*] end]]
+}
+
+test playback-4.14 {a written CSV that lacks an edge that signoff/pending does not list fails} -body {
+    leftOutBench unlisted {lpflow_isobufsrc_8/tt_025C_1v80/rise} {}
+} -result {1 {aggressors_bench: the written CSV of lpflow_isobufsrc_8 at tt_025C_1v80 lacks case rise,w1,0 of lpflow_isobufsrc_8/tt_025C_1v80/rise, which signoff/pending does not list as left out}}
+
+test playback-4.15 {a written CSV that holds an edge listed as left out fails} -body {
+    leftOutBench written {} {{plan:aggressor_views:lpflow_isobufsrc_8/tt_025C_1v80/fall  left out in this scratch project}}
+} -result {1 {aggressors_bench: the written CSV of lpflow_isobufsrc_8 at tt_025C_1v80 holds case fall,w1,0 of lpflow_isobufsrc_8/tt_025C_1v80/fall, which signoff/pending lists as left out}}
+
+test playback-4.16 {a left-out row of another check does not leave the edge out of this bench} -body {
+    leftOutBench otherCheck {lpflow_isobufsrc_8/tt_025C_1v80/rise} {{plan:views:lpflow_isobufsrc_8/tt_025C_1v80/rise  left out in this scratch project}}
+} -match glob -result {1 {*lacks case rise,w1,0 of lpflow_isobufsrc_8/tt_025C_1v80/rise, which signoff/pending does not list as left out}}
+
+test playback-4.17 {a bench without a pending list fails} -body {
+    global root
+    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] elcouple-playback-[pid] nopending]
+    lassign [leftOutBench nopending {} {}] code
+    file delete [file join $tree signoff pending]
+    set code [catch {exec env SIGNOFF_HEADER=[file join $tree absent.spice] \
+        SIGNOFF_NETLIST=[::elcouple::kit::netlist sky130A] SIGNOFF_CORNER=tt_025C_1v80 \
+        SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 \
+        SIGNOFF_DIR=[file join $tree run] tclsh [file join $tree signoff aggressors_bench.tcl] lpflow_isobufsrc_8 2>@1} message]
+    list $code [string match "*no pending list*" $message]
+} -result {1 1}
+
+test playback-4.18 {a written CSV without a case of the CI plan fails} -body {
+    list [victimBenchOn extraCase [list [victimBenchRow {}] [victimBenchRow {edge fall}]]]
+} -result {{1 {aggressors_bench: playback: the written CSV of lpflow_isobufsrc_8 lacks case rise,w1,1 of the study's CI plan}}}
 
 test playback-4.3 {a written case on a victim that the study lacks fails} -body {
     victimBenchOn victim [list [victimBenchRow {net w9}]]

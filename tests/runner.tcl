@@ -1,12 +1,13 @@
 # Known-miss list
 
 namespace eval ::testrunner {
+    # Accuracy gates of a configuration, which no row may cover, with a tool: reason or without
     variable gates {
-        elcouple*:spec:*delay*
-        elcouple*:spec:*bounds*
-        elcouple*:spec:*solvers*
-        elcouple*:reference*
-        elcouple*:arcs*
+        *:spec:*delay*
+        *:spec:*bounds*
+        *:spec:*solvers*
+        *:reference*
+        *:arcs*
     }
 }
 
@@ -157,32 +158,157 @@ proc ::testrunner::overlap {first second} {
     return $table([list 0 0])
 }
 
-# Find pending rows that could cover an accuracy gate
+# List the names of the sign-off configurations in a folder
+proc ::testrunner::configurations {folder} {
+    set names [lsort [lmap path [glob -nocomplain -types f -directory $folder *.toml] {
+        file rootname [file tail $path]
+    }]]
+    if {[llength $names] == 0} {
+        error "no sign-off configuration (*.toml) in $folder"
+    }
+    return $names
+}
+
+# Tell whether a pending key can name one of the configurations
 #
-# A wildcard row is caught as well as a plain one, because a row such as
-# elcouple:spec:* would hide every delay gate from signoff.
-proc ::testrunner::gate_rows {path} {
+# signoff allows * in the NAME part, so elc*:spec or *:spec:x counts as well.
+proc ::testrunner::names_configuration {key configs} {
+    set name [lindex [split $key :] 0]
+    foreach config $configs {
+        if {[overlap $name $config]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Find pending rows that CI must refuse
+#
+# Every row must be the project's own (plan: or tests:), or a row of a
+# configuration in one of the forms that may stand: a cell or corner left out
+# of the Liberty in signoff's own form, or a row whose reason starts with
+# tool:. Any other row of a configuration would turn a failed check into
+# SIGNOFF OPEN, which exits 0.
+proc ::testrunner::pending_refusals {path configs} {
     variable gates
     if {![file isfile $path]} {
         error "pending list $path not found"
+    }
+    if {[llength $configs] == 0} {
+        error "no sign-off configuration to judge $path against"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
 
-    set rows {}
+    set refusals {}
+    set number 0
     foreach line [split $text \n] {
+        incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set key [lindex [regexp -inline {^\S+} $line] 0]
+        if {![regexp {^(\S+)(?:\s+(.*))?$} $line -> key reason]} {
+            lappend refusals [list $number $line "the row cannot be read"]
+            continue
+        }
+        set reason [string trim $reason]
+
+        # Keep the project's own rows
+        if {[string match plan:* $key] || [string match tests:* $key]} {
+            continue
+        }
+
+        # Refuse a row that is neither the project's own nor a configuration's
+        set names [join $configs {, }]
+        if {![names_configuration $key $configs]} {
+            lappend refusals [list $number $line \
+                "its key is neither the project's own (plan: or tests:) nor one of the configurations $names"]
+            continue
+        }
+
+        # Refuse a row that could cover an accuracy gate, whatever its reason
+        set covered {}
         foreach gate $gates {
             if {[overlap $key $gate]} {
-                lappend rows [list $line $gate]
+                set covered $gate
                 break
             }
         }
+        if {$covered ne ""} {
+            lappend refusals [list $number $line "it could cover the accuracy gate $covered, which never stands on the pending list"]
+            continue
+        }
+
+        # Keep a configuration's row only in a form that may stand
+        if {[regexp {^tool:\s*\S} $reason]} {
+            continue
+        }
+        set part {[^\s/:*]+}
+        set leftOut [regexp "^(\[^:\]+):liberty:(?:$part/)?$part/present\$" $key -> name]
+        if {$leftOut && $name in $configs && $reason ne ""} {
+            continue
+        }
+        lappend refusals [list $number $line \
+            "a row of a configuration must be NAME:liberty:CELL/CORNER/present or NAME:liberty:CORNER/present with a reason, or have a reason that starts with tool:"]
     }
-    return $rows
+    return $refusals
+}
+
+# Read the verdict of a signoff run from the last line of its log
+proc ::testrunner::signoff_verdict {log config} {
+    if {![file isfile $log]} {
+        error "signoff log $log not found"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+
+    set last [string trim [lindex [split [string trimright $text] \n] end]]
+    if {$last eq ""} {
+        error "signoff log $log is empty"
+    }
+    if {![regexp {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)(?:$|[ :])} $last -> verdict]} {
+        error "the last line of $log is not a signoff verdict: \"$last\""
+    }
+    set named [string range $last [string length "SIGNOFF $verdict "] end]
+    if {$verdict in {PASS OPEN} && ([string first $config $named] != 0
+            || [string index $named [string length $config]] ni {"" " " :})} {
+        error "the last line of $log gives no verdict of $config: \"$last\""
+    }
+    return $verdict
+}
+
+# Judge the signoff runs of a project and its pending list
+#
+# Each configuration's run must end with SIGNOFF PASS, or with SIGNOFF OPEN
+# while every row of a configuration is one that may stand.
+proc ::testrunner::signoff_problems {root logFolder} {
+    set problems {}
+    if {[catch {configurations [file join $root signoff]} configs]} {
+        return [list $configs]
+    }
+
+    # Read the pending list
+    set pending [file join $root signoff pending]
+    if {[catch {pending_refusals $pending $configs} refusals]} {
+        lappend problems $refusals
+    } else {
+        foreach refusal $refusals {
+            lassign $refusal number line why
+            lappend problems "$pending:$number: row \"$line\" cannot stand: $why"
+        }
+    }
+
+    # Read each configuration's verdict
+    foreach config $configs {
+        set log [file join $logFolder signoff-$config.log]
+        if {[catch {signoff_verdict $log $config} verdict]} {
+            lappend problems $verdict
+        } elseif {$verdict ni {PASS OPEN}} {
+            lappend problems "signoff run of $config ended with SIGNOFF $verdict"
+        }
+    }
+    return $problems
 }

@@ -480,7 +480,7 @@ proc ::elcouple::couple::point {results index levels} {
 
 # Class of a point from the decoupled model alone: the start offset, the root count, the
 # recrossing margin and where each aggressor ends in the victim's window
-proc ::elcouple::couple::classify {offset changes margin place {guard {}}} {
+proc ::elcouple::couple::classify {offset changes margin place {guard {}} {swing 0.0}} {
     variable startGuard
     variable recrossGuard
     variable overlapFrom
@@ -491,7 +491,7 @@ proc ::elcouple::couple::classify {offset changes margin place {guard {}}} {
     if {[catch {llength $place} count] || $count == 0} {
         error "couple: cannot classify with place '$place'"
     }
-    set values [list offset $offset margin $margin]
+    set values [list offset $offset margin $margin swing $swing]
     foreach each $place {
         lappend values place $each
     }
@@ -502,6 +502,12 @@ proc ::elcouple::couple::classify {offset changes margin place {guard {}}} {
     }
     if {![string is integer -strict $changes] || $changes < 0} {
         error "couple: cannot classify with changes '$changes'"
+    }
+
+    # Take a driven neighbour that moves more than VDD in the window out first, because the
+    # charge bounds of 1 - beta assume it does not
+    if {$swing > 1.0} {
+        return overswing
     }
     if {abs($offset) > $startGuard} {
         return nonzero_start
@@ -625,21 +631,24 @@ proc ::elcouple::couple::terms {table levels cv aggressors pct capacitance} {
     # Sum one term per aggressor, and the charge each moved onto the victim before its start,
     # which need not come from the driver
     set betas {}
+    set swing 0.0
     set load $cv
     set offset 0.0
     foreach aggressor $aggressors {
         set wave [dict get $aggressor wave]
         set cx [dict get $aggressor cx]
         set change [expr {[level $wave $tth] - [level $wave $tstart]}]
-
-        # A neighbour that carries a glitch can move more than its swing, past the charge bounds
-        set change [expr {max(-$vdd, min($vdd, $change))}]
         set beta [expr {$change / $victim}]
         lappend betas $beta
+
+        # Keep the largest move of a driven neighbour, whose glitch can carry it past its swing
+        if {[dict exists $wave points]} {
+            set swing [expr {max($swing, abs($change) / $vdd)}]
+        }
         set load [expr {$load + (1.0 - $beta) * $cx}]
         set offset [expr {$offset + [glitch $wave [dict get $table resistance] [expr {$total - $cx}] $cx $tstart]}]
     }
-    return [dict create tstart $tstart tth $tth betas $betas load $load offset $offset \
+    return [dict create tstart $tstart tth $tth betas $betas load $load offset $offset swing $swing \
         start_term [expr {$total * $offset / $victim}]]
 }
 
@@ -707,6 +716,7 @@ proc ::elcouple::couple::solve {table levels cv aggressors pct {plain 0} {above 
     if {![dict get $answer outside]} {
         set at [terms $table $levels $cv $aggressors $pct [dict get $answer ceff]]
         dict set answer betas [dict get $at betas]
+        dict set answer swing [dict get $at swing]
         dict set answer offset [expr {$plain ? 0.0 : [dict get $at offset]}]
         dict set answer start_term [expr {$plain ? 0.0 : [dict get $at start_term]}]
     }
@@ -1018,16 +1028,20 @@ proc ::elcouple::couple::decide {table levels cv aggressors pct {above error} {g
     set solution [dict get $model solution]
     if {[dict get $solution outside]} {
         set at [dict get $solution [expr {[dict get $solution side] eq "high" ? "cmax" : "cmin"}]]
-        set offset [dict get [terms $table $levels $cv $aggressors $pct $at] offset]
+        set ends [terms $table $levels $cv $aggressors $pct $at]
+        set offset [dict get $ends offset]
+        set swing [dict get $ends swing]
     } else {
         set at [dict get $solution ceff]
         set offset [dict get $solution offset]
+        set swing [dict get $solution swing]
     }
+    dict set model swing $swing
     dict set model start_share [expr {$offset / [dict get $levels vdd]}]
     dict set model margin [recrossing $table $levels $cv $aggressors $pct $at]
     dict set model place [place_end $table $levels $aggressors $pct $at]
     dict set model class [classify [dict get $model start_share] [dict get $model changes] \
-        [dict get $model margin] [dict get $model place] $guard]
+        [dict get $model margin] [dict get $model place] $guard $swing]
     return $model
 }
 

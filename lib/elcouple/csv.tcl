@@ -24,10 +24,11 @@ namespace eval ::elcouple::csv {
         interpolated_error_pct error_over_bound plain_ceff_ff plain_decoupled_ps plain_error_pct
     }
 
+    # Values of the coded columns, where each replaced validation draw is a set of its own
     variable choices {
-        class {quiet nonzero_start several recrossing overlap}
+        class {quiet nonzero_start several recrossing overlap overswing}
         measured_class {quiet nonzero_start recrossing}
-        set {development validation}
+        set {development validation draw6211 draw6223 draw7341 draw7343}
         layer {met2 met3}
         spacing {min double}
         direction {same opposite}
@@ -37,7 +38,7 @@ namespace eval ::elcouple::csv {
     }
 
     # Reasons a view row gives for values left unwritten
-    variable reasons {"" nonzero_start several recrossing overlap "not validated" missed}
+    variable reasons {"" nonzero_start several recrossing overlap overswing "not validated" missed}
 
     # Columns of a victim with several aggressors, up to three
     variable aggressors {
@@ -359,6 +360,75 @@ proc ::elcouple::csv::describe {result} {
     return "misses with [join $parts {, and }]"
 }
 
+# Sum up each net of a set that the gate does not judge, such as a replaced draw
+#
+# A net misses where a quiet point has an error over bound above 1, or lies outside the model
+# and has none. Each net gives its point and quiet counts, its count of each class, its largest
+# error over bound and largest quiet error with the index of their rows, and whether it misses.
+proc ::elcouple::csv::figures {rows set {kind single}} {
+    variable choices
+    set items [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        set where [Name $index $row]
+        Check $where $row $kind
+        if {[dict get $row set] ne $set} {
+            continue
+        }
+        set item [Item "$where item" [ItemOf $row $kind]]
+        set net [dict get $row net]
+        if {$net eq ""} {
+            error "csv: $where has no net"
+        }
+        if {![dict exists $items $item $net]} {
+            set counts [dict create]
+            foreach class [dict get $choices class] {
+                dict set counts $class 0
+            }
+            dict set items $item $net [dict create points 0 quiet 0 classes $counts unjudged 0 \
+                worst {} worst_row {} error {} error_row {} miss 0]
+        }
+        set figures [dict get $items $item $net]
+        dict incr figures points
+        set class [dict get $row class]
+        dict set figures classes $class [expr {[dict get $figures classes $class] + 1}]
+        if {$class ne "quiet"} {
+            dict set items $item $net $figures
+            continue
+        }
+
+        # Take the error over bound and the error of a quiet point
+        dict incr figures quiet
+        set ratio [dict get $row error_over_bound]
+        set error [dict get $row error_pct]
+        if {$ratio eq ""} {
+            if {[dict get $row outside] ne "1"} {
+                error "csv: $where is quiet and inside the model, but has no error_over_bound"
+            }
+            dict incr figures unjudged
+        } else {
+            foreach {column value} [list error_over_bound $ratio error_pct $error] {
+                if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                    error "csv: $where gives $column '$value', not a number"
+                }
+            }
+            if {[dict get $figures worst] eq "" || $ratio > [dict get $figures worst]} {
+                dict set figures worst $ratio
+                dict set figures worst_row $index
+            }
+            if {[dict get $figures error] eq "" || abs($error) > abs([dict get $figures error])} {
+                dict set figures error $error
+                dict set figures error_row $index
+            }
+        }
+        dict set figures miss [expr {[dict get $figures unjudged] > 0
+            || ([dict get $figures worst] ne "" && [dict get $figures worst] > 1)}]
+        dict set items $item $net $figures
+    }
+    return $items
+}
+
 # Write the user's CSV
 #
 # Decoupled values are written for the quiet points of a net that passed the gate in
@@ -429,6 +499,7 @@ proc ::elcouple::csv::leftout {pending {check views}} {
     close $channel
 
     set items {}
+    set owners {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -445,6 +516,24 @@ proc ::elcouple::csv::leftout {pending {check views}} {
             error "csv: $pending line $number gives $key without a reason"
         }
         set item [Item "$pending line $number item" [lindex $parts end]]
+
+        # Refuse an owner or corner that no run can give, since its item would never match a row
+        if {$owners eq {}} {
+            if {$check eq "driver_views"} {
+                set kind study
+                set owners [dict keys [dict get [::elcouple::study::drivers_of] studies]]
+            } else {
+                set kind cell
+                set owners [::elcouple::cells::names]
+            }
+        }
+        lassign [split $item /] owner corner
+        if {$owner ni $owners} {
+            error "csv: $pending line $number item '$item' names the $kind '$owner', not one of [join $owners {, }]"
+        }
+        if {$corner ni [::elcouple::corners::names]} {
+            error "csv: $pending line $number item '$item' names the corner '$corner', not one of [join [::elcouple::corners::names] {, }]"
+        }
         if {$item ni $items} {
             lappend items $item
         }

@@ -1,7 +1,7 @@
 # Playback of written delays against fresh coupled runs
 
 namespace eval ::elcouple::playback {
-    variable classes {quiet nonzero_start several recrossing overlap}
+    variable classes {quiet nonzero_start several recrossing overlap overswing}
     variable measured {quiet nonzero_start recrossing}
     variable edges {rise fall}
     variable kinds {single aggressors drivers}
@@ -44,6 +44,9 @@ proc ::elcouple::playback::judge {points} {
     set perNet {}
     set overBound 0.0
     set plainWorst {}
+    set leftOut 0
+    set leftOutWorst {}
+    set leftOutBound 0.0
     set mismatches 0
     set disagreements 0
     set withheld 0
@@ -98,7 +101,24 @@ proc ::elcouple::playback::judge {points} {
 
         # Judge a quiet point on its written value, or on its recorded one where the views
         # withheld it (a missed item, or a class that the writer decided otherwise), so that a
-        # miss shows as a value here; one with no decoupled value at all is counted as unjudged
+        # miss shows as a value here; one with no decoupled value at all is counted as unjudged.
+        # A point of an item listed as left out is judged apart, on its recorded value.
+        set listed [expr {[dict exists $point left_out] && [dict get $point left_out]}]
+        if {$listed && $written ne ""} {
+            error "playback: case $key belongs to an item listed as left out, but has a written delay"
+        }
+        if {$class eq "quiet" && $listed} {
+            dict set perEdge $edge quiet [expr {[dict get $perEdge $edge quiet] + 1}]
+            if {[dict get $point recorded_ps] eq ""} {
+                incr unjudged
+                continue
+            }
+            set decoupled [expr {[Number "the recorded delay of case $key" [dict get $point recorded_ps]] * 1e-12}]
+            incr leftOut
+            set leftOutBound [expr {max($leftOutBound, abs($decoupled - $coupled) / [::elcouple::couple::bound $coupled])}]
+            set leftOutWorst [Larger $leftOutWorst [expr {100.0 * ($decoupled - $coupled) / $coupled}]]
+            continue
+        }
         if {$class eq "quiet"} {
             if {$written ne ""} {
                 set decoupled $value
@@ -133,7 +153,8 @@ proc ::elcouple::playback::judge {points} {
 
     return [dict create over_bound $overBound worst $worst counts $counts total [llength $points] \
         mismatches $mismatches disagreements $disagreements edges $perEdge nets $perNet \
-        plain_worst $plainWorst withheld $withheld unjudged $unjudged written_other $writtenOther]
+        plain_worst $plainWorst withheld $withheld unjudged $unjudged written_other $writtenOther \
+        left_out $leftOut left_out_worst $leftOutWorst left_out_over_bound $leftOutBound]
 }
 
 # Read a flag of a record that must be 0 or 1
@@ -199,6 +220,7 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
     set beyond 0
     set outside 0
     set judged 0
+    set overswing 0
     set disagreement 0.0
     foreach row $rows {
         set where "case [dict get $row edge] [dict get $row set]"
@@ -219,7 +241,9 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
             incr outside
         }
 
-        # Judge 1 - beta as the map gives it at the root, which no bracket has clipped
+        # Judge 1 - beta as the map gives it at the root, which no bracket has clipped, apart
+        # from a net whose model gives a driven neighbour more than its swing
+        set swung [expr {[dict exists $row class] && [dict get $row class] eq "overswing"}]
         set index 0
         foreach multiplier [Factors $row $kind $where] {
             incr index
@@ -227,7 +251,10 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
             if {$kind ne "single"} {
                 set which " $index"
             }
-            if {$multiplier ne ""} {
+            if {$multiplier ne "" && $swung} {
+                Number "1 - beta$which of $where" $multiplier
+                incr overswing
+            } elseif {$multiplier ne ""} {
                 set multiplier [Number "1 - beta$which of $where" $multiplier]
                 set low [Number "the lower bound of $where" [dict get $row one_minus_beta_lo]]
                 set high [Number "the upper bound of $where" [dict get $row one_minus_beta_hi]]
@@ -254,7 +281,8 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
             set disagreement [expr {max($disagreement, $agreement)}]
         }
     }
-    return [dict create beyond $beyond outside $outside disagreement $disagreement judged $judged]
+    return [dict create beyond $beyond outside $outside disagreement $disagreement judged $judged \
+        overswing $overswing]
 }
 
 # Take the middle value of a list of numbers, the mean of the two middle ones for an even count
@@ -296,4 +324,63 @@ proc ::elcouple::playback::convergence {cases} {
     }
     dict set figures cases [llength $cases]
     return $figures
+}
+
+# Hold the validation cases of a table to the plan of its study at the CI scope
+#
+# PLANNED maps each case key to the fields that the study fixes for it. Every planned case must
+# be present with those fields, and no other case may be.
+proc ::elcouple::playback::planned {what byCase planned} {
+    dict for {key fields} $planned {
+        if {![dict exists $byCase $key]} {
+            error "playback: $what lacks case $key of the study's CI plan"
+        }
+        set row [dict get $byCase $key]
+        dict for {column wanted} $fields {
+            if {![dict exists $row $column]} {
+                error "playback: case $key of $what has no $column"
+            }
+            set value [dict get $row $column]
+            if {[string is double -strict $wanted]} {
+                if {![string is double -strict $value] || [format %.4f $value] ne [format %.4f $wanted]} {
+                    error "playback: case $key of $what has $column '$value', but the study plans $wanted"
+                }
+            } elseif {$value ne $wanted} {
+                error "playback: case $key of $what has $column '$value', but the study plans '$wanted'"
+            }
+        }
+    }
+    foreach key [dict keys $byCase] {
+        if {![dict exists $planned $key]} {
+            error "playback: $what holds case $key, which the study's CI plan does not have"
+        }
+    }
+    return [dict size $planned]
+}
+
+# Count the cases whose class differs from the committed class list of their study
+#
+# LISTED maps each case key to a dict of corner and class. Every case must be listed at the
+# corner, and so must no case that was not run.
+proc ::elcouple::playback::listed_classes {what corner cases listed} {
+    variable classes
+    set differ {}
+    dict for {key class} $cases {
+        if {![dict exists $listed $key $corner]} {
+            error "playback: the class list of $what has no case $key at $corner"
+        }
+        set wanted [dict get $listed $key $corner]
+        if {$wanted ni $classes} {
+            error "playback: the class list of $what gives case $key the unknown class '$wanted'"
+        }
+        if {$class ne $wanted} {
+            lappend differ [list $key $class $wanted]
+        }
+    }
+    dict for {key corners} $listed {
+        if {[dict exists $corners $corner] && ![dict exists $cases $key]} {
+            error "playback: the class list of $what holds case $key at $corner, which was not run"
+        }
+    }
+    return $differ
 }

@@ -12,6 +12,7 @@ namespace eval ::elcouple::plot {
         several {9 #9467bd}
         recrossing {11 #ff7f0e}
         overlap {13 #2ca02c}
+        overswing {3 #7f7f7f}
     }
 }
 
@@ -285,11 +286,14 @@ proc ::elcouple::plot::histogram {dir rows} {
     return $written
 }
 
-# Set of a row, which must be development or validation
+# Set of a row, which must be one that the result tables know
+#
+# The plots draw development and validation points, and skip the rows of an earlier draw.
 proc ::elcouple::plot::Set {index row} {
     set set [Field $index $row set]
-    if {$set ni {development validation}} {
-        error "plot: [Name $index $row] gives set '$set', not development or validation"
+    set known [dict get $::elcouple::csv::choices set]
+    if {$set ni $known} {
+        error "plot: [Name $index $row] gives set '$set', not one of [join $known {, }]"
     }
     return $set
 }

@@ -3,10 +3,10 @@
 namespace eval ::elcouple::report {
     namespace export cell worst aggressors drivers
 
-    variable classes {quiet nonzero_start several recrossing overlap}
+    variable classes {quiet nonzero_start several recrossing overlap overswing}
     variable measured {quiet nonzero_start recrossing}
     variable choices {
-        class {quiet nonzero_start several recrossing overlap}
+        class {quiet nonzero_start several recrossing overlap overswing}
         measured_class {quiet nonzero_start recrossing}
         set {development validation}
         edge {rise fall}
@@ -14,6 +14,7 @@ namespace eval ::elcouple::report {
         outside {0 1}
         plain_outside {0 1}
     }
+    dict set choices set [dict get $::elcouple::csv::choices set]
 
     # Net regions of the validity tables: column, label, then each band's label and lower edge
     variable regions {
@@ -112,13 +113,72 @@ proc ::elcouple::report::Largest {items column} {
     return $best
 }
 
+# Sets to report: development and validation, then each replaced draw that the rows hold
+proc ::elcouple::report::Sets {rows} {
+    variable choices
+    set present [dict create]
+    set index 0
+    foreach row $rows {
+        incr index
+        dict set present [Field $index $row set] 1
+    }
+    return [lmap set [dict get $choices set] {
+        expr {$set in {development validation} || [dict exists $present $set] ? $set : [continue]}
+    }]
+}
+
+# Rows of the table of replaced draws: each draw, edge and net with its classes and quiet points
+#
+# A draw judges nothing, so its verdict only says whether a net misses its bound. PLACE is a
+# command that gives the place of a row's point in words.
+proc ::elcouple::report::DrawRows {rows kind sets place} {
+    variable classes
+    set lines {}
+    foreach set $sets {
+        if {$set in {development validation}} {
+            continue
+        }
+        set figures [::elcouple::csv::figures $rows $set $kind]
+        foreach edge {rise fall} {
+            foreach item [lsort -dictionary [dict keys $figures]] {
+                if {[lindex [split $item /] end] ne $edge} {
+                    continue
+                }
+                foreach net [lsort -dictionary [dict keys [dict get $figures $item]]] {
+                    set figure [dict get $figures $item $net]
+                    set line [list $set $edge $net [dict get $figure points] [dict get $figure quiet]]
+                    foreach class [lrange $classes 1 end] {
+                        lappend line [dict get $figure classes $class]
+                    }
+                    if {[dict get $figure error] eq ""} {
+                        lappend line - -
+                    } else {
+                        lappend line [dict get $figure error] \
+                            [{*}$place [lindex $rows [dict get $figure error_row]-1]]
+                    }
+                    set ratio [Show [dict get $figure worst]]
+                    set outside [dict get $figure unjudged]
+                    if {$outside > 0} {
+                        append ratio ", $outside outside the model"
+                    }
+                    lappend line $ratio [expr {[dict get $figure miss] ? "miss"
+                        : [dict get $figure quiet] == 0 ? "no quiet point" : "within"}]
+                    lappend lines $line
+                }
+            }
+        }
+    }
+    return $lines
+}
+
 proc ::elcouple::report::Select {rows class set} {
     variable classes
+    variable choices
     if {$class ni $classes} {
         error "report: class '$class' is not one of [join $classes {, }]"
     }
-    if {$set ni {"" development validation}} {
-        error "report: set '$set' is not development or validation"
+    if {$set ne "" && $set ni [dict get $choices set]} {
+        error "report: set '$set' is not one of [join [dict get $choices set] {, }]"
     }
     set items {}
     set index 0
@@ -316,6 +376,7 @@ proc ::elcouple::report::cell {path rows run} {
     set nets [Hold $rows net {cell corner arc input_slew_ps} \
         {set layer spacing length_um rv_ohm cv_ff cx_ff coupling_ratio}]
     set first [lindex $rows 0]
+    set order [Sets $rows]
 
     # Group the rows by edge and set
     set index 0
@@ -337,7 +398,7 @@ proc ::elcouple::report::cell {path rows run} {
     set solverRows {}
     set fixedRows {}
     foreach edge {rise fall} {
-        foreach set {development validation} {
+        foreach set $order {
             set items [expr {[dict exists $groups "$edge $set"] ? [dict get $groups "$edge $set"] : {}}]
             set figures [Figures $items]
             set total [dict get $figures points]
@@ -375,7 +436,7 @@ proc ::elcouple::report::cell {path rows run} {
 
     # Count model class against measured class in each set
     set matrixRows {}
-    foreach set {development validation} {
+    foreach set $order {
         set counts [dict create]
         set items [expr {[dict exists $sets $set] ? [dict get $sets $set] : {}}]
         foreach item $items {
@@ -417,9 +478,14 @@ proc ::elcouple::report::cell {path rows run} {
         }
     }
 
+    # Sum up each net of the replaced draws
+    set drawRows [DrawRows $rows single $order {apply {{row} {
+        return "point [dict get $row point], [format %g [dict get $row aggressor_slew_ps]] ps [dict get $row direction]"
+    }}}]
+
     # List the nets
     set wireRows {}
-    foreach set {development validation} {
+    foreach set $order {
         foreach net [lsort -dictionary [dict keys $nets]] {
             set row [dict get $nets $net]
             if {[dict get $row set] ne $set} {
@@ -437,7 +503,7 @@ proc ::elcouple::report::cell {path rows run} {
         "Every net is driven through arc [dict get $first arc] with an input slew of\
             [dict get $first input_slew_ps] ps." \
         [Table {net set layer spacing "length (um)" "Rv (ohm)" "Cv (fF)" "Cx (fF)" "Cx/(Cv+Cx)"} $wireRows] ""
-    lappend lines "Classes" [Table {edge set points quiet "nonzero start" several recrossing overlap} $classRows] ""
+    lappend lines "Classes" [Table {edge set points quiet "nonzero start" several recrossing overlap overswing} $classRows] ""
     lappend lines "Class agreement" \
         "The class of each point comes from the model. The measured class is what the coupled run's own" \
         "start offset and crossing count give, and it chooses nothing. Several and overlap have no" \
@@ -450,7 +516,7 @@ proc ::elcouple::report::cell {path rows run} {
         "Only the quiet points of a validation net that passed are written, so the columns of the" \
         "other classes give the error of values that were not written." \
         [Table [list edge set "quiet worst" "at net, point, slew, direction" "quiet worst, plain" \
-            "nonzero start worst" "several worst" "recrossing worst" "overlap worst" \
+            "nonzero start worst" "several worst" "recrossing worst" "overlap worst" "overswing worst" \
             "quiet worst error/bound"] $accuracyRows] "" \
         "A net's values are written when every quiet validation point of its cell, corner and edge" \
         "has an error/bound of at most 1. A net without a quiet validation point is not validated."
@@ -460,7 +526,12 @@ proc ::elcouple::report::cell {path rows run} {
         lappend lines [Table {edge net "quiet points" "quiet worst (%)" "quiet worst error/bound" written} \
             $netRows] ""
     }
-    foreach set {development validation} {
+    if {[llength $drawRows]} {
+        lappend lines {*}[DrawText] \
+            [Table {set edge net points quiet "nonzero start" several recrossing overlap overswing "quiet worst (%)" \
+                "at point, slew, direction" "quiet worst error/bound" bound} $drawRows] ""
+    }
+    foreach set $order {
         set items [expr {[dict exists $sets $set] ? [dict get $sets $set] : {}}]
         set validity [Validity $items]
         lappend lines "Validity by net region, $set points"
@@ -479,6 +550,15 @@ proc ::elcouple::report::cell {path rows run} {
         "largest agreement (%)" "fixed point not converged" "largest |slope| there"} $solverRows] ""
     lappend lines "Fixed factors" [Table {edge set "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $fixedRows]
     return [Write $path $lines]
+}
+
+# Lines that open the table of replaced draws
+proc ::elcouple::report::DrawText {} {
+    return [list "Replaced validation draws" \
+        "Each replaced validation draw is run as a set of its own beside the current one. It is no longer" \
+        "unseen, so it judges nothing and writes no value. The bound is the larger of 5% of the coupled" \
+        "delay and 2 ps, and a net misses where a quiet point has an error/bound above 1 or lies outside" \
+        "the model."]
 }
 
 # Read solver counts
@@ -559,6 +639,31 @@ proc ::elcouple::report::Worst {items column} {
         return [list "outside model" -]
     }
     return [list [lindex $best 0] [lindex $best 2]]
+}
+
+# Worst error of each class over some items, in the order of the classes
+#
+# A net solved together with others has no error where Newton-Raphson did not converge, so
+# with JOINT set such a net is left out, and a class of only such nets says so.
+proc ::elcouple::report::ClassWorst {items {joint 0}} {
+    variable classes
+    set line {}
+    foreach class $classes {
+        set members [lmap item $items {expr {[dict get [lindex $item 1] class] eq $class ? $item : [continue]}}]
+        set solved $members
+        if {$joint} {
+            set solved [lmap item $members {
+                lassign $item index row
+                expr {[lindex [Newton $index $row] 1] || [Field $index $row outside] ? $item : [continue]}
+            }]
+        }
+        if {[llength $members] > 0 && [llength $solved] == 0} {
+            lappend line "Newton-Raphson did not converge"
+        } else {
+            lappend line [lindex [Worst $solved error] 0]
+        }
+    }
+    return $line
 }
 
 # Hold every row to the first row in SHARED and to the first row of its KEY in OWN
@@ -643,6 +748,7 @@ proc ::elcouple::report::aggressors {path rows run} {
     set victims [Hold $rows net {cell corner arc input_slew_ps} \
         {set layer spacing length_um aggressor_count rv_ohm cv_ff cx_ff}]
     set first [lindex $rows 0]
+    set order [Sets $rows]
 
     # Check every value the report reads, so a garbled one errors
     set sets [dict create]
@@ -677,11 +783,13 @@ proc ::elcouple::report::aggressors {path rows run} {
 
     # Share the classes and judge the quiet validation points of each edge
     set classRows {}
+    set worstRows {}
     set quietRows {}
     foreach edge {rise fall} {
-        foreach set {development validation} {
+        foreach set $order {
             set items [expr {[dict exists $sets "$edge $set"] ? [dict get $sets "$edge $set"] : {}}]
             lappend classRows [concat [list $edge $set] [Shares $items "no point"]]
+            lappend worstRows [concat [list $edge $set] [ClassWorst $items]]
         }
         set quiet [lmap item [expr {[dict exists $sets "$edge validation"] ? [dict get $sets "$edge validation"] : {}}] {
             expr {[dict get [lindex $item 1] class] eq "quiet" ? $item : [continue]}
@@ -748,7 +856,11 @@ proc ::elcouple::report::aggressors {path rows run} {
         "of its aggressors is an ideal ramp." \
         [Table {victim set layer spacing "length (um)" aggressors "Rv (ohm)" "Cv (fF)" "sum of Cx (fF)"} \
             $victimRows] ""
-    lappend lines "Classes" [Table {edge set points quiet "nonzero start" several recrossing overlap} $classRows] ""
+    lappend lines "Classes" [Table {edge set points quiet "nonzero start" several recrossing overlap overswing} $classRows] ""
+    lappend lines "Worst error of each class" \
+        "Errors are (decoupled - coupled) / coupled in percent, taken on the recorded decoupled value of" \
+        "every point inside the model, written or not." \
+        [Table {edge set quiet "nonzero start" several recrossing overlap overswing} $worstRows] ""
     lappend lines "Quiet validation points" \
         "Errors are (decoupled - coupled) / coupled in percent. The values of an edge are written" \
         "when every quiet validation point of its cell, corner and edge has an error/bound of at most 1." \
@@ -773,6 +885,7 @@ proc ::elcouple::report::drivers {path rows run studies} {
     Check $path $rows $run
     set nets [Hold $rows net {corner} {study cell arc layer spacing length_um rv_ohm cv_ff cx_ff input_slew_ps neighbours}]
     set first [lindex $rows 0]
+    set order [Sets $rows]
 
     # Gather the rows of each study, net and case, and check every value the report reads
     set groups [dict create]
@@ -834,11 +947,13 @@ proc ::elcouple::report::drivers {path rows run studies} {
         # Sum up each net
         set netRows {}
         set classRows {}
+        set worstRows {}
         foreach net $members {
             set cell [dict get $nets $net cell]
-            foreach set {development validation} {
+            foreach set $order {
                 set items [expr {[dict exists $groups "$study $net $set"] ? [dict get $groups "$study $net $set"] : {}}]
                 lappend classRows [concat [list $net $set] [Shares $items "no case"]]
+                lappend worstRows [concat [list $net $set] [ClassWorst $items 1]]
                 if {[llength $items] == 0} {
                     lappend netRows [list $net $cell $set 0 "no case"]
                     continue
@@ -877,7 +992,7 @@ proc ::elcouple::report::drivers {path rows run studies} {
         set solverRows {}
         set agreementRows {}
         set unsolved {}
-        foreach set {development validation} {
+        foreach set $order {
             set fixed {}
             set newton {}
             set stalled 0
@@ -928,7 +1043,10 @@ proc ::elcouple::report::drivers {path rows run studies} {
 
         lappend lines [Table {net cell set cases rise fall "quiet points" "quiet worst (%)" at \
             "quiet worst error/bound"} $netRows] "" \
-            [Table {net set points quiet "nonzero start" several recrossing overlap} $classRows] "" \
+            [Table {net set points quiet "nonzero start" several recrossing overlap overswing} $classRows] "" \
+            "The worst error of each class is taken on the recorded decoupled value of every net inside" \
+            "the model, written or not, where Newton-Raphson converged." \
+            [Table {net set quiet "nonzero start" several recrossing overlap overswing} $worstRows] "" \
             "Each case is counted once. A fixed point that did not converge counts at its limit of\
                 [dict get $::elcouple::miller::limit fixed_point]," \
             "and Newton-Raphson at its limit of $::elcouple::drivers::newtonLimit over its two starts. The drivers table has no column for the\
@@ -938,6 +1056,15 @@ proc ::elcouple::report::drivers {path rows run studies} {
             "The disagreement is |fixed point - Newton-Raphson| / Newton-Raphson of each net's Ceff" \
             "in percent, taken over the cases where both converged." \
             [Table {set "cases where both converged" "largest disagreement (%)" at} $agreementRows] ""
+
+        # Sum up each net of the replaced draws by edge
+        set studyRows [lmap row $rows {expr {[dict get $row study] eq $study ? $row : [continue]}}]
+        set drawRows [DrawRows $studyRows drivers $order {apply {{row} {return "case [dict get $row point]"}}}]
+        if {[llength $drawRows]} {
+            lappend lines {*}[DrawText] \
+                [Table {set edge net cases quiet "nonzero start" several recrossing overlap overswing "quiet worst (%)" at \
+                    "quiet worst error/bound" bound} $drawRows] ""
+        }
 
         # Name every net whose solvers both converged but disagree, with both results
         set apart {}

@@ -1,24 +1,34 @@
 # Net studies
 
 namespace eval ::elcouple::study {
-    variable keys {cell arc input_slew clip wires nets development validation ci points aggressors}
+    variable keys {cell arc input_slew clip wires nets development validation ci points classes aggressors}
     variable netKeys {set layer spacing length rv cv cx}
     variable layers {met2 met3}
     variable spacings {min double}
 
     # Aggressor and driver studies
-    variable aggressorKeys {cell wires victims development validation ci cases}
+    variable aggressorKeys {cell wires victims development validation ci cases classes}
     variable victimKeys {set layer spacing length rv cv aggressors}
     variable neighbours {left right}
     variable across {met2 above met3 below}
     variable aggressorHeader victim,case,aggressor,arrival,slew_ps,direction
-    variable driverKeys {studies development validation ci cases}
+    variable driverKeys {studies development validation ci cases classes}
     variable rowKeys {layer spacing length nets couplings}
     variable driverNetKeys {cell rv cv}
     variable driverHeader study,set,case,net,edge,skew_ps
     variable arrivalLimit 1.5
     variable decimalPattern {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?$}
     variable indexPattern {^(0|[1-9][0-9]*)$}
+
+    # Replaced validation draws, each a set of its own named by its seed
+    variable drawPattern {^draw[0-9]+$}
+
+    # Header of the class list of each kind of study
+    variable classHeaders {
+        single corner,edge,net,aggressor_slew_ps,direction,point,class
+        aggressors corner,edge,net,point,class
+        drivers corner,study,point,net,class
+    }
 }
 
 # Read a number that must be positive
@@ -61,7 +71,7 @@ proc ::elcouple::study::load {path} {
         }
     }
     foreach key [dict keys $body] {
-        if {$key ni $keys} {
+        if {$key ni $keys && ![IsDraw $path $key]} {
             error "study: $path has an unknown key '$key'"
         }
     }
@@ -70,7 +80,22 @@ proc ::elcouple::study::load {path} {
         error "study: $path gives no clip limit"
     }
     Positive $path "the clip limit" $limit
-    foreach set {development validation} {
+
+    # Check each replaced draw's seed, its judged commit and its own slews
+    set draws [draws $body]
+    set seeds {}
+    if {![catch {dict get $body validation seed} seed]} {
+        lappend seeds $seed
+    }
+    foreach draw $draws {
+        Fields $path $draw [dict get $body $draw] {slews seed judged}
+        DrawSeed $path $draw [dict get $body $draw seed] $seeds
+        lappend seeds [dict get $body $draw seed]
+        if {[llength [dict get $body $draw judged]] > 1} {
+            error "study: $path $draw gives judged '[dict get $body $draw judged]', not one commit or none"
+        }
+    }
+    foreach set [concat {development validation} $draws] {
         if {[catch {dict get $body $set slews} slews] || [llength $slews] == 0} {
             error "study: $path gives no $set slews"
         }
@@ -102,7 +127,7 @@ proc ::elcouple::study::load {path} {
                 error "study: $path net $name has no '$key'"
             }
         }
-        if {[dict get $net set] ni {development validation}} {
+        if {[dict get $net set] ni [concat {development validation} $draws]} {
             error "study: $path net $name is in set '[dict get $net set]'"
         }
         if {[dict get $net layer] ni $layers || [dict get $net spacing] ni $spacings} {
@@ -128,7 +153,7 @@ proc ::elcouple::study::load {path} {
             }
         }
     }
-    foreach set {development validation} {
+    foreach set [concat {development validation} $draws] {
         if {[llength [nets $body $set]] == 0} {
             error "study: $path has no $set net"
         }
@@ -140,6 +165,7 @@ proc ::elcouple::study::load {path} {
         error "study: $path names no validation net for CI"
     }
     dict set body points [file join [file dirname $path] [dict get $body points]]
+    dict set body classes [ClassFile $path [dict get $body classes]]
 
     # Name the aggressor study, or say why the cell has none
     set several [dict get $body aggressors]
@@ -147,13 +173,50 @@ proc ::elcouple::study::load {path} {
             || [lindex $several 0] ni {file none} || [string trim [lindex $several 1]] eq ""} {
         error "study: $path gives aggressors '$several', neither 'file NAME' nor 'none REASON'"
     }
-    dict set body arrivals [points [dict get $body points]]
+    dict set body arrivals [points [dict get $body points] $draws]
     set count [llength [dict get $body arrivals validation]]
     if {[catch {dict get $ci arrivals} first] || ![string is integer -strict $first] || $first < 1 || $first > $count} {
         error "study: $path asks CI for arrivals '[dict get $ci arrivals]' of $count"
     }
     dict set body file $path
     return $body
+}
+
+# Tell whether a key names a replaced draw, which the result tables must know as a set
+proc ::elcouple::study::IsDraw {path key} {
+    variable drawPattern
+    if {![regexp $drawPattern $key]} {
+        return 0
+    }
+    set known [dict get $::elcouple::csv::choices set]
+    if {$key ni $known} {
+        error "study: $path gives the draw '$key', which is not one of the sets [join $known {, }] of the result tables"
+    }
+    return 1
+}
+
+# Hold a replaced draw to the seed in its name, apart from the other draws of the file
+proc ::elcouple::study::DrawSeed {path draw seed seeds} {
+    if {![string is integer -strict $seed] || "draw$seed" ne $draw} {
+        error "study: $path gives $draw the seed '$seed', not the one its name gives"
+    }
+    if {$seed in $seeds} {
+        error "study: $path draws $draw with the seed $seed of another set"
+    }
+}
+
+# Path of a class list, beside the study that names it
+proc ::elcouple::study::ClassFile {path name} {
+    if {[llength $name] != 1 || [string trim $name] eq ""} {
+        error "study: $path gives classes '$name', not one file name"
+    }
+    return [file join [file dirname $path] $name]
+}
+
+# Names of the replaced draws of a loaded study, in file order
+proc ::elcouple::study::draws {body} {
+    variable drawPattern
+    return [lsearch -all -inline -regexp [dict keys $body] $drawPattern]
 }
 
 # Names of the nets of one set, in file order
@@ -202,8 +265,8 @@ proc ::elcouple::study::plan {body scope} {
     }
 }
 
-# Read the development and validation arrivals
-proc ::elcouple::study::points {path} {
+# Read the development and validation arrivals, and those of each replaced draw in DRAWS
+proc ::elcouple::study::points {path {draws {}}} {
     package require csv
     if {![file readable $path]} {
         error "study: no points file $path"
@@ -215,12 +278,16 @@ proc ::elcouple::study::points {path} {
     if {[lindex $lines 0] ne "set,point,arrival"} {
         error "study: $path does not begin with the header set,point,arrival"
     }
-    set arrivals [dict create development {} validation {}]
+    set sets [concat {development validation} $draws]
+    set arrivals [dict create]
+    foreach set $sets {
+        dict set arrivals $set {}
+    }
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         lassign [::csv::split $line] set point arrival
-        if {$set ni {development validation} || ![string is integer -strict $point]
+        if {$set ni $sets || ![string is integer -strict $point]
                 || ![string is double -strict $arrival] || [llength [::csv::split $line]] != 3} {
             error "study: $path line $number is garbled: $line"
         }
@@ -230,15 +297,17 @@ proc ::elcouple::study::points {path} {
         dict lappend arrivals $set $arrival
     }
 
-    # Keep the two sets disjoint
-    foreach arrival [dict get $arrivals validation] {
-        foreach grid [dict get $arrivals development] {
-            if {abs($arrival - $grid) < 1e-9} {
-                error "study: $path has validation arrival $arrival on the development grid"
+    # Keep every drawn set off the development grid
+    foreach set [lrange $sets 1 end] {
+        foreach arrival [dict get $arrivals $set] {
+            foreach grid [dict get $arrivals development] {
+                if {abs($arrival - $grid) < 1e-9} {
+                    error "study: $path has $set arrival $arrival on the development grid"
+                }
             }
         }
     }
-    foreach set {development validation} {
+    foreach set $sets {
         if {[llength [dict get $arrivals $set]] == 0} {
             error "study: $path has no $set points"
         }
@@ -252,7 +321,9 @@ proc ::elcouple::study::of {cell} {
 }
 
 # Read a file of key and value lines with each required key once
-proc ::elcouple::study::Entries {path what required optional} {
+#
+# DRAWS allows the keys of replaced draws beside the optional ones.
+proc ::elcouple::study::Entries {path what required optional {draws 0}} {
     if {![file readable $path]} {
         error "study: no $what file $path"
     }
@@ -278,7 +349,7 @@ proc ::elcouple::study::Entries {path what required optional} {
         }
     }
     foreach key [dict keys $body] {
-        if {$key ni $required && $key ni $optional} {
+        if {$key ni $required && $key ni $optional && !($draws && [IsDraw $path $key])} {
             error "study: $path has an unknown key '$key'"
         }
     }
@@ -568,6 +639,7 @@ proc ::elcouple::study::aggressors {path} {
     if {![string is integer -strict $first] || $first < 1 || $first > $count} {
         error "study: $path asks CI for cases '$first' of $count"
     }
+    dict set body classes [ClassFile $path [dict get $body classes]]
     dict set body file $path
     return $body
 }
@@ -633,12 +705,13 @@ proc ::elcouple::study::aggressor_plan {body scope} {
     }
 }
 
-# Read the cases of the driver studies
-proc ::elcouple::study::DriverCases {path studies} {
+# Read the cases of the driver studies, with those of each replaced draw in DRAWS
+proc ::elcouple::study::DriverCases {path studies {draws {}}} {
     package require csv
     variable driverHeader
     variable indexPattern
 
+    set sets [concat {development validation} $draws]
     set cases {}
     set number 1
     foreach line [CaseLines $path $driverHeader] {
@@ -651,7 +724,7 @@ proc ::elcouple::study::DriverCases {path studies} {
         if {![dict exists $studies $study]} {
             error "study: $path line $number names study '$study', which the file does not have"
         }
-        if {$set ni {development validation}} {
+        if {$set ni $sets} {
             error "study: $path line $number puts a case in set '$set'"
         }
         if {![dict exists $studies $study nets $net]} {
@@ -669,7 +742,7 @@ proc ::elcouple::study::DriverCases {path studies} {
     # Complete every case in study and net order
     set ordered {}
     dict for {study row} $studies {
-        foreach set {development validation} {
+        foreach set $sets {
             set drawn [expr {[dict exists $cases $study $set] ? [dict get $cases $study $set] : {}}]
             dict set ordered $study $set [Complete $path $drawn [dict keys [dict get $row nets]] "study $study $set"]
         }
@@ -684,7 +757,8 @@ proc ::elcouple::study::drivers {path} {
     variable driverNetKeys
     variable layers
     variable spacings
-    set body [Entries $path "driver study" $driverKeys {clip}]
+    set body [Entries $path "driver study" $driverKeys {clip} 1]
+    set draws [draws $body]
 
     # Read the clip of each cell, where the file gives it
     set limits {}
@@ -762,8 +836,8 @@ proc ::elcouple::study::drivers {path} {
     }
 
     # Check the seeds and the case count of every study in each set
-    foreach set {development validation} {
-        Fields $path $set [dict get $body $set] {seed cases}
+    foreach set [concat {development validation} $draws] {
+        Fields $path $set [dict get $body $set] [expr {$set in $draws ? {seed cases judged} : {seed cases}}]
         set counts [dict get $body $set cases]
         Fields $path "$set cases" $counts [dict keys $studies]
         dict for {study count} $counts {
@@ -771,9 +845,17 @@ proc ::elcouple::study::drivers {path} {
         }
     }
     Seeds $path $body
+    set seeds [list [dict get $body development seed] [dict get $body validation seed]]
+    foreach draw $draws {
+        DrawSeed $path $draw [dict get $body $draw seed] $seeds
+        lappend seeds [dict get $body $draw seed]
+        if {[llength [dict get $body $draw judged]] > 1} {
+            error "study: $path $draw gives judged '[dict get $body $draw judged]', not one commit or none"
+        }
+    }
 
     # Read the cases and hold each study to its counts
-    set cases [DriverCases [file join [file dirname $path] [dict get $body cases]] $studies]
+    set cases [DriverCases [file join [file dirname $path] [dict get $body cases]] $studies $draws]
     dict for {study sets} $cases {
         dict for {set drawn} $sets {
             set count [dict get $body $set cases $study]
@@ -796,6 +878,7 @@ proc ::elcouple::study::drivers {path} {
     if {![string is integer -strict $first] || $first < 1 || $first > $count} {
         error "study: $path asks CI for cases '$first' of $count"
     }
+    dict set body classes [ClassFile $path [dict get $body classes]]
     dict set body file $path
     return $body
 }
@@ -822,7 +905,7 @@ proc ::elcouple::study::driver_plan {body scope} {
             return $plan
         }
         studies - development {
-            set sets [expr {$scope eq "studies" ? {development validation} : {development}}]
+            set sets [expr {$scope eq "studies" ? [concat {development validation} [draws $body]] : {development}}]
             set plan {}
             dict for {study row} [dict get $body studies] {
                 dict set plan $study {}
@@ -840,4 +923,110 @@ proc ::elcouple::study::driver_plan {body scope} {
             error "study: scope '$scope' is not ci, development or studies"
         }
     }
+}
+
+# Kind of a loaded study: single, aggressors or drivers
+proc ::elcouple::study::Kind {body} {
+    foreach {key kind} {victims aggressors studies drivers nets single} {
+        if {[dict exists $body $key]} {
+            return $kind
+        }
+    }
+    error "study: '[string range $body 0 60]' is no loaded study"
+}
+
+# Read the class list of a study: for each CI validation case, its class at each corner
+#
+# A case is keyed as the benches key it: edge,net,aggressor_slew_ps,direction,point of one net,
+# edge,net,point of a victim with several aggressors, and study,point,net of a driven net.
+proc ::elcouple::study::classes {body} {
+    package require csv
+    variable classHeaders
+    variable indexPattern
+    variable decimalPattern
+    set kind [Kind $body]
+    set header [dict get $classHeaders $kind]
+    set path [dict get $body classes]
+    if {![file isfile $path] || ![file readable $path]} {
+        error "study: no class list $path"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set lines [lmap line $lines {string trimright $line \r}]
+
+    # Skip the comment lines that open the list, then take the header
+    set number 0
+    while {$number < [llength $lines] && [string match #* [lindex $lines $number]]} {
+        incr number
+    }
+    if {[lindex $lines $number] ne $header} {
+        error "study: $path line [expr {$number + 1}] is not the header $header"
+    }
+
+    set known [dict get $::elcouple::csv::choices class]
+    set columns [split $header ,]
+    set classes {}
+    foreach line [lrange $lines $number+1 end] {
+        incr number
+        set where "$path line [expr {$number + 1}]"
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $columns]} {
+            error "study: $where is garbled: $line"
+        }
+        set row {}
+        foreach column $columns value $fields {
+            if {![regexp {^\S+$} $value]} {
+                error "study: $where is garbled: $line"
+            }
+            dict set row $column $value
+        }
+
+        # Check each key column against the study
+        if {[catch {::elcouple::corners::get [dict get $row corner]}]} {
+            error "study: $where names the unknown corner '[dict get $row corner]'"
+        }
+        if {![regexp $indexPattern [dict get $row point]]} {
+            error "study: $where is garbled: $line"
+        }
+        switch -- $kind {
+            single - aggressors {
+                set owner [expr {$kind eq "single" ? "nets" : "victims"}]
+                if {[dict get $row edge] ni {rise fall}} {
+                    error "study: $where gives the edge '[dict get $row edge]', not rise or fall"
+                }
+                if {![dict exists $body $owner [dict get $row net]]} {
+                    error "study: $where names '[dict get $row net]', which [dict get $body file] does not have"
+                }
+            }
+            drivers {
+                if {![dict exists $body studies [dict get $row study] nets [dict get $row net]]} {
+                    error "study: $where names net '[dict get $row net]' of study '[dict get $row study]', which [dict get $body file] does not have"
+                }
+            }
+        }
+        if {$kind eq "single"} {
+            if {[dict get $row direction] ni {same opposite}} {
+                error "study: $where gives the direction '[dict get $row direction]', not same or opposite"
+            }
+            if {![regexp $decimalPattern [dict get $row aggressor_slew_ps]]} {
+                error "study: $where is garbled: $line"
+            }
+        }
+        if {[dict get $row class] ni $known} {
+            error "study: $where gives the class '[dict get $row class]', not one of [join $known {, }]"
+        }
+
+        # Key the case as the bench does, once a corner
+        set key [join [lmap column [lrange $columns 1 end-1] {dict get $row $column}] ,]
+        set corner [dict get $row corner]
+        if {[dict exists $classes $key $corner]} {
+            error "study: $where gives case $key at $corner a second time"
+        }
+        dict set classes $key $corner [dict get $row class]
+    }
+    if {[dict size $classes] == 0} {
+        error "study: $path lists no case"
+    }
+    return $classes
 }
