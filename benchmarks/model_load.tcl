@@ -4,36 +4,10 @@
 set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $home lib]
 package require elcouple
-package require cmdline
 
-set usage {tclsh benchmarks/model_load.tcl ?options?
-
-  Times ngspice loading the kit's whole model library against the one
-  resolved section that elcouple writes into its decks.
-
-options:}
-set options {
-    {report.arg "" "write a short report of this run to this file"}
-}
-set command [join [concat [list tclsh benchmarks/model_load.tcl] $argv]]
-if {[catch {::cmdline::getoptions argv $options $usage} settings]} {
-    puts stderr $settings
-    exit 2
-}
-if {[llength $argv]} {
-    puts stderr "bench: unexpected arguments: $argv"
-    exit 2
-}
-set report [dict get $settings report]
-if {$report ne ""} {
-    set report [file normalize $report]
-}
-
-# Name the run for the report
-set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-if {[catch {exec git -C $home describe --always "--dirty= plus working tree" 2>@1} revision]} {
-    set revision "not a git checkout"
-}
+source [file join $home benchmarks arguments.tcl]
+bench_arguments $home model_load.tcl {  Times ngspice loading the kit's whole model library against the one
+  resolved section that elcouple writes into its decks.}
 
 set kit sky130A
 set section tt

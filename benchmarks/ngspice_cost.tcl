@@ -1,36 +1,15 @@
 #!/usr/bin/env tclsh
 # ngspice cost benchmark
 
-package require cmdline
-
 set home [file dirname [file dirname [file normalize [info script]]]]
 set cell lpflow_isobufsrc_8
 set target 1.05
 
-set usage {tclsh benchmarks/ngspice_cost.tcl ?options?
-
-  Runs the couple stage of one cell through bin/elcouple and the same decks as
+source [file join $home benchmarks arguments.tcl]
+bench_arguments $home ngspice_cost.tcl {  Runs the couple stage of one cell through bin/elcouple and the same decks as
   bare ngspice batch runs, both on one core. Prints the stage's CPU time over
   that of its ngspice sessions, both from the one run, and the ratios of the
-  two runs' wall and CPU times.
-
-options:}
-set options {
-    {report.arg "" "write a short report of this run to this file"}
-}
-set command [join [concat [list tclsh benchmarks/ngspice_cost.tcl] $argv]]
-if {[catch {::cmdline::getoptions argv $options $usage} settings]} {
-    puts stderr $settings
-    exit 2
-}
-if {[llength $argv]} {
-    puts stderr "bench: unexpected arguments: $argv"
-    exit 2
-}
-set report [dict get $settings report]
-if {$report ne ""} {
-    set report [file normalize $report]
-}
+  two runs' wall and CPU times.}
 
 # Read the first core of this process's affinity
 proc first_core {} {
@@ -130,10 +109,6 @@ set fresh [file join $scratch build]
 set bare [file join $scratch bare]
 
 # Name the run for the report
-set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-if {[catch {exec git -C $home describe --always "--dirty= plus working tree" 2>@1} revision]} {
-    set revision "not a git checkout"
-}
 
 set core [first_core]
 puts "bench: core $core, scratch $scratch"
