@@ -255,7 +255,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 519b449 (2026-12-21), which passed (829 unit tests, and SIGNOFF PASS from both configurations) in 27 min 50 s on two cores. The datasheet stage now holds the one-aggressor CI nets of all five cells, one two-aggressor victim of each of the first two cells (12 cases) and the two-driver study (16 cases). Each line not built yet is estimated from that run: the datasheet's 344 s for about 450 points gives about 0.75 s a point on two cores, and each fault copy about 60 s.
+The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit ffc9a94 (2026-12-21), which passed (1008 items: 1007 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 27 min 1 s on two cores. The benchmarks no longer run in CI, and the unit tests now run the couple stage on a small study and the second simulations of the holding resistance and the ss clips. Each line not built yet is estimated from that run: the datasheet's 345 s for about 450 points gives about 0.75 s a point on two cores, and each fault copy about 70 s.
 
 .. list-table::
    :header-rows: 1
@@ -264,20 +264,17 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - points
      - two-core time
    * - unit tests
-     - few, and ngspice checks of the decks, the extraction and the level-shifter bench
-     - 60 s, measured
+     - few, and ngspice checks of the decks, the extraction, the level-shifter bench, the small study and the second simulations
+     - 125 s, measured
    * - datasheet: one-aggressor nets of five cells (320 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases) at tt, and the level shifter at tt_025C_1v80_lowlv_1v20
      - 384
-     - 344 s, measured
-   * - benchmarks: model load, and the ngspice cost on one core
+     - 345 s, measured
+   * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and nine fault entries
      - its own
-     - 372 s, measured
-   * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and seven fault entries
-     - its own
-     - 675 s, measured (benches 233 s, faults 442 s)
+     - 880 s, measured (benches 246 s, faults 634 s)
    * - ``signoff run`` of ``signoff/elcouple_lowlv.toml``: the level shifter's coupled and level benches, and two fault entries
      - its own
-     - 215 s, measured (benches 69 s, faults 146 s)
+     - 268 s, measured (benches 85 s, faults 183 s)
    * - the ss corner for five cells, with its benches
      - about 400
      - about 10 min
@@ -285,4 +282,4 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - about 2,100
      - 10 to 16 min
 
-That comes to about 48 to 54 minutes on two cores, close to the 60 minutes that CI allows. Moving the benchmarks out of CI (6 min) and reusing the datasheet's sweeps in the fault copies are the next savings.
+That comes to about 47 to 53 minutes on two cores, close to the 60 minutes that CI allows. The fault copies are now the largest stage (13.6 minutes for eleven entries), so reusing the datasheet's sweeps in them, or planting several faults of one bench in one copy where signoff allows it, is the next saving.

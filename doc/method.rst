@@ -164,7 +164,7 @@ The validation draw of the first release (seeds 8101 and 4102, slews of 80 and 3
 Results
 -------
 
-The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. A later run at commit 2c2f767 gave the same figures, and ``samples/studies/`` holds its reports.
+The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. Later runs at commits 2c2f767 and ffc9a94 gave the same figures, and ``samples/studies/`` holds the reports of the second.
 
 .. list-table:: Validation points over the four validation nets of each cell
    :header-rows: 1
@@ -440,7 +440,7 @@ lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16 and lpflow_lsbuf_lh_isowell_4 run 
 
 The sizing rule sets very different families. lpflow_inputiso1p_1 reaches its 1.5 ns slew at 104.0 fF at ss_100C_1v60, so its nets run from 200 um to at most 316 um and its development nets are short ones of 205 um to 300 um. lpflow_isobufsrckapwr_16 stays below the slew at the largest sizing load (1.2 pF), so its nets run to 2 mm and its development nets span 300 um to 1900 um. The level shifter clips at 415.3 fF, as lpflow_clkbufkapwr_4 does, and takes the same development nets as the first two cells. Each validation draw was made after the rules were fixed, with seeds 7231, 7241 and 7251.
 
-The development nets of the three cells were run first, to check that the rules carry over. Their worst quiet errors were 0.63 and 0.06 of the bound (lpflow_inputiso1p_1, rise and fall), 0.76 and 0.61 (lpflow_isobufsrckapwr_16) and 0.51 and 0.09 (the level shifter), so nothing was changed. The validation nets were then run once on the working tree that became commit 8645a1c, and ``make studies`` on a clone of that commit ran them again with the same figures. That second run made the table below and the reports in ``samples/studies/``:
+The development nets of the three cells were run first, to check that the rules carry over. Their worst quiet errors were 0.63 and 0.06 of the bound (lpflow_inputiso1p_1, rise and fall), 0.76 and 0.61 (lpflow_isobufsrckapwr_16) and 0.51 and 0.09 (the level shifter), so nothing was changed. The validation nets were then run once on the working tree that became commit 8645a1c, and ``make studies`` on a clone of that commit ran them again with the same figures. That second run made the table below, and a run on a clone of commit ffc9a94, which gave the same figures, made the reports in ``samples/studies/``:
 
 .. list-table:: Validation points of the three later cells, shares of each class
    :header-rows: 1
@@ -580,7 +580,7 @@ The simple iteration does not converge on every case of such strongly coupled ne
 Results of several aggressors and driven nets
 ---------------------------------------------
 
-The figures below come from ``make studies`` on a clone of commit 2c2f767 (2026-12-21). ``samples/studies/`` holds its reports (``CELL.aggressors`` and ``drivers``).
+The figures below come from ``make studies`` on a clone of commit 2c2f767 (2026-12-21). A run on a clone of commit ffc9a94 gave the same figures and added the replaced draws and the worst error of each class, and ``samples/studies/`` holds its reports (``CELL.aggressors`` and ``drivers``).
 
 Several aggressors, over the four validation victims of each cell (96 cases of each edge):
 
@@ -720,3 +720,44 @@ The rising edge of the row misses its bound on one net, so the row's rising item
      - 4, 14
 
 Newton-Raphson converged on every case. A count above 20 is a case that needed its second start from Cmax. Where both converged they agreed within 0.0023%, except on development case 7 of the pair, where they reached different roots (10.0% and 34.4% apart on its two nets), which the report names with both Ceff. The run draws the counts of both solvers side by side for each study in ``build/studies/tt_025C_1v80/plots/drivers_STUDY_iterations.svg``.
+
+Replaced validation draws
+-------------------------
+
+A validation draw that judged a commit and was then replaced stays in its study file as a set of its own, rebuilt from its seed by ``studies/nets.tcl``: draw6211 and draw6223 of the net families (four nets each, named r1 to r4, on any layer and spacing, as commit e6f3c2a drew them), and draw7341 and draw7343 of the driver studies. Only ``make studies`` runs them. They are no longer unseen, so they judge nothing and write no value, but each report lists their nets beside the current draws, and a net that misses must stand in ``signoff/pending`` as a ``plan:miss`` row.
+
+``make studies`` on a clone of commit ffc9a94 (2026-12-21) gave these results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - draw
+     - study
+     - worst quiet error over the bound
+     - misses
+   * - draw6211
+     - lpflow_isobufsrc_8
+     - 0.69 (r4 rising, 3.45%)
+     - none
+   * - draw6223
+     - lpflow_clkbufkapwr_4
+     - 0.06
+     - none
+   * - draw7341
+     - pair
+     - 0.18
+     - none
+   * - draw7341
+     - row4
+     - 3.03 (n4 rising, +15.14%)
+     - n1 rising (-5.22%, 1.04 of the bound) and n4 rising
+   * - draw7343
+     - pair
+     - 0.23
+     - none
+   * - draw7343
+     - row4
+     - 2.07 (n1 falling, +10.35%)
+     - n1 falling
+
+The pair cases of draw7343 that missed by -19.6% when that draw judged commit 29aa6e6 now pass, because the glitch on a driven neighbour, the brackets of the joint solvers and the leaning rule were chosen afterwards on the development cases. The misses of the row of four lie on end nets with one neighbour (n4 rising 0.77 ns to 1.04 ns after n3) or after a neighbour that starts off its rail (n1 falling after n2), where the model's start offset is 2.9% of VDD and the coupled run's 10.9%, the weakness that ``plan:glitch-resistance`` names.

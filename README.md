@@ -127,7 +127,7 @@ The table gives the validation points of `make studies` on a clone of commit 216
 | lpflow_clkbufkapwr_4 | rise | 63 of 192 | -2.51% | 5.45% | 0.50 | 29 |
 | lpflow_clkbufkapwr_4 | fall | 41 of 192 | 0.46% | 2.82% | 0.09 | 20 |
 
-The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `samples/studies/` holds the reports.
+The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `make studies` on a clone of commit ffc9a94 gave the same figures, and `samples/studies/` holds its reports.
 
 | cell | edge | quiet points | worst error | worst error, plain | worst error over bound | quiet points that test the coupling |
 |---|---|---|---|---|---|---|
@@ -144,7 +144,7 @@ The quiet class holds where the aggressor ends well before the victim's window o
 
 ### Several aggressors and driven nets
 
-`make studies` on a clone of commit 2c2f767 (2026-12-21) judged the victims with two and three switching neighbours and the studies of two and four nets driven by the cells. It gave the same one-aggressor figures as above, and `samples/studies/` holds its reports. `doc/method.rst` gives their design, how their settings were chosen and the full tables.
+`make studies` on a clone of commit 2c2f767 (2026-12-21) judged the victims with two and three switching neighbours and the studies of two and four nets driven by the cells. It gave the same one-aggressor figures as above. `make studies` on a clone of commit ffc9a94 gave the same figures again, adds the replaced draws and the worst error of each class, and `samples/studies/` holds its reports. `doc/method.rst` gives their design, how their settings were chosen and the full tables.
 
 | table | cell or net | edge | quiet validation points | worst quiet error | error over bound |
 |---|---|---|---|---|---|
@@ -161,7 +161,7 @@ A driven net sees each neighbour as that neighbour's own decoupled waveform, kep
 
 ### Cost of the method
 
-`benchmarks/ngspice_cost.tcl` runs the couple stage of lpflow_isobufsrc_8 once through `bin/elcouple` on one core with an empty build folder, and runs the same decks once as bare `ngspice -b` calls on the same core. The stage runs under `benchmarks/stage_cpu.tcl`, which reads the process's own CPU time and that of the ngspice sessions it waited for from `/proc/self/stat` when the stage ends. The target of 1.05 is judged on the split (own + ngspice) / ngspice of that one run, because both parts move alike with the machine's speed, while the wall and CPU ratios of the two runs, which the benchmark prints beside it, swing by up to 30% between runs of the same decks. `make bench` runs it after the model-load benchmark, outside CI, and `benchmarks/ngspice_cost.txt` and `benchmarks/model_load.txt` keep the reports of their last runs, which name those runs. On the working tree of commit de60c39 (2026-12-21) the stage's own Tcl took 5.28 s against 133.31 s of ngspice, a split of 1.040, and the wall ratio was 1.055.
+`benchmarks/ngspice_cost.tcl` runs the couple stage of lpflow_isobufsrc_8 once through `bin/elcouple` on one core with an empty build folder, and runs the same decks once as bare `ngspice -b` calls on the same core. The stage runs under `benchmarks/stage_cpu.tcl`, which reads the process's own CPU time and that of the ngspice sessions it waited for from `/proc/self/stat` when the stage ends. The target of 1.05 is judged on the split (own + ngspice) / ngspice of that one run, because both parts move alike with the machine's speed, while the wall and CPU ratios of the two runs, which the benchmark prints beside it, swing by up to 30% between runs of the same decks. `make bench` runs it after the model-load benchmark, outside CI, and `benchmarks/ngspice_cost.txt` and `benchmarks/model_load.txt` keep the reports of their last runs, which name those runs. On the working tree of the change that moved the benchmarks out of CI, based on commit de60c39 (2026-12-21), the stage's own Tcl took 5.28 s against 133.31 s of ngspice, a split of 1.040, and the wall ratio was 1.055.
 
 `make deps` and CI install tcllib's C accelerators (`tcllib-critcl`), because the cache key of every deck is a SHA-256 of its text. With them, hashing the 22 decks of this stage takes 0.005 s instead of 0.34 s to 0.40 s in tcllib's Tcl code (11 ms a deck of 2.7 kB), which is about 7% of the stage's own Tcl on a full cache.
 
