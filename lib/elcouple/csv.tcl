@@ -364,7 +364,8 @@ proc ::elcouple::csv::describe {result} {
 #
 # A net misses where a quiet point has an error over bound above 1, or lies outside the model
 # and has none. Each net gives its point and quiet counts, its count of each class, its largest
-# error over bound and largest quiet error with the index of their rows, and whether it misses.
+# error over bound and largest quiet error with the index of their rows, the index of its first
+# quiet row outside the model, and whether it misses.
 proc ::elcouple::csv::figures {rows set {kind single}} {
     variable choices
     set items [dict create]
@@ -387,7 +388,7 @@ proc ::elcouple::csv::figures {rows set {kind single}} {
                 dict set counts $class 0
             }
             dict set items $item $net [dict create points 0 quiet 0 classes $counts unjudged 0 \
-                worst {} worst_row {} error {} error_row {} miss 0]
+                unjudged_row {} worst {} worst_row {} error {} error_row {} miss 0]
         }
         set figures [dict get $items $item $net]
         dict incr figures points
@@ -407,11 +408,17 @@ proc ::elcouple::csv::figures {rows set {kind single}} {
                 error "csv: $where is quiet and inside the model, but has no error_over_bound"
             }
             dict incr figures unjudged
+            if {[dict get $figures unjudged_row] eq ""} {
+                dict set figures unjudged_row $index
+            }
         } else {
             foreach {column value} [list error_over_bound $ratio error_pct $error] {
                 if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
                     error "csv: $where gives $column '$value', not a number"
                 }
+            }
+            if {$ratio < 0} {
+                error "csv: $where gives error_over_bound '$ratio', not a number of at least 0"
             }
             if {[dict get $figures worst] eq "" || $ratio > [dict get $figures worst]} {
                 dict set figures worst $ratio
@@ -489,6 +496,14 @@ proc ::elcouple::csv::write_view {path rows leftout {kind single}} {
     return $written
 }
 
+# Names that can own a gated item: the cells, or the driver studies for KIND study
+proc ::elcouple::csv::owners {kind} {
+    if {$kind eq "study"} {
+        return [dict keys [dict get [::elcouple::study::drivers_of] studies]]
+    }
+    return [::elcouple::cells::names]
+}
+
 # Read the left-out items from the pending list
 proc ::elcouple::csv::leftout {pending {check views}} {
     if {![file isfile $pending] || ![file readable $pending]} {
@@ -519,13 +534,8 @@ proc ::elcouple::csv::leftout {pending {check views}} {
 
         # Refuse an owner or corner that no run can give, since its item would never match a row
         if {$owners eq {}} {
-            if {$check eq "driver_views"} {
-                set kind study
-                set owners [dict keys [dict get [::elcouple::study::drivers_of] studies]]
-            } else {
-                set kind cell
-                set owners [::elcouple::cells::names]
-            }
+            set kind [expr {$check eq "driver_views" ? "study" : "cell"}]
+            set owners [owners $kind]
         }
         lassign [split $item /] owner corner
         if {$owner ni $owners} {
