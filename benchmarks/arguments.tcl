@@ -1,4 +1,4 @@
-# Benchmark arguments
+# Benchmark arguments and reports
 
 package require cmdline
 
@@ -28,4 +28,29 @@ proc bench_arguments {home script about} {
     if {[catch {exec git -C $home describe --always "--dirty= plus working tree" 2>@1} revision]} {
         set revision "not a git checkout"
     }
+}
+
+# Write a benchmark's short report
+#
+# about is the list of lines that say what the run did, run a list of extra item and value
+# pairs of the run beside its command, date and revision, and result a list of item and value
+# pairs, written in a column of width characters.
+proc bench_report {report title about run result width} {
+    upvar 1 command command date date revision revision
+    set lines [list $title ""]
+    lappend lines {*}$about "" "Run" "  item      value" \
+        "  --------  [string repeat - [string length $command]]" \
+        "  command   $command" "  date      $date" "  revision  $revision"
+    foreach {item value} $run {
+        lappend lines [format "  %-8s  %s" $item $value]
+    }
+    lappend lines "" "Result" [format "  %-*s  %s" $width "item" "value"] \
+        [format "  %-*s  %s" $width [string repeat - $width] "--------"]
+    foreach {item value} $result {
+        lappend lines [format "  %-*s  %s" $width $item $value]
+    }
+    set channel [open $report w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "bench: report written to $report"
 }
