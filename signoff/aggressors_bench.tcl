@@ -18,7 +18,6 @@ check_ports $netlist $kit $cell
 lassign [play_back $cell $corner $cell.aggressors.csv aggressors ::elcouple::study::aggressors_of aggressor_views] \
     stage study writtenByCase stageByCase
 
-
 # Check each written victim and case against the study
 #
 # A CSV written from another version of the study would be judged on the wrong wires or the

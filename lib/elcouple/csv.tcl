@@ -259,6 +259,21 @@ proc ::elcouple::csv::Reason {where reason} {
     return $reason
 }
 
+# Error over bound of a quiet row: empty where the row lies outside the model, and otherwise
+# a finite number of at least 0
+proc ::elcouple::csv::QuietRatio {where row} {
+    set ratio [dict get $row error_over_bound]
+    if {$ratio eq ""} {
+        if {[dict get $row outside] ne "1"} {
+            error "csv: $where is quiet and inside the model, but has no error_over_bound"
+        }
+    } elseif {![string is double -strict $ratio] || [catch {expr {$ratio >= 0 && $ratio < Inf}} valid]
+            || !$valid} {
+        error "csv: $where gives error_over_bound '$ratio', not a number of at least 0"
+    }
+    return $ratio
+}
+
 # Judge every cell, corner and edge on its quiet validation points
 #
 # A quiet validation point that lies outside the model has no error over bound, so it
@@ -294,15 +309,7 @@ proc ::elcouple::csv::gate {rows {kind single}} {
         }
 
         # Read the error over bound of a quiet validation point
-        set ratio [dict get $row error_over_bound]
-        if {$ratio eq ""} {
-            if {[dict get $row outside] ne "1"} {
-                error "csv: $where is quiet and inside the model, but has no error_over_bound"
-            }
-        } elseif {![string is double -strict $ratio] || [catch {expr {$ratio >= 0 && $ratio < Inf}} valid]
-                || !$valid} {
-            error "csv: $where gives error_over_bound '$ratio', not a number of at least 0"
-        }
+        set ratio [QuietRatio $where $row]
         dict incr figures quiet
         if {$ratio eq ""} {
             dict incr figures unjudged
@@ -401,24 +408,16 @@ proc ::elcouple::csv::figures {rows set {kind single}} {
 
         # Take the error over bound and the error of a quiet point
         dict incr figures quiet
-        set ratio [dict get $row error_over_bound]
+        set ratio [QuietRatio $where $row]
         set error [dict get $row error_pct]
         if {$ratio eq ""} {
-            if {[dict get $row outside] ne "1"} {
-                error "csv: $where is quiet and inside the model, but has no error_over_bound"
-            }
             dict incr figures unjudged
             if {[dict get $figures unjudged_row] eq ""} {
                 dict set figures unjudged_row $index
             }
         } else {
-            foreach {column value} [list error_over_bound $ratio error_pct $error] {
-                if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-                    error "csv: $where gives $column '$value', not a number"
-                }
-            }
-            if {$ratio < 0} {
-                error "csv: $where gives error_over_bound '$ratio', not a number of at least 0"
+            if {![string is double -strict $error] || [catch {expr {abs($error) < Inf}} finite] || !$finite} {
+                error "csv: $where gives error_pct '$error', not a number"
             }
             if {[dict get $figures worst] eq "" || $ratio > [dict get $figures worst]} {
                 dict set figures worst $ratio
@@ -504,8 +503,10 @@ proc ::elcouple::csv::owners {kind} {
     return [::elcouple::cells::names]
 }
 
-# Read the left-out items from the pending list
-proc ::elcouple::csv::leftout {pending {check views}} {
+# Read the rows of the pending list, each as its line number, key and reason
+#
+# Blank lines and comment lines are skipped.
+proc ::elcouple::csv::pending_rows {pending} {
     if {![file isfile $pending] || ![file readable $pending]} {
         error "csv: no pending list $pending"
     }
@@ -513,8 +514,7 @@ proc ::elcouple::csv::leftout {pending {check views}} {
     set text [read $channel]
     close $channel
 
-    set items {}
-    set owners {}
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -523,6 +523,17 @@ proc ::elcouple::csv::leftout {pending {check views}} {
             continue
         }
         regexp {^(\S+)\s*(.*)$} $line -> key reason
+        lappend rows [list $number $key $reason]
+    }
+    return $rows
+}
+
+# Read the left-out items from the pending list
+proc ::elcouple::csv::leftout {pending {check views}} {
+    set items {}
+    set owners {}
+    foreach row [pending_rows $pending] {
+        lassign $row number key reason
         set parts [split $key :]
         if {[llength $parts] ni {2 3} || [lindex $parts end-1] ne $check} {
             continue

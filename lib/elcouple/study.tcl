@@ -89,11 +89,8 @@ proc ::elcouple::study::load {path} {
     }
     foreach draw $draws {
         Fields $path $draw [dict get $body $draw] {slews seed judged}
-        DrawSeed $path $draw [dict get $body $draw seed] $seeds
+        Draw $path $draw [dict get $body $draw] $seeds
         lappend seeds [dict get $body $draw seed]
-        if {[llength [dict get $body $draw judged]] > 1} {
-            error "study: $path $draw gives judged '[dict get $body $draw judged]', not one commit or none"
-        }
     }
     foreach set [concat {development validation} $draws] {
         if {[catch {dict get $body $set slews} slews] || [llength $slews] == 0} {
@@ -195,13 +192,18 @@ proc ::elcouple::study::IsDraw {path key} {
     return 1
 }
 
-# Hold a replaced draw to the seed in its name, apart from the other draws of the file
-proc ::elcouple::study::DrawSeed {path draw seed seeds} {
+# Hold a replaced draw to the seed in its name, apart from the other sets of the file, and
+# to one judged commit or none
+proc ::elcouple::study::Draw {path draw fields seeds} {
+    set seed [dict get $fields seed]
     if {![string is integer -strict $seed] || "draw$seed" ne $draw} {
         error "study: $path gives $draw the seed '$seed', not the one its name gives"
     }
     if {$seed in $seeds} {
         error "study: $path draws $draw with the seed $seed of another set"
+    }
+    if {[llength [dict get $fields judged]] > 1} {
+        error "study: $path $draw gives judged '[dict get $fields judged]', not one commit or none"
     }
 }
 
@@ -847,11 +849,8 @@ proc ::elcouple::study::drivers {path} {
     Seeds $path $body
     set seeds [list [dict get $body development seed] [dict get $body validation seed]]
     foreach draw $draws {
-        DrawSeed $path $draw [dict get $body $draw seed] $seeds
+        Draw $path $draw [dict get $body $draw] $seeds
         lappend seeds [dict get $body $draw seed]
-        if {[llength [dict get $body $draw judged]] > 1} {
-            error "study: $path $draw gives judged '[dict get $body $draw judged]', not one commit or none"
-        }
     }
 
     # Read the cases and hold each study to its counts
