@@ -40,7 +40,6 @@ if {[dict size $writtenByNet] == 0} {
 }
 puts "drivers_bench: driver studies at $corner, [llength $written] written rows, [dict size $writtenByNet] validation nets"
 
-
 # Check each written net and case against the studies
 #
 # A CSV written from another version of the studies would be judged on the wrong wires or
@@ -191,10 +190,7 @@ dict for {id answer} $solved {
             coupled [dict get $model delay] written_ps [dict get $row decoupled_ps] \
             recorded_ps [dict get $stageByNet $key decoupled_ps] plain_ps {} left_out [dict get $row left_out]]
         dict set classes $key [list $class [dict get $row class]]
-        dict set studyEdges $study,$edge [expr {[dict exists $studyEdges $study,$edge] ? [dict get $studyEdges $study,$edge] : 0}]
-        if {$class eq "quiet"} {
-            dict incr studyEdges $study,$edge
-        }
+        dict incr studyEdges $study,$edge [expr {$class eq "quiet"}]
 
         # Keep the bench's own root of the net for the bounds and the solvers
         set solution [dict get $model solution]
