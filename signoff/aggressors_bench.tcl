@@ -15,8 +15,8 @@ lassign [signoff_inputs] header netlist corner folder build
 check_ports $netlist $kit $cell
 
 # Play back the written CSV and the couple stage's record
-lassign [play_back $cell $corner $cell.aggressors.csv aggressors ::elcouple::study::aggressors_of aggressor_views] \
-    stage study writtenByCase stageByCase
+lassign [play_back $cell $corner $cell.aggressors.csv aggressors ::elcouple::study::aggressors_of aggressor_views \
+    aggressor_slew_views] stage study writtenByCase stageByCase
 
 # Check each written victim and case against the study
 #
@@ -120,7 +120,9 @@ if {[catch {::elcouple::aggressors::cases $contexts $planned $results} cases]} {
     fail $cases
 }
 set judged {}
+set slewPoints {}
 set classes {}
+set thresholdClasses {lower {} upper {}}
 dict for {id case} $cases {
     lassign [split [dict get $case key] ,] caseCell edge victim
     set point [lindex [dict get $orders [dict get $case key]] [dict get $case point]]
@@ -142,25 +144,43 @@ dict for {id case} $cases {
         recorded_ps [dict get $stageByCase $key decoupled_ps] \
         plain_ps [dict get $stageByCase $key plain_decoupled_ps] left_out [dict get $row left_out]]
     dict set classes $key [list $class [dict get $row class]]
+
+    # Take the slew's class at both thresholds from the same model, decided before the run was read
+    set levels [dict get $contexts [dict get $case key] levels]
+    set slewModel [dict get $case slews]
+    lappend slewPoints [slew_point $key $edge $victim [slew_class_of $levels $slewModel] \
+        [dict get $case measured_class] [dict get $case coupled_slew] $row [dict get $stageByCase $key]]
+    foreach threshold {lower upper} {
+        dict set thresholdClasses $threshold $key [list [dict get $slewModel $threshold class] \
+            [dict get $row slew_${threshold}_class]]
+    }
 }
 if {[llength $judged] != [dict size $writtenByCase]} {
     fail "[dict size $writtenByCase] validation cases are written but [llength $judged] were run fresh"
 }
-if {[catch {::elcouple::playback::judge $judged} verdict]} {
-    fail $verdict
+if {[catch {
+    set verdict [::elcouple::playback::judge $judged]
+    set slewVerdict [::elcouple::playback::judge $slewPoints slew]
+    set solvers [::elcouple::playback::solvers $stage aggressors]
+} message]} {
+    fail $message
 }
-if {[catch {::elcouple::playback::solvers $stage aggressors} solvers]} {
-    fail $solvers
-}
+set slewSolvers [threshold_solvers $stage aggressors]
 
 # Print the gated figures, then the reported ones
 puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
 check_classes $cell $corner $study $classes
-puts "factors_out_of_bounds = [dict get $solvers beyond]"
-puts "overswing_factors = [dict get $solvers overswing]"
-puts "cases_outside_bracket = [dict get $solvers outside]"
-puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
-puts "factors_judged = [dict get $solvers judged]"
+print_solvers $solvers
 print_verdict $verdict
 print_nets $verdict victim
 print_plain $verdict
+
+# Print the slews' figures, those of each threshold first
+puts "quiet_slew_error_over_bound = [format %.4f [dict get $slewVerdict over_bound]]"
+foreach threshold {lower upper} {
+    check_classes $cell $corner $study [dict get $thresholdClasses $threshold] slew_${threshold}_class
+    print_solvers [dict get $slewSolvers $threshold] slew_${threshold}_
+}
+print_verdict $slewVerdict slew
+print_nets $slewVerdict victim slew
+print_plain $slewVerdict slew

@@ -105,9 +105,9 @@ proc validation_rows {rows what item} {
 # Play back the written CSV and the couple stage's record of a cell with its study
 #
 # The validation rows of both are indexed by case, and a written CSV without one is refused.
-# READER is the command that reads the study of the cell, and CHECK the check name of its
-# left-out rows in signoff/pending.
-proc play_back {cell corner file kind reader check} {
+# READER is the command that reads the study of the cell, and CHECK and SLEWCHECK the check
+# names of its left-out rows and left-out slews in signoff/pending.
+proc play_back {cell corner file kind reader check slewCheck} {
     global build
     if {[catch {
         set written [::elcouple::csv::read_view [file join $build csv $file] $kind]
@@ -119,6 +119,7 @@ proc play_back {cell corner file kind reader check} {
     set writtenByCase [validation_rows $written "the written CSV of $cell" case]
     set stageByCase [validation_rows $stage "the couple stage's record of $cell" case]
     set writtenByCase [with_left_out $writtenByCase $stageByCase $kind "$cell at $corner" $check]
+    set writtenByCase [with_slews_left_out $writtenByCase $kind "$cell at $corner" $slewCheck]
     if {[dict size $writtenByCase] == 0} {
         fail "the written CSV of $cell holds no validation rows, so nothing can be judged"
     }
@@ -149,17 +150,53 @@ proc with_left_out {writtenByCase stageByCase kind what check} {
         if {$item ni $listed} {
             fail "the written CSV of $what lacks case $key of $item, which signoff/pending does not list as left out"
         }
-        foreach column [dict get [::elcouple::csv::Schema $kind] decoupled] {
+        set schema [::elcouple::csv::Schema $kind]
+        foreach column [concat [dict get $schema decoupled] [dict get $schema slew_decoupled]] {
             dict set row $column {}
         }
         dict set row unwritten_error_pct {}
         dict set row unwritten "left out"
+        dict set row slew_unwritten_error_pct {}
+        dict set row slew_unwritten "left out"
         dict set row left_out 1
         dict set writtenByCase $key $row
         incr added
     }
     if {$added} {
         puts "$::bench: $added validation cases of $what belong to items listed as left out and are judged apart on their recorded values"
+    }
+    return $writtenByCase
+}
+
+# Mark the cases whose slews signoff/pending lists as left out, which are judged apart
+#
+# Such a case keeps its written row with its slew values blank and the reason "left out". A
+# case whose whole row is left out has no written slew either, so its slews are left out too.
+proc with_slews_left_out {writtenByCase kind what check} {
+    if {[catch {::elcouple::csv::leftout [file join $::home signoff pending] $check} listed]} {
+        fail $listed
+    }
+    set count 0
+    dict for {key row} $writtenByCase {
+        set item [::elcouple::csv::ItemOf $row $kind]
+        set blank [expr {[dict get $row decoupled_slew_ps] eq ""}]
+        if {[dict get $row left_out]} {
+            set leftOut 1
+        } elseif {$item in $listed} {
+            if {!$blank || [dict get $row slew_unwritten] ne "left out"} {
+                fail "the written CSV of $what holds the slew of case $key of $item, which signoff/pending lists as left out"
+            }
+            set leftOut 1
+            incr count
+        } elseif {[dict get $row slew_unwritten] eq "left out"} {
+            fail "the written CSV of $what leaves out the slew of case $key of $item, which signoff/pending does not list as left out"
+        } else {
+            set leftOut 0
+        }
+        dict set writtenByCase $key slew_left_out $leftOut
+    }
+    if {$count} {
+        puts "$::bench: the slews of $count validation cases of $what belong to items listed as left out and are judged apart on their recorded values"
     }
     return $writtenByCase
 }
@@ -177,10 +214,12 @@ proc check_plan {what writtenByCase stageByCase planned} {
 
 # Count the cases whose class, from the bench's own model or as written, differs from the class list
 #
-# CASES maps each case key to a pair of the bench's class and the written one.
-proc check_classes {what corner body cases} {
+# CASES maps each case key to a pair of the bench's class and the written one. COLUMN names the
+# class of the list, the delay's or a slew threshold's (slew_lower_class, slew_upper_class),
+# and its figure takes the same prefix.
+proc check_classes {what corner body cases {column class}} {
     if {[catch {
-        set listed [::elcouple::study::classes $body]
+        set listed [::elcouple::study::classes $body $column]
         set own [::elcouple::playback::listed_classes $what $corner [dict map {key pair} $cases {lindex $pair 0}] $listed]
         set written [::elcouple::playback::listed_classes $what $corner [dict map {key pair} $cases {lindex $pair 1}] $listed]
     } message]} {
@@ -189,10 +228,10 @@ proc check_classes {what corner body cases} {
     foreach {source differ} [list "the bench's own model" $own "the written CSV" $written] {
         foreach entry $differ {
             lassign $entry key class wanted
-            puts "$::bench: case $key is $class by $source but $wanted in the class list of the study"
+            puts "$::bench: case $key is $class by $source but $wanted in the $column list of the study"
         }
     }
-    puts "listed_class_mismatches = [expr {[llength $own] + [llength $written]}]"
+    puts "[string range $column 0 end-5]listed_class_mismatches = [expr {[llength $own] + [llength $written]}]"
 }
 
 # Hold the written Rv and capacitances of a row to its wire in the study, to the digits the CSV keeps
@@ -228,76 +267,139 @@ proc run_references {contexts namespace} {
     return [list $contexts $planned $results]
 }
 
+# Class of a slew from its classes at the two thresholds, taken in the order the victim crosses them
+proc slew_class_of {levels models} {
+    set order [expr {[dict get $levels first] == [dict get $levels lower] ? {lower upper} : {upper lower}}]
+    return [::elcouple::couple::slew_class {*}[lmap threshold $order {dict get $models $threshold class}]]
+}
+
+# Point of a case's slew to judge, from its fresh class and coupled slew, its written row and its record
+#
+# A net driven by a cell has no plain approximation, so its record has no plain slew.
+proc slew_point {key edge net class measuredClass coupled row recorded} {
+    set plain [expr {[dict exists $recorded plain_slew_ps] ? [dict get $recorded plain_slew_ps] : ""}]
+    if {[dict get $row slew_class] ne $class} {
+        puts "$::bench: the slew of case $key is $class by the bench's own model but [dict get $row slew_class] in the CSV"
+    }
+    return [dict create key $key edge $edge net $net class $class written_class [dict get $row slew_class] \
+        measured_class $measuredClass coupled $coupled written_ps [dict get $row decoupled_slew_ps] \
+        recorded_ps [dict get $recorded decoupled_slew_ps] plain_ps $plain left_out [dict get $row slew_left_out]]
+}
+
+# Count factors and solvers of a record at each slew threshold, as at the delay threshold
+proc threshold_solvers {rows kind} {
+    set result {}
+    if {[catch {
+        foreach threshold {lower upper} {
+            dict set result $threshold [::elcouple::playback::solvers \
+                [lmap row $rows {::elcouple::csv::at_threshold $row $kind $threshold}] $kind]
+        }
+    } message]} {
+        fail $message
+    }
+    return $result
+}
+
+# Name a figure of the slews after that of the delays, or keep it for QUANTITY delay
+proc figure {name quantity} {
+    if {$quantity eq "delay"} {
+        return $name
+    }
+    switch -- $name {
+        quiet_delay_error_over_bound {
+            return quiet_slew_error_over_bound
+        }
+        quiet_withheld_points {
+            return slew_withheld
+        }
+    }
+    if {[regsub {(^|_)quiet(_|$)} $name {\1quiet_slew\2} renamed]} {
+        return $renamed
+    }
+    return slew_$name
+}
+
+# Print the counts of factors and solvers, each name after PREFIX
+proc print_solvers {solvers {prefix ""}} {
+    puts "${prefix}factors_out_of_bounds = [dict get $solvers beyond]"
+    puts "${prefix}overswing_factors = [dict get $solvers overswing]"
+    puts "${prefix}cases_outside_bracket = [dict get $solvers outside]"
+    if {$prefix ne ""} {
+        puts "${prefix}crossed_before_start = [dict get $solvers crossed]"
+    }
+    puts "${prefix}solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
+    puts "${prefix}factors_judged = [dict get $solvers judged]"
+}
+
 # Print the counts of the validation points, then the figures of each class and edge
-proc print_verdict {verdict} {
-    puts "validation_points = [dict get $verdict total]"
-    puts "class_mismatches = [dict get $verdict mismatches]"
-    puts "measured_class_disagreements = [dict get $verdict disagreements]"
-    puts "quiet_withheld_points = [dict get $verdict withheld]"
-    puts "quiet_unjudged_points = [dict get $verdict unjudged]"
-    puts "written_not_quiet_points = [dict get $verdict written_other]"
-    print_left_out $verdict
-    print_classes $verdict
-    print_edges $verdict
+proc print_verdict {verdict {quantity delay}} {
+    foreach {name field} {validation_points total class_mismatches mismatches
+            measured_class_disagreements disagreements quiet_withheld_points withheld
+            quiet_unjudged_points unjudged written_not_quiet_points written_other} {
+        puts "[figure $name $quantity] = [dict get $verdict $field]"
+    }
+    print_left_out $verdict $quantity
+    print_classes $verdict $quantity
+    print_edges $verdict $quantity
 }
 
 # Print the figures of the quiet points of items listed as left out, which gate nothing here
-proc print_left_out {verdict} {
-    puts "left_out_quiet_points = [dict get $verdict left_out]"
+proc print_left_out {verdict {quantity delay}} {
+    puts "[figure left_out_quiet_points $quantity] = [dict get $verdict left_out]"
     if {[dict get $verdict left_out] > 0} {
-        puts "left_out_quiet_worst_error_pct = [format %.3f [dict get $verdict left_out_worst]]"
-        puts "left_out_quiet_error_over_bound = [format %.4f [dict get $verdict left_out_over_bound]]"
+        puts "[figure left_out_quiet_worst_error_pct $quantity] = [format %.3f [dict get $verdict left_out_worst]]"
+        puts "[figure left_out_quiet_error_over_bound $quantity] = [format %.4f [dict get $verdict left_out_over_bound]]"
     }
 }
 
 # Print the share and worst error of each class
-proc print_classes {verdict} {
+proc print_classes {verdict {quantity delay}} {
     foreach class $::elcouple::playback::classes {
         set share [expr {100.0 * [dict get $verdict counts $class] / [dict get $verdict total]}]
-        puts "${class}_share_pct = [format %.2f $share]"
+        puts "[figure ${class}_share_pct $quantity] = [format %.2f $share]"
         if {[dict get $verdict worst $class] ne {}} {
-            puts "${class}_worst_error_pct = [format %.3f [dict get $verdict worst $class]]"
+            puts "[figure ${class}_worst_error_pct $quantity] = [format %.3f [dict get $verdict worst $class]]"
         } elseif {[dict get $verdict counts $class] > 0} {
-            puts "$::bench: no $class point has a recorded decoupled delay, so $class has no worst error"
+            puts "$::bench: no $class point has a recorded decoupled $quantity, so $class has no worst $quantity error"
         }
     }
 }
 
 # Print the quiet points, share and worst error of each edge
-proc print_edges {verdict} {
+proc print_edges {verdict {quantity delay}} {
     foreach edge {rise fall} {
         set figures [dict get $verdict edges $edge]
         if {[dict get $figures points] == 0} {
-            puts "$::bench: no $edge validation row is written, so that edge has no figures"
-            puts "${edge}_quiet_points = 0"
+            puts "$::bench: no $edge validation row is written, so that edge has no $quantity figures"
+            puts "[figure ${edge}_quiet_points $quantity] = 0"
             continue
         }
-        puts "${edge}_quiet_points = [dict get $figures quiet]"
-        puts "${edge}_quiet_share_pct = [format %.2f [expr {100.0 * [dict get $figures quiet] / [dict get $figures points]}]]"
+        puts "[figure ${edge}_quiet_points $quantity] = [dict get $figures quiet]"
+        puts "[figure ${edge}_quiet_share_pct $quantity] = [format %.2f [expr {100.0 * [dict get $figures quiet] / [dict get $figures points]}]]"
         if {[dict get $figures worst] ne {}} {
-            puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+            puts "[figure ${edge}_quiet_worst_error_pct $quantity] = [format %.3f [dict get $figures worst]]"
         }
     }
 }
 
 # Print the quiet points and worst error of each net, which NOUN names in a message
-proc print_nets {verdict noun} {
+proc print_nets {verdict noun {quantity delay}} {
     foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
         set figures [dict get $verdict nets $net]
-        puts "${net}_quiet_points = [dict get $figures quiet]"
+        puts "[figure ${net}_quiet_points $quantity] = [dict get $figures quiet]"
         if {[dict get $figures quiet] == 0} {
-            puts "$::bench: $noun $net has no quiet point, so it has no quiet figure"
+            puts "$::bench: $noun $net has no quiet $quantity point, so it has no quiet $quantity figure"
             continue
         }
-        puts "${net}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
+        puts "[figure ${net}_quiet_worst_error_pct $quantity] = [format %.3f [dict get $figures worst]]"
     }
 }
 
 # Print the worst error of the plain approximation over the quiet points
-proc print_plain {verdict} {
+proc print_plain {verdict {quantity delay}} {
     if {[dict get $verdict plain_worst] ne {}} {
-        puts "quiet_plain_worst_error_pct = [format %.3f [dict get $verdict plain_worst]]"
+        puts "[figure quiet_plain_worst_error_pct $quantity] = [format %.3f [dict get $verdict plain_worst]]"
     } else {
-        puts "$::bench: no quiet point has a plain decoupled delay, so the plain approximation has no figure"
+        puts "$::bench: no quiet point has a plain decoupled $quantity, so the plain approximation has no $quantity figure"
     }
 }

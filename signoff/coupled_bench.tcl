@@ -16,7 +16,8 @@ lassign [signoff_inputs] header netlist corner folder build
 check_ports $netlist $kit $cell
 
 # Play back the written CSV and the couple stage's record
-lassign [play_back $cell $corner $cell.csv single ::elcouple::study::of views] stage study writtenByCase stageByCase
+lassign [play_back $cell $corner $cell.csv single ::elcouple::study::of views slew_views] \
+    stage study writtenByCase stageByCase
 
 # Check each written net against the study
 #
@@ -118,9 +119,12 @@ if {[catch {::elcouple::run::sessions $decks} results]} {
     fail $results
 }
 
-# Decide each fresh point's class from the bench's own F table, then read its coupled run
+# Decide each fresh point's class and its slew's at both thresholds from the bench's own F
+# table, then read its coupled run
 set points {}
+set slewPoints {}
 set classes {}
+set thresholdClasses {lower {} upper {}}
 dict for {name sweep} $sweeps {
     set context [dict get $contexts $cell,[dict get $sweep edge],[dict get $sweep net]]
     set levels [dict get $context levels]
@@ -136,9 +140,12 @@ dict for {name sweep} $sweeps {
         }
         set ramp [dict create start [expr {$arrival - $half}] end [expr {$arrival + $half}] \
             from [dict get $sweep ramp_from] to [dict get $sweep ramp_to]]
+        set aggressors [list [::elcouple::couple::aggressor [dict get $context cx] $ramp]]
         if {[catch {
             set model [::elcouple::couple::decide [dict get $context table] $levels [dict get $context cv] \
-                [list [::elcouple::couple::aggressor [dict get $context cx] $ramp]] [dict get $levels mid]]
+                $aggressors [dict get $levels mid]]
+            set slewModel [::elcouple::couple::thresholds [dict get $context table] $levels \
+                [dict get $context cv] $aggressors]
             set measured [::elcouple::couple::point $values $index $levels]
             set measuredClass [::elcouple::couple::measured_class [dict get $measured deviation] \
                 [dict get $measured crossings]]
@@ -156,6 +163,12 @@ dict for {name sweep} $sweeps {
             recorded_ps [dict get $stageByCase $key decoupled_ps] \
             plain_ps [dict get $stageByCase $key plain_decoupled_ps] left_out [dict get $row left_out]]
         dict set classes $key [list $class [dict get $row class]]
+        lappend slewPoints [slew_point $key [dict get $sweep edge] [dict get $sweep net] \
+            [slew_class_of $levels $slewModel] $measuredClass [dict get $measured coupled_slew] $row [dict get $stageByCase $key]]
+        foreach threshold {lower upper} {
+            dict set thresholdClasses $threshold $key [list [dict get $slewModel $threshold class] \
+                [dict get $row slew_${threshold}_class]]
+        }
     }
 
     # Hold the quiet run of each deck to the F sweep at Cv + Cx
@@ -166,27 +179,29 @@ dict for {name sweep} $sweeps {
         fail $message
     }
 }
-if {[catch {::elcouple::playback::judge $points} verdict]} {
-    fail $verdict
+if {[catch {
+    set verdict [::elcouple::playback::judge $points]
+    set slewVerdict [::elcouple::playback::judge $slewPoints slew]
+    set solvers [::elcouple::playback::solvers $stage]
+} message]} {
+    fail $message
 }
-if {[catch {::elcouple::playback::solvers $stage} solvers]} {
-    fail $solvers
-}
+set slewSolvers [threshold_solvers $stage single]
 
 # Print the gated figures, then the reported ones
 puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
 check_classes $cell $corner $study $classes
-puts "factors_out_of_bounds = [dict get $solvers beyond]"
-puts "overswing_factors = [dict get $solvers overswing]"
-puts "cases_outside_bracket = [dict get $solvers outside]"
-puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
+print_solvers $solvers
 print_verdict $verdict
-foreach net [lsort -dictionary [dict keys [dict get $verdict nets]]] {
-    set figures [dict get $verdict nets $net]
-    if {[dict get $figures quiet] == 0} {
-        puts "coupled_bench: net $net has no quiet point, so it has no quiet figure"
-        continue
-    }
-    puts "${net}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
-}
+print_nets $verdict net
 print_plain $verdict
+
+# Print the slews' figures, those of each threshold first
+puts "quiet_slew_error_over_bound = [format %.4f [dict get $slewVerdict over_bound]]"
+foreach threshold {lower upper} {
+    check_classes $cell $corner $study [dict get $thresholdClasses $threshold] slew_${threshold}_class
+    print_solvers [dict get $slewSolvers $threshold] slew_${threshold}_
+}
+print_verdict $slewVerdict slew
+print_nets $slewVerdict net slew
+print_plain $slewVerdict slew

@@ -19,6 +19,50 @@ proc validation_nets {rows what} {
     return [validation_rows $rows $what net]
 }
 
+# Make the root of a net at a threshold from its model, for the bounds and the solvers
+#
+# FIXED and NEWTON are the flags of the solves whose disagreement counts.
+proc root {edge net point class neighbours solution fixed newton agreement} {
+    set factors {}
+    if {![dict get $solution outside]} {
+        set factors [lmap beta [dict get $solution betas] {expr {1.0 - $beta}}]
+    }
+    set pct [expr {$agreement eq "" ? "" : 100.0 * $agreement}]
+    return [dict create edge $edge set validation net $net point $point class $class \
+        outside [dict get $solution outside] neighbours $neighbours one_minus_beta $factors \
+        one_minus_beta_lo [dict get $solution low] one_minus_beta_hi [dict get $solution high] \
+        fp_converged $fixed nr_converged $newton solver_agreement_pct $pct]
+}
+
+# Print the figures of the delays or, with QUANTITY slew, of the slews
+#
+# STUDYEDGES counts the quiet nets of each study and edge.
+proc print_figures {verdict studyEdges studies quantity} {
+    puts "[figure quiet_delay_error_over_bound $quantity] = [format %.4f [dict get $verdict over_bound]]"
+    puts "[figure quiet_points $quantity] = [expr {[dict get $verdict edges rise quiet] + [dict get $verdict edges fall quiet]}]"
+    foreach study $studies {
+        foreach edge $::elcouple::playback::edges {
+            set count [expr {[dict exists $studyEdges $study,$edge] ? [dict get $studyEdges $study,$edge] : 0}]
+            puts "[figure ${study}_${edge}_quiet_points $quantity] = $count"
+        }
+    }
+    foreach {name field} {quiet_unjudged_points unjudged quiet_withheld_points withheld validation_points total
+            class_mismatches mismatches measured_class_disagreements disagreements
+            written_not_quiet_points written_other} {
+        puts "[figure $name $quantity] = [dict get $verdict $field]"
+    }
+    print_left_out $verdict $quantity
+    print_classes $verdict $quantity
+    foreach edge {rise fall} {
+        set figures [dict get $verdict edges $edge]
+        puts "[figure ${edge}_quiet_points $quantity] = [dict get $figures quiet]"
+        if {[dict get $figures worst] ne {}} {
+            puts "[figure ${edge}_quiet_worst_error_pct $quantity] = [format %.3f [dict get $figures worst]]"
+        }
+    }
+    print_nets $verdict net $quantity
+}
+
 if {[llength $argv] != 0} {
     fail "usage: tclsh signoff/drivers_bench.tcl"
 }
@@ -35,6 +79,7 @@ if {[catch {
 set writtenByNet [validation_nets $written "the written CSV of the driver studies"]
 set stageByNet [validation_nets $stage "the couple stage's record of the driver studies"]
 set writtenByNet [with_left_out $writtenByNet $stageByNet drivers "the driver studies at $corner" driver_views]
+set writtenByNet [with_slews_left_out $writtenByNet drivers "the driver studies at $corner" driver_slew_views]
 if {[dict size $writtenByNet] == 0} {
     fail "the written CSV of the driver studies holds no validation rows, so nothing can be judged"
 }
@@ -156,14 +201,21 @@ foreach study [dict keys $chosen] {
 lassign [run_references $contexts drivers] contexts planned results
 
 # Solve each case afresh and decide each net's class from the bench's own model, then read the runs
+#
+# The bench's own joint solve also classes each net's slew at both thresholds, with the
+# neighbours held at their delay solution, before any run is read.
 if {[catch {::elcouple::drivers::cases $contexts $planned $results} solved]} {
     fail $solved
 }
 set judged {}
+set slewPoints {}
 set roots {}
+set slewRoots {lower {} upper {}}
 set solves {}
 set classes {}
+set thresholdClasses {lower {} upper {}}
 set studyEdges {}
+set studySlewEdges {}
 dict for {id answer} $solved {
     set study [dict get $answer study]
     set point [dict get $answer point]
@@ -193,16 +245,28 @@ dict for {id answer} $solved {
         dict incr studyEdges $study,$edge [expr {$class eq "quiet"}]
 
         # Keep the bench's own root of the net for the bounds and the solvers
-        set solution [dict get $model solution]
-        set factors {}
-        if {![dict get $solution outside]} {
-            set factors [lmap beta [dict get $solution betas] {expr {1.0 - $beta}}]
+        set context [dict get $contexts [dict get $model key]]
+        set neighbours [dict keys [dict get $context neighbours]]
+        lappend roots [root $edge $study.$net $point $class $neighbours [dict get $model solution] \
+            $fixed $newton [dict get $model agreement]]
+
+        # Judge the slew on its classes at both thresholds, and keep the root of each, where the
+        # agreement is that of whichever second solver converged, as the record keeps it
+        set slewModel [dict get $model slews]
+        set slewClass [slew_class_of [dict get $context levels] $slewModel]
+        lappend slewPoints [slew_point $key $edge ${study}_$net $slewClass [dict get $model measured_class] \
+            [dict get $model coupled_slew] $row [dict get $stageByNet $key]]
+        dict incr studySlewEdges $study,$edge [expr {$slewClass eq "quiet"}]
+        foreach threshold {lower upper} {
+            set each [dict get $slewModel $threshold]
+            set solution [dict get $each solution]
+            set agreement [expr {[dict get $solution outside] ? "" : [::elcouple::couple::agreement $solution]}]
+            set slewRoot [root $edge $study.$net $point [dict get $each class] $neighbours \
+                $solution [expr {$agreement ne ""}] 1 $agreement]
+            dict set slewRoot crossed_before_start [dict get $each crossed]
+            dict lappend slewRoots $threshold $slewRoot
+            dict set thresholdClasses $threshold $key [list [dict get $each class] [dict get $row slew_${threshold}_class]]
         }
-        lappend roots [dict create edge $edge set validation net $study.$net point $point class $class \
-            outside [dict get $solution outside] neighbours [dict keys [dict get $contexts [dict get $model key] neighbours]] \
-            one_minus_beta $factors one_minus_beta_lo [dict get $solution low] \
-            one_minus_beta_hi [dict get $solution high] fp_converged $fixed nr_converged $newton \
-            solver_agreement_pct [expr {100.0 * [dict get $model agreement]}]]
     }
 }
 if {[llength $judged] != [dict size $writtenByNet]} {
@@ -210,47 +274,30 @@ if {[llength $judged] != [dict size $writtenByNet]} {
 }
 if {[catch {
     set verdict [::elcouple::playback::judge $judged]
+    set slewVerdict [::elcouple::playback::judge $slewPoints slew]
     set solvers [::elcouple::playback::solvers $roots drivers]
+    set slewSolvers [dict map {threshold rows} $slewRoots {::elcouple::playback::solvers $rows drivers}]
     set convergence [::elcouple::playback::convergence $solves]
 } message]} {
     fail $message
 }
 
 # Print the gated figures, then the reported ones
-puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
-puts "quiet_unjudged_points = [dict get $verdict unjudged]"
-puts "quiet_points = [expr {[dict get $verdict edges rise quiet] + [dict get $verdict edges fall quiet]}]"
-foreach study [lsort [dict keys $chosen]] {
-    foreach edge $::elcouple::playback::edges {
-        set count [expr {[dict exists $studyEdges $study,$edge] ? [dict get $studyEdges $study,$edge] : 0}]
-        puts "${study}_${edge}_quiet_points = $count"
-    }
-}
+set studies [lsort [dict keys $chosen]]
 check_classes "the driver studies" $corner $body $classes
-puts "quiet_withheld_points = [dict get $verdict withheld]"
 puts "newton_unconverged_cases = [dict get $convergence nr_unconverged]"
-puts "solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
-puts "factors_out_of_bounds = [dict get $solvers beyond]"
-puts "overswing_factors = [dict get $solvers overswing]"
+print_solvers $solvers
 puts "fixed_point_unconverged_cases = [dict get $convergence fp_unconverged]"
 puts "solved_cases = [dict get $convergence cases]"
 puts "fp_iterations_median = [dict get $convergence fp_median]"
 puts "fp_iterations_largest = [dict get $convergence fp_largest]"
 puts "nr_iterations_median = [dict get $convergence nr_median]"
 puts "nr_iterations_largest = [dict get $convergence nr_largest]"
-puts "cases_outside_bracket = [dict get $solvers outside]"
-puts "factors_judged = [dict get $solvers judged]"
-puts "validation_points = [dict get $verdict total]"
-puts "class_mismatches = [dict get $verdict mismatches]"
-puts "measured_class_disagreements = [dict get $verdict disagreements]"
-puts "written_not_quiet_points = [dict get $verdict written_other]"
-print_left_out $verdict
-print_classes $verdict
-foreach edge {rise fall} {
-    set figures [dict get $verdict edges $edge]
-    puts "${edge}_quiet_points = [dict get $figures quiet]"
-    if {[dict get $figures worst] ne {}} {
-        puts "${edge}_quiet_worst_error_pct = [format %.3f [dict get $figures worst]]"
-    }
+print_figures $verdict $studyEdges $studies delay
+
+# Print the slews' figures, those of each threshold first
+foreach threshold {lower upper} {
+    check_classes "the driver studies" $corner $body [dict get $thresholdClasses $threshold] slew_${threshold}_class
+    print_solvers [dict get $slewSolvers $threshold] slew_${threshold}_
 }
-print_nets $verdict net
+print_figures $slewVerdict $studySlewEdges $studies slew

@@ -1318,7 +1318,8 @@ proc ::nets::RecordFiles {folder} {
 #
 # PLANNED maps each case's key, its columns normalised, to a command that names how a row's
 # own inputs differ from the case, or gives nothing. The rows come back in planned order, each
-# with its key columns as the record writes them.
+# with its key columns as the record writes them, then its class and the class at each slew
+# threshold.
 proc ::nets::MatchRecord {path rows kind corner owner planned columns} {
     set found {}
     set index 1
@@ -1349,7 +1350,8 @@ proc ::nets::MatchRecord {path rows kind corner owner planned columns} {
         if {$mismatch ne ""} {
             error "nets: $where holds the case [join $written ,] with $mismatch, outside the CI plan of $owner"
         }
-        dict set found $key [concat [list $corner] $written [list [dict get $row class]]]
+        dict set found $key [concat [list $corner] $written \
+            [lmap column {class slew_lower_class slew_upper_class} {dict get $row $column}]]
     }
 
     set missing [lmap key [dict keys $planned] {expr {[dict exists $found $key] ? [continue] : [join $key ,]}}]
@@ -1478,8 +1480,8 @@ proc ::nets::DriverClasses {body records} {
             }
         }
         foreach row [MatchRecord $path $stage drivers $corner drivers $planned {study point net}] {
-            lassign $row corner study point net class
-            lappend rows [list $corner $study $point [lindex [split $net .] 1] $class]
+            lassign $row corner study point net
+            lappend rows [concat [list $corner $study $point [lindex [split $net .] 1]] [lrange $row 4 end]]
         }
     }
     return $rows
@@ -1488,9 +1490,9 @@ proc ::nets::DriverClasses {body records} {
 # Text of a class list
 proc ::nets::classText {kind owner revision rows} {
     set headers {
-        single corner,edge,net,aggressor_slew_ps,direction,point,class
-        aggressors corner,edge,net,point,class
-        drivers corner,study,point,net,class
+        single corner,edge,net,aggressor_slew_ps,direction,point,class,slew_lower_class,slew_upper_class
+        aggressors corner,edge,net,point,class,slew_lower_class,slew_upper_class
+        drivers corner,study,point,net,class,slew_lower_class,slew_upper_class
     }
     set what [dict get {single "net study" aggressors "aggressor study" drivers "driver studies"} $kind]
     set lines [list \

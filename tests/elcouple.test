@@ -9,6 +9,7 @@ package require elcouple
 # The stage tables in cases/elcouple hold made-up rows of the view tests, none from an ngspice
 # run, with the errors over bound of a few points set past or at the bound for these tests
 set elcoupleCases [file join $elcoupleRoot tests cases elcouple]
+source [file join $elcoupleRoot tests cases views slews.tcl]
 set elcoupleScratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
     elcouple-command-[pid]]
 
@@ -45,6 +46,23 @@ proc elcoupleRead {path} {
     return $text
 }
 
+# Rows of a stage table as written, each given a passing slew where the table has none
+proc elcoupleRows {path kind} {
+    set lines [split [string trimright [elcoupleRead $path] \n] \n]
+    set header [::csv::split [lindex $lines 0]]
+    lmap line [lrange $lines 1 end] {
+        set values [::csv::split $line]
+        if {[llength $values] != [llength $header]} {
+            error "$path has a line of [llength $values] fields under a header of [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header value $values {
+            dict set row $column $value
+        }
+        ::slewFixture::fill $kind $row
+    }
+}
+
 # Kind of a stage table from its name
 proc elcoupleKind {name} {
     if {$name eq "drivers.csv"} {
@@ -68,11 +86,12 @@ proc elcoupleTree {name pending tables} {
     set couple [file join $home build tt_025C_1v80 couple]
     file mkdir $couple
     dict for {target source} $tables {
-        if {$source eq "empty"} {
-            ::elcouple::csv::write_stage [file join $couple $target] {} [elcoupleKind $target]
-        } else {
-            file copy [file join $elcoupleCases $source] [file join $couple $target]
+        set kind [elcoupleKind $target]
+        set rows {}
+        if {$source ne "empty"} {
+            set rows [elcoupleRows [file join $elcoupleCases $source] $kind]
         }
+        ::elcouple::csv::write_stage [file join $couple $target] $rows $kind
     }
     return $home
 }
@@ -81,7 +100,7 @@ proc elcoupleTree {name pending tables} {
 proc elcoupleChanged {case edits} {
     global elcoupleCases elcoupleScratch
     set kind [elcoupleKind $case]
-    set rows [::elcouple::csv::read_stage [file join $elcoupleCases $case] $kind]
+    set rows [elcoupleRows [file join $elcoupleCases $case] $kind]
     foreach {match changes} $edits {
         set rows [lmap row $rows {
             set found 1
@@ -132,7 +151,7 @@ test elcouple-1.2 {listed misses pass, and a net at the bound, development nets 
 } -body {
     lassign [elcoupleViews $elcoupleHome studies lpflow_isobufsrc_8] elcoupleCode elcoupleOutput
     list $elcoupleCode [elcoupleLines $elcoupleOutput {*plan:miss:*}] [elcoupleLines $elcoupleOutput {*nets of sets*}]
-} -result {0 {{elcouple: plan:miss:single:lpflow_isobufsrc_8/tt_025C_1v80/rise/v2 misses with worst error over bound 1.0001 (validation point 0), and is listed in HOME/signoff/pending} {elcouple: plan:miss:aggressors:lpflow_isobufsrc_8/tt_025C_1v80/rise/w2 misses with worst error over bound 1.2900 (validation point 10), and is listed in HOME/signoff/pending}} {{elcouple: 8 nets of sets other than development judged, 2 misses listed in HOME/signoff/pending}}}
+} -result {0 {{elcouple: plan:miss:single:lpflow_isobufsrc_8/tt_025C_1v80/rise/v2 misses with worst error over bound 1.0001 (validation point 0), and is listed in HOME/signoff/pending} {elcouple: plan:miss:aggressors:lpflow_isobufsrc_8/tt_025C_1v80/rise/w2 misses with worst error over bound 1.2900 (validation point 10), and is listed in HOME/signoff/pending}} {{elcouple: 8 nets of sets other than development judged on their delays and 8 on their slews, 2 misses listed in HOME/signoff/pending}}}
 
 test elcouple-1.3 {each net is listed on its own, so a listed miss does not cover another} -setup {
     set elcoupleHome [elcoupleTree partly $elcoupleVictimMiss $elcoupleOneCell]
@@ -245,7 +264,7 @@ test elcouple-2.3 {a garbled, unreasoned or repeated plan:miss row, or one of an
         lassign [elcoupleViews $elcoupleHome studies lpflow_isobufsrc_8] elcoupleCode elcoupleOutput
         list $elcoupleCode [elcoupleLines $elcoupleOutput {*pending line*}]
     }
-} -result {{1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:single:lpflow_isobufsrc_8/tt_025C_1v80/rise/v2 without a reason}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss:victim:lpflow_isobufsrc_8/tt_025C_1v80/rise/w2', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors or drivers and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss:single:lpflow_isobufsrc_8/rise/v2', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors or drivers and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss:single:lpflow_isobufsrc_8/tt_025C_1v80/up/v2', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors or drivers and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors or drivers and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 lists plan:miss:aggressors:lpflow_isobufsrc_8/tt_025C_1v80/rise/w2 again, after line 3}}} {1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:single:lpflow_isobufsrc_3/tt_025C_1v80/rise/v2, whose owner 'lpflow_isobufsrc_3' is not one of lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrckapwr_16}}} {1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:drivers:lpflow_isobufsrc_8/tt_025C_1v80/rise/row4.n1, whose owner 'lpflow_isobufsrc_8' is not one of pair, row4}}} {1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:single:lpflow_isobufsrc_8/tt_100C_1v80/rise/v2, whose corner 'tt_100C_1v80' is not one of tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80_lowlv_1v20}}}}
+} -result {{1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:single:lpflow_isobufsrc_8/tt_025C_1v80/rise/v2 without a reason}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss:victim:lpflow_isobufsrc_8/tt_025C_1v80/rise/w2', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors, drivers, slews, aggressor_slews or driver_slews and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss:single:lpflow_isobufsrc_8/rise/v2', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors, drivers, slews, aggressor_slews or driver_slews and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss:single:lpflow_isobufsrc_8/tt_025C_1v80/up/v2', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors, drivers, slews, aggressor_slews or driver_slews and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 gives 'plan:miss', not plan:miss:KIND:OWNER/CORNER/EDGE/NET with KIND single, aggressors, drivers, slews, aggressor_slews or driver_slews and EDGE rise or fall}}} {1 {{elcouple: HOME/signoff/pending line 4 lists plan:miss:aggressors:lpflow_isobufsrc_8/tt_025C_1v80/rise/w2 again, after line 3}}} {1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:single:lpflow_isobufsrc_3/tt_025C_1v80/rise/v2, whose owner 'lpflow_isobufsrc_3' is not one of lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrckapwr_16}}} {1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:drivers:lpflow_isobufsrc_8/tt_025C_1v80/rise/row4.n1, whose owner 'lpflow_isobufsrc_8' is not one of pair, row4}}} {1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:single:lpflow_isobufsrc_8/tt_100C_1v80/rise/v2, whose corner 'tt_100C_1v80' is not one of tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80_lowlv_1v20}}}}
 
 test elcouple-2.4 {the misses of both cells and of a driver study pass with their rows, and fail without them} -setup {
     set elcoupleListed [elcoupleTree both "$elcoupleSingleMiss$elcoupleVictimMiss$elcoupleDriverMiss[join {
@@ -299,6 +318,61 @@ test elcouple-4.2 {a driver study whose cells are all in the run fails without r
     }
     set elcoupleResult
 } -result {1 {{elcouple: FAIL HOME/build/tt_025C_1v80/csv/drivers.csv has no rows of study row4, though its cells lpflow_clkbufkapwr_4, lpflow_isobufsrc_8 are in the run}} 1 {{elcouple: FAIL HOME/build/tt_025C_1v80/csv/drivers.csv has no rows of study pair, though its cells lpflow_clkbufkapwr_4, lpflow_isobufsrc_8 are in the run}} 0 {}}
+
+# Misses of slews at the studies scope
+puts "elcouple: misses of slews"
+
+test elcouple-5.1 {a slew net of each kind that misses fails the studies scope unless listed under its slew kind} -setup {
+    set elcoupleTables [dict replace $elcoupleTwoCells \
+        lpflow_isobufsrc_8.csv [elcoupleChanged lpflow_isobufsrc_8.csv {{edge fall net v1 point 0} {slew_error_over_bound 1.2000}}] \
+        lpflow_isobufsrc_8.aggressors.csv [elcoupleChanged lpflow_isobufsrc_8.aggressors.csv {
+            {edge rise net w1 point 1} {slew_error_over_bound 1.1000}}] \
+        drivers.csv [elcoupleChanged drivers.csv {{edge fall net row4.n1 point 0} {slew_error_over_bound 1.3000}}]]
+    set elcouplePending $elcoupleSingleMiss$elcoupleVictimMiss$elcoupleDriverMiss
+    set elcoupleUnlisted [elcoupleTree slewunlisted $elcouplePending $elcoupleTables]
+    set elcoupleListed [elcoupleTree slewlisted "$elcouplePending[join {
+        {plan:miss:slews:lpflow_isobufsrc_8/tt_025C_1v80/fall/v1  made-up slew miss}
+        {plan:miss:aggressor_slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/w1  made-up slew miss}
+        {plan:miss:driver_slews:row4/tt_025C_1v80/fall/row4.n1  made-up slew miss}
+    } \n]\n" $elcoupleTables]
+} -body {
+    set elcoupleCells {lpflow_isobufsrc_8 lpflow_clkbufkapwr_4}
+    lassign [elcoupleViews $elcoupleUnlisted studies $elcoupleCells] elcoupleCode elcoupleOutput
+    lassign [elcoupleViews $elcoupleListed studies $elcoupleCells] elcoupleListedCode elcoupleListedOutput
+    list $elcoupleCode [elcoupleLines $elcoupleOutput {*FAIL*}] \
+        $elcoupleListedCode [elcoupleLines $elcoupleListedOutput {*_slews:*listed*}] \
+        [elcoupleLines $elcoupleListedOutput {*plan:miss:slews:*listed*}]
+} -result {1 {{elcouple: FAIL plan:miss:slews:lpflow_isobufsrc_8/tt_025C_1v80/fall/v1 misses with worst error over bound 1.2000 (validation point 0), and is not listed in HOME/signoff/pending} {elcouple: FAIL plan:miss:aggressor_slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/w1 misses with worst error over bound 1.1000 (validation point 1), and is not listed in HOME/signoff/pending} {elcouple: FAIL plan:miss:driver_slews:row4/tt_025C_1v80/fall/row4.n1 misses with worst error over bound 1.3000 (validation point 0), and is not listed in HOME/signoff/pending}} 0 {{elcouple: plan:miss:aggressor_slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/w1 misses with worst error over bound 1.1000 (validation point 1), and is listed in HOME/signoff/pending} {elcouple: plan:miss:driver_slews:row4/tt_025C_1v80/fall/row4.n1 misses with worst error over bound 1.3000 (validation point 0), and is listed in HOME/signoff/pending}} {{elcouple: plan:miss:slews:lpflow_isobufsrc_8/tt_025C_1v80/fall/v1 misses with worst error over bound 1.2000 (validation point 0), and is listed in HOME/signoff/pending}}}
+
+test elcouple-5.2 {a listed slew net that does not miss fails, and a slew row's owner is a cell or a study as for its delays} -setup {
+    set elcouplePending $elcoupleSingleMiss$elcoupleVictimMiss
+    set elcoupleStale [elcoupleTree slewstale "$elcouplePending[join {
+        {plan:miss:slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/v1  passes in this run}
+        {plan:miss:aggressor_slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/e1  a development victim}
+        {plan:miss:driver_slews:row4/tt_025C_1v80/rise/row4.n1  no driver study in this run}
+    } \n]\n" $elcoupleOneCell]
+    set elcoupleStudy [elcoupleTree slewstudy \
+        "${elcouplePending}plan:miss:driver_slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/row4.n1  a cell in place of a study\n" \
+        $elcoupleOneCell]
+    set elcoupleCell [elcoupleTree slewcell \
+        "${elcouplePending}plan:miss:slews:pair/tt_025C_1v80/rise/pair.n1  a study in place of a cell\n" $elcoupleOneCell]
+} -body {
+    lassign [elcoupleViews $elcoupleStale studies lpflow_isobufsrc_8] elcoupleCode elcoupleOutput
+    set elcoupleResult [list $elcoupleCode [elcoupleLines $elcoupleOutput {*FAIL*}] [elcoupleLines $elcoupleOutput {*not judged*}]]
+    foreach elcoupleHome [list $elcoupleStudy $elcoupleCell] {
+        lassign [elcoupleViews $elcoupleHome studies lpflow_isobufsrc_8] elcoupleCode elcoupleOutput
+        lappend elcoupleResult $elcoupleCode [elcoupleLines $elcoupleOutput {*pending line*}]
+    }
+    set elcoupleResult
+} -result {1 {{elcouple: FAIL plan:miss:slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/v1 (HOME/signoff/pending line 4) names a net that does not miss, with worst error over bound 0.2000} {elcouple: FAIL plan:miss:aggressor_slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/e1 (HOME/signoff/pending line 5) names no net that this run judges}} {{elcouple: plan:miss:driver_slews:row4/tt_025C_1v80/rise/row4.n1 (HOME/signoff/pending line 6) is not judged, because this run has no point of driver_slews:row4/tt_025C_1v80/rise outside development}} 1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:driver_slews:lpflow_isobufsrc_8/tt_025C_1v80/rise/row4.n1, whose owner 'lpflow_isobufsrc_8' is not one of pair, row4}} 1 {{elcouple: HOME/signoff/pending line 4 gives plan:miss:slews:pair/tt_025C_1v80/rise/pair.n1, whose owner 'pair' is not one of lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrckapwr_16}}}
+
+test elcouple-5.3 {at the ci scope a slew miss prints MISS naming it as a slew and exits 0} -setup {
+    set elcoupleHome [elcoupleTree slewci "" [dict replace $elcoupleOneCell lpflow_isobufsrc_8.csv \
+        [elcoupleChanged lpflow_isobufsrc_8.csv {{edge fall net v2 point 1} {slew_error_over_bound 1.0001}}]]]
+} -body {
+    lassign [elcoupleViews $elcoupleHome ci lpflow_isobufsrc_8] elcoupleCode elcoupleOutput
+    list $elcoupleCode [elcoupleLines $elcoupleOutput {*MISS*(slews)*}]
+} -result {0 {{elcouple: MISS lpflow_isobufsrc_8/tt_025C_1v80/fall (slews) misses with worst quiet validation error over bound 1.0001 (net v2), and is not left out in HOME/signoff/pending; its decoupled values are withheld, the sign-off bench fails on a miss at the CI scope, and a run of the studies scope fails on a net that no plan:miss row lists}}}
 
 file delete -force $elcoupleScratch
 cleanupTests

@@ -82,9 +82,12 @@ proc sizingResults {drives edge} {
     return $results
 }
 
+source [file join $viewCases slews.tcl]
+
+# Rows of the view tests, each with a passing slew where its fixture gives none
 proc fixtureRows {} {
     source [file join $::viewCases rows.tcl]
-    return $rows
+    return [lmap row $rows {::slewFixture::fill single $row}]
 }
 
 # First fixture row with some values changed

@@ -347,4 +347,52 @@ test gates-7.1 {every planted fault says it is a deliberate test bug, applies to
     list [expr {[llength $patches] >= 8}] $problems
 } -result {1 {}}
 
+# Decoupled slew of a synthetic rising case whose thresholds' Ceff differ, from the package in LIB
+#
+# The lower threshold settles at 100 fF and the upper at 200 fF, whose final runs cross 20% at
+# 100 ps and 150 ps and 80% at 300 ps and 450 ps, so the slew is 450 - 100 = 350 ps, and 300 - 150
+# = 150 ps with the thresholds' Ceff swapped.
+proc gatesSlewFrom {lib} {
+    set child [interp create]
+    $child eval [list set auto_path [concat [list $lib] [lsearch -all -inline -not -exact $::auto_path \
+        [file join $::gatesRoot lib]]]]
+    set slew [$child eval {
+        package require elcouple
+        set levels [::elcouple::couple::levels [::elcouple::kit::check sky130A tt_025C_1v80] 1.8 rise]
+        set models {}
+        foreach threshold {lower upper} ceff {1e-13 2e-13} {
+            dict set models $threshold [dict create class quiet crossed 0 start_share 0.0 margin 0.5 place {1.5} changes 1 \
+                solution [dict create outside 0 low -4.0 high 6.0 cmin 1e-15 cmax 3e-13 betas {0.5} offset 0.0 \
+                    start_term 0.0 ceff $ceff fp {iterations 3 converged 1} nr {iterations 2 converged 1} \
+                    agreement 0.0 agreement_relaxed {}] \
+                plain [dict create outside 0 ceff $ceff]]
+        }
+        set table {grid {1e-13 1.5e-13 2e-13 3e-13} tlow {1.0e-10 1.25e-10 1.5e-10 2.0e-10}
+            tmid {2e-10 2.5e-10 3e-10 4e-10} thigh {3.0e-10 3.75e-10 4.5e-10 6e-10}
+            tstart {0.5e-10 0.6e-10 0.7e-10 0.9e-10}}
+        set finals {1e-13 {tlow 1.0e-10 tmid 2e-10 thigh 3.0e-10} 2e-13 {tlow 1.5e-10 tmid 3e-10 thigh 4.5e-10}}
+        set row {}
+        ::elcouple::couple::slew_columns row $table $levels 100e-15 50e-15 \
+            [dict create coupled_slew 3.5e-10 slews $models] $finals [::elcouple::csv::columns single]
+        list [dict get $row decoupled_slew_ps] [dict get $row interpolated_slew_ps] [package ifneeded elcouple 0.1]
+    }]
+    interp delete $child
+    return $slew
+}
+
+test gates-7.2 {the planted swap of the slew thresholds' Ceff applies to a copy and moves a synthetic slew} -setup {
+    set copy [file join [::tcltest::temporaryDirectory] gates-slew-fault]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $gatesRoot lib] [file join $copy lib]
+} -body {
+    set applied [catch {exec patch -p1 -s -d $copy -i [file join $gatesRoot tests faults slew_ceff_swapped.patch]} message]
+    set plain [gatesSlewFrom [file join $gatesRoot lib]]
+    set swapped [gatesSlewFrom [file join $copy lib]]
+    list $applied [lrange $plain 0 1] [lrange $swapped 0 1] \
+        [string match "*$copy*" [lindex $swapped 2]] [string match "*$copy*" [lindex $plain 2]]
+} -cleanup {
+    file delete -force $copy
+} -result {0 {350.000 350.000} {150.000 350.000} 1 0}
+
 cleanupTests

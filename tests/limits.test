@@ -83,7 +83,8 @@ proc ::limits::decide {table levels cv aggressors pct {above error} {guard {}}} 
     lappend calls [list above $above guard $guard]
     set given [dict merge {share 0.0 margin 1.0 outside 0 betas 0.0} [dict get $figures [dict get $table probe]]]
     set class [::elcouple::couple::classify [dict get $given share] 1 [dict get $given margin] 2.0 $guard]
-    dict create changes 1 solution [dict create outside [dict get $given outside] betas [dict get $given betas]] \
+    dict create changes 1 solution [dict create outside [dict get $given outside] betas [dict get $given betas] \
+        ceff 150e-15] \
         plain {outside 1} start_share [dict get $given share] margin [dict get $given margin] place 2.0 \
         class $class
 }

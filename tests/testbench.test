@@ -236,8 +236,8 @@ test testbench-6.2 {two 50% crossings give the last as the delay and the first a
     summary [::elcouple::couple::point [synthetic lastmid_0 6e-10] 0 $rise]
 } -result {500.000 200.000 2}
 
-test testbench-6.3 {only the 20% level crossed twice gives two crossings and the delay of the one 50% crossing} -body {
-    summary [::elcouple::couple::point [synthetic lastlow_0 7e-10] 0 $rise]
+test testbench-6.3 {only the 20% level crossed twice, before 50%, gives two crossings and the delay of the one 50% crossing} -body {
+    summary [::elcouple::couple::point [synthetic lastlow_0 2.5e-10] 0 $rise]
 } -result {200.000 200.000 2}
 
 test testbench-6.4 {only the 80% level crossed twice gives two crossings and the delay of the one 50% crossing} -body {

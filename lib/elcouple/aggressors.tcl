@@ -180,6 +180,8 @@ proc ::elcouple::aggressors::cases {contexts planned results} {
             }
             set model [::elcouple::couple::decide [dict get $context table] $levels [dict get $context cv] \
                 $list [dict get $levels mid]]
+            dict set model slews [::elcouple::couple::thresholds [dict get $context table] $levels \
+                [dict get $context cv] $list]
             set case [dict merge $model [dict create key $key set [dict get $part set] ramps $ramps \
                 point [expr {[dict get $part first] + $index}]]]
 
@@ -244,5 +246,7 @@ proc ::elcouple::aggressors::row {context case finals} {
         }
     }
     ::elcouple::couple::decoupled row $table $case $finals
+    ::elcouple::couple::slew_columns row $table [dict get $context levels] $cv $cx $case $finals \
+        [::elcouple::csv::columns aggressors]
     return $row
 }

@@ -470,9 +470,19 @@ proc ::elcouple::couple::point {results index levels} {
             set crossings 2
         }
     }
+
+    # Take the slew between the last crossings of the two slew thresholds
+    set early [expr {[dict get $levels first] == [dict get $levels lower] ? "low" : "high"}]
+    set late [expr {$early eq "low" ? "high" : "low"}]
+    set slew [expr {([dict get $results last${late}_$index] - [dict get $results last${early}_$index]) \
+        * [dict get $levels derate]}]
+    if {$slew <= 0} {
+        error "couple: point $index crosses its [dict get $levels second]% threshold last at or before its [dict get $levels first]% threshold"
+    }
     return [dict create \
         delay [expr {[dict get $results lastmid_$index] - $tin}] \
         first_delay [expr {[dict get $results firstmid_$index] - $tin}] \
+        coupled_slew $slew \
         deviation [expr {abs([dict get $results vstart_$index] - $rail) / $vdd}] \
         offset [expr {[dict get $results vstart_$index] - $rail}] \
         crossings $crossings]
@@ -562,13 +572,17 @@ proc ::elcouple::couple::recrossing {table levels cv aggressors pct capacitance}
     set second [dict get $levels second]
     set tsecond [::elcouple::miller::interp $grid [dict get $table [Column $levels $second]] $capacitance]
 
-    # Shares of the swing still to go at the threshold and at the second slew threshold
+    # Take the tail's time constant from the threshold to the second slew threshold, or from
+    # the delay threshold where the threshold is the second slew threshold itself
+    set from [expr {$pct == $second ? [dict get $levels mid] : $pct}]
+    set tfrom [::elcouple::miller::interp $grid [dict get $table [Column $levels $from]] $capacitance]
     set left [expr {$rising ? 1.0 - $pct / 100.0 : $pct / 100.0}]
+    set remaining [expr {$rising ? 1.0 - $from / 100.0 : $from / 100.0}]
     set last [expr {$rising ? 1.0 - $second / 100.0 : $second / 100.0}]
-    if {$tsecond <= $tth || $last >= $left} {
-        error "couple: the second slew crossing at $tsecond s does not follow the threshold crossing at $tth s"
+    if {$tsecond <= $tfrom || $last >= $remaining} {
+        error "couple: the second slew crossing at $tsecond s does not follow the $from% crossing at $tfrom s"
     }
-    set tau [expr {($tsecond - $tth) / log($left / $last)}]
+    set tau [expr {($tsecond - $tfrom) / log($remaining / $last)}]
     set threshold [expr {$vdd * $pct / 100.0}]
 
     # Keep the part of each aggressor that moves after tth
@@ -1038,11 +1052,46 @@ proc ::elcouple::couple::decide {table levels cv aggressors pct {above error} {g
     }
     dict set model swing $swing
     dict set model start_share [expr {$offset / [dict get $levels vdd]}]
+
+    dict set model crossed [crossed $levels $offset $pct]
     dict set model margin [recrossing $table $levels $cv $aggressors $pct $at]
     dict set model place [place_end $table $levels $aggressors $pct $at]
     dict set model class [classify [dict get $model start_share] [dict get $model changes] \
         [dict get $model margin] [dict get $model place] $guard $swing]
     return $model
+}
+
+# Whether a start offset already carries the victim to a threshold before ts, where the
+# decoupled circuit has no load that gives the crossing
+proc ::elcouple::couple::crossed {levels offset pct} {
+    ::elcouple::miller::finite crossed OFFSET $offset
+    set toward [expr {[dict get $levels edge] eq "rise" ? $offset : -$offset}]
+    return [expr {$toward >= [dict get $levels vdd] * [::elcouple::miller::swing [dict get $levels edge] $pct]}]
+}
+
+# Solve one case at both slew thresholds and decide its class at each, as at the delay threshold
+proc ::elcouple::couple::thresholds {table levels cv aggressors {above error} {guard {}}} {
+    set models {}
+    foreach threshold {lower upper} {
+        dict set models $threshold [decide $table $levels $cv $aggressors [dict get $levels $threshold] \
+            $above $guard]
+    }
+    return $models
+}
+
+# Class of a slew from the classes at its two thresholds: quiet only where both are
+proc ::elcouple::couple::slew_class {first last} {
+    set order {overswing nonzero_start several recrossing overlap quiet}
+    foreach class [list $first $last] {
+        if {$class ni $order} {
+            error "couple: no slew class can be taken from the threshold class '$class'"
+        }
+    }
+    foreach class $order {
+        if {$class in [list $first $last]} {
+            return $class
+        }
+    }
 }
 
 # Classify and solve each point from the model, and record the coupled run's own class beside it
@@ -1057,8 +1106,10 @@ proc ::elcouple::couple::cases {contexts sweeps measured} {
         foreach arrival [dict get $sweep arrivals] unit [dict get $sweep units] {
             set ramp [dict create start [expr {$arrival - $half}] end [expr {$arrival + $half}] \
                 from [dict get $run from] to [dict get $run to]]
-            set model [decide [dict get $context table] $levels [dict get $context cv] \
-                [list [aggressor [dict get $context cx] $ramp]] [dict get $levels mid]]
+            set aggressors [list [aggressor [dict get $context cx] $ramp]]
+            set model [decide [dict get $context table] $levels [dict get $context cv] $aggressors \
+                [dict get $levels mid]]
+            dict set model slews [thresholds [dict get $context table] $levels [dict get $context cv] $aggressors]
             set case [dict merge $sweep $model [dict create ramp $ramp arrival $arrival unit $unit point $index]]
 
             # Read the coupled run only after the class is fixed
@@ -1071,13 +1122,22 @@ proc ::elcouple::couple::cases {contexts sweeps measured} {
     return $cases
 }
 
-# Simulate every converged Ceff once more, corrected and plain
+# Simulate every converged Ceff once more, corrected and plain, at the delay threshold and at
+# both slew thresholds
+#
+# Each load gives its delay and its crossings of the slew thresholds (tlow and thigh).
 proc ::elcouple::couple::finals {contexts cases} {
     set loads {}
     dict for {id case} $cases {
-        foreach field {solution plain} {
-            if {![dict get $case $field outside]} {
-                dict lappend loads [dict get $case key] [format %.6g [dict get $case $field ceff]]
+        set models [list $case]
+        if {[dict exists $case slews]} {
+            lappend models {*}[dict values [dict get $case slews]]
+        }
+        foreach model $models {
+            foreach field {solution plain} {
+                if {[dict exists $model $field] && ![dict get $model $field outside]} {
+                    dict lappend loads [dict get $case key] [format %.6g [dict get $model $field ceff]]
+                }
             }
         }
     }
@@ -1097,7 +1157,10 @@ proc ::elcouple::couple::finals {contexts cases} {
             set values [dict get $results [Stem $key].final]
             set index 0
             foreach load [dict get $loads $key] {
-                dict set delays $load [expr {[dict get $values tmid_$index] - [dict get $values tin_$index]}]
+                set tin [dict get $values tin_$index]
+                dict set delays $load [dict create delay [expr {[dict get $values tmid_$index] - $tin}] \
+                    tlow [expr {[dict get $values tlow_$index] - $tin}] \
+                    thigh [expr {[dict get $values thigh_$index] - $tin}]]
                 incr index
             }
         }
@@ -1157,6 +1220,7 @@ proc ::elcouple::couple::row {context case finals} {
         dict set row one_minus_beta [format %.5f [expr {1.0 - $beta}]]
     }
     decoupled row $table $case $finals
+    slew_columns row $table [dict get $context levels] $cv $cx $case $finals [::elcouple::csv::columns]
     return $row
 }
 
@@ -1188,7 +1252,7 @@ proc ::elcouple::couple::fill {rowName table cv cx case finals columns} {
     set plain [dict get $case plain]
     dict set row plain_outside [dict get $plain outside]
     if {![dict get $plain outside]} {
-        set simulated [dict get $finals [format %.6g [dict get $plain ceff]]]
+        set simulated [dict get $finals [format %.6g [dict get $plain ceff]] delay]
         dict set row plain_ceff_ff [Ff [dict get $plain ceff]]
         dict set row plain_decoupled_ps [Ps $simulated]
         dict set row plain_error_pct [Pct [expr {($simulated - $coupled) / $coupled}]]
@@ -1204,7 +1268,7 @@ proc ::elcouple::couple::decoupled {rowName table case finals} {
     }
     set coupled [dict get $case delay]
     set ceff [dict get $solution ceff]
-    set simulated [dict get $finals [format %.6g $ceff]]
+    set simulated [dict get $finals [format %.6g $ceff] delay]
     set interpolated [::elcouple::miller::interp [dict get $table grid] [dict get $table tmid] $ceff]
     dict set row one_minus_beta_lo [dict get $solution low]
     dict set row one_minus_beta_hi [dict get $solution high]
@@ -1230,6 +1294,99 @@ proc ::elcouple::couple::decoupled {rowName table case finals} {
     dict set row error_pct [Pct [expr {($simulated - $coupled) / $coupled}]]
     dict set row interpolated_error_pct [Pct [expr {($interpolated - $coupled) / $coupled}]]
     dict set row error_over_bound [format %.4f [expr {abs($simulated - $coupled) / [bound $coupled]}]]
+}
+
+# Slew columns of a row: the solve and class at each slew threshold, the fixed-factor slews,
+# and the decoupled slew between the first threshold's crossing at its own Ceff and the last
+# threshold's at its own, with the plain approximation beside it
+proc ::elcouple::couple::slew_columns {rowName table levels cv cx case finals columns} {
+    upvar 1 $rowName row
+    set grid [dict get $table grid]
+    set derate [dict get $levels derate]
+    set early [Column $levels [dict get $levels first]]
+    set late [Column $levels [dict get $levels second]]
+    set coupled [dict get $case coupled_slew]
+    set models [dict get $case slews]
+
+    # Solve and class at each threshold
+    foreach threshold {lower upper} {
+        set model [dict get $models $threshold]
+        set solution [dict get $model solution]
+        set prefix slew_${threshold}_
+        dict set row ${prefix}class [dict get $model class]
+        dict set row ${prefix}model_offset_pct [format %.3f [expr {100 * [dict get $model start_share]}]]
+        dict set row ${prefix}recross_margin_pct [format %.3f [expr {100 * [dict get $model margin]}]]
+        set places [lmap place [dict get $model place] {format %.4f $place}]
+        dict set row ${prefix}aggressor_end_window [expr {[llength $places] == 1 ? [lindex $places 0] : $places}]
+        dict set row ${prefix}roots [dict get $model changes]
+        dict set row ${prefix}outside [dict get $solution outside]
+        dict set row ${prefix}crossed_before_start [dict get $model crossed]
+        dict set row ${prefix}one_minus_beta_lo [dict get $solution low]
+        dict set row ${prefix}one_minus_beta_hi [dict get $solution high]
+        dict set row ${prefix}cmin_ff [Ff [dict get $solution cmin]]
+        dict set row ${prefix}cmax_ff [Ff [dict get $solution cmax]]
+        if {![dict get $solution outside]} {
+            set factors [lmap beta [dict get $solution betas] {format %.5f [expr {1.0 - $beta}]}]
+            dict set row ${prefix}one_minus_beta [expr {[llength $factors] == 1 ? [lindex $factors 0] : $factors}]
+            dict set row ${prefix}start_offset_mv [format %.3f [expr {1e3 * [dict get $solution offset]}]]
+            dict set row ${prefix}start_term_ff [Ff [dict get $solution start_term]]
+            dict set row ${prefix}ceff_ff [Ff [dict get $solution ceff]]
+            dict set row ${prefix}fp_iterations [dict get $solution fp iterations]
+            dict set row ${prefix}fp_converged [dict get $solution fp converged]
+            dict set row ${prefix}nr_iterations [dict get $solution nr iterations]
+            set agreement [agreement $solution]
+            if {$agreement ne {}} {
+                dict set row ${prefix}agreement_pct [format %.6f [expr {100 * $agreement}]]
+            }
+        }
+        if {"${prefix}plain_outside" in $columns} {
+            set plain [dict get $model plain]
+            dict set row ${prefix}plain_outside [dict get $plain outside]
+            if {![dict get $plain outside]} {
+                dict set row ${prefix}plain_ceff_ff [Ff [dict get $plain ceff]]
+            }
+        }
+    }
+    set lower [dict get $models lower]
+    set upper [dict get $models upper]
+    set first [expr {[dict get $levels first] == [dict get $levels lower] ? $lower : $upper}]
+    set last [expr {[dict get $levels first] == [dict get $levels lower] ? $upper : $lower}]
+    dict set row slew_class [slew_class [dict get $first class] [dict get $last class]]
+    dict set row slew_outside [expr {[dict get $lower solution outside] || [dict get $upper solution outside]}]
+    dict set row coupled_slew_ps [Ps $coupled]
+    dict set row slew_bound_ps [Ps [bound $coupled]]
+
+    # Fixed factors, simulated at their grid points
+    foreach factor {0 1 2} {
+        set at [lsearch -real $grid [format %.6g [expr {$cv + $factor * $cx}]]]
+        set value [expr {([lindex [dict get $table $late] $at] - [lindex [dict get $table $early] $at]) * $derate}]
+        dict set row fixed_${factor}x_slew_ps [Ps $value]
+        dict set row error_${factor}x_slew_pct [Pct [expr {($value - $coupled) / $coupled}]]
+    }
+
+    # Plain decoupling approximation, without the start term
+    if {"plain_slew_ps" in $columns && ![dict get $first plain outside] && ![dict get $last plain outside]} {
+        set value [expr {([dict get $finals [format %.6g [dict get $last plain ceff]] $late]
+            - [dict get $finals [format %.6g [dict get $first plain ceff]] $early]) * $derate}]
+        dict set row plain_slew_ps [Ps $value]
+        dict set row plain_slew_error_pct [Pct [expr {($value - $coupled) / $coupled}]]
+    }
+
+    # Decoupled slew at the two Ceff, simulated and read off F
+    if {[dict get $row slew_outside]} {
+        return
+    }
+    set firstCeff [dict get $first solution ceff]
+    set lastCeff [dict get $last solution ceff]
+    set simulated [expr {([dict get $finals [format %.6g $lastCeff] $late]
+        - [dict get $finals [format %.6g $firstCeff] $early]) * $derate}]
+    set interpolated [expr {([::elcouple::miller::interp $grid [dict get $table $late] $lastCeff]
+        - [::elcouple::miller::interp $grid [dict get $table $early] $firstCeff]) * $derate}]
+    dict set row decoupled_slew_ps [Ps $simulated]
+    dict set row interpolated_slew_ps [Ps $interpolated]
+    dict set row slew_error_pct [Pct [expr {($simulated - $coupled) / $coupled}]]
+    dict set row interpolated_slew_error_pct [Pct [expr {($interpolated - $coupled) / $coupled}]]
+    dict set row slew_error_over_bound [format %.4f [expr {abs($simulated - $coupled) / [bound $coupled]}]]
 }
 
 proc ::elcouple::couple::Ps {seconds} {

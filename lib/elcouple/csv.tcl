@@ -68,10 +68,70 @@ namespace eval ::elcouple::csv {
         decoupled_ps interpolated_ps error_pct interpolated_error_pct bound_ps error_over_bound
     }
 
+    # Columns of the solve at each slew threshold, after the threshold's prefix: slew_lower_ at
+    # the header's slew_lower_threshold_pct of the edge and slew_upper_ at its upper one. A
+    # record of several aggressors or of a driven net keeps one 1 - beta and one end place for
+    # each aggressor as a list, in the order of its delay columns.
+    variable thresholds {lower upper}
+    variable thresholdColumns {
+        class model_offset_pct recross_margin_pct aggressor_end_window roots outside
+        crossed_before_start one_minus_beta one_minus_beta_lo one_minus_beta_hi start_offset_mv start_term_ff
+        ceff_ff cmin_ff cmax_ff fp_iterations fp_converged nr_iterations agreement_pct
+        plain_outside plain_ceff_ff
+    }
+
+    # Columns of the slew as a whole: its class from the classes at both thresholds, the
+    # coupled reference, the fixed factors, the decoupled slew at the two Ceff and its error
+    variable slewColumns {
+        slew_class slew_outside coupled_slew_ps fixed_0x_slew_ps error_0x_slew_pct
+        fixed_1x_slew_ps error_1x_slew_pct fixed_2x_slew_ps error_2x_slew_pct
+        decoupled_slew_ps interpolated_slew_ps slew_error_pct interpolated_slew_error_pct
+        slew_bound_ps slew_error_over_bound plain_slew_ps plain_slew_error_pct
+    }
+
+    # Slew values that only the quiet slew class gets in the user's CSV
+    variable slewDecoupled {
+        decoupled_slew_ps interpolated_slew_ps slew_error_pct interpolated_slew_error_pct
+        slew_error_over_bound plain_slew_ps plain_slew_error_pct
+    }
+    foreach threshold $thresholds {
+        lappend slewDecoupled slew_${threshold}_ceff_ff slew_${threshold}_one_minus_beta \
+            slew_${threshold}_start_term_ff slew_${threshold}_plain_ceff_ff
+    }
+
+    # Add the slew columns to each kind; nets driven by cells have no plain approximation
+    set plainColumns {plain_outside plain_ceff_ff plain_slew_ps plain_slew_error_pct}
+    foreach kind {columns aggressors drivers} {
+        foreach threshold $thresholds {
+            foreach column $thresholdColumns {
+                if {$kind ne "drivers" || $column ni $plainColumns} {
+                    lappend $kind slew_${threshold}_$column
+                }
+            }
+        }
+        foreach column $slewColumns {
+            if {$kind ne "drivers" || $column ni $plainColumns} {
+                lappend $kind $column
+            }
+        }
+    }
+    set slewChoices [dict create slew_class [dict get $choices class] slew_outside {0 1}]
+    foreach threshold $thresholds {
+        dict set slewChoices slew_${threshold}_class [dict get $choices class]
+        dict set slewChoices slew_${threshold}_outside {0 1}
+        dict set slewChoices slew_${threshold}_crossed_before_start {0 1}
+        dict set slewChoices slew_${threshold}_plain_outside {0 1}
+    }
+    set driverSlewChoices [dict remove $slewChoices slew_lower_plain_outside slew_upper_plain_outside]
+    set driverSlewDecoupled [lmap column $slewDecoupled {
+        expr {[regexp {plain} $column] ? [continue] : $column}
+    }]
+
     # Column list, withheld columns, choices and the column that names a gated item, of each kind
     # of table; nets driven by cells are gated per study, since a study holds two cells
     variable schemas [dict create \
-        single [dict create columns $columns decoupled $decoupled choices $choices owner cell] \
+        single [dict create columns $columns decoupled $decoupled choices [dict merge $choices $slewChoices] \
+            owner cell slew_decoupled $slewDecoupled] \
         aggressors [dict create columns $aggressors owner cell \
             decoupled {
                 decoupled_ps interpolated_ps ceff_ff a1_one_minus_beta a2_one_minus_beta
@@ -83,13 +143,91 @@ namespace eval ::elcouple::csv {
                 a1_direction {same opposite}
                 a2_direction {"" same opposite}
                 a3_direction {"" same opposite}
-            }]] \
+            } $slewChoices] slew_decoupled $slewDecoupled] \
         drivers [dict create columns $drivers owner study \
             decoupled {
                 decoupled_ps interpolated_ps ceff_ff one_minus_beta start_term_ff error_pct
                 interpolated_error_pct error_over_bound
             } \
-            choices [dict remove $choices direction plain_outside]]]
+            choices [dict merge [dict remove $choices direction plain_outside] $driverSlewChoices] \
+            slew_decoupled $driverSlewDecoupled]]
+    unset kind threshold column plainColumns slewChoices driverSlewChoices driverSlewDecoupled
+}
+
+# A record seen at one slew threshold, LOWER or UPPER: the delay's solve columns replaced by
+# those of the threshold, so that checks of the delay's factors and solvers read it unchanged,
+# and crossed_before_start added
+#
+# A record of several aggressors takes its factors into columns a1 to a3 again.
+proc ::elcouple::csv::at_threshold {row kind threshold} {
+    variable thresholds
+    variable thresholdColumns
+    if {$threshold ni $thresholds} {
+        error "csv: no slew threshold '$threshold', only [join $thresholds { and }]"
+    }
+    set columns [columns $kind]
+    foreach column $thresholdColumns {
+        set name slew_${threshold}_$column
+        if {![dict exists $row $name]} {
+            if {$name in $columns} {
+                error "csv: the record has no $name"
+            }
+            continue
+        }
+        set value [dict get $row $name]
+        if {$kind eq "aggressors" && $column in {one_minus_beta aggressor_end_window}} {
+            if {[catch {llength $value} count] || $count > 3} {
+                error "csv: $name '$value' is not a list of up to three values"
+            }
+            set suffix [expr {$column eq "one_minus_beta" ? "one_minus_beta" : "end_window"}]
+            foreach index {1 2 3} {
+                dict set row a${index}_$suffix [lindex $value $index-1]
+            }
+            continue
+        }
+        if {$column in $columns || $column eq "crossed_before_start"} {
+            dict set row $column $value
+        }
+    }
+    return $row
+}
+
+# A record seen as its slew: the delay's class, outside flag, decoupled values and errors
+# replaced by those of the slew, so that the gate, the figures and the view read it unchanged
+proc ::elcouple::csv::as_slew {row kind} {
+    set columns [columns $kind]
+    foreach {column slew} {
+        class slew_class outside slew_outside coupled_ps coupled_slew_ps
+        fixed_0x_ps fixed_0x_slew_ps error_0x_pct error_0x_slew_pct
+        fixed_1x_ps fixed_1x_slew_ps error_1x_pct error_1x_slew_pct
+        fixed_2x_ps fixed_2x_slew_ps error_2x_pct error_2x_slew_pct
+        decoupled_ps decoupled_slew_ps interpolated_ps interpolated_slew_ps
+        error_pct slew_error_pct interpolated_error_pct interpolated_slew_error_pct
+        bound_ps slew_bound_ps error_over_bound slew_error_over_bound
+        plain_decoupled_ps plain_slew_ps plain_error_pct plain_slew_error_pct
+    } {
+        if {$column ni $columns} {
+            continue
+        }
+        if {![dict exists $row $slew]} {
+            error "csv: the record has no $slew"
+        }
+        dict set row $column [dict get $row $slew]
+    }
+
+    # Take the plain slew as outside the model where either threshold's plain solve is
+    if {"plain_outside" in $columns} {
+        set outside 0
+        foreach threshold {lower upper} {
+            set flag [dict get $row slew_${threshold}_plain_outside]
+            if {$flag ni {0 1}} {
+                error "csv: the record gives slew_${threshold}_plain_outside '$flag', not 0 or 1"
+            }
+            set outside [expr {$outside || $flag}]
+        }
+        dict set row plain_outside $outside
+    }
+    return $row
 }
 
 # Columns of one kind of table
@@ -194,7 +332,12 @@ proc ::elcouple::csv::read_stage {path {kind single}} {
 
 # Read the user's CSV back into dicts
 proc ::elcouple::csv::read_view {path {kind single}} {
-    return [Read $path [concat [columns $kind] unwritten_error_pct unwritten] view $kind]
+    return [Read $path [concat [columns $kind] [ViewColumns]] view $kind]
+}
+
+# Columns that a view adds after those of its stage record
+proc ::elcouple::csv::ViewColumns {} {
+    return {unwritten_error_pct unwritten slew_unwritten_error_pct slew_unwritten}
 }
 
 # Read a file of the given columns into dicts
@@ -232,10 +375,13 @@ proc ::elcouple::csv::Read {path expected form kind} {
         foreach column $expected value $values {
             dict set row $column $value
         }
+        set record $row
         if {$form eq "view"} {
             Reason "$path line $number" [dict get $row unwritten]
+            Reason "$path line $number" [dict get $row slew_unwritten] slew_unwritten
+            set record [dict remove $row {*}[ViewColumns]]
         }
-        Check "$path line $number" [dict remove $row unwritten_error_pct unwritten] $kind
+        Check "$path line $number" $record $kind
         lappend rows $row
     }
     return $rows
@@ -250,10 +396,17 @@ proc ::elcouple::csv::Name {index row} {
     return "row $index ([join $parts { }])"
 }
 
-proc ::elcouple::csv::Reason {where reason} {
+# Check the reason of a view row's unwritten delays, or with COLUMN slew_unwritten of its slews
+#
+# Only slews name "left out", since a left-out delay drops its whole row.
+proc ::elcouple::csv::Reason {where reason {column unwritten}} {
     variable reasons
-    if {$reason ni $reasons} {
-        error "csv: $where gives unwritten '$reason', not one of [join [lmap value $reasons {
+    set allowed $reasons
+    if {$column eq "slew_unwritten"} {
+        lappend allowed "left out"
+    }
+    if {$reason ni $allowed} {
+        error "csv: $where gives $column '$reason', not one of [join [lmap value $allowed {
             expr {$value eq "" ? "empty" : $value}}] {, }]"
     }
     return $reason
@@ -435,16 +588,68 @@ proc ::elcouple::csv::figures {rows set {kind single}} {
     return $items
 }
 
+# Rows seen as their slews, each checked first so that a missing column names its row
+proc ::elcouple::csv::slews {rows {kind single}} {
+    set index 0
+    return [lmap row $rows {
+        incr index
+        Check [Name $index $row] $row $kind
+        as_slew $row $kind
+    }]
+}
+
+# Run the gate or the figures on the slews of rows
+#
+# Both read the delay's columns, so an error is given again with the slew's column names.
+proc ::elcouple::csv::slew {command rows args} {
+    if {$command ni {gate figures}} {
+        error "csv: no slew command '$command', only gate and figures"
+    }
+    set kind [lindex [expr {$command eq "figures" ? [lrange $args 1 end] : $args}] 0]
+    if {$kind eq ""} {
+        set kind single
+    }
+    set projected [slews $rows $kind]
+    try {
+        return [$command $projected {*}$args]
+    } on error {message} {
+        error [string map {
+            "gives error_over_bound '" "gives slew_error_over_bound '"
+            "has no error_over_bound" "has no slew_error_over_bound"
+            "gives error_pct '" "gives slew_error_pct '"
+        } $message]
+    }
+}
+
+# First reason that keeps the values of a row out: its class, a net without a quiet
+# validation point, or an item that missed; nothing when they are written
+proc ::elcouple::csv::Withheld {class result net} {
+    if {$class ne "quiet"} {
+        return $class
+    }
+    if {[dict get $result nets $net quiet] == 0} {
+        return "not validated"
+    }
+    if {![dict get $result passed]} {
+        return missed
+    }
+    return ""
+}
+
 # Write the user's CSV
 #
 # Decoupled values are written for the quiet points of a net that passed the gate in
-# these rows. Every other row keeps its record with those values empty, its error in
-# unwritten_error_pct and the reason in unwritten.
-proc ::elcouple::csv::write_view {path rows leftout {kind single}} {
+# these rows, and slews likewise by the slew's class and gate. Every other row keeps its
+# record with those values empty, its error in unwritten_error_pct or
+# slew_unwritten_error_pct and the reason in unwritten or slew_unwritten. An item in
+# LEFTOUT drops its rows, and one in SLEWLEFTOUT keeps them with the slews left out.
+proc ::elcouple::csv::write_view {path rows leftout {kind single} {slewLeftout {}}} {
     set columns [columns $kind]
-    set decoupled [dict get [Schema $kind] decoupled]
+    set schema [Schema $kind]
+    set decoupled [dict get $schema decoupled]
+    set slewDecoupled [dict get $schema slew_decoupled]
 
-    foreach item $leftout {
+    foreach item [concat $leftout $slewLeftout] {
         Item "left-out item" $item
     }
     set index 0
@@ -453,8 +658,9 @@ proc ::elcouple::csv::write_view {path rows leftout {kind single}} {
         Check "row $index for $path" $row $kind
     }
     set gate [gate $rows $kind]
+    set slewGate [slew gate $rows $kind]
 
-    set header [concat $columns unwritten_error_pct unwritten]
+    set header [concat $columns [ViewColumns]]
     set lines [list [::csv::join $header]]
     set written 0
     foreach row $rows {
@@ -463,24 +669,25 @@ proc ::elcouple::csv::write_view {path rows leftout {kind single}} {
             continue
         }
 
-        # Give the first reason that keeps the values out
-        set net [dict get $gate $item nets [dict get $row net]]
-        if {[dict get $row class] ne "quiet"} {
-            set reason [dict get $row class]
-        } elseif {[dict get $net quiet] == 0} {
-            set reason "not validated"
-        } elseif {![dict get $gate $item passed]} {
-            set reason missed
+        # Give the first reason that keeps the delays out, and then the slews
+        set net [dict get $row net]
+        set reason [Withheld [dict get $row class] [dict get $gate $item] $net]
+        if {$item in $slewLeftout} {
+            set slewReason "left out"
         } else {
-            set reason ""
+            set slewReason [Withheld [dict get $row slew_class] [dict get $slewGate $item] $net]
         }
 
         # Keep the error of an unwritten value apart from the written ones
-        dict set row unwritten_error_pct {}
-        dict set row unwritten $reason
-        if {$reason ne ""} {
-            dict set row unwritten_error_pct [dict get $row error_pct]
-            foreach column $decoupled {
+        foreach {prefix given error withheld} [list "" $reason error_pct $decoupled \
+                slew_ $slewReason slew_error_pct $slewDecoupled] {
+            dict set row ${prefix}unwritten_error_pct {}
+            dict set row ${prefix}unwritten $given
+            if {$given eq ""} {
+                continue
+            }
+            dict set row ${prefix}unwritten_error_pct [dict get $row $error]
+            foreach column $withheld {
                 dict set row $column {}
             }
         }
@@ -528,8 +735,15 @@ proc ::elcouple::csv::pending_rows {pending} {
     return $rows
 }
 
-# Read the left-out items from the pending list
+# Read the left-out items from the pending list, of delays or with CHECK *slew_views of slews
+#
+# The items of driver studies are named by study, and all others by cell.
 proc ::elcouple::csv::leftout {pending {check views}} {
+    set checks {views aggressor_views driver_views slew_views aggressor_slew_views driver_slew_views}
+    if {$check ni $checks} {
+        error "csv: no left-out check '$check', only [join $checks {, }]"
+    }
+    set kind [expr {$check in {driver_views driver_slew_views} ? "study" : "cell"}]
     set items {}
     set owners {}
     foreach row [pending_rows $pending] {
@@ -545,7 +759,6 @@ proc ::elcouple::csv::leftout {pending {check views}} {
 
         # Refuse an owner or corner that no run can give, since its item would never match a row
         if {$owners eq {}} {
-            set kind [expr {$check eq "driver_views" ? "study" : "cell"}]
             set owners [owners $kind]
         }
         lassign [split $item /] owner corner

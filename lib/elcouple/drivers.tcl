@@ -258,7 +258,6 @@ proc ::elcouple::drivers::members {contexts study nets} {
 # Solve every net of a case together with both solvers, then decide each net's class
 proc ::elcouple::drivers::solve {contexts study nets} {
     variable recrossGuard
-    variable leaning
     set members [members $contexts $study $nets]
     set cmins {}
     set cmaxs {}
@@ -308,22 +307,51 @@ proc ::elcouple::drivers::solve {contexts study nets} {
     # starts at the rail
     set starts [dict map {net model} $nets {dict get $model start_share}]
     dict for {net model} $nets {
-        if {[dict get $model class] eq "nonzero_start" || [dict get $model solution outside]} {
-            continue
-        }
         set context [dict get $members $net context]
-        set tth [::elcouple::miller::interp [dict get $context table grid] [dict get $context table tmid] \
+        set levels [dict get $context levels]
+        set other [Leans $context $model [dict get $seen $net] $starts [dict get $levels mid] \
             [dict get $solution $net]]
-        foreach other [dict keys [dict get $context neighbours]] beta [dict get $model solution betas] \
-                aggressor [dict get $seen $net] {
-            if {abs($beta) >= $leaning && [dict get $aggressor wave start] < $tth
-                    && abs([dict get $starts $other]) > $::elcouple::couple::startGuard} {
-                dict set nets $net class nonzero_start
-                dict set nets $net leaning $other
+        if {$other ne ""} {
+            dict set nets $net class nonzero_start
+            dict set nets $net leaning $other
+        }
+
+        # Solve each slew threshold with the neighbours held at their delay solution
+        set slews [::elcouple::couple::thresholds [dict get $context table] $levels [dict get $context cv] \
+            [dict get $seen $net] outside $recrossGuard]
+        dict for {threshold each} $slews {
+            if {![dict get $each solution outside]} {
+                set other [Leans $context $each [dict get $seen $net] $starts [dict get $levels $threshold] \
+                    [dict get $each solution ceff]]
+                if {$other ne ""} {
+                    dict set slews $threshold class nonzero_start
+                    dict set slews $threshold leaning $other
+                }
             }
         }
+        dict set nets $net slews $slews
     }
     return [dict create nets $nets fp $fp nr $nr]
+}
+
+# Neighbour whose waveform a net's factor at a threshold leans on while that neighbour starts
+# its own edge off its rail before the net crosses the threshold, or nothing
+proc ::elcouple::drivers::Leans {context model seen starts pct capacitance} {
+    variable leaning
+    if {[dict get $model class] eq "nonzero_start" || [dict get $model solution outside]} {
+        return ""
+    }
+    set table [dict get $context table]
+    set tth [::elcouple::miller::interp [dict get $table grid] \
+        [dict get $table [::elcouple::couple::Column [dict get $context levels] $pct]] $capacitance]
+    foreach other [dict keys [dict get $context neighbours]] beta [dict get $model solution betas] \
+            aggressor $seen {
+        if {abs($beta) >= $leaning && [dict get $aggressor wave start] < $tth
+                && abs([dict get $starts $other]) > $::elcouple::couple::startGuard} {
+            return $other
+        }
+    }
+    return ""
 }
 
 # Context key of a net's context
@@ -496,7 +524,8 @@ proc ::elcouple::drivers::loads {solved} {
     dict for {id answer} $solved {
         dict for {net model} [dict get $answer nets] {
             dict set loads $id.$net [dict create key [dict get $model key] \
-                solution [dict create outside 0 ceff [dict get $model ceff]] plain [dict create outside 1]]
+                solution [dict create outside 0 ceff [dict get $model ceff]] plain [dict create outside 1] \
+                slews [dict get $model slews]]
         }
     }
     return $loads
@@ -544,15 +573,22 @@ proc ::elcouple::drivers::row {context answer model finals} {
         nr_iterations [dict get $answer nr iterations] \
         solver_agreement_pct [format %.6f [expr {100 * [dict get $model agreement]}]]]
     ::elcouple::couple::fill row $table $cv $cx [dict create delay $coupled] $finals [::elcouple::csv::columns drivers]
+    ::elcouple::couple::slew_columns row $table [dict get $context levels] $cv $cx $model $finals \
+        [::elcouple::csv::columns drivers]
 
     # Write no Ceff where Newton-Raphson did not converge, and count the row outside the model
     if {![dict get $answer nr converged]} {
+        dict set row slew_outside 1
+        foreach column {decoupled_slew_ps interpolated_slew_ps slew_error_pct interpolated_slew_error_pct
+                slew_error_over_bound} {
+            dict set row $column ""
+        }
         return $row
     }
 
     # Decoupled delay at the Ceff of the nets solved together
     set ceff [dict get $model ceff]
-    set simulated [dict get $finals [format %.6g $ceff]]
+    set simulated [dict get $finals [format %.6g $ceff] delay]
     set interpolated [::elcouple::miller::interp [dict get $table grid] [dict get $table tmid] $ceff]
     dict set row ceff_ff [$Ff $ceff]
     if {[dict get $answer fp converged]} {

@@ -5,6 +5,9 @@ namespace eval ::elcouple::playback {
     variable measured {quiet nonzero_start recrossing}
     variable edges {rise fall}
     variable kinds {single aggressors drivers}
+
+    # Fields that every point to judge must carry
+    variable fields {edge net class written_class measured_class coupled written_ps recorded_ps plain_ps}
 }
 
 # Read a number of a row, failing on anything else
@@ -23,11 +26,18 @@ proc ::elcouple::playback::Larger {current value} {
     return $current
 }
 
-# Judge fresh points against the written and recorded decoupled delays
-proc ::elcouple::playback::judge {points} {
+# Judge fresh points against the written and recorded decoupled delays, or with QUANTITY slew
+# against the decoupled slews
+#
+# Both are held to the same bound, so only the words of a message differ.
+proc ::elcouple::playback::judge {points {quantity delay}} {
     variable classes
     variable measured
     variable edges
+    variable fields
+    if {$quantity ni {delay slew}} {
+        error "playback: no quantity '$quantity' to judge, only delay and slew"
+    }
     if {[llength $points] == 0} {
         error "playback: no validation point to judge"
     }
@@ -54,7 +64,15 @@ proc ::elcouple::playback::judge {points} {
     set writtenOther 0
 
     foreach point $points {
+        if {[catch {dict size $point}] || ![dict exists $point key]} {
+            error "playback: a point '$point' names no case"
+        }
         set key [dict get $point key]
+        foreach field $fields {
+            if {![dict exists $point $field]} {
+                error "playback: case $key has no $field"
+            }
+        }
         set class [dict get $point class]
         set edge [dict get $point edge]
         set net [dict get $point net]
@@ -84,15 +102,15 @@ proc ::elcouple::playback::judge {points} {
             dict set perNet $net [dict create points 0 quiet 0 worst {}]
         }
         dict set perNet $net points [expr {[dict get $perNet $net points] + 1}]
-        set coupled [Number "the coupled delay of case $key" [dict get $point coupled]]
+        set coupled [Number "the coupled $quantity of case $key" [dict get $point coupled]]
         if {$coupled <= 0} {
-            error "playback: case $key has a coupled delay of $coupled s"
+            error "playback: case $key has a coupled $quantity of $coupled s"
         }
 
         # Hold every written value to its bound, whatever class this model gives the point
         set written [dict get $point written_ps]
         if {$written ne ""} {
-            set value [expr {[Number "the written delay of case $key" $written] * 1e-12}]
+            set value [expr {[Number "the written $quantity of case $key" $written] * 1e-12}]
             set overBound [expr {max($overBound, abs($value - $coupled) / [::elcouple::couple::bound $coupled])}]
             if {$class ne "quiet"} {
                 incr writtenOther
@@ -105,7 +123,7 @@ proc ::elcouple::playback::judge {points} {
         # A point of an item listed as left out is judged apart, on its recorded value.
         set listed [expr {[dict exists $point left_out] && [dict get $point left_out]}]
         if {$listed && $written ne ""} {
-            error "playback: case $key belongs to an item listed as left out, but has a written delay"
+            error "playback: case $key belongs to an item listed as left out, but has a written $quantity"
         }
         if {$class eq "quiet" && $listed} {
             dict set perEdge $edge quiet [expr {[dict get $perEdge $edge quiet] + 1}]
@@ -113,7 +131,7 @@ proc ::elcouple::playback::judge {points} {
                 incr unjudged
                 continue
             }
-            set decoupled [expr {[Number "the recorded delay of case $key" [dict get $point recorded_ps]] * 1e-12}]
+            set decoupled [expr {[Number "the recorded $quantity of case $key" [dict get $point recorded_ps]] * 1e-12}]
             incr leftOut
             set leftOutBound [expr {max($leftOutBound, abs($decoupled - $coupled) / [::elcouple::couple::bound $coupled])}]
             set leftOutWorst [Larger $leftOutWorst [expr {100.0 * ($decoupled - $coupled) / $coupled}]]
@@ -123,7 +141,7 @@ proc ::elcouple::playback::judge {points} {
             if {$written ne ""} {
                 set decoupled $value
             } elseif {[dict get $point recorded_ps] ne ""} {
-                set decoupled [expr {[Number "the recorded delay of case $key" [dict get $point recorded_ps]] * 1e-12}]
+                set decoupled [expr {[Number "the recorded $quantity of case $key" [dict get $point recorded_ps]] * 1e-12}]
                 set overBound [expr {max($overBound, abs($decoupled - $coupled) / [::elcouple::couple::bound $coupled])}]
                 incr withheld
             } else {
@@ -135,7 +153,7 @@ proc ::elcouple::playback::judge {points} {
         } elseif {[dict get $point recorded_ps] eq ""} {
             continue
         } else {
-            set decoupled [expr {[Number "the recorded delay of case $key" [dict get $point recorded_ps]] * 1e-12}]
+            set decoupled [expr {[Number "the recorded $quantity of case $key" [dict get $point recorded_ps]] * 1e-12}]
         }
         set error [expr {100.0 * ($decoupled - $coupled) / $coupled}]
         dict set worst $class [Larger [dict get $worst $class] $error]
@@ -145,7 +163,7 @@ proc ::elcouple::playback::judge {points} {
 
             # Keep the plain decoupling approximation beside the corrected one
             if {[dict get $point plain_ps] ne ""} {
-                set plain [expr {[Number "the plain delay of case $key" [dict get $point plain_ps]] * 1e-12}]
+                set plain [expr {[Number "the plain $quantity of case $key" [dict get $point plain_ps]] * 1e-12}]
                 set plainWorst [Larger $plainWorst [expr {100.0 * ($plain - $coupled) / $coupled}]]
             }
         }
@@ -221,6 +239,7 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
     set outside 0
     set judged 0
     set overswing 0
+    set crossed 0
     set disagreement 0.0
     foreach row $rows {
         set where "case [dict get $row edge] [dict get $row set]"
@@ -237,8 +256,16 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
                 continue
             }
         }
+        # Count apart a case whose model start already carries the victim past a slew
+        # threshold, since the bracket's bounds hold for a victim that starts on its rail
+        set crossedFlag [expr {[dict exists $row crossed_before_start]
+            ? [Flag "the crossed flag of $where" [dict get $row crossed_before_start]] : 0}]
         if {[Flag "the outside flag of $where" [dict get $row outside]]} {
-            incr outside
+            if {$crossedFlag} {
+                incr crossed
+            } else {
+                incr outside
+            }
         }
 
         # Judge 1 - beta as the map gives it at the root, which no bracket has clipped, apart
@@ -282,7 +309,7 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
         }
     }
     return [dict create beyond $beyond outside $outside disagreement $disagreement judged $judged \
-        overswing $overswing]
+        overswing $overswing crossed $crossed]
 }
 
 # Take the middle value of a list of numbers, the mean of the two middle ones for an even count

@@ -23,7 +23,11 @@ proc ::elcouple::plot::Name {index row} {
     foreach column {cell edge set point} {
         lappend parts [expr {[dict exists $row $column] ? [dict get $row $column] : "?"}]
     }
-    return "row $index ([join $parts { }])"
+    set name "row $index ([join $parts { }])"
+    if {[dict exists $row _read_as]} {
+        append name " [dict get $row _read_as]"
+    }
+    return $name
 }
 
 proc ::elcouple::plot::Value {index row column {optional 0}} {
@@ -59,6 +63,33 @@ proc ::elcouple::plot::Folder {dir} {
         error "plot: folder '$dir' holds a quote or line break, which gnuplot cannot take"
     }
     file mkdir $dir
+}
+
+# File name ending and axis noun of the delay or slew plots
+proc ::elcouple::plot::Quantity {quantity} {
+    switch -- $quantity {
+        delay {return {histogram _errors scatter _decoupled_vs_coupled noun delay}}
+        slew {return {histogram _slew_error_histogram scatter _slew_decoupled_vs_coupled noun slew}}
+    }
+    error "plot: no quantity '$quantity', only delay or slew"
+}
+
+# Rows seen as their slews, so that the delay plots draw them unchanged
+proc ::elcouple::plot::Slews {rows} {
+    set slews {}
+    set index 0
+    foreach row $rows {
+        incr index
+        if {[catch {::elcouple::csv::as_slew $row single} slew]} {
+            if {![regsub {^csv: the record } $slew {} message]} {
+                set message "cannot be read as a slew: [regsub {^csv: } $slew {}]"
+            }
+            error "plot: [Name $index $row] $message"
+        }
+        dict set slew _read_as "read as its slew"
+        lappend slews $slew
+    }
+    return $slews
 }
 
 # Draw one SVG
@@ -214,10 +245,15 @@ proc ::elcouple::plot::Bins {values width} {
     return $lines
 }
 
-# Draw the error histograms of each cell
-proc ::elcouple::plot::histogram {dir rows} {
+# Draw the error histograms of each cell, of its delays or of its slews
+proc ::elcouple::plot::histogram {dir rows {quantity delay}} {
     variable terminal
+    set names [Quantity $quantity]
+    set suffix [dict get $names histogram]
     Folder $dir
+    if {$quantity eq "slew"} {
+        set rows [Slews $rows]
+    }
 
     set panels {
         decoupled error_pct {decoupled, quiet class}
@@ -231,7 +267,7 @@ proc ::elcouple::plot::histogram {dir rows} {
     set index 0
     foreach row $rows {
         incr index
-        set cell [Cell cells $index $row _errors \
+        set cell [Cell cells $index $row $suffix \
             [dict create points 0 decoupled {} fixed_0x {} fixed_1x {} fixed_2x {}]]
         dict set cells $cell points [expr {[dict get $cells $cell points] + 1}]
         foreach {name column label} $panels {
@@ -252,16 +288,23 @@ proc ::elcouple::plot::histogram {dir rows} {
 
     set written {}
     dict for {cell group} $cells {
-        set path [file join $dir ${cell}_errors.svg]
-        set data [file join $dir ${cell}_errors.dat]
+        set path [file join $dir $cell$suffix.svg]
+        set data [file join $dir $cell$suffix.dat]
         lassign [dict get $group scope] corner arc
 
         # Bin each series into its own data block
         set lines {}
         set block 0
+        if {$quantity eq "slew"} {
+            set xlabel "slew error against coupled run (%)"
+            set title "$cell $arc at $corner, slews of [dict get $group points] points"
+        } else {
+            set xlabel "error against coupled run (%)"
+            set title "$cell $arc at $corner, [dict get $group points] points"
+        }
         set script [list $terminal "set output '$path'" {set style fill solid 0.5 border} \
-            {set xlabel "error against coupled run (%)"} {set ylabel "points"} {set yrange [0:*]} {unset key} \
-            "set multiplot layout 2,2 title \"$cell $arc at $corner, [dict get $group points] points\""]
+            "set xlabel \"$xlabel\"" {set ylabel "points"} {set yrange [0:*]} {unset key} \
+            "set multiplot layout 2,2 title \"$title\""]
         foreach {name column label} $panels {
             set values [dict get $group $name]
             lappend script "set title \"$label ([llength $values])\""
@@ -333,8 +376,8 @@ proc ::elcouple::plot::Points {rows suffix sets} {
 # Development points are drawn open, in the class's point type less one, which gnuplot draws as
 # the open form of the same mark. A plot of one set names its series by class alone, and a plot
 # without a point says so. ABOUT follows the cell, arc and corner in the title, with %d for the
-# count of points.
-proc ::elcouple::plot::Scatter {dir cell group suffix sets about} {
+# count of points, and NOUN names what the axes give.
+proc ::elcouple::plot::Scatter {dir cell group suffix sets about {noun delay}} {
     variable terminal
     variable marks
     set path [file join $dir $cell$suffix.svg]
@@ -369,7 +412,7 @@ proc ::elcouple::plot::Scatter {dir cell group suffix sets about} {
         }
     }
     set script [list $terminal "set output '$path'" "set title \"$cell $arc at $corner, [format $about $count]\"" \
-        {set xlabel "coupled delay (ps)"} {set ylabel "decoupled delay (ps)"} \
+        "set xlabel \"coupled $noun (ps)\"" "set ylabel \"decoupled $noun (ps)\"" \
         {set key outside right top} {set grid} {set size ratio -1}]
     if {$count > 0} {
         set low [expr {0.95 * [tcl::mathfunc::min {*}$values]}]
@@ -390,18 +433,24 @@ proc ::elcouple::plot::Scatter {dir cell group suffix sets about} {
     return [Render $path $data $lines $script]
 }
 
-# Draw decoupled against coupled delay over the validation points of each cell
-proc ::elcouple::plot::decoupled {dir rows} {
+# Draw decoupled against coupled delay or slew over the validation points of each cell
+proc ::elcouple::plot::decoupled {dir rows {quantity delay}} {
+    set names [Quantity $quantity]
+    set suffix [dict get $names scatter]
     Folder $dir
-    set cells [Points $rows _decoupled_vs_coupled validation]
+    if {$quantity eq "slew"} {
+        set rows [Slews $rows]
+    }
+    set cells [Points $rows $suffix validation]
     if {[dict size $cells] == 0} {
         error "plot: no rows to draw in $dir"
     }
 
+    set about [expr {$quantity eq "slew" ? "%d validation points with a decoupled slew"
+        : "%d validation points with a decoupled value"}]
     set written {}
     dict for {cell group} $cells {
-        lappend written [Scatter $dir $cell $group _decoupled_vs_coupled validation \
-            "%d validation points with a decoupled value"]
+        lappend written [Scatter $dir $cell $group $suffix validation $about [dict get $names noun]]
     }
     return $written
 }

@@ -32,12 +32,17 @@ namespace eval ::elcouple::report {
 # The plots read their counts and solver columns through these readers too, so each takes the
 # MODULE that its errors name.
 
+# A row read as its slew or at a slew threshold says so, since its columns then hold those values
 proc ::elcouple::report::Name {index row} {
     set parts {}
     foreach column {cell edge set point} {
         lappend parts [expr {[dict exists $row $column] ? [dict get $row $column] : "?"}]
     }
-    return "row $index ([join $parts { }])"
+    set name "row $index ([join $parts { }])"
+    if {[dict exists $row _read_as]} {
+        append name " [dict get $row _read_as]"
+    }
+    return $name
 }
 
 proc ::elcouple::report::Field {index row column {module report}} {
@@ -548,7 +553,8 @@ proc ::elcouple::report::cell {path rows run} {
         [Table {edge set "quiet points" "1X misses the bound"} $couplingRows] ""
     lappend lines "Solvers" [Table {edge set "outside model" "1 - beta out of bounds" \
         "largest agreement (%)" "fixed point not converged" "largest |slope| there"} $solverRows] ""
-    lappend lines "Fixed factors" [Table {edge set "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $fixedRows]
+    lappend lines "Fixed factors" [Table {edge set "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $fixedRows] ""
+    lappend lines {*}[SlewSections $rows single $order ::elcouple::report::Where "at net, point, slew, direction"]
     return [Write $path $lines]
 }
 
@@ -876,7 +882,9 @@ proc ::elcouple::report::aggressors {path rows run} {
             that does not converge stops the couple" \
         "stage, so every solved row holds a converged one." \
         [Table {victim edge solver "points solved" "median iterations" "largest iterations" "not converged"} \
-            $solverRows]
+            $solverRows] ""
+    lappend lines {*}[SlewSections $rows aggressors $order \
+        {apply {{row} {return "[dict get $row net] point [dict get $row point]"}}} "at victim, point"]
     return [Write $path $lines]
 }
 
@@ -1084,6 +1092,260 @@ proc ::elcouple::report::drivers {path rows run studies} {
         } else {
             lappend lines "Newton-Raphson did not converge on [join $unsolved {, }] of study $study." ""
         }
+        lappend lines {*}[SlewSections $rows drivers $order \
+            {apply {{row} {return "case [dict get $row point], net [dict get $row net]"}}} "at case, net" $study] ""
     }
     return [Write $path [lrange $lines 0 end-1]]
+}
+
+# Read rows as slews
+
+proc ::elcouple::report::Unprefixed {message as} {
+    if {[regsub {^csv: the record } $message {} rest]} {
+        return $rest
+    }
+    return "cannot be read $as: [regsub {^csv: } $message {}]"
+}
+
+# Rows seen as their slews, each numbered by its place among ROWS
+#
+# A slew's plain approximation lies outside where either threshold's does, and a view row gives
+# the slew's unwritten error and reason in place of the delay's.
+proc ::elcouple::report::Slews {rows kind} {
+    set plain [expr {"plain_outside" in [::elcouple::csv::columns $kind]}]
+    set items {}
+    set index 0
+    foreach row $rows {
+        incr index
+        if {[catch {::elcouple::csv::as_slew $row $kind} slew]} {
+            error "report: [Name $index $row] [Unprefixed $slew "as its slew"]"
+        }
+        if {$plain} {
+            set flags {}
+            foreach threshold {lower upper} {
+                set column slew_${threshold}_plain_outside
+                if {![dict exists $row $column]} {
+                    error "report: [Name $index $row] has no $column"
+                }
+                if {[dict get $row $column] ni {0 1}} {
+                    error "report: [Name $index $row] gives $column '[dict get $row $column]', not 0 or 1"
+                }
+                lappend flags [dict get $row $column]
+            }
+            dict set slew plain_outside [expr {1 in $flags}]
+        }
+        dict set slew _read_as "read as its slew"
+        if {[dict exists $row unwritten_error_pct]} {
+            foreach column {unwritten_error_pct unwritten} {
+                if {![dict exists $row slew_$column]} {
+                    error "report: [Name $index $row] has no slew_$column"
+                }
+                dict set slew $column [dict get $row slew_$column]
+            }
+        }
+        lappend items [list $index $slew]
+    }
+    return $items
+}
+
+# Items seen at one slew threshold, LOWER or UPPER
+proc ::elcouple::report::AtThreshold {items kind threshold} {
+    lmap item $items {
+        lassign $item index row
+        if {[catch {::elcouple::csv::at_threshold $row $kind $threshold} seen]} {
+            error "report: [Name $index $row] [Unprefixed $seen "at its $threshold slew threshold"]"
+        }
+        dict set seen _read_as "at its $threshold slew threshold"
+        list $index $seen
+    }
+}
+
+# Check the values that the slew tables read, and group the items by class
+proc ::elcouple::report::Members {items plain} {
+    variable classes
+    set members [dict create]
+    foreach class $classes {
+        dict set members $class {}
+    }
+    foreach item $items {
+        lassign $item index row
+        Number $index $row coupled_ps 1
+        foreach factor {0 1 2} {
+            Number $index $row error_${factor}x_pct 1
+        }
+        Error $index $row
+        if {$plain} {
+            Plain $index $row
+        }
+        Number $index $row error_over_bound
+        dict lappend members [Field $index $row class] $item
+    }
+    return $members
+}
+
+# Lines of the slew error table of one edge: the quiet class, then each other class with a point
+#
+# MEMBERS holds the items of each class. PLACE gives the place of a row's point in words.
+proc ::elcouple::report::SlewLines {edge members place plain} {
+    variable classes
+    set lines {}
+    foreach class $classes {
+        set items [dict get $members $class]
+        if {$class ne "quiet" && [llength $items] == 0} {
+            continue
+        }
+        set worst [Largest $items error]
+        set line [list $edge $class [llength $items] [Show [lindex $worst 0]] \
+            [expr {$worst eq "" ? "-" : [{*}$place [lindex $worst 2]]}]]
+        if {$plain} {
+            lappend line [Show [lindex [Largest $items plain] 0]]
+        }
+        lappend line [Show [lindex [Largest $items error_over_bound] 0]]
+        foreach factor {0 1 2} {
+            lappend line [Show [lindex [Largest $items error_${factor}x_pct] 0]]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Iterations of both solvers at each slew threshold, over the items inside the model there
+#
+# Each net is solved on its own at a threshold, nets driven by cells too, with their
+# neighbours held at the delay's solution.
+proc ::elcouple::report::ThresholdSolvers {items kind} {
+    set lines {}
+    foreach threshold {lower upper} {
+        set fixed {}
+        set newton {}
+        set stalled 0
+        foreach item [AtThreshold $items $kind $threshold] {
+            lassign $item index row
+            if {[Field $index $row outside]} {
+                continue
+            }
+            lassign [FixedPoint $index $row] iterations converged
+            lappend fixed $iterations
+            incr stalled [expr {!$converged}]
+            lappend newton [Count $index $row nr_iterations]
+        }
+        lappend lines [concat [list $threshold "fixed point" [llength $fixed]] [Spread $fixed] $stalled] \
+            [concat [list $threshold Newton-Raphson [llength $newton]] [Spread $newton] -]
+    }
+    return $lines
+}
+
+# Sections on the slews of some rows, which follow the delays in each report
+#
+# Every table reads the rows through their slew or through one slew threshold, so the delay's
+# readers apply unchanged. PLACE gives the place of a row's point in words, under the heading
+# AT. With STUDY given, only the rows of that study are taken. Nets driven by cells have no
+# plain approximation, and only single nets get the tables by net region.
+proc ::elcouple::report::SlewSections {rows kind order place at {study ""}} {
+    variable classes
+    set plain [expr {$kind ne "drivers"}]
+
+    # Group the rows by edge and set, as slews and as they are
+    set slews [dict create]
+    set plainRows [dict create]
+    set bySet [dict create]
+    set edges [dict create]
+    foreach item [Slews $rows $kind] {
+        lassign $item index slew
+        set row [lindex $rows $index-1]
+        if {$study ne "" && [Field $index $row study] ne $study} {
+            continue
+        }
+        set key "[Field $index $row edge] [Field $index $row set]"
+        dict lappend slews $key $item
+        dict lappend plainRows $key [list $index $row]
+        dict lappend bySet [Field $index $row set] $item
+        dict lappend edges [Field $index $row edge] [list $index $row]
+    }
+
+    # Share the classes, and take the errors of the validation points of each edge
+    set classRows {}
+    set thresholdRows {}
+    set errorRows {}
+    set couplingRows {}
+    set solverRows {}
+    foreach edge {rise fall} {
+        foreach set $order {
+            set items [expr {[dict exists $slews "$edge $set"] ? [dict get $slews "$edge $set"] : {}}]
+            lappend classRows [concat [list $edge $set] [Shares $items "no point"]]
+            if {$kind eq "single"} {
+                set figures [Figures $items]
+                set members [dict create]
+                foreach class $classes {
+                    dict set members $class [dict get $figures members_$class]
+                }
+                lappend couplingRows [list $edge $set [dict get $figures quiet] \
+                    [Share [dict get $figures coupling] [dict get $figures quiet]]]
+            } else {
+                set members [Members $items $plain]
+            }
+            if {$set eq "validation"} {
+                lappend errorRows {*}[SlewLines $edge $members $place $plain]
+            }
+
+            set items [expr {[dict exists $plainRows "$edge $set"] ? [dict get $plainRows "$edge $set"] : {}}]
+            foreach threshold {lower upper} {
+                lappend thresholdRows [concat [list $edge $set $threshold] \
+                    [Shares [AtThreshold $items $kind $threshold] "no point"]]
+            }
+        }
+        set items [expr {[dict exists $edges $edge] ? [dict get $edges $edge] : {}}]
+        foreach line [ThresholdSolvers $items $kind] {
+            lappend solverRows [linsert $line 0 $edge]
+        }
+    }
+
+    set classHeader {points quiet "nonzero start" several recrossing overlap overswing}
+    set errorHeader [list edge "slew class" "validation points" "worst (%)" $at]
+    if {$plain} {
+        lappend errorHeader "worst plain (%)"
+    }
+    lappend errorHeader "worst error/bound" "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"
+
+    set lines [list "Slew classes" \
+        "The slew of a point is quiet where both slew thresholds are quiet. Otherwise it takes the first" \
+        "class of the two in the order overswing, nonzero start, several, recrossing, overlap." \
+        [Table [concat edge set $classHeader] $classRows] "" \
+        "Slew classes at each threshold" \
+        "The lower threshold is the header's slew_lower_threshold_pct of the edge and the upper one its" \
+        "slew_upper_threshold_pct. Each threshold gets its own Miller factor and class." \
+        [Table [concat edge set threshold $classHeader] $thresholdRows] "" \
+        "Decoupled slew error" \
+        "Slew errors are (decoupled - coupled) / coupled in percent over the validation points. The" \
+        "decoupled slew is the time between the two thresholds' crossings, each simulated at its own Ceff." \
+        "Only the quiet slews are gated, so the other classes give the error of values that are not" \
+        "written. The bound is the larger of 5% of the coupled slew and 2 ps."]
+    if {$plain} {
+        lappend lines "The plain column gives the slew solved without the start term."
+    }
+    lappend lines [Table $errorHeader $errorRows] ""
+    if {$kind eq "single"} {
+        lappend lines "Quiet slew points that test the coupling" \
+            "A quiet point tests the method where the 1X slew misses the coupled slew by more than the bound." \
+            [Table {edge set "quiet points" "1X misses the bound"} $couplingRows] ""
+        foreach set $order {
+            set validity [Validity [expr {[dict exists $bySet $set] ? [dict get $bySet $set] : {}}]]
+            lappend lines "Slew validity by net region, $set points"
+            if {[llength $validity] == 0} {
+                lappend lines "  no $set points" ""
+                continue
+            }
+            lappend lines [Table {region "slew class" points "worst plain (%)" "worst with start term (%)" \
+                "worst 0X (%)" "worst 1X (%)" "worst 2X (%)"} $validity] ""
+        }
+    }
+    lappend lines "Slew solvers" \
+        "Each threshold is solved on its own, and each solver is counted on every point inside the model" \
+        "at that threshold. A fixed point that did not converge counts at its limit of\
+            [dict get $::elcouple::miller::limit fixed_point]. Newton-Raphson" \
+        "solves one net at a threshold, and one that does not converge stops the stage, so every solved" \
+        "threshold holds a converged one." \
+        [Table {edge threshold solver "points solved" "median iterations" "largest iterations" "not converged"} \
+            $solverRows]
+    return $lines
 }

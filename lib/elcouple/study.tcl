@@ -23,12 +23,14 @@ namespace eval ::elcouple::study {
     # Replaced validation draws, each a set of its own named by its seed
     variable drawPattern {^draw[0-9]+$}
 
-    # Header of the class list of each kind of study
+    # Header of the class list of each kind of study, up to its delay class, and the class
+    # columns of the slew thresholds that may follow it
     variable classHeaders {
         single corner,edge,net,aggressor_slew_ps,direction,point,class
         aggressors corner,edge,net,point,class
         drivers corner,study,point,net,class
     }
+    variable slewClassColumns {slew_lower_class slew_upper_class}
 }
 
 # Read a number that must be positive
@@ -934,17 +936,24 @@ proc ::elcouple::study::Kind {body} {
     error "study: '[string range $body 0 60]' is no loaded study"
 }
 
-# Read the class list of a study: for each CI validation case, its class at each corner
+# Read the class list of a study: for each CI validation case, its class at each corner, the
+# delay's class or that of COLUMN
 #
 # A case is keyed as the benches key it: edge,net,aggressor_slew_ps,direction,point of one net,
 # edge,net,point of a victim with several aggressors, and study,point,net of a driven net.
-proc ::elcouple::study::classes {body} {
+# A list written before slews were classed ends at class, and so has no slew threshold's class.
+proc ::elcouple::study::classes {body {column class}} {
     package require csv
     variable classHeaders
+    variable slewClassColumns
     variable indexPattern
     variable decimalPattern
     set kind [Kind $body]
     set header [dict get $classHeaders $kind]
+    set full [join [concat [list $header] $slewClassColumns] ,]
+    if {$column ni [concat class $slewClassColumns]} {
+        error "study: a class list has no column '$column', only class and [join $slewClassColumns { and }]"
+    }
     set path [dict get $body classes]
     if {![file isfile $path] || ![file readable $path]} {
         error "study: no class list $path"
@@ -959,12 +968,18 @@ proc ::elcouple::study::classes {body} {
     while {$number < [llength $lines] && [string match #* [lindex $lines $number]]} {
         incr number
     }
-    if {[lindex $lines $number] ne $header} {
-        error "study: $path line [expr {$number + 1}] is not the header $header"
+    set found [lindex $lines $number]
+    if {$found ni [list $header $full]} {
+        error "study: $path line [expr {$number + 1}] is not the header $full"
+    }
+    set columns [split $found ,]
+    if {$column ni $columns} {
+        error "study: $path has no column $column"
     }
 
     set known [dict get $::elcouple::csv::choices class]
-    set columns [split $header ,]
+    set keyColumns [lrange [split $header ,] 1 end-1]
+    set classColumns [lrange $columns [llength $keyColumns]+1 end]
     set classes {}
     foreach line [lrange $lines $number+1 end] {
         incr number
@@ -974,11 +989,11 @@ proc ::elcouple::study::classes {body} {
             error "study: $where is garbled: $line"
         }
         set row {}
-        foreach column $columns value $fields {
+        foreach name $columns value $fields {
             if {![regexp {^\S+$} $value]} {
                 error "study: $where is garbled: $line"
             }
-            dict set row $column $value
+            dict set row $name $value
         }
 
         # Check each key column against the study
@@ -1012,17 +1027,20 @@ proc ::elcouple::study::classes {body} {
                 error "study: $where is garbled: $line"
             }
         }
-        if {[dict get $row class] ni $known} {
-            error "study: $where gives the class '[dict get $row class]', not one of [join $known {, }]"
+        foreach name $classColumns {
+            if {[dict get $row $name] ni $known} {
+                set what [expr {$name eq "class" ? "the class" : $name}]
+                error "study: $where gives $what '[dict get $row $name]', not one of [join $known {, }]"
+            }
         }
 
         # Key the case as the bench does, once a corner
-        set key [join [lmap column [lrange $columns 1 end-1] {dict get $row $column}] ,]
+        set key [join [lmap name $keyColumns {dict get $row $name}] ,]
         set corner [dict get $row corner]
         if {[dict exists $classes $key $corner]} {
             error "study: $where gives case $key at $corner a second time"
         }
-        dict set classes $key $corner [dict get $row class]
+        dict set classes $key $corner [dict get $row $column]
     }
     if {[dict size $classes] == 0} {
         error "study: $path lists no case"
