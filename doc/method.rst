@@ -761,3 +761,45 @@ A validation draw that judged a commit and was then replaced stays in its study 
      - n1 falling
 
 The pair cases of draw7343 that missed by -19.6% when that draw judged commit 29aa6e6 now pass, because the glitch on a driven neighbour, the brackets of the joint solvers and the leaning rule were chosen afterwards on the development cases. The misses of the row of four lie on end nets with one neighbour (n4 rising 0.77 ns to 1.04 ns after n3) or after a neighbour that starts off its rail (n1 falling after n2), where the model's start offset is 2.9% of VDD and the coupled run's 10.9%, the weakness that ``plan:glitch-resistance`` names.
+
+Slews
+-----
+
+A delay calculator that takes the victim's output slew to the next stage needs the slew of the coupled net as well as its delay. Each slew threshold gets its own Miller factor and Ceff, as in the paper's subsection on the slew rate, and the decoupled slew is the time between the two threshold crossings, each taken on the response at its own Ceff.
+
+The slew thresholds (``slew_lower_threshold_pct_rise`` and ``_fall``, ``slew_upper_threshold_pct_rise`` and ``_fall``) and ``slew_derate_from_library`` are read from the kit's hd Liberty header of the corner, and a header that lacks one of them, or its time or capacitance unit, stops the run with the key's name. At every corner of the kit the thresholds are 20% and 80% and the derate is 1.0. The CSV keeps its own units, ps and fF, in each column's name.
+
+At a threshold of share s of the victim's swing, dVv is the change from the victim's rail to that threshold, the Section 4 start term is taken against that dVv, and the charge equation for a victim that starts on its rail bounds 1 - beta to [1 - 1/s, 1 + 1/s]:
+
+.. list-table::
+   :header-rows: 1
+
+   * - threshold
+     - rise
+     - fall
+     - bounds on 1 - beta
+   * - reached first
+     - lower (20%)
+     - upper (80%)
+     - [-4, 6]
+   * - reached last
+     - upper (80%)
+     - lower (20%)
+     - [-0.25, 2.25]
+
+Both solvers, the root scan, the classes and the plain approximation run at each threshold as at 50%. The recrossing model at the threshold reached last takes its tail from the 50% and last crossings, since there is no later crossing in F. Every factor is counted against its own bounds before any clip. Where the start offset and the charge that the aggressors couple over [ts, tth] carry the victim to a threshold by themselves, g is not above zero at Cmin and no grounded load of the decoupled circuit gives that crossing. Such a case has no root, and it is counted apart as ``slew_lower_crossed_by_coupling`` or ``slew_upper_crossed_by_coupling``, not as a case outside the bracket. On the CI samples these cases have a model offset of 19.7% to 30.9% of VDD at the threshold reached first, which lies 20% of the swing from the starting rail, and every one is in the non-zero start class.
+
+The decoupled slew is
+
+::
+
+    slew = (t_last(Ceff_last) - t_first(Ceff_first)) * derate
+
+where each crossing comes from a final run of the cell driving Rv into that Ceff, simulated once more as the delays are, and the value interpolated from F is written beside it. The plain approximation solves both thresholds without the start term. The fixed-factor slews take both crossings at Cv, Cv + Cx and Cv + 2 Cx. The coupled reference is the time between the last crossings of the two thresholds at the far node, times the derate, from the same coupled runs as the delays. A net of a driver study is solved at each slew threshold on its own, with its neighbours' waveforms held at their delay solution from the joint solve, and the leaning rule of the driven nets is applied at each threshold.
+
+A slew is in the quiet class only where its class at both thresholds is quiet. Otherwise it takes the first class of the other two in the order of the rules (overswing, non-zero start, several roots, recrossing, overlap). Its gate is that of the delays: the larger of 5% of the coupled slew and 2 ps, on every quiet validation point and every written value, for each cell, corner and edge. A cell, corner and edge whose slews miss is left out of the written slew values by a ``plan:slew_views`` row (``plan:aggressor_slew_views`` and ``plan:driver_slew_views`` for the other tables) that quotes its measured error, while its delays that pass are still written.
+
+Second calculations
+~~~~~~~~~~~~~~~~~~~
+
+``tests/slews.test`` checks the bounds at 20% and 80% of both edges, and the bracket they give, against the charge equation. On the hand-written coupled testbench's net (lpflow_clkbufkapwr_4 rising into Rv 700 ohm, Cv 110 fF and Cx 90 fF, a same-direction aggressor at 625 ps) the product solves 200.0 fF at 20% and 134.0 fF at 80%, and a hand-written decoupled testbench at those two loads gives a slew of 381.044 ps against the product's 381.069 ps. The product's coupled slews of the four cases of that testbench agree with the hand-written deck's within 0.05 ps. A copy of the tt header with thresholds of 10% and 90% and a derate of 0.5 moves the F sweep and the coupled deck to 0.18 V and 1.62 V, the bounds at 10% to [-9, 11], and both slews to half the time between those crossings.

@@ -325,7 +325,7 @@ proc print_solvers {solvers {prefix ""}} {
     puts "${prefix}overswing_factors = [dict get $solvers overswing]"
     puts "${prefix}cases_outside_bracket = [dict get $solvers outside]"
     if {$prefix ne ""} {
-        puts "${prefix}crossed_before_start = [dict get $solvers crossed]"
+        puts "${prefix}crossed_by_coupling = [dict get $solvers crossed]"
     }
     puts "${prefix}solver_disagreement_pct = [format %.6f [dict get $solvers disagreement]]"
     puts "${prefix}factors_judged = [dict get $solvers judged]"

@@ -263,7 +263,7 @@ dict for {id answer} $solved {
             set agreement [expr {[dict get $solution outside] ? "" : [::elcouple::couple::agreement $solution]}]
             set slewRoot [root $edge $study.$net $point [dict get $each class] $neighbours \
                 $solution [expr {$agreement ne ""}] 1 $agreement]
-            dict set slewRoot crossed_before_start [dict get $each crossed]
+            dict set slewRoot crossed_by_coupling [dict get $each crossed]
             dict lappend slewRoots $threshold $slewRoot
             dict set thresholdClasses $threshold $key [list [dict get $each class] [dict get $row slew_${threshold}_class]]
         }

@@ -470,22 +470,19 @@ test couple-9.7 {agreement exactly at the time limit passes, just past it fails,
         [catch {::elcouple::couple::agree probe 0.4990234375 1.0}]
 } -cleanup $agreeCleanup -result {0 0 1 1}
 
-# A start that carries the victim past a threshold
-puts "couple: start past a threshold"
+# A case that its coupling alone carries to the threshold
+puts "couple: crossing by coupling alone"
 
-test couple-10.1 {a start offset just past the threshold's own change crosses it, one just short does not} -body {
-    set header [::elcouple::kit::check sky130A tt_025C_1v80]
-    set rise [::elcouple::couple::levels $header 1.8 rise]
-    set fall [::elcouple::couple::levels $header 1.8 fall]
-    list [::elcouple::couple::crossed $rise 0.3601 20.0] [::elcouple::couple::crossed $rise 0.3599 20.0] \
-        [::elcouple::couple::crossed $fall -0.3601 80.0] [::elcouple::couple::crossed $fall -0.3599 80.0] \
-        [::elcouple::couple::crossed $rise 1.4401 80.0] [::elcouple::couple::crossed $rise -0.5 20.0] \
-        [::elcouple::couple::crossed $fall 0.5 80.0]
-} -result {1 0 1 0 1 0 0}
+test couple-10.1 {g at Cmin of zero or below marks a case below its bracket, just above zero does not} -body {
+    set below {outside 1 side low}
+    list [::elcouple::couple::crossed $below 0.0] [::elcouple::couple::crossed $below -1e-18] \
+        [::elcouple::couple::crossed $below 1e-18] [::elcouple::couple::crossed {outside 0 side {}} -1e-15] \
+        [::elcouple::couple::crossed {outside 1 side high} -1e-15]
+} -result {1 1 0 0 0}
 
-test couple-10.2 {a garbled start offset fails} -body {
-    set header [::elcouple::kit::check sky130A tt_025C_1v80]
-    ::elcouple::couple::crossed [::elcouple::couple::levels $header 1.8 rise] 0.3x 20.0
-} -returnCodes error -result {miller::crossed: OFFSET '0.3x' is not a finite number}
+test couple-10.2 {a garbled or missing g at Cmin fails for a case below its bracket} -body {
+    list [catch {::elcouple::couple::crossed {outside 1 side low} 0.3x} message] $message \
+        [catch {::elcouple::couple::crossed {outside 1 side low} {}}]
+} -result {1 {miller::crossed: g at Cmin '0.3x' is not a finite number} 1}
 
 cleanupTests

@@ -1053,7 +1053,11 @@ proc ::elcouple::couple::decide {table levels cv aggressors pct {above error} {g
     dict set model swing $swing
     dict set model start_share [expr {$offset / [dict get $levels vdd]}]
 
-    dict set model crossed [crossed $levels $offset $pct]
+    set gmin {}
+    if {[dict get $solution outside] && [dict get $solution side] eq "low"} {
+        set gmin [g $table $levels $cv $aggressors $pct [dict get $solution cmin]]
+    }
+    dict set model crossed [crossed $solution $gmin]
     dict set model margin [recrossing $table $levels $cv $aggressors $pct $at]
     dict set model place [place_end $table $levels $aggressors $pct $at]
     dict set model class [classify [dict get $model start_share] [dict get $model changes] \
@@ -1061,12 +1065,15 @@ proc ::elcouple::couple::decide {table levels cv aggressors pct {above error} {g
     return $model
 }
 
-# Whether a start offset already carries the victim to a threshold before ts, where the
-# decoupled circuit has no load that gives the crossing
-proc ::elcouple::couple::crossed {levels offset pct} {
-    ::elcouple::miller::finite crossed OFFSET $offset
-    set toward [expr {[dict get $levels edge] eq "rise" ? $offset : -$offset}]
-    return [expr {$toward >= [dict get $levels vdd] * [::elcouple::miller::swing [dict get $levels edge] $pct]}]
+# Whether a case below its bracket needs no charge from its driver at all, because its start
+# offset and the charge its aggressors couple carry the victim to the threshold by themselves:
+# g at Cmin is not above zero, so no grounded load of the decoupled circuit gives the crossing
+proc ::elcouple::couple::crossed {solution gmin} {
+    if {![dict get $solution outside] || [dict get $solution side] ne "low"} {
+        return 0
+    }
+    ::elcouple::miller::finite crossed "g at Cmin" $gmin
+    return [expr {$gmin <= 0.0}]
 }
 
 # Solve one case at both slew thresholds and decide its class at each, as at the delay threshold
@@ -1320,7 +1327,7 @@ proc ::elcouple::couple::slew_columns {rowName table levels cv cx case finals co
         dict set row ${prefix}aggressor_end_window [expr {[llength $places] == 1 ? [lindex $places 0] : $places}]
         dict set row ${prefix}roots [dict get $model changes]
         dict set row ${prefix}outside [dict get $solution outside]
-        dict set row ${prefix}crossed_before_start [dict get $model crossed]
+        dict set row ${prefix}crossed_by_coupling [dict get $model crossed]
         dict set row ${prefix}one_minus_beta_lo [dict get $solution low]
         dict set row ${prefix}one_minus_beta_hi [dict get $solution high]
         dict set row ${prefix}cmin_ff [Ff [dict get $solution cmin]]

@@ -75,7 +75,7 @@ namespace eval ::elcouple::csv {
     variable thresholds {lower upper}
     variable thresholdColumns {
         class model_offset_pct recross_margin_pct aggressor_end_window roots outside
-        crossed_before_start one_minus_beta one_minus_beta_lo one_minus_beta_hi start_offset_mv start_term_ff
+        crossed_by_coupling one_minus_beta one_minus_beta_lo one_minus_beta_hi start_offset_mv start_term_ff
         ceff_ff cmin_ff cmax_ff fp_iterations fp_converged nr_iterations agreement_pct
         plain_outside plain_ceff_ff
     }
@@ -119,7 +119,7 @@ namespace eval ::elcouple::csv {
     foreach threshold $thresholds {
         dict set slewChoices slew_${threshold}_class [dict get $choices class]
         dict set slewChoices slew_${threshold}_outside {0 1}
-        dict set slewChoices slew_${threshold}_crossed_before_start {0 1}
+        dict set slewChoices slew_${threshold}_crossed_by_coupling {0 1}
         dict set slewChoices slew_${threshold}_plain_outside {0 1}
     }
     set driverSlewChoices [dict remove $slewChoices slew_lower_plain_outside slew_upper_plain_outside]
@@ -156,7 +156,7 @@ namespace eval ::elcouple::csv {
 
 # A record seen at one slew threshold, LOWER or UPPER: the delay's solve columns replaced by
 # those of the threshold, so that checks of the delay's factors and solvers read it unchanged,
-# and crossed_before_start added
+# and crossed_by_coupling added
 #
 # A record of several aggressors takes its factors into columns a1 to a3 again.
 proc ::elcouple::csv::at_threshold {row kind threshold} {
@@ -185,7 +185,7 @@ proc ::elcouple::csv::at_threshold {row kind threshold} {
             }
             continue
         }
-        if {$column in $columns || $column eq "crossed_before_start"} {
+        if {$column in $columns || $column eq "crossed_by_coupling"} {
             dict set row $column $value
         }
     }

@@ -256,10 +256,10 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
                 continue
             }
         }
-        # Count apart a case whose model start already carries the victim past a slew
-        # threshold, since the bracket's bounds hold for a victim that starts on its rail
-        set crossedFlag [expr {[dict exists $row crossed_before_start]
-            ? [Flag "the crossed flag of $where" [dict get $row crossed_before_start]] : 0}]
+        # Count apart a case that its start offset and coupled charge carry to a slew threshold
+        # with no charge from the driver, since no grounded load of the decoupled circuit can
+        set crossedFlag [expr {[dict exists $row crossed_by_coupling]
+            ? [Flag "the crossed flag of $where" [dict get $row crossed_by_coupling]] : 0}]
         if {[Flag "the outside flag of $where" [dict get $row outside]]} {
             if {$crossedFlag} {
                 incr crossed

@@ -22,14 +22,14 @@ dict set base single {
     bound_ps 10.000 error_over_bound 0.2000 plain_outside 0 plain_ceff_ff 166.0001
     plain_decoupled_ps 204.000 plain_error_pct 2.000
     slew_lower_class quiet slew_lower_model_offset_pct 0.300 slew_lower_recross_margin_pct 50.000
-    slew_lower_aggressor_end_window 1.1000 slew_lower_roots 1 slew_lower_outside 0 slew_lower_crossed_before_start 0
+    slew_lower_aggressor_end_window 1.1000 slew_lower_roots 1 slew_lower_outside 0 slew_lower_crossed_by_coupling 0
     slew_lower_one_minus_beta 1.20000 slew_lower_one_minus_beta_lo -4 slew_lower_one_minus_beta_hi 6
     slew_lower_start_offset_mv 5.000 slew_lower_start_term_ff 0.0001 slew_lower_ceff_ff 172.0000
     slew_lower_cmin_ff 1.0000 slew_lower_cmax_ff 280.0000 slew_lower_fp_iterations 8
     slew_lower_fp_converged 1 slew_lower_nr_iterations 3 slew_lower_agreement_pct 0.000400
     slew_lower_plain_outside 0 slew_lower_plain_ceff_ff 172.0001
     slew_upper_class quiet slew_upper_model_offset_pct 0.500 slew_upper_recross_margin_pct 50.000
-    slew_upper_aggressor_end_window 1.3000 slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_before_start 0
+    slew_upper_aggressor_end_window 1.3000 slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_by_coupling 0
     slew_upper_one_minus_beta 0.90000 slew_upper_one_minus_beta_lo -0.25 slew_upper_one_minus_beta_hi 2.25
     slew_upper_start_offset_mv 9.000 slew_upper_start_term_ff 0.0002 slew_upper_ceff_ff 154.0000
     slew_upper_cmin_ff 1.0000 slew_upper_cmax_ff 280.0000 slew_upper_fp_iterations 12
@@ -59,14 +59,14 @@ dict set base aggressors {
     interpolated_error_pct 0.286 bound_ps 17.500 error_over_bound 0.0571 plain_outside 0
     plain_ceff_ff 115.0000 plain_decoupled_ps 351.000 plain_error_pct 0.286
     slew_lower_class quiet slew_lower_model_offset_pct 0.000 slew_lower_recross_margin_pct 50.000
-    slew_lower_aggressor_end_window {2.9000 3.1000} slew_lower_roots 1 slew_lower_outside 0 slew_lower_crossed_before_start 0
+    slew_lower_aggressor_end_window {2.9000 3.1000} slew_lower_roots 1 slew_lower_outside 0 slew_lower_crossed_by_coupling 0
     slew_lower_one_minus_beta {1.10000 0.95000} slew_lower_one_minus_beta_lo -4 slew_lower_one_minus_beta_hi 6
     slew_lower_start_offset_mv 0.000 slew_lower_start_term_ff 0.0000 slew_lower_ceff_ff 120.0000
     slew_lower_cmin_ff 1.0000 slew_lower_cmax_ff 332.0000 slew_lower_fp_iterations 4
     slew_lower_fp_converged 1 slew_lower_nr_iterations 2 slew_lower_agreement_pct 0.000100
     slew_lower_plain_outside 0 slew_lower_plain_ceff_ff 120.0000
     slew_upper_class quiet slew_upper_model_offset_pct 0.000 slew_upper_recross_margin_pct 50.000
-    slew_upper_aggressor_end_window {3.2000 3.4000} slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_before_start 0
+    slew_upper_aggressor_end_window {3.2000 3.4000} slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_by_coupling 0
     slew_upper_one_minus_beta {0.90000 1.05000} slew_upper_one_minus_beta_lo -0.25
     slew_upper_one_minus_beta_hi 2.25 slew_upper_start_offset_mv 0.000 slew_upper_start_term_ff 0.0000
     slew_upper_ceff_ff 110.0000 slew_upper_cmin_ff 1.0000 slew_upper_cmax_ff 332.0000
@@ -92,13 +92,13 @@ dict set base drivers {
     solver_agreement_pct 0.000100 decoupled_ps 262.500 interpolated_ps 262.400 error_pct 0.191
     interpolated_error_pct 0.153 bound_ps 13.100 error_over_bound 0.0382
     slew_lower_class quiet slew_lower_model_offset_pct 0.000 slew_lower_recross_margin_pct 40.000
-    slew_lower_aggressor_end_window 14.0000 slew_lower_roots 1 slew_lower_outside 0 slew_lower_crossed_before_start 0
+    slew_lower_aggressor_end_window 14.0000 slew_lower_roots 1 slew_lower_outside 0 slew_lower_crossed_by_coupling 0
     slew_lower_one_minus_beta 0.70000 slew_lower_one_minus_beta_lo -4 slew_lower_one_minus_beta_hi 6
     slew_lower_start_offset_mv 0.000 slew_lower_start_term_ff 0.0000 slew_lower_ceff_ff 156.0000
     slew_lower_cmin_ff 7.0000 slew_lower_cmax_ff 358.0000 slew_lower_fp_iterations 5
     slew_lower_fp_converged 1 slew_lower_nr_iterations 3 slew_lower_agreement_pct 0.000100
     slew_upper_class quiet slew_upper_model_offset_pct 0.000 slew_upper_recross_margin_pct 40.000
-    slew_upper_aggressor_end_window 16.0000 slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_before_start 0
+    slew_upper_aggressor_end_window 16.0000 slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_by_coupling 0
     slew_upper_one_minus_beta 0.60000 slew_upper_one_minus_beta_lo -0.25 slew_upper_one_minus_beta_hi 2.25
     slew_upper_start_offset_mv 0.000 slew_upper_start_term_ff 0.0000 slew_upper_ceff_ff 147.0000
     slew_upper_cmin_ff 7.0000 slew_upper_cmax_ff 358.0000 slew_upper_fp_iterations 7
