@@ -77,8 +77,8 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - S3
      - Several nets driven by real cells are solved together, but every coupled reference uses ideal ramp aggressors, so an error on one net can hide in the path total.
      - high
-     - The driver studies (a pair and a row of four nets, each driven by a built cell) are solved together, and their reference is one transistor-level deck with every driver, wire and coupling. The gate judges the quiet validation points of every net per study, corner and edge, and the bench and the report give each net's worst error on its own. Slews are not gated yet.
-     - drivers-4.1 (the reference deck against a hand-written testbench), the ``drivers_*`` rows of ``signoff/elcouple.toml`` and the ``neighbour_glitch`` fault; the per-net tables of ``reports/drivers.txt``; ``plan:slew-factors``
+     - The driver studies (a pair and a row of four nets, each driven by a built cell) are solved together, and their reference is one transistor-level deck with every driver, wire and coupling. The gate judges the quiet validation points of every net per study, corner and edge, and the bench and the report give each net's worst error on its own. The slews of the driven nets are gated the same way, each slew threshold solved with the net's neighbours held at their delay solution.
+     - drivers-4.1 (the reference deck against a hand-written testbench), the ``drivers_*`` rows of ``signoff/elcouple.toml`` and the ``neighbour_glitch`` fault; the per-net tables of ``reports/drivers.txt``; the ``drivers_slew*`` rows; ``plan:slew-classes``
    * - V1
      - The bench's reference shares the product's deck builder, so a swapped aggressor direction or a delay taken at the first crossing would pass every test and the sign-off.
      - high

@@ -787,7 +787,7 @@ At a threshold of share s of the victim's swing, dVv is the change from the vict
      - lower (20%)
      - [-0.25, 2.25]
 
-Both solvers, the root scan, the classes and the plain approximation run at each threshold as at 50%. The recrossing model at the threshold reached last takes its tail from the 50% and last crossings, since there is no later crossing in F. Every factor is counted against its own bounds before any clip. Where the start offset and the charge that the aggressors couple over [ts, tth] carry the victim to a threshold by themselves, g is not above zero at Cmin and no grounded load of the decoupled circuit gives that crossing. Such a case has no root, and it is counted apart as ``slew_lower_crossed_by_coupling`` or ``slew_upper_crossed_by_coupling``, not as a case outside the bracket. On the CI samples these cases have a model offset of 19.7% to 30.9% of VDD at the threshold reached first, which lies 20% of the swing from the starting rail, and every one is in the non-zero start class.
+Both solvers, the root scan, the classes and the plain approximation run at each threshold as at 50%. The recrossing model at the threshold reached last takes its tail from the 50% and last crossings, since there is no later crossing in F. Every factor is counted against its own bounds before any clip. Where the start offset and the charge that the aggressors couple over [ts, tth] carry the victim to a threshold by themselves, g is not above zero at Cmin and no grounded load of the decoupled circuit gives that crossing. Such a case has no root, and it is counted apart as ``slew_lower_crossed_by_coupling`` or ``slew_upper_crossed_by_coupling``, not as a case outside the bracket. On the CI samples these cases have a model offset of 17.9% to 30.9% of VDD at the threshold reached first, which lies 20% of the swing from the starting rail, and every one is in the non-zero start class.
 
 The decoupled slew is
 
@@ -803,3 +803,20 @@ Second calculations
 ~~~~~~~~~~~~~~~~~~~
 
 ``tests/slews.test`` checks the bounds at 20% and 80% of both edges, and the bracket they give, against the charge equation. On the hand-written coupled testbench's net (lpflow_clkbufkapwr_4 rising into Rv 700 ohm, Cv 110 fF and Cx 90 fF, a same-direction aggressor at 625 ps) the product solves 200.0 fF at 20% and 134.0 fF at 80%, and a hand-written decoupled testbench at those two loads gives a slew of 381.044 ps against the product's 381.069 ps. The product's coupled slews of the four cases of that testbench agree with the hand-written deck's within 0.05 ps. A copy of the tt header with thresholds of 10% and 90% and a derate of 0.5 moves the F sweep and the coupled deck to 0.18 V and 1.62 V, the bounds at 10% to [-9, 11], and both slews to half the time between those crossings.
+
+How the slew settings were chosen
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No setting of the slews' own was chosen. Their classes take the delays' rules unchanged at each threshold (the start limit of 3.5% of VDD, the several-roots rule, the recrossing guard of 10% of VDD, or 15% for driven nets, and the overlap window from -1 to 0.9 windows), and these were fixed when the slews were built, before any slew was simulated. The first CI-scope run then printed the slew misses of every CI sample, and a development run followed. On the development nets the quiet slew class misses its bound on every cell:
+
+.. list-table:: Quiet slews of the development nets of one aggressor
+   :header-rows: 1
+
+   * - cell
+     - edge
+     - quiet points
+     - worst error
+     - worst error over bound
+   * - SLEWDEVTABLE
+
+Most misses lie where the aggressor moves between the two threshold crossings, so that the factor is near its bound at one threshold and 1 at the other (on lpflow_isobufsrc_8 falling into d4, a 40 ps same-direction aggressor at u = -0.19 gives 1 - beta of 1.0 at 80% and -0.25 at 20%, and the decoupled slew is 29.6% long). No rule that the model gives separates these points cleanly on the development nets: of the 1986 quiet slews of one aggressor, 278 lie over the bound, 189 of them with factors more than 0.5 apart at the two thresholds, but so do 254 of the 1708 within it. A slew class of its own is therefore still to be chosen on the development nets, and because the CI samples of every current validation draw have been run with the delays' rules, judging it needs a new validation draw. ``plan:slew-classes`` holds this.

@@ -403,3 +403,28 @@ proc print_plain {verdict {quantity delay}} {
         puts "$::bench: no quiet point has a plain decoupled $quantity, so the plain approximation has no $quantity figure"
     }
 }
+
+# Print the gated figures of the delays and then of the slews, each followed by the reported
+# ones, naming each net's figures after NOUN (net or victim)
+proc print_bench_figures {cell corner study noun delays slews} {
+    dict with delays {
+        puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
+        check_classes $cell $corner $study $classes
+        print_solvers $solvers
+        print_verdict $verdict
+        print_nets $verdict $noun
+        print_plain $verdict
+    }
+
+    # Print the slews' figures, those of each threshold first
+    dict with slews {
+        puts "quiet_slew_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
+        foreach threshold {lower upper} {
+            check_classes $cell $corner $study [dict get $classes $threshold] slew_${threshold}_class
+            print_solvers [dict get $solvers $threshold] slew_${threshold}_
+        }
+        print_verdict $verdict slew
+        print_nets $verdict $noun slew
+        print_plain $verdict slew
+    }
+}

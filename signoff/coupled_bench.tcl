@@ -189,19 +189,6 @@ if {[catch {
 set slewSolvers [threshold_solvers $stage single]
 
 # Print the gated figures, then the reported ones
-puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
-check_classes $cell $corner $study $classes
-print_solvers $solvers
-print_verdict $verdict
-print_nets $verdict net
-print_plain $verdict
-
-# Print the slews' figures, those of each threshold first
-puts "quiet_slew_error_over_bound = [format %.4f [dict get $slewVerdict over_bound]]"
-foreach threshold {lower upper} {
-    check_classes $cell $corner $study [dict get $thresholdClasses $threshold] slew_${threshold}_class
-    print_solvers [dict get $slewSolvers $threshold] slew_${threshold}_
-}
-print_verdict $slewVerdict slew
-print_nets $slewVerdict net slew
-print_plain $slewVerdict slew
+print_bench_figures $cell $corner $study net \
+    [dict create verdict $verdict solvers $solvers classes $classes] \
+    [dict create verdict $slewVerdict solvers $slewSolvers classes $thresholdClasses]
