@@ -164,7 +164,7 @@ The validation draw of the first release (seeds 8101 and 4102, slews of 80 and 3
 Results
 -------
 
-The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. Later runs at commits 2c2f767 and ffc9a94 gave the same figures, and ``samples/studies/`` holds the reports of the second.
+The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. Later runs at commits 2c2f767, ffc9a94 and 54bc8e1 gave the same figures, and ``samples/studies/`` holds the reports of the last.
 
 .. list-table:: Validation points over the four validation nets of each cell
    :header-rows: 1
@@ -440,7 +440,7 @@ lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16 and lpflow_lsbuf_lh_isowell_4 run 
 
 The sizing rule sets very different families. lpflow_inputiso1p_1 reaches its 1.5 ns slew at 104.0 fF at ss_100C_1v60, so its nets run from 200 um to at most 316 um and its development nets are short ones of 205 um to 300 um. lpflow_isobufsrckapwr_16 stays below the slew at the largest sizing load (1.2 pF), so its nets run to 2 mm and its development nets span 300 um to 1900 um. The level shifter clips at 415.3 fF, as lpflow_clkbufkapwr_4 does, and takes the same development nets as the first two cells. Each validation draw was made after the rules were fixed, with seeds 7231, 7241 and 7251.
 
-The development nets of the three cells were run first, to check that the rules carry over. Their worst quiet errors were 0.63 and 0.06 of the bound (lpflow_inputiso1p_1, rise and fall), 0.76 and 0.61 (lpflow_isobufsrckapwr_16) and 0.51 and 0.09 (the level shifter), so nothing was changed. The validation nets were then run once on the working tree that became commit 8645a1c, and ``make studies`` on a clone of that commit ran them again with the same figures. That second run made the table below, and a run on a clone of commit ffc9a94, which gave the same figures, made the reports in ``samples/studies/``:
+The development nets of the three cells were run first, to check that the rules carry over. Their worst quiet errors were 0.63 and 0.06 of the bound (lpflow_inputiso1p_1, rise and fall), 0.76 and 0.61 (lpflow_isobufsrckapwr_16) and 0.51 and 0.09 (the level shifter), so nothing was changed. The validation nets were then run once on the working tree that became commit 8645a1c, and ``make studies`` on a clone of that commit ran them again with the same figures. ``make studies`` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and changed no other figure of the table below. That second run made the table below, and a run on a clone of commit ffc9a94, which gave the same figures, made the reports in ``samples/studies/``:
 
 .. list-table:: Validation points of the three later cells, shares of each class
    :header-rows: 1
@@ -580,7 +580,7 @@ The simple iteration does not converge on every case of such strongly coupled ne
 Results of several aggressors and driven nets
 ---------------------------------------------
 
-The figures below come from ``make studies`` on a clone of commit 2c2f767 (2026-12-21). A run on a clone of commit ffc9a94 gave the same figures and added the replaced draws and the worst error of each class, and ``samples/studies/`` holds its reports (``CELL.aggressors`` and ``drivers``).
+The figures below come from ``make studies`` on a clone of commit 2c2f767 (2026-12-21). A run on a clone of commit ffc9a94 gave the same figures and added the replaced draws and the worst error of each class. A run on a clone of commit 54bc8e1 gave the same figures again, and ``samples/studies/`` holds its reports (``CELL.aggressors`` and ``drivers``).
 
 Several aggressors, over the four validation victims of each cell (96 cases of each edge):
 
@@ -807,7 +807,7 @@ Second calculations
 How the slew settings were chosen
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No setting of the slews' own was chosen. Their classes take the delays' rules unchanged at each threshold (the start limit of 3.5% of VDD, the several-roots rule, the recrossing guard of 10% of VDD, or 15% for driven nets, and the overlap window from -1 to 0.9 windows), and these were fixed when the slews were built, before any slew was simulated. The first CI-scope run then printed the slew misses of every CI sample, and a development run followed. On the development nets the quiet slew class misses its bound on every cell:
+No setting of the slews' own was chosen. Their classes take the delays' rules unchanged at each threshold (the start limit of 3.5% of VDD, the several-roots rule, the recrossing guard of 10% of VDD, or 15% for driven nets, and the overlap window from -1 to 0.9 windows), and these were fixed when the slews were built, before any slew was simulated. The first CI-scope run then printed the slew misses of every CI sample, and a development run followed. On the development nets of ``make studies`` on a clone of commit 54bc8e1 (2026-12-21) the quiet slew class misses its bound on every cell (the level shifter at tt_025C_1v80_lowlv_1v20, from a development run of the same model):
 
 .. list-table:: Quiet slews of the development nets of one aggressor
    :header-rows: 1
@@ -817,6 +817,143 @@ No setting of the slews' own was chosen. Their classes take the delays' rules un
      - quiet points
      - worst error
      - worst error over bound
-   * - SLEWDEVTABLE
+   * - lpflow_isobufsrc_8
+     - rise
+     - 237
+     - +23.8%
+     - 4.77
+   * - lpflow_isobufsrc_8
+     - fall
+     - 139
+     - +29.6%
+     - 5.93
+   * - lpflow_clkbufkapwr_4
+     - rise
+     - 224
+     - +20.0%
+     - 3.99
+   * - lpflow_clkbufkapwr_4
+     - fall
+     - 182
+     - +16.5%
+     - 3.30
+   * - lpflow_inputiso1p_1
+     - rise
+     - 215
+     - -5.0%
+     - 1.00
+   * - lpflow_inputiso1p_1
+     - fall
+     - 191
+     - +9.8%
+     - 1.96
+   * - lpflow_isobufsrckapwr_16
+     - rise
+     - 207
+     - +22.4%
+     - 4.48
+   * - lpflow_isobufsrckapwr_16
+     - fall
+     - 196
+     - +18.1%
+     - 3.63
+   * - lpflow_lsbuf_lh_isowell_4
+     - rise
+     - 231
+     - +19.8%
+     - 3.96
+   * - lpflow_lsbuf_lh_isowell_4
+     - fall
+     - 164
+     - +25.2%
+     - 5.04
 
 Most misses lie where the aggressor moves between the two threshold crossings, so that the factor is near its bound at one threshold and 1 at the other (on lpflow_isobufsrc_8 falling into d4, a 40 ps same-direction aggressor at u = -0.19 gives 1 - beta of 1.0 at 80% and -0.25 at 20%, and the decoupled slew is 29.6% long). No rule that the model gives separates these points cleanly on the development nets: of the 1986 quiet slews of one aggressor, 278 lie over the bound, 189 of them with factors more than 0.5 apart at the two thresholds, but so do 254 of the 1708 within it. A slew class of its own is therefore still to be chosen on the development nets, and because the CI samples of every current validation draw have been run with the delays' rules, judging it needs a new validation draw. ``plan:slew-classes`` holds this.
+
+Results of the slews
+~~~~~~~~~~~~~~~~~~~~
+
+The README's section Slews gives the quiet validation slews of every table, from ``make studies`` on a clone of commit 54bc8e1 (2026-12-21), and ``samples/studies/`` holds that run's reports with the tables by class, by threshold and by net region. The worst validation errors of each slew class of one aggressor were:
+
+.. list-table:: Worst validation slew error by class, one aggressor
+   :header-rows: 1
+
+   * - cell
+     - edge
+     - quiet
+     - non-zero start
+     - several roots
+     - recrossing
+     - overlap
+   * - lpflow_isobufsrc_8
+     - rise
+     - +6.86% (62)
+     - +14.71% (64)
+     - none
+     - +8.43% (30)
+     - +15.57% (36)
+   * - lpflow_isobufsrc_8
+     - fall
+     - +10.12% (12)
+     - +25.36% (167)
+     - none
+     - -12.58% (11)
+     - -7.17% (2)
+   * - lpflow_clkbufkapwr_4
+     - rise
+     - -15.49% (54)
+     - -14.20% (94)
+     - none
+     - -53.91% (32)
+     - +18.41% (12)
+   * - lpflow_clkbufkapwr_4
+     - fall
+     - -8.42% (38)
+     - +13.85% (122)
+     - none
+     - -50.41% (30)
+     - +2.20% (2)
+   * - lpflow_inputiso1p_1
+     - rise
+     - -8.76% (66)
+     - -9.69% (30)
+     - +12.49% (9)
+     - +74.81% (26)
+     - +73.18% (61)
+   * - lpflow_inputiso1p_1
+     - fall
+     - -6.12% (76)
+     - +7.19% (64)
+     - none
+     - -58.36% (43)
+     - -1.30% (9)
+   * - lpflow_isobufsrckapwr_16
+     - rise
+     - -17.57% (64)
+     - +26.34% (72)
+     - none
+     - -58.61% (54)
+     - -6.21% (2)
+   * - lpflow_isobufsrckapwr_16
+     - fall
+     - -14.23% (61)
+     - +22.29% (73)
+     - none
+     - -58.51% (57)
+     - -5.86% (1)
+   * - lpflow_lsbuf_lh_isowell_4
+     - rise
+     - -17.52% (81)
+     - +18.73% (33)
+     - -20.42% (18)
+     - -53.79% (32)
+     - +19.52% (28)
+   * - lpflow_lsbuf_lh_isowell_4
+     - fall
+     - -15.36% (56)
+     - +25.32% (80)
+     - -22.32% (4)
+     - +70.12% (36)
+     - +25.96% (16)
+
+The count of validation slews of each class is given in parentheses, out of 192 for each cell and edge. The quiet class misses on every cell, so the slews of one aggressor are left out of the written views everywhere. The quiet slews of lpflow_clkbufkapwr_4 with several aggressors (worst +4.04% and +2.02%, 0.81 and 0.40 of the bound) and of the pair of driven nets (+1.38% and -4.74%, 0.27 and 0.95 of the bound) pass and are written. The plain approximation gives the same worst quiet slews within 0.9 percentage points, because the quiet class admits only small start offsets.

@@ -132,7 +132,7 @@ The table gives the validation points of `make studies` on a clone of commit 216
 | lpflow_clkbufkapwr_4 | rise | 63 of 192 | -2.51% | 5.45% | 0.50 | 29 |
 | lpflow_clkbufkapwr_4 | fall | 41 of 192 | 0.46% | 2.82% | 0.09 | 20 |
 
-The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `make studies` on a clone of commit ffc9a94 gave the same figures, and `samples/studies/` holds its reports.
+The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `make studies` on a clone of commit ffc9a94 gave the same figures. `make studies` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and its plain error from 1.93% to 1.933%, and no other figure of these tables, and `samples/studies/` holds its reports.
 
 | cell | edge | quiet points | worst error | worst error, plain | worst error over bound | quiet points that test the coupling |
 |---|---|---|---|---|---|---|
@@ -149,7 +149,7 @@ The quiet class holds where the aggressor ends well before the victim's window o
 
 ### Several aggressors and driven nets
 
-`make studies` on a clone of commit 2c2f767 (2026-12-21) judged the victims with two and three switching neighbours and the studies of two and four nets driven by the cells. It gave the same one-aggressor figures as above. `make studies` on a clone of commit ffc9a94 gave the same figures again, adds the replaced draws and the worst error of each class, and `samples/studies/` holds its reports. `doc/method.rst` gives their design, how their settings were chosen and the full tables.
+`make studies` on a clone of commit 2c2f767 (2026-12-21) judged the victims with two and three switching neighbours and the studies of two and four nets driven by the cells. It gave the same one-aggressor figures as above. `make studies` on a clone of commit ffc9a94 gave the same figures again and adds the replaced draws and the worst error of each class. `make studies` on a clone of commit 54bc8e1 gave the same figures of this table too, and `samples/studies/` holds its reports. `doc/method.rst` gives their design, how their settings were chosen and the full tables.
 
 | table | cell or net | edge | quiet validation points | worst quiet error | error over bound |
 |---|---|---|---|---|---|
@@ -163,6 +163,31 @@ The quiet class holds where the aggressor ends well before the victim's window o
 | row of four | n1 to n4 | fall | 8 | 1.49% (n3) | 0.30 |
 
 A driven net sees each neighbour as that neighbour's own decoupled waveform, kept as its 5% to 95% crossings from its F sweep at its Ceff, with the glitch that the victim and its other neighbours put on it before it starts. Every net of a case is solved at once by the fixed point and by Newton-Raphson with a finite-difference Jacobian. Newton-Raphson converged on every case of the run, in at most 25 iterations over its two starts (median 3 to 4), while the fixed point stopped at its limit of 60 on 19 of 100 cases.
+
+### Slews
+
+`make studies` on a clone of commit 54bc8e1 (2026-12-21) judged the decoupled slews of every validation set, with the delays' class rules at both slew thresholds. The bound is the larger of 5% of the coupled slew and 2 ps. Only the slews of lpflow_clkbufkapwr_4 with several aggressors and of the pair of driven nets stay within it, so those are the only slews written; every other cell, edge and table below is left out of the written slews and stands in `signoff/pending` with its measured error, while its delays are still written where they pass. On the development nets of that run the quiet slews missed by up to 5.93 of the bound as well, and `doc/method.rst` (Slews) says where and why a slew class of its own is still to be chosen.
+
+| table | cell or study | edge | quiet validation slews | worst quiet error | worst, plain | error over bound | written |
+|---|---|---|---|---|---|---|---|
+| one aggressor | lpflow_isobufsrc_8 | rise | 62 | +6.86% | +6.86% | 1.37 | left out |
+| one aggressor | lpflow_isobufsrc_8 | fall | 12 | +10.12% | +10.12% | 2.02 | left out |
+| one aggressor | lpflow_clkbufkapwr_4 | rise | 54 | -15.49% | -15.49% | 3.10 | left out |
+| one aggressor | lpflow_clkbufkapwr_4 | fall | 38 | -8.42% | -8.42% | 1.68 | left out |
+| one aggressor | lpflow_inputiso1p_1 | rise | 66 | -8.76% | -8.76% | 1.75 | left out |
+| one aggressor | lpflow_inputiso1p_1 | fall | 76 | -6.12% | -6.12% | 1.22 | left out |
+| one aggressor | lpflow_isobufsrckapwr_16 | rise | 64 | -17.57% | -17.57% | 3.51 | left out |
+| one aggressor | lpflow_isobufsrckapwr_16 | fall | 61 | -14.23% | -14.23% | 2.85 | left out |
+| one aggressor | lpflow_lsbuf_lh_isowell_4 | rise | 81 | -17.52% | -17.52% | 3.50 | left out |
+| one aggressor | lpflow_lsbuf_lh_isowell_4 | fall | 56 | -15.36% | -15.36% | 3.07 | left out |
+| several aggressors | lpflow_isobufsrc_8 | rise | 8 | +5.79% | +5.79% | 1.16 | left out |
+| several aggressors | lpflow_isobufsrc_8 | fall | 3 | +7.31% | +6.44% | 1.46 | left out |
+| several aggressors | lpflow_clkbufkapwr_4 | rise | 5 | +4.04% | +4.04% | 0.81 | yes |
+| several aggressors | lpflow_clkbufkapwr_4 | fall | 3 | +2.02% | +2.02% | 0.40 | yes |
+| driven nets | pair | rise | 2 | +1.38% | - | 0.27 | yes |
+| driven nets | pair | fall | 2 | -4.74% | - | 0.95 | yes |
+| driven nets | row of four | rise | 4 | -30.42% | - | 6.08 | left out |
+| driven nets | row of four | fall | 3 | -13.48% | - | 2.70 | left out |
 
 ### Cost of the method
 
