@@ -158,16 +158,6 @@ dict for {id case} $cases {
 if {[llength $judged] != [dict size $writtenByCase]} {
     fail "[dict size $writtenByCase] validation cases are written but [llength $judged] were run fresh"
 }
-if {[catch {
-    set verdict [::elcouple::playback::judge $judged]
-    set slewVerdict [::elcouple::playback::judge $slewPoints slew]
-    set solvers [::elcouple::playback::solvers $stage aggressors]
-} message]} {
-    fail $message
-}
-set slewSolvers [threshold_solvers $stage aggressors]
 
-# Print the gated figures, then the reported ones
-print_bench_figures $cell $corner $study victim \
-    [dict create verdict $verdict solvers $solvers classes $classes] \
-    [dict create verdict $slewVerdict solvers $slewSolvers classes $thresholdClasses]
+# Judge the points, then print the gated figures and the reported ones
+judge_bench $cell $corner $study victim aggressors $stage $judged $slewPoints $classes $thresholdClasses

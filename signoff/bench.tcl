@@ -404,27 +404,37 @@ proc print_plain {verdict {quantity delay}} {
     }
 }
 
-# Print the gated figures of the delays and then of the slews, each followed by the reported
-# ones, naming each net's figures after NOUN (net or victim)
-proc print_bench_figures {cell corner study noun delays slews} {
-    dict with delays {
-        puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
-        check_classes $cell $corner $study $classes
-        print_solvers $solvers
-        print_verdict $verdict
-        print_nets $verdict $noun
-        print_plain $verdict
+# Judge the fresh points of a bench of one or several aggressors and its stage record, then
+# print the gated figures of the delays and of the slews, each followed by the reported ones
+#
+# POINTS and SLEWPOINTS are the fresh points of ::elcouple::playback::judge, CLASSES the
+# fresh and written class of each case and THRESHOLDCLASSES those of each slew threshold.
+# Each net's figures are named after NOUN (net or victim).
+proc judge_bench {cell corner study noun kind stage points slewPoints classes thresholdClasses} {
+    if {[catch {
+        set verdict [::elcouple::playback::judge $points]
+        set slewVerdict [::elcouple::playback::judge $slewPoints slew]
+        set solvers [::elcouple::playback::solvers $stage $kind]
+    } message]} {
+        fail $message
     }
+    set slewSolvers [threshold_solvers $stage $kind]
+
+    # Print the delays' figures
+    puts "quiet_delay_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
+    check_classes $cell $corner $study $classes
+    print_solvers $solvers
+    print_verdict $verdict
+    print_nets $verdict $noun
+    print_plain $verdict
 
     # Print the slews' figures, those of each threshold first
-    dict with slews {
-        puts "quiet_slew_error_over_bound = [format %.4f [dict get $verdict over_bound]]"
-        foreach threshold {lower upper} {
-            check_classes $cell $corner $study [dict get $classes $threshold] slew_${threshold}_class
-            print_solvers [dict get $solvers $threshold] slew_${threshold}_
-        }
-        print_verdict $verdict slew
-        print_nets $verdict $noun slew
-        print_plain $verdict slew
+    puts "quiet_slew_error_over_bound = [format %.4f [dict get $slewVerdict over_bound]]"
+    foreach threshold {lower upper} {
+        check_classes $cell $corner $study [dict get $thresholdClasses $threshold] slew_${threshold}_class
+        print_solvers [dict get $slewSolvers $threshold] slew_${threshold}_
     }
+    print_verdict $slewVerdict slew
+    print_nets $slewVerdict $noun slew
+    print_plain $slewVerdict slew
 }

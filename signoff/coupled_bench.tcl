@@ -179,16 +179,6 @@ dict for {name sweep} $sweeps {
         fail $message
     }
 }
-if {[catch {
-    set verdict [::elcouple::playback::judge $points]
-    set slewVerdict [::elcouple::playback::judge $slewPoints slew]
-    set solvers [::elcouple::playback::solvers $stage]
-} message]} {
-    fail $message
-}
-set slewSolvers [threshold_solvers $stage single]
 
-# Print the gated figures, then the reported ones
-print_bench_figures $cell $corner $study net \
-    [dict create verdict $verdict solvers $solvers classes $classes] \
-    [dict create verdict $slewVerdict solvers $slewSolvers classes $thresholdClasses]
+# Judge the points, then print the gated figures and the reported ones
+judge_bench $cell $corner $study net single $stage $points $slewPoints $classes $thresholdClasses
