@@ -1053,6 +1053,7 @@ proc ::elcouple::couple::decide {table levels cv aggressors pct {above error} {g
     dict set model swing $swing
     dict set model start_share [expr {$offset / [dict get $levels vdd]}]
 
+    # Note a case below its bracket that its coupling alone carries to the threshold
     set gmin {}
     if {[dict get $solution outside] && [dict get $solution side] eq "low"} {
         set gmin [g $table $levels $cv $aggressors $pct [dict get $solution cmin]]
