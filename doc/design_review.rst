@@ -255,7 +255,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit ffc9a94 (2026-12-21), which passed (1008 items: 1007 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 27 min 1 s on two cores. The benchmarks no longer run in CI, and the unit tests now run the couple stage on a small study and the second simulations of the holding resistance and the ss clips. Each line not built yet is estimated from that run: the datasheet's 345 s for about 450 points gives about 0.75 s a point on two cores, and each fault copy about 70 s.
+The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit c610101 (2026-12-21), which passed (1084 items: 1083 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 37 min 19 s on two cores, while another CI run used two other cores for its first 21 minutes. The slews solve every case at three thresholds in Tcl and add four final loads a case, and every fault copy runs the couple stage of its cell again, so the datasheet grew from 345 s (commit ffc9a94) to 664 s and the fault copies from 817 s to 1026 s. Each line not built yet is estimated from that run: the datasheet's 664 s for about 450 points gives about 1.5 s a point on two cores, and each fault copy about 85 s.
 
 .. list-table::
    :header-rows: 1
@@ -264,22 +264,22 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - points
      - two-core time
    * - unit tests
-     - few, and ngspice checks of the decks, the extraction, the level-shifter bench, the small study and the second simulations
-     - 125 s, measured
-   * - datasheet: one-aggressor nets of five cells (320 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases) at tt, and the level shifter at tt_025C_1v80_lowlv_1v20
+     - few, and ngspice checks of the decks, the extraction, the level-shifter bench, the small study, the second simulations and the slews' testbenches
+     - 180 s, measured
+   * - datasheet: one-aggressor nets of five cells (320 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases) at tt, and the level shifter at tt_025C_1v80_lowlv_1v20, each with its delay and its slew
      - 384
-     - 345 s, measured
-   * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and nine fault entries
+     - 664 s, measured
+   * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and ten fault entries
      - its own
-     - 880 s, measured (benches 246 s, faults 634 s)
+     - 1144 s, measured (benches 300 s, faults 844 s)
    * - ``signoff run`` of ``signoff/elcouple_lowlv.toml``: the level shifter's coupled and level benches, and two fault entries
      - its own
-     - 268 s, measured (benches 85 s, faults 183 s)
+     - 249 s, measured (benches 67 s, faults 182 s)
    * - the ss corner for five cells, with its benches
      - about 400
-     - about 10 min
+     - about 15 min
    * - Liberty characterisation of five cells at tt and ss, and the level shifter at lowlv
      - about 2,100
      - 10 to 16 min
 
-That comes to about 47 to 53 minutes on two cores, close to the 60 minutes that CI allows. The fault copies are now the largest stage (13.6 minutes for eleven entries), so reusing the datasheet's sweeps in them, or planting several faults of one bench in one copy where signoff allows it, is the next saving.
+That comes to about 62 to 68 minutes on two cores, past the 60 minutes that CI allows, so the ss corner cannot join CI as the stages now run. The fault copies are the largest stage (17.1 minutes for twelve entries), and the slews' Tcl solves are the largest part of the datasheet's growth, so reusing the datasheet's sweeps and solves in the fault copies, and solving the cases of a run in parallel workers, are the next savings.

@@ -799,6 +799,8 @@ where each crossing comes from a final run of the cell driving Rv into that Ceff
 
 A slew is in the quiet class only where its class at both thresholds is quiet. Otherwise it takes the first class of the other two in the order of the rules (overswing, non-zero start, several roots, recrossing, overlap). Its gate is that of the delays: the larger of 5% of the coupled slew and 2 ps, on every quiet validation point and every written value, for each cell, corner and edge. A cell, corner and edge whose slews miss is left out of the written slew values by a ``plan:slew_views`` row (``plan:aggressor_slew_views`` and ``plan:driver_slew_views`` for the other tables) that quotes its measured error, while its delays that pass are still written.
 
+The class lists of the studies (``studies/*.classes.csv``) carry each CI case's class at both slew thresholds beside its delay class, and every bench holds both to them. Counted from those lists, every CI sample holds at least one quiet case of each edge at each slew threshold and for the slew as a whole (the fewest are one on each edge of the victim w1 of lpflow_clkbufkapwr_4 with several aggressors), so no sample was extended.
+
 Second calculations
 ~~~~~~~~~~~~~~~~~~~
 
