@@ -592,13 +592,32 @@ test slews-5.7 {the comparison takes slews 0.49 ps apart and refuses 0.51 ps, in
 # Slews under another Liberty header
 puts "slews: the kit's tt header with 10% and 90% slew thresholds and a derate of 0.5"
 
-test slews-6.1 {the fixture is the kit's tt header before its first cell, with only the four thresholds and the derate changed, and an empty cell group closing it} -body {
+test slews-6.1 {the fixture is the kit's tt header before its first cell without its tables, with only the four thresholds and the derate changed, and an empty cell group closing it} -body {
     namespace eval ::slews {
         set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
         set header {}
+        set group ""
+        set depth 0
+        set continued 0
         foreach line [split [read_text $kit] \n] {
             if {[regexp {^\s*cell\s*\(} $line]} {
                 break
+            }
+
+            # Take out the wire-load group and the points of the driver waveform, as the fixture does
+            if {$group eq "" && [regexp {^\s*(wire_load|normalized_driver_waveform)\s*\(} $line -> group]} {
+                set depth 0
+            }
+            if {$group ne ""} {
+                incr depth [expr {[regexp -all {\{} $line] - [regexp -all {\}} $line]}]
+                set cut [expr {$group eq "wire_load" || $continued || [regexp {^\s*(index_[12]|values)\s*\(} $line]}]
+                set continued [expr {$cut && [string match {*\\} [string trimright $line]]}]
+                if {$depth <= 0} {
+                    set group ""
+                }
+                if {$cut} {
+                    continue
+                }
             }
             lappend header $line
         }
