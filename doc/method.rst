@@ -767,7 +767,7 @@ Slews
 
 A delay calculator that takes the victim's output slew to the next stage needs the slew of the coupled net as well as its delay. Each slew threshold gets its own Miller factor and Ceff, as in the paper's subsection on the slew rate, and the decoupled slew is the time between the two threshold crossings, each taken on the response at its own Ceff.
 
-The slew thresholds (``slew_lower_threshold_pct_rise`` and ``_fall``, ``slew_upper_threshold_pct_rise`` and ``_fall``) and ``slew_derate_from_library`` are read from the kit's hd Liberty header of the corner, and a header that lacks one of them, or its time or capacitance unit, stops the run with the key's name. At every corner of the kit the thresholds are 20% and 80% and the derate is 1.0. The CSV keeps its own units, ps and fF, in each column's name.
+The slew thresholds (``slew_lower_threshold_pct_rise`` and ``_fall``, ``slew_upper_threshold_pct_rise`` and ``_fall``) and ``slew_derate_from_library`` are read from the kit's hd Liberty header of the corner, and a header that lacks one of them, or its time or capacitance unit, stops the run with the key's name. At tt_025C_1v80 the thresholds are 20% and 80% and the derate is 1.0. The CSV keeps its own units, ps and fF, in each column's name.
 
 At a threshold of share s of the victim's swing, dVv is the change from the victim's rail to that threshold, the Section 4 start term is taken against that dVv, and the charge equation for a victim that starts on its rail bounds 1 - beta to [1 - 1/s, 1 + 1/s]:
 
@@ -809,7 +809,7 @@ Second calculations
 How the slew settings were chosen
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No setting of the slews' own was chosen. Their classes take the delays' rules unchanged at each threshold (the start limit of 3.5% of VDD, the several-roots rule, the recrossing guard of 10% of VDD, or 15% for driven nets, and the overlap window from -1 to 0.9 windows), and these were fixed when the slews were built, before any slew was simulated. The first CI-scope run then printed the slew misses of every CI sample, and a development run followed. On the development nets of ``make studies`` on a clone of commit 54bc8e1 (2026-12-21) the quiet slew class misses its bound on every cell (the level shifter at tt_025C_1v80_lowlv_1v20, from a development run of the same model):
+No setting of the slews' own was chosen. Their classes take the delays' rules unchanged at each threshold (the start limit of 3.5% of VDD, the several-roots rule, the recrossing guard of 10% of VDD, or 15% for driven nets, and the overlap window from -1 to 0.9 windows), and these were fixed when the slews were built, before any slew was simulated. The first CI-scope run then printed the slew misses of the CI samples, and a development run followed. On the development nets of ``make studies`` on a clone of commit 54bc8e1 (2026-12-21) the quiet slew class misses its bound on every cell (the level shifter at tt_025C_1v80_lowlv_1v20):
 
 .. list-table:: Quiet slews of the development nets of one aggressor
    :header-rows: 1

@@ -132,7 +132,7 @@ The table gives the validation points of `make studies` on a clone of commit 216
 | lpflow_clkbufkapwr_4 | rise | 63 of 192 | -2.51% | 5.45% | 0.50 | 29 |
 | lpflow_clkbufkapwr_4 | fall | 41 of 192 | 0.46% | 2.82% | 0.09 | 20 |
 
-The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `make studies` on a clone of commit ffc9a94 gave the same figures. `make studies` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and its plain error from 1.93% to 1.933%, and no other figure of these tables, and `samples/studies/` holds its reports.
+The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `make studies` on a clone of commit ffc9a94 gave the same figures. `make studies` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and its plain error from 1.925% to 1.933%, and no other figure of these tables, and `samples/studies/` holds its reports.
 
 | cell | edge | quiet points | worst error | worst error, plain | worst error over bound | quiet points that test the coupling |
 |---|---|---|---|---|---|---|
