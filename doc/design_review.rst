@@ -255,7 +255,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit c610101 (2026-12-21), which passed (1084 items: 1083 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 37 min 19 s on two cores, while another CI run used two other cores for its first 21 minutes. The slews solve every case at three thresholds in Tcl and add four final loads a case, and every fault copy runs the couple stage of its cell again, so the datasheet grew from 345 s (commit ffc9a94) to 664 s and the fault copies from 817 s to 1026 s. Each line not built yet is estimated from that run: the datasheet's 664 s for about 450 points gives about 1.5 s a point on two cores, and each fault copy about 85 s.
+The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 36dbaae (2026-12-21), which passed (1084 items: 1083 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 29 min 47 s on two cores. The slews solve every case at three thresholds in Tcl and add four final loads a case, so the datasheet grew from 345 s (commit ffc9a94) to 466 s, while the fault copies took 836 s against 817 s. A run of commit c610101 beside another CI run on two other cores took 37 min 19 s, so shared memory and caches slow a run by about a quarter. Each line not built yet is estimated from the clean run: the datasheet's 466 s for about 450 points gives about 1.0 s a point on two cores, and each fault copy about 70 s.
 
 .. list-table::
    :header-rows: 1
@@ -265,21 +265,21 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - two-core time
    * - unit tests
      - few, and ngspice checks of the decks, the extraction, the level-shifter bench, the small study, the second simulations and the slews' testbenches
-     - 180 s, measured
+     - 198 s, measured
    * - datasheet: one-aggressor nets of five cells (320 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases) at tt, and the level shifter at tt_025C_1v80_lowlv_1v20, each with its delay and its slew
      - 384
-     - 664 s, measured
+     - 466 s, measured
    * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and ten fault entries
      - its own
-     - 1144 s, measured (benches 300 s, faults 844 s)
+     - 874 s, measured (benches 224 s, faults 650 s)
    * - ``signoff run`` of ``signoff/elcouple_lowlv.toml``: the level shifter's coupled and level benches, and two fault entries
      - its own
-     - 249 s, measured (benches 67 s, faults 182 s)
+     - 242 s, measured (benches 56 s, faults 186 s)
    * - the ss corner for five cells, with its benches
      - about 400
-     - about 15 min
+     - about 11 min
    * - Liberty characterisation of five cells at tt and ss, and the level shifter at lowlv
      - about 2,100
      - 10 to 16 min
 
-That comes to about 62 to 68 minutes on two cores, past the 60 minutes that CI allows, so the ss corner cannot join CI as the stages now run. The fault copies are the largest stage (17.1 minutes for twelve entries), and the slews' Tcl solves are the largest part of the datasheet's growth, so reusing the datasheet's sweeps and solves in the fault copies, and solving the cases of a run in parallel workers, are the next savings.
+That comes to about 51 to 57 minutes on two cores, close to the 60 minutes that CI allows. The fault copies are the largest stage (13.9 minutes for twelve entries), and the slews' Tcl solves are the largest part of the datasheet's growth, so reusing the datasheet's sweeps and solves in the fault copies, and solving the cases of a run in parallel workers, are the next savings.
