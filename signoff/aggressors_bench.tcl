@@ -161,3 +161,4 @@ if {[llength $judged] != [dict size $writtenByCase]} {
 
 # Judge the points, then print the gated figures and the reported ones
 judge_bench $cell $corner $study victim aggressors $stage $judged $slewPoints $classes $thresholdClasses
+print_fixed_point $writtenByCase $stageByCase aggressors

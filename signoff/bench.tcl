@@ -300,6 +300,30 @@ proc threshold_solvers {rows kind} {
     return $result
 }
 
+# Print the count of the written cases' solves at which the fixed point misses Newton-Raphson's
+# Ceff, naming each miss
+#
+# A case counts where its decoupled delay or slew is written; its solves are those of the couple
+# stage's record in STAGEBYCASE.
+proc print_fixed_point {writtenByCase stageByCase kind} {
+    set rows {}
+    dict for {key row} $writtenByCase {
+        if {[dict get $row decoupled_ps] eq "" && [dict get $row decoupled_slew_ps] eq ""} continue
+        if {![dict exists $stageByCase $key]} {
+            fail "the couple stage has no record of written case $key"
+        }
+        lappend rows [dict get $stageByCase $key]
+    }
+    if {[catch {::elcouple::playback::fixed_point_misses $rows $kind} counted]} {
+        fail $counted
+    }
+    foreach miss [dict get $counted misses] {
+        puts "$::bench: $miss"
+    }
+    puts "fixed_point_solves = [dict get $counted solves]"
+    puts "fixed_point_misses = [llength [dict get $counted misses]]"
+}
+
 # Name a figure of the slews after that of the delays, or keep it for QUANTITY delay
 proc figure {name quantity} {
     if {$quantity eq "delay"} {

@@ -182,3 +182,4 @@ dict for {name sweep} $sweeps {
 
 # Judge the points, then print the gated figures and the reported ones
 judge_bench $cell $corner $study net single $stage $points $slewPoints $classes $thresholdClasses
+print_fixed_point $writtenByCase $stageByCase single

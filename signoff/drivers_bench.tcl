@@ -301,3 +301,4 @@ foreach threshold {lower upper} {
     print_solvers [dict get $slewSolvers $threshold] slew_${threshold}_
 }
 print_figures $slewVerdict $studySlewEdges $studies slew
+print_fixed_point $writtenByNet $stageByNet drivers

@@ -18,9 +18,6 @@ namespace eval ::elcouple::drivers {
     # where the model keeps a margin of 10% to 14% of VDD
     variable recrossGuard 0.15
 
-    # Agreement of the two solvers' Ceff that the single-net solvers are held to
-    variable solverAgreement 0.001
-
     # Most iterations of Newton-Raphson on a case, over its two starts
     variable newtonLimit [expr {2 * [dict get $::elcouple::miller::limit newton]}]
 

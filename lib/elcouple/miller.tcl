@@ -7,6 +7,9 @@ namespace eval ::elcouple::miller {
     variable tolerance 1e-5
     variable spacing 0.005
     variable limit [dict create fixed_point 60 newton 20 relaxed 60]
+
+    # Largest share by which the fixed point's Ceff may differ from Newton-Raphson's
+    variable agreement 0.001
 }
 
 # Input checks

@@ -312,6 +312,49 @@ proc ::elcouple::playback::solvers {rows {kind single}} {
         overswing $overswing crossed $crossed]
 }
 
+# Solves of written cases at which the fixed point does not reach Newton-Raphson's Ceff
+#
+# ROWS are the record's rows of the cases whose decoupled delay or slew is written. Each is
+# judged at the delay threshold and at both slew thresholds, wherever the solve there has a
+# root. A solve misses where the fixed point did not converge, or where it converged more than
+# ::elcouple::miller::agreement of Newton-Raphson's Ceff away. Returns the count of solves
+# judged and one line for each miss.
+proc ::elcouple::playback::fixed_point_misses {rows kind} {
+    variable kinds
+    if {$kind ni $kinds} {
+        error "playback: no record kind '$kind', only [join $kinds {, }]"
+    }
+    set limit [expr {100.0 * $::elcouple::miller::agreement}]
+    set column [expr {$kind eq "drivers" ? "solver_agreement_pct" : "agreement_pct"}]
+    set solves 0
+    set misses {}
+    foreach row $rows {
+        set where "case [dict get $row edge] [dict get $row set] [dict get $row net] [dict get $row point]"
+        foreach field {aggressor_slew_ps direction} {
+            if {[dict exists $row $field]} {
+                append where " [dict get $row $field]"
+            }
+        }
+        foreach {threshold prefix agreementColumn} [list delay "" $column lower slew_lower_ agreement_pct \
+                upper slew_upper_ agreement_pct] {
+            if {[Flag "the ${prefix}outside flag of $where" [dict get $row ${prefix}outside]]} {
+                continue
+            }
+            incr solves
+            set at "$where at the $threshold threshold"
+            if {![Flag "the ${prefix}fp_converged flag of $where" [dict get $row ${prefix}fp_converged]]} {
+                lappend misses "$at: the fixed point did not converge in [dict get $row ${prefix}fp_iterations] iterations"
+                continue
+            }
+            set agreement [Number "${prefix}$agreementColumn of $where" [dict get $row $prefix$agreementColumn]]
+            if {$agreement > $limit} {
+                lappend misses "$at: the fixed point ended $agreement% from Newton-Raphson's Ceff"
+            }
+        }
+    }
+    return [dict create solves $solves misses $misses]
+}
+
 # Take the middle value of a list of numbers, the mean of the two middle ones for an even count
 proc ::elcouple::playback::Median {values} {
     set sorted [lsort -real $values]

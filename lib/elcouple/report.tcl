@@ -1079,7 +1079,7 @@ proc ::elcouple::report::drivers {path rows run studies} {
         foreach row $rows {
             if {[dict get $row study] ne $study || [dict get $row fp_converged] ne "1"} continue
             set agreement [dict get $row solver_agreement_pct]
-            if {$agreement ne "" && $agreement > 100 * $::elcouple::drivers::solverAgreement} {
+            if {$agreement ne "" && $agreement > 100 * $::elcouple::miller::agreement} {
                 lappend apart "[dict get $row set] case [dict get $row point], net [dict get $row net]:\
                     fixed point [dict get $row fp_ceff_ff] fF, Newton-Raphson [dict get $row ceff_ff] fF"
             }
