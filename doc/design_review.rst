@@ -3,7 +3,7 @@ Design review
 
 This table lists every failing case that a review of the design or of a release has found, and what now covers it. Use it to see which tests and runs hold each fix, and which parts still wait in ``signoff/pending``.
 
-The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, the work on several aggressors and driven nets added M1 to M4, and the work on the three later cells added L1 to L4. A review of commit e9ef669 read the benches, CI and records, ran the method on new nets and drew single-line faults at random, which added T1 to T16. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
+The design was reviewed once before any code was written (R1 to R10), and a second reading of the plan added three cases (S1 to S3). The first release was then read and run at review, which added V1 to V6, a review of the change to net families added N1 to N5, the work on several aggressors and driven nets added M1 to M4, and the work on the three later cells added L1 to L4. A review of commit e9ef669 read the benches, CI and records, ran the method on new nets and drew single-line faults at random, which added T1 to T16, and a review of the solvers added U1. A row whose part is not built yet names the row of ``signoff/pending`` that waits for it. Figures quoted in a row either name the run that made them or are left out.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - R2
      - Where the slope g' of the map is 1 or more in size the plain fixed point alternates between the bracket ends, and a stop on the step leaves too much error near g' = 0.95.
      - high
-     - The stop is on the residual (1e-5 C). g' is reported for every case, a plain fixed point that reaches 60 iterations is recorded, the relaxed update C + (g - C) / (1 - g') is solved beside it, and the solvers must agree within 0.1% wherever both converge.
-     - miller-6.1 to miller-6.6 (slopes -0.5, -0.95, -3 and +0.95), miller-10.3 to miller-10.8 (counts at the limit); the solvers rows of ``signoff/elcouple.toml``
+     - The stop is on the residual (1e-5 C), and g' is reported for every case. The fixed point is under-relaxed, its factor halved each time the residual changes sign, and must reach Newton-Raphson's Ceff within 0.1%. Near g' = +1 it can still stop at its 60 iterations.
+     - miller-6.1 to miller-6.6 (slopes -0.5, -0.95, -3 and +0.95), miller-10.3 to miller-10.8 (counts at the limit), miller-14.1 to miller-14.6; the solvers and ``*_fixed_point`` rows of ``signoff/elcouple.toml``
    * - R3
      - A late opposite aggressor pulls the victim back below 50% after its first crossing, and a weak victim with a sharp aggressor gives f several roots.
      - high
@@ -251,6 +251,11 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - medium
      - A small study of one short net, one victim with two aggressors and a two-net driver study runs the stage at CI scope in the unit tests. ``bin/elcouple`` exits non-zero, naming the table, when a table that its scope plans has no rows. The small study found a driven net (duo.n1) that the model calls quiet at 2.30 of the bound, which stays in as a listed miss.
      - stage-1.1 to stage-1.8, stage-2.1, stage-2.2, elcouple-4.1, elcouple-4.2; ``tests:stage-1.7``
+   * - U1
+     - The fixed point stopped unconverged where g' < -1, and its stand-in took g' from Newton-Raphson's root.
+     - high
+     - The fixed point halves its relaxation factor at each sign change of the residual.
+     - ``*_fixed_point`` rows; fault ``fixed_point_plain``; miller-14.1 to miller-14.6
 
 CI budget
 ---------

@@ -174,6 +174,25 @@ proc beyond {capacitances} {
     list 250e-15 [expr {40e-15 + 0.25 * $first}]
 }
 
+# Map of a net of slope -2 around 80 fF and one of slope +0.5 around 60 fF, each coupled to
+# the other by 0.1
+proc mixed {capacitances} {
+    lassign $capacitances first second
+    list [expr {80e-15 - 2.0 * ($first - 80e-15) + 0.1 * ($second - 60e-15)}] \
+        [expr {60e-15 + 0.5 * ($second - 60e-15) + 0.1 * ($first - 80e-15)}]
+}
+
+# The same map with its nets swapped
+proc mixed_swapped {capacitances} {
+    lreverse [mixed [lreverse $capacitances]]
+}
+
+# Map of a net of slope +0.95 around 80 fF beside one of slope -3 around 60 fF
+proc slow {capacitances} {
+    lassign $capacitances first second
+    list [expr {80e-15 + 0.95 * ($first - 80e-15)}] [expr {60e-15 - 3.0 * ($second - 60e-15)}]
+}
+
 proc wrong_count {capacitances} {
     list 1e-15
 }
@@ -191,12 +210,43 @@ test drivers-3.1 {both solvers reach the hand root of two linear nets, Newton-Ra
         [near [lindex [dict get $nr root] 1] 60e-15 1e-6]
 } -result {1 1 1 1 1 1 1}
 
-test drivers-3.2 {the plain iteration of a slope past -1 stops unconverged at its limit, Newton-Raphson converges} -body {
+test drivers-3.2 {a net of slope past -1 converges in both solvers to the same roots, its factor halved to 0.25} -body {
+    # The second net starts on its root and its residual stays 0, so its factor is never halved
     set fp [::elcouple::miller::fixed_point_all steep {1e-15 1e-15} {200e-15 200e-15} {100e-15 30e-15}]
     set nr [::elcouple::miller::newton_all steep {1e-15 1e-15} {200e-15 200e-15} {100e-15 30e-15}]
-    list [dict get $fp converged] [dict get $fp iterations] [dict get $nr converged] \
-        [near [lindex [dict get $nr root] 0] 80e-15 1e-6]
-} -result {0 60 1 1}
+    list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] [dict get $nr converged] \
+        [near [lindex [dict get $nr root] 0] 80e-15 1e-6] \
+        [near [lindex [dict get $fp root] 0] [lindex [dict get $nr root] 0] 1e-3] \
+        [near [lindex [dict get $fp root] 1] [lindex [dict get $nr root] 1] 1e-3]
+} -result {1 13 {0.25 1.0} 1 1 1 1}
+
+test drivers-3.7 {each net's factor is halved on its own sign changes alone, with the nets in both orders} -body {
+    # The net of slope -2 changes sign twice from 100 fF. The net of slope +0.5 falls toward its
+    # root from 100 fF without a sign change, though the other net's swings reach it.
+    set answer {}
+    foreach {map first second} {mixed 80e-15 60e-15 mixed_swapped 60e-15 80e-15} {
+        set fp [::elcouple::miller::fixed_point_all $map {1e-15 1e-15} {200e-15 200e-15} {100e-15 100e-15}]
+        set nr [::elcouple::miller::newton_all $map {1e-15 1e-15} {200e-15 200e-15} {100e-15 100e-15}]
+        lappend answer [list [dict get $fp converged] [dict get $fp relaxation] [dict get $nr converged] \
+            [near [lindex [dict get $nr root] 0] $first 1e-6] [near [lindex [dict get $nr root] 1] $second 1e-6] \
+            [near [lindex [dict get $fp root] 0] $first 1e-3] [near [lindex [dict get $fp root] 1] $second 1e-3]]
+    }
+    set answer
+} -result {{1 {0.25 1.0} 1 1 1 1 1} {1 {1.0 0.25} 1 1 1 1 1}}
+
+test drivers-3.8 {a net of slope +0.95 leaves the joint fixed point unconverged at its limit, the other net halved and on its root} -body {
+    # The first net is left 70 fF * 0.95^60 = 3.2 fF above its root
+    set fp [::elcouple::miller::fixed_point_all slow {1e-15 1e-15} {200e-15 200e-15} {150e-15 70e-15}]
+    set nr [::elcouple::miller::newton_all slow {1e-15 1e-15} {200e-15 200e-15} {150e-15 70e-15}]
+    list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
+        [format %.1f [expr {[lindex [dict get $fp root] 0] / 1e-15}]] [near [lindex [dict get $fp root] 1] 60e-15 1e-6] \
+        [dict get $nr converged] [near [lindex [dict get $nr root] 0] 80e-15 1e-6]
+} -result {0 60 {1.0 0.25} 83.2 1 1 1}
+
+test drivers-3.9 {the joint fixed point with a garbled start or a reversed bracket fails} -body {
+    list [catch {::elcouple::miller::fixed_point_all two_nets {1e-15 1e-15} {2e-13 2e-13} {1e-13 top}} one] $one \
+        [catch {::elcouple::miller::fixed_point_all two_nets {1e-15 2e-13} {2e-13 1e-15} {1e-13 1e-13}} two] $two
+} -result {1 {miller::fixed_point_all: START 'top' is not a finite number} 1 {miller::fixed_point_all: bracket [2e-13, 1e-15] must satisfy 0 < CMIN < CMAX}}
 
 test drivers-3.6 {a net whose g lies past Cmax rests there while the other converges, in both solvers} -body {
     # With C1 held at 200 fF, C2 = 40 fF + 50 fF
@@ -205,6 +255,19 @@ test drivers-3.6 {a net whose g lies past Cmax rests there while the other conve
     list [dict get $fp converged] [near [lindex [dict get $fp root] 0] 200e-15] [near [lindex [dict get $fp root] 1] 90e-15 1e-4] \
         [dict get $nr converged] [near [lindex [dict get $nr root] 0] 200e-15] [near [lindex [dict get $nr root] 1] 90e-15 1e-6]
 } -result {1 1 1 1 1 1}
+
+# Map of a net of slope -0.5 around 80 fF beside one of slope +0.5 around 60 fF
+proc shallow {capacitances} {
+    lassign $capacitances first second
+    list [expr {80e-15 - 0.5 * ($first - 80e-15)}] [expr {60e-15 + 0.5 * ($second - 60e-15)}]
+}
+
+test drivers-3.10 {each net's relaxation is the factor of its last step, also where that step changes its residual's sign} -body {
+    # The first net starts 1e-5 above its root and stops after one step of factor 1, which lands
+    # on the other side. The second net starts on its root.
+    set fp [::elcouple::miller::fixed_point_all shallow {1e-15 1e-15} {200e-15 200e-15} [list [expr {80e-15 * (1 + 1e-5)}] 60e-15]]
+    list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation]
+} -result {1 1 {1.0 1.0}}
 
 test drivers-3.3 {the largest relative residual is picked in both orders} -body {
     list [::elcouple::miller::Norm {1e-15 3e-15} {1e-13 1e-13}] [::elcouple::miller::Norm {3e-15 1e-15} {1e-13 1e-13}] \

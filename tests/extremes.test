@@ -133,23 +133,6 @@ proc histogramData {folder rows} {
     return [list [llength $written] [string trim $data] $boxes]
 }
 
-# Agreement of the plain and relaxed fixed points
-puts "extremes: agreement of a solution"
-
-test extremes-1.1 {agreement takes the larger of the plain and relaxed values in both orders} -body {
-    list [::elcouple::couple::agreement {agreement 0.001 agreement_relaxed 0.004}] \
-        [::elcouple::couple::agreement {agreement 0.004 agreement_relaxed 0.001}]
-} -result {0.004 0.004}
-
-test extremes-1.2 {agreement with one value empty takes the other} -body {
-    list [::elcouple::couple::agreement {agreement {} agreement_relaxed 0.002}] \
-        [::elcouple::couple::agreement {agreement 0.002 agreement_relaxed {}}]
-} -result {0.002 0.002}
-
-test extremes-1.3 {agreement with both values empty is empty} -body {
-    ::elcouple::couple::agreement {agreement {} agreement_relaxed {}}
-} -result {}
-
 # Load sweep window
 puts "extremes: load sweep window"
 

@@ -363,8 +363,8 @@ proc gatesSlewFrom {lib} {
         foreach threshold {lower upper} ceff {1e-13 2e-13} {
             dict set models $threshold [dict create class quiet crossed 0 start_share 0.0 margin 0.5 place {1.5} changes 1 \
                 solution [dict create outside 0 low -4.0 high 6.0 cmin 1e-15 cmax 3e-13 betas {0.5} offset 0.0 \
-                    start_term 0.0 ceff $ceff fp {iterations 3 converged 1} nr {iterations 2 converged 1} \
-                    agreement 0.0 agreement_relaxed {}] \
+                    start_term 0.0 ceff $ceff fp {iterations 3 converged 1 relaxation 1.0} \
+                    nr {iterations 2 converged 1} agreement 0.0] \
                 plain [dict create outside 0 ceff $ceff]]
         }
         set table {grid {1e-13 1.5e-13 2e-13 3e-13} tlow {1.0e-10 1.25e-10 1.5e-10 2.0e-10}

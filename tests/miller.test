@@ -76,6 +76,46 @@ proc tabulated {xs fs capacitance} {
     return [expr {$capacitance + [lindex $fs $index]}]
 }
 
+# Map with a kink at its root, slope BELOW under it and ABOVE over it
+proc kinked {root below above capacitance} {
+    if {$capacitance < $root} {
+        return [linear $root $below $capacitance]
+    }
+    return [linear $root $above $capacitance]
+}
+
+# Record each C at which g is evaluated
+proc counted {inner capacitance} {
+    lappend ::evaluations $capacitance
+    return [{*}$inner $capacitance]
+}
+
+# Run the fixed point on INNER and keep its evaluations
+proc traced {inner cmin cmax start} {
+    set ::evaluations {}
+    return [::elcouple::miller::fixed_point [list counted $inner] $cmin $cmax $start]
+}
+
+# Sign of the residual at each evaluation, as a string of -, + and 0
+proc residualSigns {inner} {
+    set signs ""
+    foreach capacitance $::evaluations {
+        set residual [expr {[{*}$inner $capacitance] - $capacitance}]
+        append signs [expr {$residual > 0 ? "+" : ($residual < 0 ? "-" : "0")}]
+    }
+    return $signs
+}
+
+# Factor of each step, taken from the evaluations, so only right for a step that is not clipped
+proc stepFactors {inner} {
+    set factors {}
+    foreach before [lrange $::evaluations 0 end-1] after [lrange $::evaluations 1 end] {
+        set residual [expr {[{*}$inner $before] - $before}]
+        lappend factors [format %.6g [expr {($after - $before) / $residual}]]
+    }
+    return $factors
+}
+
 # Start whose residual passes the stop exactly on iteration N, for an update
 # that shrinks the error by RATIO on a linear map of slope GAIN
 proc capStart {root gain ratio count margin} {
@@ -306,30 +346,29 @@ test miller-6.1 {slope -0.5: Newton, fixed point and their agreement} -body {
     list [dict get $nr converged] [expr {[relative [dict get $nr root] $root] < 1e-5}] \
         [dict get $fp converged] \
         [expr {[relative [dict get $fp root] [dict get $nr root]] < 1e-3}] \
-        [expr {[dict get $answer agreement] < 1e-3}] [dict get $answer relaxed]
-} -result {1 1 1 1 1 {}}
+        [expr {[dict get $answer agreement] < 1e-3}] [dict get $fp relaxation]
+} -result {1 1 1 1 1 0.5}
 
-test miller-6.2 {slope -3: Newton finds the root, plain fixed point fails, relaxed converges} -body {
+test miller-6.2 {slope -3: the fixed point from Cmax converges in 3 iterations to Newton's root} -body {
+    # The first step from Cmax is clipped to Cmin, then two sign changes leave a factor of 0.25,
+    # whose step from 119f lands on 60f
     set g [list guarded $cmin $cmax [list linear $root -3]]
     set answer [::elcouple::miller::solve $g $cmin $cmax $grid]
     set fp [dict get $answer fp]
-    set relaxed [dict get $answer relaxed]
     list [expr {[relative [dict get $answer ceff] $root] < 1e-5}] \
         [dict get $fp converged] [dict get $fp iterations] \
         [near [dict get $answer slope] -3 1e-9] \
-        [dict get $relaxed converged] [expr {[relative [dict get $relaxed root] $root] < 1e-5}] \
-        [dict get $answer agreement] [expr {[dict get $answer agreement_relaxed] < 1e-3}]
-} -result {1 0 60 1 1 1 {} 1}
+        [expr {[relative [dict get $fp root] $root] < 1e-5}] [expr {[dict get $answer agreement] < 1e-5}]
+} -result {1 1 3 1 1 1}
 
-test miller-6.3 {slope -0.95: plain fixed point from Cmax is still 4.8% off after 60 iterations} -body {
+test miller-6.3 {slope -0.95: the fixed point from Cmax converges in 5 iterations after one halving} -body {
     set g [list guarded $cmin $cmax [list linear $root -0.95]]
     set answer [::elcouple::miller::solve $g $cmin $cmax $grid]
     set fp [dict get $answer fp]
     list [expr {[relative [dict get $answer ceff] $root] < 1e-5}] \
-        [dict get $fp converged] [dict get $fp iterations] \
-        [format %.1f [expr {100 * [relative [dict get $fp root] $root]}]] \
-        [dict get [dict get $answer relaxed] converged] [dict get $answer agreement]
-} -result {1 0 60 4.8 1 {}}
+        [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
+        [expr {[relative [dict get $fp root] $root] < 1e-5}] [expr {[dict get $answer agreement] < 1e-3}]
+} -result {1 1 5 0.5 1 1}
 
 test miller-6.4 {slope +0.95: the residual stop leaves the root within 0.1%} -body {
     set g [list guarded $cmin $cmax [list linear $root 0.95]]
@@ -349,13 +388,17 @@ test miller-6.5 {slope +0.95: a step stop of 1e-4 would end more than 0.1% off} 
     expr {[relative $capacitance $root] > 1e-3}
 } -result 1
 
-test miller-6.6 {slope +0.95 from Cmax: plain fixed point does not converge, relaxed does} -body {
+test miller-6.6 {slope +0.95 from Cmax: the residual never changes sign, so the fixed point stops unconverged at its limit} -body {
+    # A limit of the solver: without a sign change the factor stays 1 and the error shrinks by
+    # only 0.95 a step, 90f * 0.95^60 = 4.1f after 60 steps
     set g [list guarded $cmin $cmax [list linear $root 0.95]]
     set answer [::elcouple::miller::solve $g $cmin $cmax $grid]
     list [expr {[relative [dict get $answer ceff] $root] < 1e-5}] \
         [dict get $answer fp converged] [dict get $answer fp iterations] \
-        [dict get $answer relaxed converged]
-} -result {1 0 60 1}
+        [dict get $answer fp relaxation] \
+        [format %.1f [expr {100 * [relative [dict get $answer fp root] $root]}]] \
+        [dict get $answer agreement]
+} -result {1 0 60 1.0 6.9 {}}
 
 puts "miller: first step out of the bracket"
 
@@ -441,7 +484,7 @@ puts "miller: bracket ends"
 
 test miller-9.1 {solve reports a case with f(Cmin) < 0 as outside} -body {
     ::elcouple::miller::solve [list linear [fF 0.5] -0.5] $cmin $cmax $grid
-} -result {outside 1 side low changes {} fp {} nr {} slope {} relaxed {} agreement {} agreement_relaxed {} ceff {}}
+} -result {outside 1 side low changes {} fp {} nr {} slope {} agreement {} ceff {}}
 
 test miller-9.2 {solve just past the lower limit: root just below Cmin is outside} -body {
     dict get [::elcouple::miller::solve [list linear [expr {$cmin * (1 - 1e-9)}] -0.5] $cmin $cmax $grid] outside
@@ -501,21 +544,19 @@ test miller-10.1 {stop: a start with |f| just below 1e-5 C needs no iteration} -
     set start [expr {$root * (1 + 1.9e-5)}]
     set g [list linear $root 0.5]
     lmap result [list [::elcouple::miller::fixed_point $g $cmin $cmax $start] \
-            [::elcouple::miller::newton $g $cmin $cmax $start] \
-            [::elcouple::miller::relaxed $g $cmin $cmax $start 0.5]] {
+            [::elcouple::miller::newton $g $cmin $cmax $start]] {
         list [dict get $result converged] [dict get $result iterations]
     }
-} -result {{1 0} {1 0} {1 0}}
+} -result {{1 0} {1 0}}
 
 test miller-10.2 {stop: a start with |f| just above 1e-5 C iterates} -body {
     set start [expr {$root * (1 + 2.1e-5)}]
     set g [list linear $root 0.5]
     lmap result [list [::elcouple::miller::fixed_point $g $cmin $cmax $start] \
-            [::elcouple::miller::newton $g $cmin $cmax $start] \
-            [::elcouple::miller::relaxed $g $cmin $cmax $start 0.5]] {
+            [::elcouple::miller::newton $g $cmin $cmax $start]] {
         list [dict get $result converged] [dict get $result iterations]
     }
-} -result {{1 1} {1 1} {1 1}}
+} -result {{1 1} {1 1}}
 
 test miller-10.3 {fixed point converging on its 60th iteration} -body {
     set start [capStart $root 0.9 0.9 60 0.97]
@@ -529,17 +570,23 @@ test miller-10.4 {fixed point needing 61 iterations reports no convergence} -bod
     list [dict get $fp converged] [dict get $fp iterations]
 } -result {0 60}
 
-test miller-10.5 {relaxed converging on its 60th iteration} -body {
-    set start [capStart $root 0.9 0.95 60 0.97]
-    set result [::elcouple::miller::relaxed [list linear $root 0.9] $cmin $cmax $start -1]
-    list [dict get $result converged] [dict get $result iterations]
-} -result {1 60}
+# Start below the root of a kink of slopes -3 and 0.9: the first step lands 3 times as far
+# above, the sign change halves the factor, and each later step shrinks the error by 0.95
+proc kinkStart {count} {
+    global root
+    set above [expr {[capStart $root 0.9 0.95 [expr {$count - 1}] 0.97] - $root}]
+    return [expr {$root - $above / 3.0}]
+}
 
-test miller-10.6 {relaxed needing 61 iterations reports no convergence} -body {
-    set start [capStart $root 0.9 0.95 61 0.97]
-    set result [::elcouple::miller::relaxed [list linear $root 0.9] $cmin $cmax $start -1]
-    list [dict get $result converged] [dict get $result iterations]
-} -result {0 60}
+test miller-10.5 {fixed point converging on its 60th iteration after one halving} -body {
+    set fp [::elcouple::miller::fixed_point [list kinked $root -3 0.9] $cmin $cmax [kinkStart 60]]
+    list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation]
+} -result {1 60 0.5}
+
+test miller-10.6 {fixed point needing 61 iterations after one halving reports no convergence} -body {
+    set fp [::elcouple::miller::fixed_point [list kinked $root -3 0.9] $cmin $cmax [kinkStart 61]]
+    list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation]
+} -result {0 60 0.5}
 
 test miller-10.7 {Newton converging on its 20th iteration} -body {
     set start [fF [expr {1002 + 0.97 * (1e-5 * 1002 / (1 - 1e-5)) / pow(0.82, 20)}]]
@@ -563,10 +610,6 @@ test miller-11.2 {newton with g returning infinity fails} -body {
     ::elcouple::miller::newton {apply {{c} {return Inf}}} $cmin $cmax $cmax
 } -returnCodes error -match glob -result {*not a finite number*}
 
-test miller-11.3 {relaxed with SLOPE 1 fails} -body {
-    ::elcouple::miller::relaxed [list linear $root 0.5] $cmin $cmax $cmax 1
-} -returnCodes error -match glob -result {*SLOPE 1*}
-
 test miller-11.4 {solver with a reversed bracket fails} -body {
     ::elcouple::miller::fixed_point [list linear $root 0.5] $cmax $cmin $cmax
 } -returnCodes error -match glob -result {*0 < CMIN < CMAX*}
@@ -575,9 +618,14 @@ test miller-11.5 {solver with a zero Cmin fails} -body {
     ::elcouple::miller::newton [list linear $root 0.5] 0 $cmax $cmax
 } -returnCodes error -match glob -result {*0 < CMIN < CMAX*}
 
-test miller-11.6 {solver with a garbled start fails} -body {
-    ::elcouple::miller::relaxed [list linear $root 0.5] $cmin $cmax top 0.5
-} -returnCodes error -match glob -result {*START 'top'*}
+test miller-11.6 {fixed point with a garbled start fails} -body {
+    ::elcouple::miller::fixed_point [list linear $root 0.5] $cmin $cmax top
+} -returnCodes error -match glob -result {miller::fixed_point: START 'top'*}
+
+test miller-11.10 {fixed point with a garbled or missing Cmax fails} -body {
+    list [catch {::elcouple::miller::fixed_point [list linear $root 0.5] $cmin 150f $cmax} one] $one \
+        [catch {::elcouple::miller::fixed_point [list linear $root 0.5] $cmin {} $cmax} two] $two
+} -result {1 {miller::fixed_point: CMAX '150f' is not a finite number} 1 {miller::fixed_point: CMAX '' is not a finite number}}
 
 test miller-11.7 {solve with a garbled grid point fails} -body {
     ::elcouple::miller::solve [list linear $root 0.5] $cmin $cmax {1e-15 abc}
@@ -629,5 +677,77 @@ test miller-13.1 {Newton takes a root on Cmin, where g is flat at its lower boun
     set nr [::elcouple::miller::newton [list pinned $low] $low $high $high]
     list [dict get $nr converged] [dict get $nr iterations] [near [dict get $nr root] $low]
 } -result {1 1 1}
+
+puts "miller: under-relaxed fixed point"
+
+test miller-14.1 {the factor is halved on each sign change of the residual and never otherwise} -body {
+    # Start at 70f, so no step is clipped. Slope -2 keeps 0.25 once its gain 1 - 3w turns positive.
+    set start [fF 70]
+    lmap gain {-2 -3 0.5} {
+        set inner [list linear $root $gain]
+        set fp [traced $inner $cmin $cmax $start]
+        list $gain [residualSigns $inner] [stepFactors $inner] [dict get $fp relaxation]
+    }
+} -result {{-2 -+--------- {1 0.5 0.25 0.25 0.25 0.25 0.25 0.25 0.25 0.25} 0.25} {-3 -+-0 {1 0.5 0.25} 0.25} {0.5 --------------- {1 1 1 1 1 1 1 1 1 1 1 1 1 1} 1.0}}
+
+test miller-14.2 {the fixed point evaluates g once at its start and once per iteration, so it takes no slope} -body {
+    set maps [list [list linear $root -0.5] [list linear $root -3] [list linear $root -10] \
+        [list kinked $root 0.5 -1.27] [list linear $root 0.95]]
+    lmap inner $maps {
+        set fp [traced $inner $cmin $cmax $cmax]
+        list [dict get $fp converged] [dict get $fp iterations] [llength $::evaluations]
+    }
+} -result {{1 10 11} {1 3 4} {1 16 17} {1 39 40} {0 60 61}}
+
+test miller-14.3 {a kink of slopes -1.27 and +0.5 at the root converges from Cmax and from Cmin} -body {
+    # Every run ends on the +0.5 side, where the stop |f| < 1e-5 C puts C within
+    # 1e-5 / (1 - 0.5) = 2e-5 of the root
+    set answer {}
+    foreach slopes {{0.5 -1.27} {-1.27 0.5}} {
+        set inner [list guarded $cmin $cmax [list kinked $root {*}$slopes]]
+        set nr [::elcouple::miller::newton $inner $cmin $cmax $cmax]
+        foreach start [list $cmax $cmin] {
+            set fp [::elcouple::miller::fixed_point $inner $cmin $cmax $start]
+            lappend answer [list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
+                [expr {[relative [dict get $fp root] $root] < 2e-5}] \
+                [expr {[relative [dict get $fp root] [dict get $nr root]] < 1e-3}]]
+        }
+    }
+    set answer
+} -result {{1 39 0.5 1 1} {1 16 1.0 1 1} {1 17 1.0 1 1} {1 40 0.5 1 1}}
+
+test miller-14.4 {a kink of slopes -1.27 and -0.5 at the root converges within 1e-5 from Cmax and from Cmin} -body {
+    set answer {}
+    foreach slopes {{-0.5 -1.27} {-1.27 -0.5}} {
+        set inner [list guarded $cmin $cmax [list kinked $root {*}$slopes]]
+        foreach start [list $cmax $cmin] {
+            set fp [::elcouple::miller::fixed_point $inner $cmin $cmax $start]
+            lappend answer [list [dict get $fp converged] [expr {[relative [dict get $fp root] $root] < 1e-5}]]
+        }
+    }
+    set answer
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test miller-14.5 {slope -10: the fixed point from Cmax converges after four halvings} -body {
+    set g [list guarded $cmin $cmax [list linear $root -10]]
+    set answer [::elcouple::miller::solve $g $cmin $cmax $grid]
+    set fp [dict get $answer fp]
+    list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
+        [expr {[relative [dict get $fp root] $root] < 1e-5}] [expr {[dict get $answer agreement] < 1e-3}]
+} -result {1 16 0.0625 1 1}
+
+test miller-14.6 {the relaxation is the factor of the last step, also where that step changes the residual's sign} -body {
+    # Slope -0.5 from 1e-5 above the root stops after one step of factor 1, whose residual
+    # has the other sign. Slope -3 from Cmax ends with a step of 0.25 onto the root, where
+    # rounding leaves a residual of +5e-29 F after -236 fF.
+    set answer {}
+    foreach {gain start} [list -0.5 [expr {$root * (1 + 1e-5)}] -3 $cmax] {
+        set inner [list linear $root $gain]
+        set fp [traced $inner $cmin $cmax $start]
+        lappend answer [list [dict get $fp converged] [format %.6g [dict get $fp relaxation]] \
+            [lindex [stepFactors $inner] end]]
+    }
+    set answer
+} -result {{1 1 1} {1 0.25 0.25}}
 
 cleanupTests

@@ -541,8 +541,7 @@ test slews-5.4 {a missing or garbled last crossing of a slew threshold fails} -b
 # Slew threshold model with one converged load, corrected and plain
 proc ::slews::fake_model {ceff} {
     set solution [dict create outside 0 low -4.0 high 6.0 cmin 1e-15 cmax 300e-15 betas {0.0} offset 0.0 \
-        start_term 0.0 ceff $ceff fp {iterations 1 converged 1} nr {iterations 1} agreement 0.0 \
-        agreement_relaxed {}]
+        start_term 0.0 ceff $ceff fp {iterations 1 converged 1 relaxation 1.0} nr {iterations 1} agreement 0.0]
     dict create class quiet crossed 0 start_share 0.0 margin 0.5 place {2.0} changes 1 solution $solution \
         plain [dict create outside 0 ceff $ceff]
 }

@@ -1182,18 +1182,6 @@ proc ::elcouple::couple::Stem {key} {
     return [string map {, .} $key]
 }
 
-# Larger disagreement of the plain and relaxed fixed points with Newton-Raphson
-proc ::elcouple::couple::agreement {solution} {
-    set largest {}
-    foreach key {agreement agreement_relaxed} {
-        set value [dict get $solution $key]
-        if {$value ne {} && ($largest eq {} || $value > $largest)} {
-            set largest $value
-        }
-    }
-    return $largest
-}
-
 # One result row of a case
 proc ::elcouple::couple::row {context case finals} {
     lassign [split [dict get $case key] ,] cell edge
@@ -1286,14 +1274,11 @@ proc ::elcouple::couple::decoupled {rowName table case finals} {
     dict set row cmax_ff [Ff [dict get $solution cmax]]
     dict set row fp_iterations [dict get $solution fp iterations]
     dict set row fp_converged [dict get $solution fp converged]
+    dict set row fp_relaxation [format %.6g [dict get $solution fp relaxation]]
     dict set row nr_iterations [dict get $solution nr iterations]
-    if {[dict get $solution relaxed] ne {}} {
-        dict set row relaxed_iterations [dict get $solution relaxed iterations]
-        dict set row relaxed_converged [dict get $solution relaxed converged]
-    }
     dict set row slope [format %.4f [dict get $solution slope]]
     dict set row start_offset_mv [format %.3f [expr {1e3 * [dict get $solution offset]}]]
-    set agreement [agreement $solution]
+    set agreement [dict get $solution agreement]
     if {$agreement ne {}} {
         dict set row agreement_pct [format %.6f [expr {100 * $agreement}]]
     }
@@ -1341,8 +1326,9 @@ proc ::elcouple::couple::slew_columns {rowName table levels cv cx case finals co
             dict set row ${prefix}ceff_ff [Ff [dict get $solution ceff]]
             dict set row ${prefix}fp_iterations [dict get $solution fp iterations]
             dict set row ${prefix}fp_converged [dict get $solution fp converged]
+            dict set row ${prefix}fp_relaxation [format %.6g [dict get $solution fp relaxation]]
             dict set row ${prefix}nr_iterations [dict get $solution nr iterations]
-            set agreement [agreement $solution]
+            set agreement [dict get $solution agreement]
             if {$agreement ne {}} {
                 dict set row ${prefix}agreement_pct [format %.6f [expr {100 * $agreement}]]
             }

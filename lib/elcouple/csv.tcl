@@ -13,7 +13,7 @@ namespace eval ::elcouple::csv {
         coupled_ps coupled_first_ps fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct
         fixed_2x_ps error_2x_pct beta one_minus_beta one_minus_beta_lo one_minus_beta_hi
         start_offset_mv start_term_ff ceff_ff cmin_ff cmax_ff
-        fp_iterations fp_converged nr_iterations relaxed_iterations relaxed_converged
+        fp_iterations fp_converged fp_relaxation nr_iterations
         slope agreement_pct decoupled_ps interpolated_ps error_pct interpolated_error_pct
         bound_ps error_over_bound plain_outside plain_ceff_ff plain_decoupled_ps plain_error_pct
     }
@@ -52,7 +52,7 @@ namespace eval ::elcouple::csv {
         start_deviation_pct crossings rv_ohm cv_ff cx_ff input_slew_ps coupled_ps coupled_first_ps \
         fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct fixed_2x_ps error_2x_pct \
         one_minus_beta_lo one_minus_beta_hi start_offset_mv start_term_ff ceff_ff cmin_ff cmax_ff \
-        fp_iterations fp_converged nr_iterations relaxed_iterations relaxed_converged slope agreement_pct \
+        fp_iterations fp_converged fp_relaxation nr_iterations slope agreement_pct \
         decoupled_ps interpolated_ps error_pct interpolated_error_pct bound_ps error_over_bound \
         plain_outside plain_ceff_ff plain_decoupled_ps plain_error_pct
 
@@ -64,7 +64,7 @@ namespace eval ::elcouple::csv {
         coupled_ps coupled_first_ps fixed_0x_ps error_0x_pct fixed_1x_ps error_1x_pct
         fixed_2x_ps error_2x_pct one_minus_beta one_minus_beta_lo one_minus_beta_hi
         start_offset_mv start_term_ff ceff_ff fp_ceff_ff cmin_ff cmax_ff
-        fp_iterations fp_converged nr_iterations solver_agreement_pct
+        fp_iterations fp_converged fp_relaxation nr_iterations solver_agreement_pct
         decoupled_ps interpolated_ps error_pct interpolated_error_pct bound_ps error_over_bound
     }
 
@@ -76,7 +76,7 @@ namespace eval ::elcouple::csv {
     variable thresholdColumns {
         class model_offset_pct recross_margin_pct aggressor_end_window roots outside
         crossed_by_coupling one_minus_beta one_minus_beta_lo one_minus_beta_hi start_offset_mv start_term_ff
-        ceff_ff cmin_ff cmax_ff fp_iterations fp_converged nr_iterations agreement_pct
+        ceff_ff cmin_ff cmax_ff fp_iterations fp_converged fp_relaxation nr_iterations agreement_pct
         plain_outside plain_ceff_ff
     }
 

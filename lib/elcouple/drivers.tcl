@@ -287,7 +287,8 @@ proc ::elcouple::drivers::solve {contexts study nets} {
     }
     set nets {}
     set seen {}
-    foreach net [dict keys $members] fpRoot [dict get $fp root] nrRoot [dict get $nr root] {
+    foreach net [dict keys $members] fpRoot [dict get $fp root] fpWeight [dict get $fp relaxation] \
+            nrRoot [dict get $nr root] {
         set member [dict get $members $net]
         set context [dict get $member context]
         set levels [dict get $context levels]
@@ -296,7 +297,7 @@ proc ::elcouple::drivers::solve {contexts study nets} {
             [dict get $seen $net] [dict get $levels mid] outside $recrossGuard]
         set agreement [expr {abs($fpRoot - $nrRoot) / $nrRoot}]
         dict set nets $net [dict merge $model [dict create key [Key $context] skew [dict get $member skew] \
-            ceff $nrRoot fp_ceff $fpRoot agreement $agreement]]
+            ceff $nrRoot fp_ceff $fpRoot fp_relaxation $fpWeight agreement $agreement]]
     }
 
     # Take a net whose factor leans on a neighbour that starts its own edge off its rail before
@@ -567,7 +568,7 @@ proc ::elcouple::drivers::row {context answer model finals} {
         input_slew_ps [$Ps [dict get $context input_slew]] coupled_ps [$Ps $coupled] \
         coupled_first_ps [$Ps [dict get $model first_delay]] \
         fp_iterations [dict get $answer fp iterations] fp_converged [dict get $answer fp converged] \
-        nr_iterations [dict get $answer nr iterations] \
+        fp_relaxation [format %.6g [dict get $model fp_relaxation]] nr_iterations [dict get $answer nr iterations] \
         solver_agreement_pct [format %.6f [expr {100 * [dict get $model agreement]}]]]
     ::elcouple::couple::fill row $table $cv $cx [dict create delay $coupled] $finals [::elcouple::csv::columns drivers]
     ::elcouple::couple::slew_columns row $table [dict get $context levels] $cv $cx $model $finals \

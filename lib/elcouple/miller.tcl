@@ -2,11 +2,11 @@
 
 namespace eval ::elcouple::miller {
     namespace export swing bounds bracket ramp_value delta interp slope spanning \
-        fixed_point newton relaxed scan solve
+        fixed_point newton scan solve
 
     variable tolerance 1e-5
     variable spacing 0.005
-    variable limit [dict create fixed_point 60 newton 20 relaxed 60]
+    variable limit [dict create fixed_point 60 newton 20]
 
     # Largest share by which the fixed point's Ceff may differ from Newton-Raphson's
     variable agreement 0.001
@@ -199,6 +199,14 @@ proc ::elcouple::miller::result {root converged iterations residual} {
         iterations $iterations residual $residual]
 }
 
+# Fixed point of the map, under-relaxed: C + w (g(C) - C), with w starting at 1 and halved each
+# time the residual changes sign
+#
+# Where g' at the root lies below -1 the plain update C = g(C) swings ever further round the
+# root. Each halving moves the step's gain 1 + w (g' - 1) up by half the way to 1, so after a
+# few the gain lies between 0 and 1 and the iterates close on the root from one side. The factor
+# is taken from the signs of the residuals alone, never from a slope. The result's relaxation is
+# the factor of the last step.
 proc ::elcouple::miller::fixed_point {command cmin cmax start} {
     variable limit
     capacitances fixed_point $cmin $cmax
@@ -206,40 +214,22 @@ proc ::elcouple::miller::fixed_point {command cmin cmax start} {
 
     set capacitance [clip $start $cmin $cmax]
     set residual [f fixed_point $command $capacitance]
+    set previous $residual
+    set weight 1.0
     set iterations 0
     while {![converged $residual $capacitance]} {
         if {$iterations == [dict get $limit fixed_point]} {
-            return [result $capacitance 0 $iterations $residual]
+            return [dict merge [result $capacitance 0 $iterations $residual] [dict create relaxation $weight]]
         }
-        set capacitance [clip [expr {$capacitance + $residual}] $cmin $cmax]
+        if {$residual * $previous < 0} {
+            set weight [expr {$weight / 2.0}]
+        }
+        set capacitance [clip [expr {$capacitance + $weight * $residual}] $cmin $cmax]
+        set previous $residual
         set residual [f fixed_point $command $capacitance]
         incr iterations
     }
-    return [result $capacitance 1 $iterations $residual]
-}
-
-proc ::elcouple::miller::relaxed {command cmin cmax start slope} {
-    variable limit
-    capacitances relaxed $cmin $cmax
-    finite relaxed START $start
-    finite relaxed SLOPE $slope
-    if {$slope == 1} {
-        error "miller::relaxed: SLOPE 1 gives no relaxed update"
-    }
-
-    set capacitance [clip $start $cmin $cmax]
-    set residual [f relaxed $command $capacitance]
-    set iterations 0
-    while {![converged $residual $capacitance]} {
-        if {$iterations == [dict get $limit relaxed]} {
-            return [result $capacitance 0 $iterations $residual]
-        }
-        set update [expr {$capacitance + $residual / (1.0 - $slope)}]
-        set capacitance [clip $update $cmin $cmax]
-        set residual [f relaxed $command $capacitance]
-        incr iterations
-    }
-    return [result $capacitance 1 $iterations $residual]
+    return [dict merge [result $capacitance 1 $iterations $residual] [dict create relaxation $weight]]
 }
 
 proc ::elcouple::miller::newton {command cmin cmax start} {
@@ -361,8 +351,7 @@ proc ::elcouple::miller::solve {command cmin cmax grid {above error}} {
     if {$above ni {error outside}} {
         error "miller::solve: a case above Cmax is either an error or outside, not '$above'"
     }
-    set answer [dict create outside 0 side {} changes {} fp {} nr {} slope {} \
-        relaxed {} agreement {} agreement_relaxed {} ceff {}]
+    set answer [dict create outside 0 side {} changes {} fp {} nr {} slope {} agreement {} ceff {}]
 
     # Report a case below the bracket without solving it
     set lowValue [f solve $command $cmin]
@@ -386,29 +375,19 @@ proc ::elcouple::miller::solve {command cmin cmax grid {above error}} {
 
     dict set answer changes [dict get [scan $command [spanning solve $grid $cmin $cmax]] changes]
 
-    set plain [fixed_point $command $cmin $cmax $cmax]
+    set fixed [fixed_point $command $cmin $cmax $cmax]
     set nr [newton $command $cmin $cmax $cmax]
     if {![dict get $nr converged]} {
         error "miller::solve: Newton-Raphson did not converge in \[$cmin, $cmax\], last iterate [dict get $nr root] with f = [dict get $nr residual]"
     }
     set root [dict get $nr root]
     set gradient [slope $command $root $cmin $cmax]
-    dict set answer fp $plain
+    dict set answer fp $fixed
     dict set answer nr $nr
     dict set answer slope $gradient
     dict set answer ceff $root
-
-    if {[dict get $plain converged]} {
-        dict set answer agreement [expr {abs([dict get $plain root] - $root) / $root}]
-    }
-
-    # Relax the update where the plain map cannot settle
-    if {abs($gradient) >= 1 || ![dict get $plain converged]} {
-        set relief [relaxed $command $cmin $cmax $cmax $gradient]
-        dict set answer relaxed $relief
-        if {[dict get $relief converged]} {
-            dict set answer agreement_relaxed [expr {abs([dict get $relief root] - $root) / $root}]
-        }
+    if {[dict get $fixed converged]} {
+        dict set answer agreement [expr {abs([dict get $fixed root] - $root) / $root}]
     }
     return $answer
 }
@@ -467,23 +446,32 @@ proc ::elcouple::miller::Norm {residuals capacitances} {
     return $largest
 }
 
-# Fixed point that updates every net at once from the last iterate
+# Fixed point that updates every net at once from the last iterate, each net under-relaxed as
+# fixed_point does with a factor of its own, halved each time that net's residual changes sign.
+# The result's relaxation lists the factors of the last step.
 proc ::elcouple::miller::fixed_point_all {command cmins cmaxs start} {
     variable limit
     set capacitances [Box fixed_point_all $cmins $cmaxs $start]
     set residuals [Residuals fixed_point_all $command $capacitances $cmins $cmaxs]
+    set previous $residuals
+    set weights [lrepeat [llength $capacitances] 1.0]
     set iterations 0
     while {![AllConverged $residuals $capacitances]} {
         if {$iterations == [dict get $limit fixed_point]} {
-            return [result $capacitances 0 $iterations $residuals]
+            return [dict merge [result $capacitances 0 $iterations $residuals] [dict create relaxation $weights]]
         }
-        set capacitances [lmap capacitance $capacitances residual $residuals cmin $cmins cmax $cmaxs {
-            clip [expr {$capacitance + $residual}] $cmin $cmax
+        set weights [lmap weight $weights residual $residuals before $previous {
+            expr {$residual * $before < 0 ? $weight / 2.0 : $weight}
         }]
+        set capacitances [lmap capacitance $capacitances residual $residuals weight $weights \
+                cmin $cmins cmax $cmaxs {
+            clip [expr {$capacitance + $weight * $residual}] $cmin $cmax
+        }]
+        set previous $residuals
         set residuals [Residuals fixed_point_all $command $capacitances $cmins $cmaxs]
         incr iterations
     }
-    return [result $capacitances 1 $iterations $residuals]
+    return [dict merge [result $capacitances 1 $iterations $residuals] [dict create relaxation $weights]]
 }
 
 # Solve A x = b by Gaussian elimination with partial pivoting

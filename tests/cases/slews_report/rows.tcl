@@ -17,7 +17,7 @@ dict set base single {
     error_0x_pct -10.000 fixed_1x_ps 198.000 error_1x_pct -1.000 fixed_2x_ps 220.000 error_2x_pct 10.000
     beta -0.10000 one_minus_beta 1.10000 one_minus_beta_lo -1.0 one_minus_beta_hi 3.0
     start_offset_mv 7.200 start_term_ff 0.0001 ceff_ff 166.0000 cmin_ff 1.0000 cmax_ff 280.0000
-    fp_iterations 9 fp_converged 1 nr_iterations 3 slope -0.2000 agreement_pct 0.000500
+    fp_iterations 9 fp_converged 1 fp_relaxation 1 nr_iterations 3 slope -0.2000 agreement_pct 0.000500
     decoupled_ps 202.000 interpolated_ps 202.400 error_pct 1.000 interpolated_error_pct 1.200
     bound_ps 10.000 error_over_bound 0.2000 plain_outside 0 plain_ceff_ff 166.0001
     plain_decoupled_ps 204.000 plain_error_pct 2.000
@@ -26,14 +26,14 @@ dict set base single {
     slew_lower_one_minus_beta 1.20000 slew_lower_one_minus_beta_lo -4 slew_lower_one_minus_beta_hi 6
     slew_lower_start_offset_mv 5.000 slew_lower_start_term_ff 0.0001 slew_lower_ceff_ff 172.0000
     slew_lower_cmin_ff 1.0000 slew_lower_cmax_ff 280.0000 slew_lower_fp_iterations 8
-    slew_lower_fp_converged 1 slew_lower_nr_iterations 3 slew_lower_agreement_pct 0.000400
+    slew_lower_fp_converged 1 slew_lower_fp_relaxation 1 slew_lower_nr_iterations 3 slew_lower_agreement_pct 0.000400
     slew_lower_plain_outside 0 slew_lower_plain_ceff_ff 172.0001
     slew_upper_class quiet slew_upper_model_offset_pct 0.500 slew_upper_recross_margin_pct 50.000
     slew_upper_aggressor_end_window 1.3000 slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_by_coupling 0
     slew_upper_one_minus_beta 0.90000 slew_upper_one_minus_beta_lo -0.25 slew_upper_one_minus_beta_hi 2.25
     slew_upper_start_offset_mv 9.000 slew_upper_start_term_ff 0.0002 slew_upper_ceff_ff 154.0000
     slew_upper_cmin_ff 1.0000 slew_upper_cmax_ff 280.0000 slew_upper_fp_iterations 12
-    slew_upper_fp_converged 1 slew_upper_nr_iterations 4 slew_upper_agreement_pct 0.000600
+    slew_upper_fp_converged 1 slew_upper_fp_relaxation 1 slew_upper_nr_iterations 4 slew_upper_agreement_pct 0.000600
     slew_upper_plain_outside 0 slew_upper_plain_ceff_ff 154.0001
     slew_class quiet slew_outside 0 coupled_slew_ps 150.000 fixed_0x_slew_ps 120.000
     error_0x_slew_pct -20.000 fixed_1x_slew_ps 148.000 error_1x_slew_pct -1.333
@@ -54,7 +54,7 @@ dict set base aggressors {
     coupled_ps 350.000 coupled_first_ps 350.000 fixed_0x_ps 131.000 error_0x_pct -62.571
     fixed_1x_ps 351.000 error_1x_pct 0.286 fixed_2x_ps 567.000 error_2x_pct 62.000
     one_minus_beta_lo -1.0 one_minus_beta_hi 3.0 start_offset_mv 0.000 start_term_ff 0.0000
-    ceff_ff 115.0000 cmin_ff 1.0000 cmax_ff 332.0000 fp_iterations 2 fp_converged 1 nr_iterations 2
+    ceff_ff 115.0000 cmin_ff 1.0000 cmax_ff 332.0000 fp_iterations 2 fp_converged 1 fp_relaxation 1 nr_iterations 2
     slope 0.0000 agreement_pct 0.000000 decoupled_ps 351.000 interpolated_ps 351.000 error_pct 0.286
     interpolated_error_pct 0.286 bound_ps 17.500 error_over_bound 0.0571 plain_outside 0
     plain_ceff_ff 115.0000 plain_decoupled_ps 351.000 plain_error_pct 0.286
@@ -63,14 +63,14 @@ dict set base aggressors {
     slew_lower_one_minus_beta {1.10000 0.95000} slew_lower_one_minus_beta_lo -4 slew_lower_one_minus_beta_hi 6
     slew_lower_start_offset_mv 0.000 slew_lower_start_term_ff 0.0000 slew_lower_ceff_ff 120.0000
     slew_lower_cmin_ff 1.0000 slew_lower_cmax_ff 332.0000 slew_lower_fp_iterations 4
-    slew_lower_fp_converged 1 slew_lower_nr_iterations 2 slew_lower_agreement_pct 0.000100
+    slew_lower_fp_converged 1 slew_lower_fp_relaxation 1 slew_lower_nr_iterations 2 slew_lower_agreement_pct 0.000100
     slew_lower_plain_outside 0 slew_lower_plain_ceff_ff 120.0000
     slew_upper_class quiet slew_upper_model_offset_pct 0.000 slew_upper_recross_margin_pct 50.000
     slew_upper_aggressor_end_window {3.2000 3.4000} slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_by_coupling 0
     slew_upper_one_minus_beta {0.90000 1.05000} slew_upper_one_minus_beta_lo -0.25
     slew_upper_one_minus_beta_hi 2.25 slew_upper_start_offset_mv 0.000 slew_upper_start_term_ff 0.0000
     slew_upper_ceff_ff 110.0000 slew_upper_cmin_ff 1.0000 slew_upper_cmax_ff 332.0000
-    slew_upper_fp_iterations 6 slew_upper_fp_converged 1 slew_upper_nr_iterations 3
+    slew_upper_fp_iterations 6 slew_upper_fp_converged 1 slew_upper_fp_relaxation 1 slew_upper_nr_iterations 3
     slew_upper_agreement_pct 0.000200 slew_upper_plain_outside 0 slew_upper_plain_ceff_ff 110.0000
     slew_class quiet slew_outside 0 coupled_slew_ps 400.000 fixed_0x_slew_ps 160.000
     error_0x_slew_pct -60.000 fixed_1x_slew_ps 404.000 error_1x_slew_pct 1.000
@@ -88,7 +88,7 @@ dict set base drivers {
     fixed_0x_ps 224.000 error_0x_pct -14.504 fixed_1x_ps 284.000 error_1x_pct 8.397
     fixed_2x_ps 344.000 error_2x_pct 31.298 one_minus_beta 0.63833 one_minus_beta_lo -1.0
     one_minus_beta_hi 3.0 start_offset_mv 0.000 start_term_ff 0.0000 ceff_ff 150.0000
-    fp_ceff_ff 150.0002 cmin_ff 7.0000 cmax_ff 358.0000 fp_iterations 5 fp_converged 1 nr_iterations 3
+    fp_ceff_ff 150.0002 cmin_ff 7.0000 cmax_ff 358.0000 fp_iterations 5 fp_converged 1 fp_relaxation 1 nr_iterations 3
     solver_agreement_pct 0.000100 decoupled_ps 262.500 interpolated_ps 262.400 error_pct 0.191
     interpolated_error_pct 0.153 bound_ps 13.100 error_over_bound 0.0382
     slew_lower_class quiet slew_lower_model_offset_pct 0.000 slew_lower_recross_margin_pct 40.000
@@ -96,13 +96,13 @@ dict set base drivers {
     slew_lower_one_minus_beta 0.70000 slew_lower_one_minus_beta_lo -4 slew_lower_one_minus_beta_hi 6
     slew_lower_start_offset_mv 0.000 slew_lower_start_term_ff 0.0000 slew_lower_ceff_ff 156.0000
     slew_lower_cmin_ff 7.0000 slew_lower_cmax_ff 358.0000 slew_lower_fp_iterations 5
-    slew_lower_fp_converged 1 slew_lower_nr_iterations 3 slew_lower_agreement_pct 0.000100
+    slew_lower_fp_converged 1 slew_lower_fp_relaxation 1 slew_lower_nr_iterations 3 slew_lower_agreement_pct 0.000100
     slew_upper_class quiet slew_upper_model_offset_pct 0.000 slew_upper_recross_margin_pct 40.000
     slew_upper_aggressor_end_window 16.0000 slew_upper_roots 1 slew_upper_outside 0 slew_upper_crossed_by_coupling 0
     slew_upper_one_minus_beta 0.60000 slew_upper_one_minus_beta_lo -0.25 slew_upper_one_minus_beta_hi 2.25
     slew_upper_start_offset_mv 0.000 slew_upper_start_term_ff 0.0000 slew_upper_ceff_ff 147.0000
     slew_upper_cmin_ff 7.0000 slew_upper_cmax_ff 358.0000 slew_upper_fp_iterations 7
-    slew_upper_fp_converged 1 slew_upper_nr_iterations 4 slew_upper_agreement_pct 0.000200
+    slew_upper_fp_converged 1 slew_upper_fp_relaxation 1 slew_upper_nr_iterations 4 slew_upper_agreement_pct 0.000200
     slew_class quiet slew_outside 0 coupled_slew_ps 300.000 fixed_0x_slew_ps 255.000
     error_0x_slew_pct -15.000 fixed_1x_slew_ps 327.000 error_1x_slew_pct 9.000
     fixed_2x_slew_ps 399.000 error_2x_slew_pct 33.000 decoupled_slew_ps 303.000

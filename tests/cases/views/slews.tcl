@@ -10,7 +10,7 @@ namespace eval ::slewFixture {
     variable threshold {
         class quiet model_offset_pct 0.300 recross_margin_pct 50.000 roots 1 outside 0 crossed_by_coupling 0
         start_offset_mv 3.6 start_term_ff 0.0000 ceff_ff 160.0000 cmin_ff 1.0000 cmax_ff 280.0000
-        fp_iterations 6 fp_converged 1 nr_iterations 2 agreement_pct 0.000500
+        fp_iterations 6 fp_converged 1 fp_relaxation 1 nr_iterations 2 agreement_pct 0.000500
         plain_outside 0 plain_ceff_ff 160.0000
     }
     variable whole {

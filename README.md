@@ -21,11 +21,11 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 
 | path | content |
 |---|---|
-| `build/tt_025C_1v80/csv/CELL.csv` | every case with its net, the class from the model beside the class its coupled run would give (`measured_class`), the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts, g', the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error; then the same solve at each slew threshold (`slew_lower_*` and `slew_upper_*`: class, factor and bounds, Ceff, both iteration counts, solver agreement, plain Ceff), the slew's class, the coupled, decoupled (simulated and interpolated), plain and fixed-factor slews with their errors; the columns `unwritten` and `slew_unwritten` say why a row carries no decoupled delay or slew |
+| `build/tt_025C_1v80/csv/CELL.csv` | every case with its net, the class from the model beside the class its coupled run would give (`measured_class`), the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts with the fixed point's last relaxation factor (`fp_relaxation`), g', the fixed point's disagreement with Newton-Raphson, the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error; then the same solve at each slew threshold (`slew_lower_*` and `slew_upper_*`: class, factor and bounds, Ceff, both iteration counts, relaxation factor, solver agreement, plain Ceff), the slew's class, the coupled, decoupled (simulated and interpolated), plain and fixed-factor slews with their errors; the columns `unwritten` and `slew_unwritten` say why a row carries no decoupled delay or slew |
 | `build/tt_025C_1v80/plots/*.svg` | decoupled against coupled delay and slew over every validation point, coloured by class, and the error histograms of delays and slews with the fixed factors, drawn by gnuplot; a run with development points also draws delay against aggressor arrival for each net |
 | `build/tt_025C_1v80/reports/CELL.txt` | the nets, the share of each class, how often the model's class differs from the coupled run's, the worst error of each class and of each validation net, the validity of the method by net region, and the solver figures, with the command, date and revision of the run |
 | `build/tt_025C_1v80/csv/CELL.aggressors.csv` | every case of a victim with several aggressors: each aggressor's Cx, arrival, slew, direction and `1 - beta`, with the same class, solver and delay columns |
-| `build/tt_025C_1v80/csv/drivers.csv` | one row per net of each case of a driver study: its cell, edge and input skew, its neighbours, class, Ceff and the factor of each neighbour, both solvers' iteration counts for the case, and the decoupled, coupled and fixed-factor delays |
+| `build/tt_025C_1v80/csv/drivers.csv` | one row per net of each case of a driver study: its cell, edge and input skew, its neighbours, class, Ceff and the factor of each neighbour, both solvers' iteration counts for the case, the net's last relaxation factor and its fixed point's disagreement with Newton-Raphson, and the decoupled, coupled and fixed-factor delays |
 | `build/tt_025C_1v80/reports/CELL.aggressors.txt`, `reports/drivers.txt` | the victims or studies, class shares, the worst quiet error of each victim or of each net on its own, and both solvers' iteration counts |
 | `build/tt_025C_1v80/plots/CELL_aggressors_decoupled_vs_coupled.svg`, `plots/drivers_STUDY_iterations.svg` | decoupled against coupled delay of the victims with several aggressors, and the iteration counts of the fixed point and Newton-Raphson side by side for each driver study |
 | `build/tt_025C_1v80/couple/` | the couple stage's own record of every case, which the views and the benches read |
@@ -53,11 +53,12 @@ KIND is `single`, `aggressors` or `drivers` for delays and `slews`, `aggressor_s
 | `listed_class_mismatches` | validation cases whose class, from the bench's own model or as written, differs from the study's committed class list, 0 |
 | `factors_out_of_bounds` | factors 1 - beta at the root, never clipped, that lie outside their charge bounds, 0 |
 | `cases_outside_bracket` | cases whose f has no root in [Cmin, Cmax], 0 |
-| `solver_disagreement_pct` | largest disagreement between converged solvers, at most 0.1% |
+| `solver_disagreement_pct` | largest disagreement of a converged fixed point's Ceff from Newton-Raphson's, at most 0.1% |
+| `fixed_point_misses` | solves of the written validation cases, at the delay threshold and at both slew thresholds wherever f has a root, where the fixed point does not converge or ends more than 0.1% from Newton-Raphson's Ceff, 0 (each miss is named) |
 | `quiet_slew_error_over_bound`, `quiet_slew_unjudged_points`, `rise_quiet_slew_points`, `fall_quiet_slew_points`, `slew_withheld` | the same figures for the decoupled slew, whose class is quiet only where the classes at both slew thresholds are, with the same bound on the coupled slew |
 | `slew_lower_factors_out_of_bounds`, `slew_upper_factors_out_of_bounds` | factors 1 - beta at each slew threshold outside their charge bounds ([-4, 6] at the threshold reached first, [-0.25, 2.25] at the last), 0 |
 | `slew_lower_cases_outside_bracket`, `slew_upper_cases_outside_bracket` | cases at each slew threshold whose f has no root in [Cmin, Cmax], 0, apart from those that the coupling alone carries to the threshold, which are printed as `slew_lower_crossed_by_coupling` and `slew_upper_crossed_by_coupling` |
-| `slew_lower_solver_disagreement_pct`, `slew_upper_solver_disagreement_pct` | largest disagreement between converged solvers at each slew threshold, at most 0.1% |
+| `slew_lower_solver_disagreement_pct`, `slew_upper_solver_disagreement_pct` | the same disagreement at each slew threshold, at most 0.1% |
 | `slew_lower_listed_class_mismatches`, `slew_upper_listed_class_mismatches` | validation cases whose class at that slew threshold differs from the committed class list, 0 |
 
 Before it simulates, each bench holds the written cases and the couple stage's record to the study's CI plan: every planned case once, with its slew, direction and arrival, and no other case. The cases of an item that `signoff/pending` lists as left out, by cell or study, corner and edge, are judged apart on the values that the couple stage recorded, and their worst error is printed as `left_out_quiet_worst_error_pct`. A `[[spec]]` row holds that figure to the error that the pending row quotes, so the row is changed when the figure moves and removed when the item passes.
@@ -66,7 +67,7 @@ The class list of each study (`studies/*.classes.csv`) is written by `tclsh stud
 
 The benches of several aggressors (`signoff/aggressors_bench.tcl`, one per cell) and of the driver studies (`signoff/drivers_bench.tcl`) do the same for their own tables: they check every written victim or net against its study, rebuild the reference decks on the models and netlist that `signoff` supplies, decide classes from their own model and judge every written value. Their `[[spec]]` rows hold the same figures, every aggressor's `1 - beta` against its own bounds, the quiet points of each driver study on each edge (at least 1), its cases outside the bracket (0) and the cases where Newton-Raphson did not converge (0). A driven net whose model moves a neighbour by more than VDD inside its window lies outside the charge bounds' assumption, so it takes the class `overswing` and its factors are printed apart as `overswing_factors`. The driver bench prints each net's worst quiet error on its own, and both solvers' iteration counts.
 
-Nine planted faults (`tests/faults/`), in twelve fault entries, must each turn one of these rows into a failure: a flipped aggressor sign (on lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_isobufsrckapwr_16 and the level shifter), the delay factor taken at a slew threshold, a start term four times too large, only the first of several aggressors counted, a driven neighbour taken without the glitch its neighbours put on it, an overlap class widened to two windows (caught by the class list), the written values of every rising row blanked (caught by the count of withheld values), the Ceff of the two slew thresholds swapped when the decoupled slew is formed (caught by the slew error), and LOWLVPWR and VPWR swapped in the level shifter's decks (caught by X's high level, below). What is not met or not built yet stands in `signoff/pending`, which CI prints.
+Ten planted faults (`tests/faults/`), in thirteen fault entries, must each turn one of these rows into a failure: a flipped aggressor sign (on lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_isobufsrckapwr_16 and the level shifter), the delay factor taken at a slew threshold, a start term four times too large, only the first of several aggressors counted, a driven neighbour taken without the glitch its neighbours put on it, an overlap class widened to two windows (caught by the class list), the written values of every rising row blanked (caught by the count of withheld values), the Ceff of the two slew thresholds swapped when the decoupled slew is formed (caught by the slew error), the fixed point's factor held at 1 (caught by the count of fixed points that miss), and LOWLVPWR and VPWR swapped in the level shifter's decks (caught by X's high level, below). What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 CI (`.ci/run`) reads the last line of `build/signoff-elcouple.log` and `build/signoff-elcouple_lowlv.log` and fails unless each is `SIGNOFF PASS`, or `SIGNOFF OPEN` while every row of `signoff/pending` may stand. A missing log or a last line that is no verdict of that configuration fails CI too. A row may stand when its key starts with `plan:` or `tests:` (the project's own rows), when it leaves a cell or corner out of the Liberty in signoff's own form (`NAME:liberty:CELL/CORNER/present` or `NAME:liberty:CORNER/present`, with NAME `elcouple` or `elcouple_lowlv`), or when it names a configuration and its reason starts with `tool:`, unless it could cover an accuracy gate (a `spec` row on delay, bounds or solvers, or the `reference` and `arcs` checks), which never stands on the list. A key names a configuration when its NAME, the part before the first colon, can match a configuration's name with `*` read as signoff reads it, so `elc*:spec` counts. Every other row fails CI, because a row under a configuration's name turns a failed check into `SIGNOFF OPEN`, which exits 0.
 
@@ -201,7 +202,7 @@ The victim's start ts is extrapolated from the 20% and 80% crossings of the deco
 
     Ceff = Cv + (1 - beta) Cx - (Cv + Cx) V0 / dVv
 
-where V0 is the glitch model's offset at ts. The last term is the CSV's `start_term_ff`. The plain decoupling approximation, without that term, is solved on every case of one aggressor and of several aggressors too, and its error is reported beside the corrected one. Nets driven by cells are solved with the start term only, so the driver tables and report have no plain columns. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds on 1 - beta, which for one aggressor at 50% are [-1, 3], so Ceff lies in [Cv - Cx, Cv + 3 Cx] (never below 1 fF). The final decoupled delays, corrected and plain, are simulated once more at their converged Ceff.
+where V0 is the glitch model's offset at ts. The last term is the CSV's `start_term_ff`. The plain decoupling approximation, without that term, is solved on every case of one aggressor and of several aggressors too, and its error is reported beside the corrected one. Nets driven by cells are solved with the start term only, so the driver tables and report have no plain columns. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds on 1 - beta, which for one aggressor at 50% are [-1, 3], so Ceff lies in [Cv - Cx, Cv + 3 Cx] (never below 1 fF). The fixed point updates C by w (g(C) - C), with w starting at 1 and halved each time the residual changes sign, so it also settles where g' at the root lies below -1. Newton-Raphson takes g' by central difference, and its Ceff is the one written. Both stop when the residual is below 1e-5 C, and the fixed point must reach Newton-Raphson's Ceff within 0.1%. The final decoupled delays, corrected and plain, are simulated once more at their converged Ceff.
 
 ## How a slew is solved
 
