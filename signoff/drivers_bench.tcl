@@ -251,7 +251,7 @@ dict for {id answer} $solved {
             $fixed $newton [dict get $model agreement]]
 
         # Judge the slew on its classes at both thresholds, and keep the root of each, where the
-        # agreement is that of whichever second solver converged, as the record keeps it
+        # agreement is the fixed point's where it converged, as the record keeps it
         set slewModel [dict get $model slews]
         set slewClass [slew_class_of [dict get $context levels] $slewModel]
         lappend slewPoints [slew_point $key $edge ${study}_$net $slewClass [dict get $model measured_class] \
@@ -260,9 +260,10 @@ dict for {id answer} $solved {
         foreach threshold {lower upper} {
             set each [dict get $slewModel $threshold]
             set solution [dict get $each solution]
-            set agreement [expr {[dict get $solution outside] ? "" : [::elcouple::couple::agreement $solution]}]
+            set settled [expr {![dict get $solution outside] && [dict get $solution fp converged]}]
+            set agreement [expr {$settled ? [dict get $solution agreement] : ""}]
             set slewRoot [root $edge $study.$net $point [dict get $each class] $neighbours \
-                $solution [expr {$agreement ne ""}] 1 $agreement]
+                $solution $settled 1 $agreement]
             dict set slewRoot crossed_by_coupling [dict get $each crossed]
             dict lappend slewRoots $threshold $slewRoot
             dict set thresholdClasses $threshold $key [list [dict get $each class] [dict get $row slew_${threshold}_class]]
