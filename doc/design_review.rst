@@ -22,8 +22,8 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
    * - R2
      - Where the slope g' of the map is 1 or more in size the plain fixed point alternates between the bracket ends, and a stop on the step leaves too much error near g' = 0.95.
      - high
-     - The stop is on the residual (1e-5 C), and g' is reported for every case. The fixed point is under-relaxed, its factor halved each time the residual changes sign, and must reach Newton-Raphson's Ceff within 0.1%. Near g' = +1 it can still stop at its 60 iterations.
-     - miller-6.1 to miller-6.6 (slopes -0.5, -0.95, -3 and +0.95), miller-10.3 to miller-10.8 (counts at the limit), miller-14.1 to miller-14.6; the solvers and ``*_fixed_point`` rows of ``signoff/elcouple.toml``
+     - The stop is on the residual (1e-5 C), and g' is reported for every case. The fixed point is under-relaxed, its factor halved each time the residual changes sign and doubled back once it keeps its sign, and must reach Newton-Raphson's Ceff within 0.1%. Near g' = +1 it can still stop at its 60 iterations.
+     - miller-6.1 to miller-6.6 (slopes -0.5, -0.95, -3 and +0.95), miller-10.3 to miller-10.8 (counts at the limit), miller-14.1 to miller-14.7, miller-15.1 to miller-15.4, drivers-3.2 and drivers-3.7 to drivers-3.11; the solvers and ``*_fixed_point`` rows of ``signoff/elcouple.toml``
    * - R3
      - A late opposite aggressor pulls the victim back below 50% after its first crossing, and a weak victim with a sharp aggressor gives f several roots.
      - high
@@ -252,10 +252,10 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
      - A small study of one short net, one victim with two aggressors and a two-net driver study runs the stage at CI scope in the unit tests. ``bin/elcouple`` exits non-zero, naming the table, when a table that its scope plans has no rows. The small study found a driven net (duo.n1) that the model calls quiet at 2.30 of the bound, which stays in as a listed miss.
      - stage-1.1 to stage-1.8, stage-2.1, stage-2.2, elcouple-4.1, elcouple-4.2; ``tests:stage-1.7``
    * - U1
-     - The fixed point stopped unconverged where g' < -1, and its stand-in took g' from Newton-Raphson's root.
+     - The fixed point stopped unconverged where g' < -1, and its stand-in used Newton-Raphson's slope.
      - high
-     - The fixed point halves its relaxation factor at each sign change of the residual.
-     - ``*_fixed_point`` rows; fault ``fixed_point_plain``; miller-14.1 to miller-14.6
+     - Its factor is halved when the residual changes sign and restored as it settles.
+     - ``*_fixed_point`` rows, fault ``fixed_point_plain``, miller-15.1 to miller-15.4, drivers-3.11
 
 CI budget
 ---------

@@ -87,7 +87,7 @@ Solvers
 
 The fixed point and Newton-Raphson both start at Cmax and stay on the bracket [Cmin, Cmax]. Both stop when the residual is below 1e-5 C, and the fixed point must reach Newton-Raphson's Ceff within 0.1%. Newton-Raphson takes g' by central difference over 0.5% of C, and its Ceff is the one written. Before solving, f is scanned over the F grid inside the bracket, and a case whose f changes sign more than once goes to its own class.
 
-The fixed point is the paper's map under-relaxed, C + w (g(C) - C), with w starting at 1 and halved each time the residual changes sign. The plain update C = g(C) swings ever wider round a root where g' lies below -1, which fast same-direction aggressors give (g' of -1.2 to -2.3 on the CI nets). Each halving moves the step's gain 1 + w (g' - 1) halfway to 1, so after a few the gain lies between 0 and 1 and the iterate closes on the root from one side. The factor comes from the signs of the residuals alone and takes nothing from Newton-Raphson. The CSV gives the last factor as ``fp_relaxation``, both iteration counts, g' at the root as ``slope`` and the fixed point's disagreement as ``agreement_pct``.
+The fixed point is the paper's map under-relaxed, C + w (g(C) - C), with w starting at 1, halved each time the residual changes sign and doubled back toward 1, never past it, once the residual has kept its sign for two steps. The plain update C = g(C) swings ever wider round a root where g' lies below -1, which fast same-direction aggressors give (g' of -1.2 to -2.3 on the CI nets). Each halving moves the step's gain 1 + w (g' - 1) halfway to 1, so after a few the gain lies between 0 and 1 and the iterate closes on the root from one side. The factor comes from the signs of the residuals alone and takes nothing from Newton-Raphson. Where g' lies just below +1 the residual never changes sign, and the fixed point can still stop at its 60 iterations short of the root. The CSV gives the last factor as ``fp_relaxation``, both iteration counts, g' at the root as ``slope`` and the fixed point's disagreement as ``agreement_pct``.
 
 Newton-Raphson keeps a bracket around the root and bisects when its step would leave it. On the first release's nets (Cv 150 fF, Cx 40 fF) a fast same-direction aggressor lay wholly inside [ts, tth] at every load, so the factor sat on its lower bound, g was flat at Cmin and the root lay exactly on the bracket's lower end. Every Newton step then landed on Cmin, was taken as leaving the bracket, and was replaced by a bisection, so the solve took 18 iterations (five development cases with 40 ps same-direction aggressors, against a median of 1 to 2, in ``bin/elcouple datasheet`` at commit c999c5f). A step that reaches a bracket end where f is already within the stop now takes that end. Replayed through the changed solver, those 600 solves took at most 7 iterations and no root moved by more than 1e-5 of itself. miller-13.1 holds the case.
 
@@ -557,7 +557,7 @@ Each net has one Ceff. The aggressor that net i sees from net j is net j's own d
 
 A neighbour is driven through its own wire, so it does not hold its level while the victim moves. Until the neighbour starts its own edge, its waveform therefore also carries the glitch that its own neighbours' decoupled waveforms (the victim's among them) put on it, through its driver's holding resistance before its edge plus its Rv, against its Cv plus the sum of its Cx. That is the circuit of the paper's Section 4, applied to the neighbour. Only their change before the neighbour's start is taken, because from then on the neighbour's own waveform, at a Ceff that already holds their pull, takes over. A neighbour's change over the victim's window is never clipped. Where it exceeds one swing, the charge bounds do not hold, and the net takes the overswing class. On every case of both driver studies, development and validation, the largest change was 0.995 of VDD (working tree of this change, base de60c39).
 
-The map of every net is evaluated at once, with each net's g held to its bracket, so a net whose start term lifts g past Cmax rests there while the others converge, and is reported outside the model. The fixed point updates every net from the last iterate, each under-relaxed as a single net is, with its own factor halved each time its own residual changes sign. Newton-Raphson solves all nets together with a Jacobian of forward differences (0.5% of each Ceff, toward the inside of its bracket), and halves a step that does not reduce the largest relative residual, up to ten times. Where ten halvings do not help, because a kink of the piecewise-linear g leaves the step no descent, it takes the plain update for that iteration. Both start from every net's Cv plus the sum of its Cx and stop when every residual is below 1e-5 of its Ceff. The fixed point stops unconverged after 60 iterations. Newton-Raphson, where it does not converge in 20, starts once more from every net's Cmax, and the iterations of both starts are counted, so its limit is 40.
+The map of every net is evaluated at once, with each net's g held to its bracket, so a net whose start term lifts g past Cmax rests there while the others converge, and is reported outside the model. The fixed point updates every net from the last iterate, each under-relaxed as a single net is, with a factor of its own taken from its own residuals. The doubling matters most here, because swings that a neighbour causes also halve a net's factor, which would otherwise stay far below what the net needs. The count of two steps was the first one tried on the development cases of both driver studies, where every case converged, and it was kept. Newton-Raphson solves all nets together with a Jacobian of forward differences (0.5% of each Ceff, toward the inside of its bracket), and halves a step that does not reduce the largest relative residual, up to ten times. Where ten halvings do not help, because a kink of the piecewise-linear g leaves the step no descent, it takes the plain update for that iteration. Both start from every net's Cv plus the sum of its Cx and stop when every residual is below 1e-5 of its Ceff. The fixed point stops unconverged after 60 iterations. Newton-Raphson, where it does not converge in 20, starts once more from every net's Cmax, and the iterations of both starts are counted, so its limit is 40.
 
 Each net is then decided from the model with its neighbours held at the Newton-Raphson solution: the summed start offset, the roots of its own f, the recrossing margin and where each neighbour reaches 95% in its window. A net also joins the non-zero start class when its factor from one neighbour is 0.1 or more in size and that neighbour starts its own edge before the net's threshold crossing with a model offset above 3.5% of VDD, because a neighbour's waveform from its table starts at the rail. The decoupled delay of each net is simulated once more at its Ceff.
 

@@ -210,19 +210,22 @@ test drivers-3.1 {both solvers reach the hand root of two linear nets, Newton-Ra
         [near [lindex [dict get $nr root] 1] 60e-15 1e-6]
 } -result {1 1 1 1 1 1 1}
 
-test drivers-3.2 {a net of slope past -1 converges in both solvers to the same roots, its factor halved to 0.25} -body {
-    # The second net starts on its root and its residual stays 0, so its factor is never halved
+test drivers-3.2 {a net of slope past -1 converges in both solvers to the same roots, its factor halved to 0.25 and ending there} -body {
+    # The first net's factor cycles through 0.25, 0.25 and 0.5, because the doubled step of 0.5
+    # changes its sign again. The second net starts on its root and its residual stays 0, so its
+    # factor stays 1.
     set fp [::elcouple::miller::fixed_point_all steep {1e-15 1e-15} {200e-15 200e-15} {100e-15 30e-15}]
     set nr [::elcouple::miller::newton_all steep {1e-15 1e-15} {200e-15 200e-15} {100e-15 30e-15}]
     list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] [dict get $nr converged] \
         [near [lindex [dict get $nr root] 0] 80e-15 1e-6] \
         [near [lindex [dict get $fp root] 0] [lindex [dict get $nr root] 0] 1e-3] \
         [near [lindex [dict get $fp root] 1] [lindex [dict get $nr root] 1] 1e-3]
-} -result {1 13 {0.25 1.0} 1 1 1 1}
+} -result {1 12 {0.25 1.0} 1 1 1 1}
 
 test drivers-3.7 {each net's factor is halved on its own sign changes alone, with the nets in both orders} -body {
-    # The net of slope -2 changes sign twice from 100 fF. The net of slope +0.5 falls toward its
-    # root from 100 fF without a sign change, though the other net's swings reach it.
+    # From 100 fF the net of slope -2 changes sign six times, and its factor swings between 0.125
+    # and 0.5 before it ends at 0.25. The net of slope +0.5 falls toward its root from 100 fF
+    # without a sign change, though the other net's swings reach it, so its factor stays 1.
     set answer {}
     foreach {map first second} {mixed 80e-15 60e-15 mixed_swapped 60e-15 80e-15} {
         set fp [::elcouple::miller::fixed_point_all $map {1e-15 1e-15} {200e-15 200e-15} {100e-15 100e-15}]
@@ -235,7 +238,9 @@ test drivers-3.7 {each net's factor is halved on its own sign changes alone, wit
 } -result {{1 {0.25 1.0} 1 1 1 1 1} {1 {1.0 0.25} 1 1 1 1 1}}
 
 test drivers-3.8 {a net of slope +0.95 leaves the joint fixed point unconverged at its limit, the other net halved and on its root} -body {
-    # The first net is left 70 fF * 0.95^60 = 3.2 fF above its root
+    # The first net is left 70 fF * 0.95^60 = 3.2 fF above its root, its factor 1 being the
+    # most the doubling gives. The second net reaches its root after two halvings and its
+    # residual drops to 0, which neither halves nor doubles its factor.
     set fp [::elcouple::miller::fixed_point_all slow {1e-15 1e-15} {200e-15 200e-15} {150e-15 70e-15}]
     set nr [::elcouple::miller::newton_all slow {1e-15 1e-15} {200e-15 200e-15} {150e-15 70e-15}]
     list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
@@ -268,6 +273,51 @@ test drivers-3.10 {each net's relaxation is the factor of its last step, also wh
     set fp [::elcouple::miller::fixed_point_all shallow {1e-15 1e-15} {200e-15 200e-15} [list [expr {80e-15 * (1 + 1e-5)}] 60e-15]]
     list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation]
 } -result {1 1 {1.0 1.0}}
+
+# Map of a net of slope +0.5 around 80 fF pushed by the whole swing of a net of slope -3
+# around 60 fF, which the first net does not push back
+proc pushed {capacitances} {
+    lassign $capacitances first second
+    list [expr {80e-15 + 0.5 * ($first - 80e-15) + ($second - 60e-15)}] \
+        [expr {60e-15 - 3.0 * ($second - 60e-15)}]
+}
+
+# Record each set of capacitances at which MAP is evaluated
+proc recorded {map capacitances} {
+    lappend ::evaluations $capacitances
+    return [{*}$map $capacitances]
+}
+
+# Factor of each step of one net, taken from the evaluations, so only right where g is not clipped
+proc netFactors {map net} {
+    set factors {}
+    foreach before [lrange $::evaluations 0 end-1] after [lrange $::evaluations 1 end] {
+        set residual [expr {[lindex [{*}$map $before] $net] - [lindex $before $net]}]
+        lappend factors [format %.6g [expr {([lindex $after $net] - [lindex $before $net]) / $residual}]]
+    }
+    return $factors
+}
+
+test drivers-3.11 {a net halved to 1/8 by its neighbour's swings doubles its factor back to 1 and converges, which it does not do within the limit without the doubling} -setup {
+    set saved $::elcouple::miller::recovery
+} -body {
+    # The first net starts on its root, so each sign change of its residual comes from the
+    # second net, which swings from 65 fF to 45 fF and 75 fF and lands on 60 fF. A recovery count
+    # past the iteration limit stands for the rule without the doubling, which leaves the first
+    # net's error shrinking by 1 - 0.5 / 8 a step.
+    set answer {}
+    foreach count [list $saved [expr {[dict get $::elcouple::miller::limit fixed_point] + 1}]] {
+        set ::elcouple::miller::recovery $count
+        set ::evaluations {}
+        set fp [::elcouple::miller::fixed_point_all [list recorded pushed] {1e-15 1e-15} {200e-15 200e-15} {80e-15 65e-15}]
+        lappend answer [list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
+            [lrange [netFactors pushed 0] 0 9] [format %.3f [expr {[lindex [dict get $fp root] 0] / 1e-15}]] \
+            [near [lindex [dict get $fp root] 1] 60e-15 1e-6]]
+    }
+    set answer
+} -cleanup {
+    set ::elcouple::miller::recovery $saved
+} -result {{1 16 {1.0 0.25} {1 0.5 0.25 0.125 0.125 0.25 0.25 0.5 0.5 1} 80.001 1} {0 60 {0.125 0.25} {1 0.5 0.25 0.125 0.125 0.125 0.125 0.125 0.125 0.125} 80.012 1}}
 
 test drivers-3.3 {the largest relative residual is picked in both orders} -body {
     list [::elcouple::miller::Norm {1e-15 3e-15} {1e-13 1e-13}] [::elcouple::miller::Norm {3e-15 1e-15} {1e-13 1e-13}] \

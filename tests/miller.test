@@ -361,14 +361,16 @@ test miller-6.2 {slope -3: the fixed point from Cmax converges in 3 iterations t
         [expr {[relative [dict get $fp root] $root] < 1e-5}] [expr {[dict get $answer agreement] < 1e-5}]
 } -result {1 1 3 1 1 1}
 
-test miller-6.3 {slope -0.95: the fixed point from Cmax converges in 5 iterations after one halving} -body {
+test miller-6.3 {slope -0.95: the fixed point from Cmax converges in 6 iterations, its factor halved, doubled back and halved again} -body {
+    # The first step is clipped to Cmin. Two steps of factor 0.5 keep the sign, so the factor is
+    # doubled to 1, whose step of gain -0.95 changes the sign and halves it back to 0.5.
     set g [list guarded $cmin $cmax [list linear $root -0.95]]
     set answer [::elcouple::miller::solve $g $cmin $cmax $grid]
     set fp [dict get $answer fp]
     list [expr {[relative [dict get $answer ceff] $root] < 1e-5}] \
         [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
         [expr {[relative [dict get $fp root] $root] < 1e-5}] [expr {[dict get $answer agreement] < 1e-3}]
-} -result {1 1 5 0.5 1 1}
+} -result {1 1 6 0.5 1 1}
 
 test miller-6.4 {slope +0.95: the residual stop leaves the root within 0.1%} -body {
     set g [list guarded $cmin $cmax [list linear $root 0.95]]
@@ -388,9 +390,9 @@ test miller-6.5 {slope +0.95: a step stop of 1e-4 would end more than 0.1% off} 
     expr {[relative $capacitance $root] > 1e-3}
 } -result 1
 
-test miller-6.6 {slope +0.95 from Cmax: the residual never changes sign, so the fixed point stops unconverged at its limit} -body {
-    # A limit of the solver: without a sign change the factor stays 1 and the error shrinks by
-    # only 0.95 a step, 90f * 0.95^60 = 4.1f after 60 steps
+test miller-6.6 {slope +0.95 from Cmax: the residual never changes sign and the factor is never doubled past 1, so the fixed point stops unconverged at its limit} -body {
+    # A limit of the solver that the doubling leaves in place: without a sign change the factor
+    # stays 1 and the error shrinks by only 0.95 a step, 90f * 0.95^60 = 4.1f after 60 steps
     set g [list guarded $cmin $cmax [list linear $root 0.95]]
     set answer [::elcouple::miller::solve $g $cmin $cmax $grid]
     list [expr {[relative [dict get $answer ceff] $root] < 1e-5}] \
@@ -571,22 +573,23 @@ test miller-10.4 {fixed point needing 61 iterations reports no convergence} -bod
 } -result {0 60}
 
 # Start below the root of a kink of slopes -3 and 0.9: the first step lands 3 times as far
-# above, the sign change halves the factor, and each later step shrinks the error by 0.95
+# above, and the sign change halves the factor for two steps that shrink the error by 0.95.
+# The factor is then doubled back to 1, and each later step shrinks the error by 0.9.
 proc kinkStart {count} {
     global root
-    set above [expr {[capStart $root 0.9 0.95 [expr {$count - 1}] 0.97] - $root}]
+    set above [expr {([capStart $root 0.9 0.9 [expr {$count - 3}] 0.97] - $root) / (0.95 * 0.95)}]
     return [expr {$root - $above / 3.0}]
 }
 
-test miller-10.5 {fixed point converging on its 60th iteration after one halving} -body {
+test miller-10.5 {fixed point converging on its 60th iteration after one halving and one doubling} -body {
     set fp [::elcouple::miller::fixed_point [list kinked $root -3 0.9] $cmin $cmax [kinkStart 60]]
     list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation]
-} -result {1 60 0.5}
+} -result {1 60 1.0}
 
-test miller-10.6 {fixed point needing 61 iterations after one halving reports no convergence} -body {
+test miller-10.6 {fixed point needing 61 iterations after one halving and one doubling reports no convergence} -body {
     set fp [::elcouple::miller::fixed_point [list kinked $root -3 0.9] $cmin $cmax [kinkStart 61]]
     list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation]
-} -result {0 60 0.5}
+} -result {0 60 1.0}
 
 test miller-10.7 {Newton converging on its 20th iteration} -body {
     set start [fF [expr {1002 + 0.97 * (1e-5 * 1002 / (1 - 1e-5)) / pow(0.82, 20)}]]
@@ -680,15 +683,17 @@ test miller-13.1 {Newton takes a root on Cmin, where g is flat at its lower boun
 
 puts "miller: under-relaxed fixed point"
 
-test miller-14.1 {the factor is halved on each sign change of the residual and never otherwise} -body {
-    # Start at 70f, so no step is clipped. Slope -2 keeps 0.25 once its gain 1 - 3w turns positive.
+test miller-14.1 {the factor is halved on each sign change of the residual and doubled after two steps of one sign, never past 1} -body {
+    # Start at 70f, so no step is clipped. On slope -2 the factor 0.25 gives a gain 1 - 3w of
+    # +0.25, so two steps later it is doubled to 0.5, whose gain of -0.5 changes the sign and
+    # halves it again. Slope 0.5 never changes sign, so its factor stays 1.
     set start [fF 70]
     lmap gain {-2 -3 0.5} {
         set inner [list linear $root $gain]
         set fp [traced $inner $cmin $cmax $start]
         list $gain [residualSigns $inner] [stepFactors $inner] [dict get $fp relaxation]
     }
-} -result {{-2 -+--------- {1 0.5 0.25 0.25 0.25 0.25 0.25 0.25 0.25 0.25} 0.25} {-3 -+-0 {1 0.5 0.25} 0.25} {0.5 --------------- {1 1 1 1 1 1 1 1 1 1 1 1 1 1} 1.0}}
+} -result {{-2 -+---+++---++ {1 0.5 0.25 0.25 0.5 0.25 0.25 0.5 0.25 0.25 0.5 0.25} 0.25} {-3 -+-0 {1 0.5 0.25} 0.25} {0.5 --------------- {1 1 1 1 1 1 1 1 1 1 1 1 1 1} 1.0}}
 
 test miller-14.2 {the fixed point evaluates g once at its start and once per iteration, so it takes no slope} -body {
     set maps [list [list linear $root -0.5] [list linear $root -3] [list linear $root -10] \
@@ -697,11 +702,12 @@ test miller-14.2 {the fixed point evaluates g once at its start and once per ite
         set fp [traced $inner $cmin $cmax $cmax]
         list [dict get $fp converged] [dict get $fp iterations] [llength $::evaluations]
     }
-} -result {{1 10 11} {1 3 4} {1 16 17} {1 39 40} {0 60 61}}
+} -result {{1 11 12} {1 3 4} {1 16 17} {1 18 19} {0 60 61}}
 
 test miller-14.3 {a kink of slopes -1.27 and +0.5 at the root converges from Cmax and from Cmin} -body {
     # Every run ends on the +0.5 side, where the stop |f| < 1e-5 C puts C within
-    # 1e-5 / (1 - 0.5) = 2e-5 of the root
+    # 1e-5 / (1 - 0.5) = 2e-5 of the root. The two runs that cross the kink halve the factor
+    # there and double it back to 1 after two steps on the +0.5 side.
     set answer {}
     foreach slopes {{0.5 -1.27} {-1.27 0.5}} {
         set inner [list guarded $cmin $cmax [list kinked $root {*}$slopes]]
@@ -714,7 +720,7 @@ test miller-14.3 {a kink of slopes -1.27 and +0.5 at the root converges from Cma
         }
     }
     set answer
-} -result {{1 39 0.5 1 1} {1 16 1.0 1 1} {1 17 1.0 1 1} {1 40 0.5 1 1}}
+} -result {{1 18 1.0 1 1} {1 16 1.0 1 1} {1 17 1.0 1 1} {1 19 1.0 1 1}}
 
 test miller-14.4 {a kink of slopes -1.27 and -0.5 at the root converges within 1e-5 from Cmax and from Cmin} -body {
     set answer {}
@@ -728,13 +734,14 @@ test miller-14.4 {a kink of slopes -1.27 and -0.5 at the root converges within 1
     set answer
 } -result {{1 1} {1 1} {1 1} {1 1}}
 
-test miller-14.5 {slope -10: the fixed point from Cmax converges after four halvings} -body {
+test miller-14.5 {slope -10: the fixed point from Cmax halves its factor four times, then swings between 1/16 and 1/8 and converges} -body {
+    # The last step, of 1/8, follows two steps of 1/16 that kept the sign
     set g [list guarded $cmin $cmax [list linear $root -10]]
     set answer [::elcouple::miller::solve $g $cmin $cmax $grid]
     set fp [dict get $answer fp]
     list [dict get $fp converged] [dict get $fp iterations] [dict get $fp relaxation] \
         [expr {[relative [dict get $fp root] $root] < 1e-5}] [expr {[dict get $answer agreement] < 1e-3}]
-} -result {1 16 0.0625 1 1}
+} -result {1 16 0.125 1 1}
 
 test miller-14.6 {the relaxation is the factor of the last step, also where that step changes the residual's sign} -body {
     # Slope -0.5 from 1e-5 above the root stops after one step of factor 1, whose residual
@@ -749,5 +756,38 @@ test miller-14.6 {the relaxation is the factor of the last step, also where that
     }
     set answer
 } -result {{1 1 1} {1 0.25 0.25}}
+
+test miller-14.7 {a kink of slopes +0.5 and -3 halves the factor on its one swing and doubles it back to 1 two steps later} -body {
+    # Start at 70f on the -3 side, so the first step of 1 lands at 30f on the +0.5 side and no
+    # step is clipped
+    set inner [list kinked $root 0.5 -3]
+    set fp [traced $inner $cmin $cmax [fF 70]]
+    list [residualSigns $inner] [stepFactors $inner] [dict get $fp converged] [dict get $fp iterations] \
+        [dict get $fp relaxation] [expr {[relative [dict get $fp root] $root] < 2e-5}]
+} -result {-+++++++++++++++++ {1 0.5 0.5 1 1 1 1 1 1 1 1 1 1 1 1 1 1} 1 17 1.0 1}
+
+puts "miller: factor of the next step"
+
+test miller-15.1 {one step of the same sign after a change keeps the factor and the second doubles it, for both signs} -body {
+    list $::elcouple::miller::recovery \
+        [::elcouple::miller::Relax 0.25 0 -2e-15 -1e-15] [::elcouple::miller::Relax 0.25 1 -2e-15 -1e-15] \
+        [::elcouple::miller::Relax 0.25 0 3e-15 1e-15] [::elcouple::miller::Relax 0.25 1 3e-15 1e-15]
+} -result {2 {0.25 1} {0.5 0} {0.25 1} {0.5 0}}
+
+test miller-15.2 {a factor is doubled up to 1 and never past it, while its count keeps rising} -body {
+    list [::elcouple::miller::Relax 0.5 1 -2e-15 -1e-15] [::elcouple::miller::Relax 1.0 1 -2e-15 -1e-15] \
+        [::elcouple::miller::Relax 1.0 5 2e-15 1e-15]
+} -result {{1.0 0} {1.0 2} {1.0 6}}
+
+test miller-15.3 {a sign change halves the factor whatever the count and resets the count, in both directions} -body {
+    list [::elcouple::miller::Relax 1.0 0 -1e-15 2e-15] [::elcouple::miller::Relax 0.5 1 1e-15 -2e-15] \
+        [::elcouple::miller::Relax 0.25 7 -3e-15 1e-15] [::elcouple::miller::Relax 0.125 2 3e-15 -1e-15]
+} -result {{0.5 0} {0.25 0} {0.125 0} {0.0625 0}}
+
+test miller-15.4 {a zero residual, now or before, neither halves nor doubles the factor nor counts the step} -body {
+    # A count of 1 that the step added to would reach 2 and double the factor
+    list [::elcouple::miller::Relax 0.25 1 0.0 -1e-15] [::elcouple::miller::Relax 0.25 1 2e-15 0.0] \
+        [::elcouple::miller::Relax 0.25 1 0 0] [::elcouple::miller::Relax 0.25 1 -0.0 1e-15]
+} -result {{0.25 1} {0.25 1} {0.25 1} {0.25 1}}
 
 cleanupTests

@@ -8,6 +8,9 @@ namespace eval ::elcouple::miller {
     variable spacing 0.005
     variable limit [dict create fixed_point 60 newton 20]
 
+    # Steps of one sign after which the fixed point doubles its factor back toward 1
+    variable recovery 2
+
     # Largest share by which the fixed point's Ceff may differ from Newton-Raphson's
     variable agreement 0.001
 }
@@ -199,14 +202,30 @@ proc ::elcouple::miller::result {root converged iterations residual} {
         iterations $iterations residual $residual]
 }
 
-# Fixed point of the map, under-relaxed: C + w (g(C) - C), with w starting at 1 and halved each
-# time the residual changes sign
+# Factor of the next step of the fixed point, from its last two residuals
+#
+# The factor is halved where the residual changed sign, and doubled back toward 1 once the
+# residual has kept its sign for the recovery count of steps. KEPT counts those steps, and the
+# factor and the new count are returned.
+proc ::elcouple::miller::Relax {weight kept residual previous} {
+    variable recovery
+    if {$residual * $previous < 0} {
+        return [list [expr {$weight / 2.0}] 0]
+    }
+    if {$residual * $previous > 0 && [incr kept] >= $recovery && $weight < 1.0} {
+        return [list [expr {$weight * 2.0}] 0]
+    }
+    return [list $weight $kept]
+}
+
+# Fixed point of the map, under-relaxed: C + w (g(C) - C), with w from Relax
 #
 # Where g' at the root lies below -1 the plain update C = g(C) swings ever further round the
-# root. Each halving moves the step's gain 1 + w (g' - 1) up by half the way to 1, so after a
-# few the gain lies between 0 and 1 and the iterates close on the root from one side. The factor
-# is taken from the signs of the residuals alone, never from a slope. The result's relaxation is
-# the factor of the last step.
+# root. Each halving moves the step's gain 1 + w (g' - 1) halfway to 1, so after a few the gain
+# lies between 0 and 1 and the iterates close on the root from one side. The factor is doubled
+# back once the residual keeps its sign, because nets solved together halve it on swings that a
+# neighbour causes and then crawl. It is taken from the signs of the residuals alone, never
+# from a slope. The result's relaxation is the factor of the last step.
 proc ::elcouple::miller::fixed_point {command cmin cmax start} {
     variable limit
     capacitances fixed_point $cmin $cmax
@@ -216,14 +235,13 @@ proc ::elcouple::miller::fixed_point {command cmin cmax start} {
     set residual [f fixed_point $command $capacitance]
     set previous $residual
     set weight 1.0
+    set kept 0
     set iterations 0
     while {![converged $residual $capacitance]} {
         if {$iterations == [dict get $limit fixed_point]} {
             return [dict merge [result $capacitance 0 $iterations $residual] [dict create relaxation $weight]]
         }
-        if {$residual * $previous < 0} {
-            set weight [expr {$weight / 2.0}]
-        }
+        lassign [Relax $weight $kept $residual $previous] weight kept
         set capacitance [clip [expr {$capacitance + $weight * $residual}] $cmin $cmax]
         set previous $residual
         set residual [f fixed_point $command $capacitance]
@@ -447,22 +465,25 @@ proc ::elcouple::miller::Norm {residuals capacitances} {
 }
 
 # Fixed point that updates every net at once from the last iterate, each net under-relaxed as
-# fixed_point does with a factor of its own, halved each time that net's residual changes sign.
-# The result's relaxation lists the factors of the last step.
+# fixed_point does with a factor of its own, taken from that net's own residuals. The result's
+# relaxation lists the factors of the last step.
 proc ::elcouple::miller::fixed_point_all {command cmins cmaxs start} {
     variable limit
     set capacitances [Box fixed_point_all $cmins $cmaxs $start]
     set residuals [Residuals fixed_point_all $command $capacitances $cmins $cmaxs]
     set previous $residuals
     set weights [lrepeat [llength $capacitances] 1.0]
+    set kept [lrepeat [llength $capacitances] 0]
     set iterations 0
     while {![AllConverged $residuals $capacitances]} {
         if {$iterations == [dict get $limit fixed_point]} {
             return [dict merge [result $capacitances 0 $iterations $residuals] [dict create relaxation $weights]]
         }
-        set weights [lmap weight $weights residual $residuals before $previous {
-            expr {$residual * $before < 0 ? $weight / 2.0 : $weight}
+        set steps [lmap weight $weights count $kept residual $residuals before $previous {
+            Relax $weight $count $residual $before
         }]
+        set weights [lmap step $steps {lindex $step 0}]
+        set kept [lmap step $steps {lindex $step 1}]
         set capacitances [lmap capacitance $capacitances residual $residuals weight $weights \
                 cmin $cmins cmax $cmaxs {
             clip [expr {$capacitance + $weight * $residual}] $cmin $cmax

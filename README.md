@@ -202,7 +202,7 @@ The victim's start ts is extrapolated from the 20% and 80% crossings of the deco
 
     Ceff = Cv + (1 - beta) Cx - (Cv + Cx) V0 / dVv
 
-where V0 is the glitch model's offset at ts. The last term is the CSV's `start_term_ff`. The plain decoupling approximation, without that term, is solved on every case of one aggressor and of several aggressors too, and its error is reported beside the corrected one. Nets driven by cells are solved with the start term only, so the driver tables and report have no plain columns. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds on 1 - beta, which for one aggressor at 50% are [-1, 3], so Ceff lies in [Cv - Cx, Cv + 3 Cx] (never below 1 fF). The fixed point updates C by w (g(C) - C), with w starting at 1 and halved each time the residual changes sign, so it also settles where g' at the root lies below -1. Newton-Raphson takes g' by central difference, and its Ceff is the one written. Both stop when the residual is below 1e-5 C, and the fixed point must reach Newton-Raphson's Ceff within 0.1%. The final decoupled delays, corrected and plain, are simulated once more at their converged Ceff.
+where V0 is the glitch model's offset at ts. The last term is the CSV's `start_term_ff`. The plain decoupling approximation, without that term, is solved on every case of one aggressor and of several aggressors too, and its error is reported beside the corrected one. Nets driven by cells are solved with the start term only, so the driver tables and report have no plain columns. The fixed point and Newton-Raphson both start at Cmax and stay on the bracket given by the charge bounds on 1 - beta, which for one aggressor at 50% are [-1, 3], so Ceff lies in [Cv - Cx, Cv + 3 Cx] (never below 1 fF). The fixed point updates C by w (g(C) - C), with w starting at 1, halved each time the residual changes sign and doubled back toward 1 once the residual keeps its sign for two steps, so it also settles where g' at the root lies below -1. Newton-Raphson takes g' by central difference, and its Ceff is the one written. Both stop when the residual is below 1e-5 C, and the fixed point must reach Newton-Raphson's Ceff within 0.1%. The final decoupled delays, corrected and plain, are simulated once more at their converged Ceff.
 
 ## How a slew is solved
 
