@@ -260,7 +260,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 36dbaae (2026-12-21), which passed (1084 items: 1083 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 29 min 47 s on two cores. The slews solve every case at three thresholds in Tcl and add four final loads a case, so the datasheet grew from 345 s (commit ffc9a94) to 466 s, while the fault copies took 836 s against 817 s. A run of commit c610101 beside another CI run on two other cores took 37 min 19 s, so shared memory and caches slow a run by about a quarter. Each line not built yet is estimated from the clean run: the datasheet's 466 s for about 450 points gives about 1.0 s a point on two cores, and each fault copy about 70 s.
+The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit b8b2479 (2026-12-21), which passed (1101 items: 1100 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 23 min 3 s on two cores, while ``make studies`` ran in Tcl on other cores. The same kind of run took 29 min 47 s at commit 36dbaae and 40 min 38 s at commit 2a79b29, whose code was the same as 36dbaae's, so runs of one commit on this machine differ by more than a third. Each line not built yet is estimated from the run of b8b2479: the datasheet's 408 s for about 450 points gives about 0.9 s a point on two cores, and each fault copy about 50 s.
 
 .. list-table::
    :header-rows: 1
@@ -270,16 +270,16 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - two-core time
    * - unit tests
      - few, and ngspice checks of the decks, the extraction, the level-shifter bench, the small study, the second simulations and the slews' testbenches
-     - 198 s, measured
+     - 117 s, measured
    * - datasheet: one-aggressor nets of five cells (320 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases) at tt, and the level shifter at tt_025C_1v80_lowlv_1v20, each with its delay and its slew
      - 384
-     - 466 s, measured
-   * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and ten fault entries
+     - 408 s, measured
+   * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and eleven fault entries
      - its own
-     - 874 s, measured (benches 224 s, faults 650 s)
+     - 713 s, measured (benches 169 s, faults 544 s)
    * - ``signoff run`` of ``signoff/elcouple_lowlv.toml``: the level shifter's coupled and level benches, and two fault entries
      - its own
-     - 242 s, measured (benches 56 s, faults 186 s)
+     - 143 s, measured (benches 34 s, faults 109 s)
    * - the ss corner for five cells, with its benches
      - about 400
      - about 11 min
@@ -287,4 +287,4 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - about 2,100
      - 10 to 16 min
 
-That comes to about 51 to 57 minutes on two cores, close to the 60 minutes that CI allows. The fault copies are the largest stage (13.9 minutes for twelve entries), and the slews' Tcl solves are the largest part of the datasheet's growth, so reusing the datasheet's sweeps and solves in the fault copies, and solving the cases of a run in parallel workers, are the next savings.
+That comes to about 44 to 50 minutes on two cores. At the speed of the run of 2a79b29 it would be about 60 to 68 minutes, past the 60 minutes that CI allows, so ``plan:ci-budget`` stands until the ss stage is measured. The fault copies are the largest stage (10.9 minutes for thirteen entries), and the slews' Tcl solves are the largest part of the datasheet's growth, so reusing the datasheet's sweeps and solves in the fault copies, and solving the cases of a run in parallel workers, are the next savings.

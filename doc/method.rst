@@ -166,7 +166,7 @@ The validation draw of the first release (seeds 8101 and 4102, slews of 80 and 3
 Results
 -------
 
-The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. Later runs at commits 2c2f767, ffc9a94 and 54bc8e1 gave the same figures, and ``samples/studies/`` holds the reports of the last.
+The figures below come from ``make studies`` on a clone of commit 2164413 (2026-12-20), over every development and validation net. Later runs at commits 2c2f767, ffc9a94 and 54bc8e1, and on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee, gave the same figures, apart from the solvers' in the last, and ``samples/studies/`` holds the reports of the last.
 
 .. list-table:: Validation points over the four validation nets of each cell
    :header-rows: 1
@@ -407,7 +407,7 @@ The validity of the method by net region, over the validation points of both edg
 
 The validation nets reach Rv Cx over the slew of 0.38 on lpflow_isobufsrc_8 and 0.28 on lpflow_clkbufkapwr_4, against 2.16 on the development nets, so the gate says nothing beyond those values, and ``signoff/pending`` says so. The reports in ``samples/studies/`` give the same table for the development points.
 
-Over all 3,624 cases of the run, no 1 - beta lay outside its bounds and no case lay outside the bracket, with or without the start term. The largest disagreement between converged solvers was 0.0051%. The plain fixed point reached its 60 iterations on 202 cases, with |g'| from 0.82 to 5.7, and the relaxed update converged on each in 2 to 20 iterations. Newton-Raphson took at most 6 iterations.
+Over all 3,624 cases of the run, no 1 - beta lay outside its bounds and no case lay outside the bracket, with or without the start term. In the run on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee, the fixed point converged on all but one of the 4,392 cases of the two cells at the delay threshold, and the largest disagreement with Newton-Raphson where it converged was 0.0051%. The one left at its 60 iterations is a development case of the recrossing class, lpflow_clkbufkapwr_4 falling on d6 (point 10, 150 ps opposite), with g' of +0.92. Newton-Raphson took at most 6 iterations.
 
 The CI run, ``make check`` on a clean clone of commit 69b16f6 pinned to two cores, judged the CI nets (v2 of each cell, 64 points each): the worst quiet error was 0.11 of the bound on lpflow_isobufsrc_8 and 0.13 on lpflow_clkbufkapwr_4, and ``signoff`` caught each planted fault by value.
 
@@ -442,7 +442,7 @@ lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16 and lpflow_lsbuf_lh_isowell_4 run 
 
 The sizing rule sets very different families. lpflow_inputiso1p_1 reaches its 1.5 ns slew at 104.0 fF at ss_100C_1v60, so its nets run from 200 um to at most 316 um and its development nets are short ones of 205 um to 300 um. lpflow_isobufsrckapwr_16 stays below the slew at the largest sizing load (1.2 pF), so its nets run to 2 mm and its development nets span 300 um to 1900 um. The level shifter clips at 415.3 fF, as lpflow_clkbufkapwr_4 does, and takes the same development nets as the first two cells. Each validation draw was made after the rules were fixed, with seeds 7231, 7241 and 7251.
 
-The development nets of the three cells were run first, to check that the rules carry over. Their worst quiet errors were 0.63 and 0.06 of the bound (lpflow_inputiso1p_1, rise and fall), 0.76 and 0.61 (lpflow_isobufsrckapwr_16) and 0.51 and 0.09 (the level shifter), so nothing was changed. The validation nets were then run once on the working tree that became commit 8645a1c, and ``make studies`` on a clone of that commit ran them again with the same figures. ``make studies`` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and changed no other figure of the table below. That second run made the table below, and a run on a clone of commit ffc9a94, which gave the same figures, made the reports in ``samples/studies/``:
+The development nets of the three cells were run first, to check that the rules carry over. Their worst quiet errors were 0.63 and 0.06 of the bound (lpflow_inputiso1p_1, rise and fall), 0.76 and 0.61 (lpflow_isobufsrckapwr_16) and 0.51 and 0.09 (the level shifter), so nothing was changed. The validation nets were then run once on the working tree that became commit 8645a1c, and ``make studies`` on a clone of that commit ran them again with the same figures. ``make studies`` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and changed no other figure of the table below. That second run made the table below, and a run on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee, which gave the same figures, made the reports in ``samples/studies/``:
 
 .. list-table:: Validation points of the three later cells, shares of each class
    :header-rows: 1
@@ -582,7 +582,7 @@ The simple iteration does not converge on every case of such strongly coupled ne
 Results of several aggressors and driven nets
 ---------------------------------------------
 
-The figures below come from ``make studies`` on a clone of commit 2c2f767 (2026-12-21). A run on a clone of commit ffc9a94 gave the same figures and added the replaced draws and the worst error of each class. A run on a clone of commit 54bc8e1 gave the same figures again, and ``samples/studies/`` holds its reports (``CELL.aggressors`` and ``drivers``).
+The figures below come from ``make studies`` on a clone of commit 2c2f767 (2026-12-21). A run on a clone of commit ffc9a94 gave the same figures and added the replaced draws and the worst error of each class. Runs on a clone of commit 54bc8e1 and on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee gave the same figures again, apart from the solvers' in the last, and ``samples/studies/`` holds the reports of the last (``CELL.aggressors`` and ``drivers``).
 
 Several aggressors, over the four validation victims of each cell (96 cases of each edge):
 
@@ -699,29 +699,29 @@ The rising edge of the row misses its bound on one net, so the row's rising item
    * - pair
      - validation
      - 16
-     - 8, 60
-     - 2
+     - 10, 24
+     - 0
      - 3, 23
    * - pair
      - development
      - 48
-     - 8, 60
-     - 6
+     - 9, 24
+     - 0
      - 3, 23
    * - row4
      - validation
      - 12
-     - 10.5, 60
-     - 3
+     - 11, 21
+     - 0
      - 4, 25
    * - row4
      - development
      - 24
-     - 14, 60
-     - 8
+     - 12, 26
+     - 0
      - 4, 14
 
-Newton-Raphson converged on every case. A count above 20 is a case that needed its second start from Cmax. Where both converged they agreed within 0.0023%, except on development case 7 of the pair, where they reached different roots (10.0% and 34.4% apart on its two nets), which the report names with both Ceff. The run draws the counts of both solvers side by side for each study in ``build/studies/tt_025C_1v80/plots/drivers_STUDY_iterations.svg``.
+The solver counts above come from the run on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee, whose drivers report ``samples/studies/`` holds. Both solvers converged on every case. A Newton-Raphson count above 20 is a case that needed its second start from Cmax. They agreed within 0.0027% (pair development case 23), except on development case 7 of the pair, where they reached different roots (10.0% and 34.4% apart on its two nets), which the report names with both Ceff. The run draws the counts of both solvers side by side for each study in ``build/studies/tt_025C_1v80/plots/drivers_STUDY_iterations.svg``.
 
 Replaced validation draws
 -------------------------
@@ -877,7 +877,7 @@ Most misses lie where the aggressor moves between the two threshold crossings, s
 Results of the slews
 ~~~~~~~~~~~~~~~~~~~~
 
-The README's section Slews gives the quiet validation slews of every table, from ``make studies`` on a clone of commit 54bc8e1 (2026-12-21), and ``samples/studies/`` holds that run's reports with the tables by class, by threshold and by net region. The worst validation errors of each slew class of one aggressor were:
+The README's section Slews gives the quiet validation slews of every table, from ``make studies`` on a clone of commit 54bc8e1 (2026-12-21). The run on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee gave the same slews, and ``samples/studies/`` holds its reports with the tables by class, by threshold and by net region. The worst validation errors of each slew class of one aggressor were:
 
 .. list-table:: Worst validation slew error by class, one aggressor
    :header-rows: 1

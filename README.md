@@ -133,7 +133,7 @@ The table gives the validation points of `make studies` on a clone of commit 216
 | lpflow_clkbufkapwr_4 | rise | 63 of 192 | -2.51% | 5.45% | 0.50 | 29 |
 | lpflow_clkbufkapwr_4 | fall | 41 of 192 | 0.46% | 2.82% | 0.09 | 20 |
 
-The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `make studies` on a clone of commit ffc9a94 gave the same figures. `make studies` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and its plain error from 1.925% to 1.933%, and no other figure of these tables, and `samples/studies/` holds its reports.
+The three later cells were judged by `make studies` on a clone of commit 8645a1c (2026-12-21), with the level shifter at tt_025C_1v80_lowlv_1v20. Their validation draws were made after the class rules had been fixed on the development nets of the first two cells, and the rules were not changed once their own development nets had been run. `make studies` on a clone of commit ffc9a94 gave the same figures. `make studies` on a clone of commit 54bc8e1, whose final runs also hold the slews' loads and so run to a later stop, moved the worst falling error of lpflow_isobufsrckapwr_16 from 1.158% to 1.165% and its plain error from 1.925% to 1.933%, and no other figure of these tables. `make studies` on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee gave the same figures, and `samples/studies/` holds its reports, whose revision reads 2a79b29-dirty.
 
 | cell | edge | quiet points | worst error | worst error, plain | worst error over bound | quiet points that test the coupling |
 |---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ The quiet class holds where the aggressor ends well before the victim's window o
 
 ### Several aggressors and driven nets
 
-`make studies` on a clone of commit 2c2f767 (2026-12-21) judged the victims with two and three switching neighbours and the studies of two and four nets driven by the cells. It gave the same one-aggressor figures as above. `make studies` on a clone of commit ffc9a94 gave the same figures again and adds the replaced draws and the worst error of each class. `make studies` on a clone of commit 54bc8e1 gave the same figures of this table too, and `samples/studies/` holds its reports. `doc/method.rst` gives their design, how their settings were chosen and the full tables.
+`make studies` on a clone of commit 2c2f767 (2026-12-21) judged the victims with two and three switching neighbours and the studies of two and four nets driven by the cells. It gave the same one-aggressor figures as above. `make studies` on a clone of commit ffc9a94 gave the same figures again and adds the replaced draws and the worst error of each class. `make studies` on a clone of commit 54bc8e1 gave the same figures of this table too, and so did the run on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee, whose reports `samples/studies/` holds. `doc/method.rst` gives their design, how their settings were chosen and the full tables.
 
 | table | cell or net | edge | quiet validation points | worst quiet error | error over bound |
 |---|---|---|---|---|---|
@@ -163,7 +163,7 @@ The quiet class holds where the aggressor ends well before the victim's window o
 | row of four | n1 to n4 | rise | 10 | -5.24% (n1) | 1.05, left out and listed |
 | row of four | n1 to n4 | fall | 8 | 1.49% (n3) | 0.30 |
 
-A driven net sees each neighbour as that neighbour's own decoupled waveform, kept as its 5% to 95% crossings from its F sweep at its Ceff, with the glitch that the victim and its other neighbours put on it before it starts. Every net of a case is solved at once by the fixed point and by Newton-Raphson with a finite-difference Jacobian. Newton-Raphson converged on every case of the run, in at most 25 iterations over its two starts (median 3 to 4), while the fixed point stopped at its limit of 60 on 19 of 100 cases.
+A driven net sees each neighbour as that neighbour's own decoupled waveform, kept as its 5% to 95% crossings from its F sweep at its Ceff, with the glitch that the victim and its other neighbours put on it before it starts. Every net of a case is solved at once by the fixed point and by Newton-Raphson with a finite-difference Jacobian. In the run on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee, both solvers converged on every one of the 156 cases of both studies, the fixed point in at most 26 iterations (median 9 to 12 by study and set) and Newton-Raphson in at most 25 over its two starts (median 3 to 4).
 
 ### Slews
 

@@ -9,7 +9,7 @@ These short reports are copied unchanged from named runs, and each names the com
 | `lpflow_inputiso1p_1_tt_025C_1v80.txt` | the same run | the same for lpflow_inputiso1p_1 |
 | `lpflow_isobufsrckapwr_16_tt_025C_1v80.txt` | the same run | the same for lpflow_isobufsrckapwr_16 |
 | `lpflow_lsbuf_lh_isowell_4_tt_025C_1v80_lowlv_1v20.txt` | the same run (`bin/elcouple datasheet -j 2 --corner tt_025C_1v80_lowlv_1v20 --cells lpflow_lsbuf_lh_isowell_4`) | the same for the level shifter at tt_025C_1v80_lowlv_1v20 |
-| `studies/lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make studies JOBS=6` on a clone of commit ffc9a94, 2026-12-21 | every development and validation net of lpflow_isobufsrc_8, and the nets of its replaced draw draw6211 |
+| `studies/lpflow_isobufsrc_8_tt_025C_1v80.txt` | `make studies JOBS=2` on a clone of commit 2a79b29 carrying the solver of commit 54cc1ee (revision 2a79b29-dirty), 2026-12-21 | every development and validation net of lpflow_isobufsrc_8, and the nets of its replaced draw draw6211 |
 | `studies/lpflow_clkbufkapwr_4_tt_025C_1v80.txt` | the same run | the same for lpflow_clkbufkapwr_4, with its replaced draw draw6223 |
 | `studies/lpflow_inputiso1p_1_tt_025C_1v80.txt` | the same run | every development and validation net of lpflow_inputiso1p_1 |
 | `studies/lpflow_isobufsrckapwr_16_tt_025C_1v80.txt` | the same run | the same for lpflow_isobufsrckapwr_16 |
