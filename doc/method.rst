@@ -6,7 +6,7 @@ The couple stage gives you, for each cell, net, edge and aggressor, the effectiv
 Nets and points
 ---------------
 
-Each cell drives its A to X arc, with a 100 ps input slew (20% to 80%), into a family of lumped nets, and one ideal ramp drives the aggressor. ``studies/nets.tcl`` builds every net from the kit's wire data: the sheet resistance and minimum width and spacing of met2 and met3 from the Magic technology file, and the coupling and ground capacitance per um over the substrate from the kit's OpenRCX rules, at minimum and at twice minimum spacing. A net of length L has
+Each cell drives its A to X arc, with a 100 ps input slew (20% to 80%), into a family of lumped nets, and one ideal ramp drives the aggressor. The aggressor's slew, like the input's, is its 20% to 80% time, so its ramp runs from rail to rail in the slew / 0.6. ``studies/nets.tcl`` builds every net from the kit's wire data: the sheet resistance and minimum width and spacing of met2 and met3 from the Magic technology file, and the coupling and ground capacitance per um over the substrate from the kit's OpenRCX rules, at minimum and at twice minimum spacing. A net of length L has
 
 ::
 

@@ -21,10 +21,10 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command
 
 | path | content |
 |---|---|
-| `build/tt_025C_1v80/csv/CELL.csv` | every case with its net, the class from the model beside the class its coupled run would give (`measured_class`), the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts with the fixed point's last relaxation factor (`fp_relaxation`), g', the fixed point's disagreement with Newton-Raphson, the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error; then the same solve at each slew threshold (`slew_lower_*` and `slew_upper_*`: class, factor and bounds, Ceff, both iteration counts, relaxation factor, solver agreement, plain Ceff), the slew's class, the coupled, decoupled (simulated and interpolated), plain and fixed-factor slews with their errors; the columns `unwritten` and `slew_unwritten` say why a row carries no decoupled delay or slew |
+| `build/tt_025C_1v80/csv/CELL.csv` | every case with its net, its aggressor's arrival, slew (`aggressor_slew_ps`, 20% to 80%, as the input slew) and direction, the class from the model beside the class its coupled run would give (`measured_class`), the Miller factor `beta` and the Cx multiplier `one_minus_beta` with its bounds, the start term, Ceff, both iteration counts with the fixed point's last relaxation factor (`fp_relaxation`), g', the fixed point's disagreement with Newton-Raphson, the decoupled delay (simulated at Ceff and interpolated from F), the plain approximation's Ceff, delay and error, the coupled delay, the fixed 0X, 1X and 2X delays and every error; then the same solve at each slew threshold (`slew_lower_*` and `slew_upper_*`: class, factor and bounds, Ceff, both iteration counts, relaxation factor, solver agreement, plain Ceff), the slew's class, the coupled, decoupled (simulated and interpolated), plain and fixed-factor slews with their errors; the columns `unwritten` and `slew_unwritten` say why a row carries no decoupled delay or slew |
 | `build/tt_025C_1v80/plots/*.svg` | decoupled against coupled delay and slew over every validation point, coloured by class, and the error histograms of delays and slews with the fixed factors, drawn by gnuplot; a run with development points also draws delay against aggressor arrival for each net |
 | `build/tt_025C_1v80/reports/CELL.txt` | the nets, the share of each class, how often the model's class differs from the coupled run's, the worst error of each class and of each validation net, the validity of the method by net region, and the solver figures, with the command, date and revision of the run |
-| `build/tt_025C_1v80/csv/CELL.aggressors.csv` | every case of a victim with several aggressors: each aggressor's Cx, arrival, slew, direction and `1 - beta`, with the same class, solver and delay columns |
+| `build/tt_025C_1v80/csv/CELL.aggressors.csv` | every case of a victim with several aggressors: each aggressor's Cx, arrival, slew (20% to 80%), direction and `1 - beta`, with the same class, solver and delay columns |
 | `build/tt_025C_1v80/csv/drivers.csv` | one row per net of each case of a driver study: its cell, edge and input skew, its neighbours, class, Ceff and the factor of each neighbour, both solvers' iteration counts for the case, the net's last relaxation factor and its fixed point's disagreement with Newton-Raphson, and the decoupled, coupled and fixed-factor delays |
 | `build/tt_025C_1v80/reports/CELL.aggressors.txt`, `reports/drivers.txt` | the victims or studies, class shares, the worst quiet error of each victim or of each net on its own, and both solvers' iteration counts |
 | `build/tt_025C_1v80/plots/CELL_aggressors_decoupled_vs_coupled.svg`, `plots/drivers_STUDY_iterations.svg` | decoupled against coupled delay of the victims with several aggressors, and the iteration counts of the fixed point and Newton-Raphson side by side for each driver study |
