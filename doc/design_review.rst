@@ -260,7 +260,7 @@ The design was reviewed once before any code was written (R1 to R10), and a seco
 CI budget
 ---------
 
-The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit b8b2479 (2026-12-21), which passed (1101 items: 1100 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 23 min 3 s on two cores, while ``make studies`` ran in Tcl on other cores. The same kind of run took 29 min 47 s at commit 36dbaae and 40 min 38 s at commit 2a79b29, whose code was the same as 36dbaae's, so runs of one commit on this machine differ by more than a third. Each line not built yet is estimated from the run of b8b2479: the datasheet's 408 s for about 450 points gives about 0.9 s a point on two cores, and each fault copy about 50 s.
+The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on a clean clone of commit 0088bab (2026-12-21), with nothing else running on the machine. It passed (1107 items: 1106 unit tests and the signoff item, with the listed miss ``tests:stage-1.7``, and SIGNOFF PASS from both configurations) in 16 min 43 s on two cores. A run of commit b8b2479, whose solver lacks only the recovery of the fixed point's factor, took 23 min 3 s while ``make studies`` ran on other cores, and two runs of the same code (commits 36dbaae and 2a79b29) took 29 min 47 s and 40 min 38 s, so the time of the same code on this machine varies by more than a third. The lines not built yet keep their estimates from the run of 36dbaae (1.0 s a point and 70 s a fault copy on two cores), which are slower than this run's 0.55 s and 40 s.
 
 .. list-table::
    :header-rows: 1
@@ -270,16 +270,16 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - two-core time
    * - unit tests
      - few, and ngspice checks of the decks, the extraction, the level-shifter bench, the small study, the second simulations and the slews' testbenches
-     - 117 s, measured
+     - 77 s, measured
    * - datasheet: one-aggressor nets of five cells (320 points), two-aggressor victims (48 cases) and the pair of driven nets (16 cases) at tt, and the level shifter at tt_025C_1v80_lowlv_1v20, each with its delay and its slew
      - 384
-     - 408 s, measured
+     - 248 s, measured
    * - ``signoff run`` of ``signoff/elcouple.toml``: seven benches, and eleven fault entries
      - its own
-     - 713 s, measured (benches 169 s, faults 544 s)
+     - 552 s, measured (benches 124 s, faults 428 s)
    * - ``signoff run`` of ``signoff/elcouple_lowlv.toml``: the level shifter's coupled and level benches, and two fault entries
      - its own
-     - 143 s, measured (benches 34 s, faults 109 s)
+     - 125 s, measured (benches 34 s, faults 91 s)
    * - the ss corner for five cells, with its benches
      - about 400
      - about 11 min
@@ -287,4 +287,4 @@ The measured lines come from ``CI_CORES=0,1 bash .ci/run`` with an empty HOME on
      - about 2,100
      - 10 to 16 min
 
-That comes to about 44 to 50 minutes on two cores. At the speed of the run of 2a79b29 it would be about 60 to 68 minutes, past the 60 minutes that CI allows, so ``plan:ci-budget`` stands until the ss stage is measured. The fault copies are the largest stage (10.9 minutes for thirteen entries), and the slews' Tcl solves are the largest part of the datasheet's growth, so reusing the datasheet's sweeps and solves in the fault copies, and solving the cases of a run in parallel workers, are the next savings.
+That comes to about 38 to 44 minutes on two cores. A third slower, as the run of 2a79b29 was, it would be about 52 to 60 minutes, at the 60 minutes that CI allows, so ``plan:ci-budget`` stands until the ss stage is measured. The fault copies are the largest stage (8.7 minutes for thirteen entries), and the slews' Tcl solves are the largest part of the datasheet's growth, so reusing the datasheet's sweeps and solves in the fault copies, and solving the cases of a run in parallel workers, are the next savings.
