@@ -260,10 +260,9 @@ dict for {id answer} $solved {
         foreach threshold {lower upper} {
             set each [dict get $slewModel $threshold]
             set solution [dict get $each solution]
-            set settled [expr {![dict get $solution outside] && [dict get $solution fp converged]}]
-            set agreement [expr {$settled ? [dict get $solution agreement] : ""}]
+            set agreement [dict get $solution agreement]
             set slewRoot [root $edge $study.$net $point [dict get $each class] $neighbours \
-                $solution $settled 1 $agreement]
+                $solution [expr {$agreement ne ""}] 1 $agreement]
             dict set slewRoot crossed_by_coupling [dict get $each crossed]
             dict lappend slewRoots $threshold $slewRoot
             dict set thresholdClasses $threshold $key [list [dict get $each class] [dict get $row slew_${threshold}_class]]
